@@ -1,0 +1,212 @@
+import argparse
+import datetime
+import json
+import os
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import header as header_reader
+from . import kit, liberty, montecarlo, nominal
+from .errors import CharacterisationError
+from .pool import Pool
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_config(path=None):
+    with open(path or ROOT / "config/project.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def full_name(library, cell):
+    return f"{library}__{cell}"
+
+
+def netlist(library, cell, folder):
+    """The extracted netlist that signoff simulates, made by signoff extract when it is missing."""
+    name = full_name(library, cell)
+    path = Path(folder) / f"{name}.spice"
+    if not path.exists():
+        configuration = ROOT / f"signoff/{library}.toml"
+        done = subprocess.run(["signoff", "extract", str(configuration), name], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode or not path.exists():
+            raise CharacterisationError(f"{path}: signoff extract did not write it: {done.stdout[-400:]}{done.stderr[-400:]}")
+    return path
+
+
+def output_name(library, corner):
+    return f"{library}__{corner}__lvf.lib"
+
+
+def characterise(arguments):
+    config = load_config()
+    stage = config[arguments.stage]
+    samples = arguments.samples or stage["samples"]
+    corner_name = arguments.corner
+    corner = config["corner"][corner_name]
+    engine = config["engine"]
+    subgrid = config["sigma"]["subgrid"]
+    run = arguments.run or f"{arguments.stage}-{datetime.datetime.now(datetime.timezone.utc):%Y%m%d-%H%M}"
+    build = ROOT / "build"
+    libraries = arguments.library or list(config["library"])
+    cells = arguments.cells or stage.get("cells") or config["built"]["cells"]
+    started = time.time()
+
+    plans = []
+    for library in libraries:
+        shipped = kit.shipped_liberty(library, corner_name)
+        header = header_reader.read_header(shipped, [full_name(library, cell) for cell in cells])
+        for cell_name in cells:
+            name = full_name(library, cell_name)
+            cell = header.cells[name]
+            path = netlist(library, cell_name, build / "extracted")
+            text = path.read_text()
+            models_folder = build / "models"
+            plan = {"library": library, "header": header, "cell": cell, "name": name, "text": text, "path": str(path),
+                    "models": kit.pruned_section(corner["nominal_section"], [(text, str(path))], models_folder),
+                    "measured": {}, "misses": []}
+            plan["slews"], plan["loads"] = nominal.axes(cell, header)
+            plan["sigma_slews"] = plan["slews"][[position - 1 for position in subgrid]]
+            plan["sigma_loads"] = plan["loads"][[position - 1 for position in subgrid]]
+            plan["sigma_points"] = [nominal.point_of(header, slew, load) for slew in plan["sigma_slews"]
+                                    for load in plan["sigma_loads"]]
+            mismatch_models = kit.pruned_section(corner["mismatch_section"], [(text, str(path))], models_folder)
+            size = montecarlo.batch_size(text, samples, engine["max_fets_per_deck"], str(path))
+            plan["mc"] = []
+            for batch, copies in montecarlo.batches(samples, size):
+                seed = montecarlo.seed(config["seeds"]["monte_carlo"], library, cell_name, batch)
+                plan["mc"].append(nominal.job(f"{name}__mc{batch:03d}", cell, header, text, str(path), mismatch_models,
+                                              corner["mismatch_section"], seed, copies, plan["sigma_points"], engine, corner))
+            plans.append(plan)
+
+    # nominal rounds, each adding points where the table between its points misses
+    pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
+    mismatch = {}
+    try:
+        active = list(plans)
+        for round_number in range(engine["refine_rounds"] + 1):
+            jobs = [] if round_number else [job for plan in plans for job in plan["mc"]]
+            for plan in active:
+                header, cell = plan["header"], plan["cell"]
+                wanted = [(slew, load) for slew in plan["slews"] for load in plan["loads"]]
+                wanted += [(slew, load) for _, _, slew, load in nominal.test_points(plan["slews"], plan["loads"])]
+                points = [nominal.point_of(header, slew, load) for slew, load in wanted]
+                points = [point for number, point in enumerate(points)
+                          if point not in plan["measured"] and point not in points[:number]]
+                plan["job"] = nominal.job(f"{plan['name']}__nominal{round_number}", cell, header, plan["text"],
+                                          plan["path"], plan["models"], corner["nominal_section"], 1, 1, points, engine,
+                                          corner, currents=True)
+                jobs.append(plan["job"])
+            found = pool.run(jobs)
+            mismatch.update({name: value for name, value in found.items() if "__mc" in name})
+            still = []
+            for plan in active:
+                job = plan["job"]
+                plan["measured"].update(nominal.by_point(found[job.name], job.points))
+                plan["result"] = nominal.tables(plan["cell"], plan["header"], job.segments, plan["slews"], plan["loads"],
+                                                plan["measured"])
+                plan["segments"] = job.segments
+                plan["misses"] = nominal.misses(plan["result"], plan["header"], job.segments, plan["measured"],
+                                                nominal.test_points(plan["slews"], plan["loads"]),
+                                                engine["refine_percent"], engine["refine_ps"])
+                if plan["misses"] and round_number < engine["refine_rounds"]:
+                    plan["slews"], plan["loads"] = nominal.refine(plan["slews"], plan["loads"], plan["misses"])
+                    still.append(plan)
+            active = still
+            if not active:
+                break
+    finally:
+        pool.close()
+
+    written = {}
+    summary = {"run": run, "stage": arguments.stage, "samples": samples, "corner": corner_name, "cells": {}}
+    for plan in plans:
+        library, header, cell, result = plan["library"], plan["header"], plan["cell"], plan["result"]
+        samples_found = montecarlo.join([mismatch[job.name] for job in plan["mc"]])
+        montecarlo.assemble(result, header, plan["segments"], plan["sigma_slews"], plan["sigma_loads"],
+                            plan["sigma_points"], samples_found)
+        written.setdefault(library, (header, []))[1].append(result)
+        folder = build / "results" / library
+        folder.mkdir(parents=True, exist_ok=True)
+        np.savez(folder / f"{cell.name}.npz", mc_delay=samples_found["delay"], mc_transition=samples_found["transition"],
+                 slews=plan["slews"], loads=plan["loads"],
+                 **{f"{arc.pin}_{arc.group.related_pin}_{number}_{table}": values
+                    for number, arc in enumerate(result.arcs) for table, values in arc.tables.items()})
+        summary["cells"][cell.name] = describe(result) | {
+            "index_points": [len(plan["slews"]), len(plan["loads"])],
+            "misses_between_points": [list(miss) for miss in plan["misses"]]}
+        for miss in plan["misses"]:
+            print(f"{cell.name}: {miss[0]} between points ({miss[1]}, {miss[2]}) interpolates {miss[3]:.5g}, "
+                  f"ngspice {miss[4]:.5g}, after {engine['refine_rounds']} rounds of added points")
+
+    out = build / "lib" / corner_name
+    out.mkdir(parents=True, exist_ok=True)
+    for library, (header, results) in written.items():
+        command = "make lib" if arguments.stage == "main" else "make check"
+        first = (f"/* Generated by {command} (python3 -m clover_sigma lib --stage {arguments.stage}) from run {run}: {samples} Monte Carlo samples, "
+                 f"section {corner['mismatch_section']}; do not edit */")
+        liberty.write_library(header, results, out / output_name(library, corner_name), first,
+                              library_name=f"{library}__{corner_name}__lvf")
+        print(f"wrote {out / output_name(library, corner_name)}")
+    summary["seconds"] = round(time.time() - started, 1)
+    (build / "results").mkdir(parents=True, exist_ok=True)
+    (build / "results" / f"summary-{arguments.stage}.json").write_text(json.dumps(summary, indent=1))
+    print(f"run {run}: {len(plans)} cells in {summary['seconds']} s")
+
+
+def describe(result):
+    """Sigma at the centre and the far corner of each table, with the nominal value there, in ns."""
+    arcs = []
+    for arc in result.arcs:
+        entry = {"pin": arc.pin, "related_pin": arc.group.related_pin, "when": arc.group.when, "tables": {}}
+        for name, values in arc.sigma.items():
+            middle, last = len(arc.sigma_index_1) // 2, len(arc.sigma_index_1) - 1
+            positions = [int(np.flatnonzero(arc.index_1 == arc.sigma_index_1[i])[0]) for i in (middle, last)]
+            columns = [int(np.flatnonzero(arc.index_2 == arc.sigma_index_2[i])[0]) for i in (middle, last)]
+            entry["tables"][name] = {
+                "centre": [float(arc.sigma_index_1[middle]), float(arc.sigma_index_2[middle]),
+                           float(arc.tables[name][positions[0], columns[0]]), float(values[middle, middle])],
+                "far": [float(arc.sigma_index_1[last]), float(arc.sigma_index_2[last]),
+                        float(arc.tables[name][positions[1], columns[1]]), float(values[last, last])]}
+        arcs.append(entry)
+    return {"capacitance": result.capacitance, "arcs": arcs}
+
+
+def print_pending(_arguments):
+    path = ROOT / "signoff/pending"
+    rows = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
+    print(f"signoff/pending: {len(rows)} open rows")
+    for row in rows:
+        print(f"  {row}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="clover-sigma")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("lib", help="characterise cells and write the LVF libraries")
+    build.add_argument("--stage", choices=("main", "ci"), default="main")
+    build.add_argument("--corner", default="tt_025C_1v80")
+    build.add_argument("--library", action="append")
+    build.add_argument("--cells", nargs="+")
+    build.add_argument("--samples", type=int)
+    build.add_argument("--workers", type=int)
+    build.add_argument("--run")
+    build.set_defaults(handler=characterise)
+    pending = commands.add_parser("pending", help="print signoff/pending")
+    pending.set_defaults(handler=print_pending)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.handler(arguments)
+    except CharacterisationError as error:
+        print(f"clover-sigma: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,263 @@
+import fcntl
+import hashlib
+import json
+import multiprocessing
+import multiprocessing.connection
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .errors import CharacterisationError
+from .ngspice import NgSpice, SimulationError, resident_megabytes
+
+_ENGINE = None
+_SLOT = None
+
+
+@dataclass
+class Job:
+    """One deck and the grid points to run it at."""
+    name: str
+    cell: str
+    text: str
+    copies: int
+    segments: list
+    points: list             # [(input transition in s, load in F)]
+    thresholds: object
+    vdd: float
+    settle: tuple            # (seconds, seconds per farad) given to an edge beyond its ramp
+    quick: float
+    steps_per_half: int
+    retries: int
+    currents: bool = False
+
+    @property
+    def key(self):
+        text = json.dumps([self.text, self.points, self.steps_per_half, self.settle, self.retries, repr(self.thresholds)])
+        return hashlib.sha1(text.encode()).hexdigest()[:20]
+
+
+def _claim(folder):
+    """Lock the first free wNN folder; the lock goes when the process does."""
+    global _SLOT
+    for number in range(1000):
+        slot = Path(folder) / f"w{number:02d}"
+        slot.mkdir(parents=True, exist_ok=True)
+        handle = open(slot / ".lock", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        _SLOT = handle
+        return slot
+    raise CharacterisationError(f"{folder}: no free worker folder")
+
+
+def start_worker(folder):
+    global _ENGINE
+    _ENGINE = NgSpice(_claim(folder))
+
+
+def _where(job, copy=None, point=None, segment=None):
+    text = f"deck {job.name}, cell {job.cell}"
+    if copy is not None:
+        text += f", copy {copy}"
+    if segment is not None:
+        text += f", arc {segment.label}"
+    if point is not None:
+        slew, load = job.points[point]
+        text += f", point {point} (input transition {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF)"
+    return text
+
+
+def _measure_point(engine, job, point, thalf):
+    time = engine.vector("time", _where(job, point=point))
+    vdd = job.vdd
+    shape = (job.copies, len(job.segments), 2)
+    delay, transition, charge = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+    for copy in range(job.copies):
+        waves = {}
+        for segment_index, segment in enumerate(job.segments):
+            where = _where(job, copy, point, segment)
+            for name in (segment.related_pin, segment.pin):
+                if name not in waves:
+                    waves[name] = engine.vector(f"{name.lower()}_{copy}", where)
+            source, output = waves[segment.related_pin], waves[segment.pin]
+            base = 3 * segment_index * thalf
+            rise_out = segment.output_on_rise
+            fall_out = "fall" if rise_out == "rise" else "rise"
+            before = 0.0 if rise_out == "rise" else vdd
+            measure.settled(time, output, base + thalf, before, vdd, where)
+            measure.settled(time, output, base + 2 * thalf, vdd - before, vdd, where)
+            measure.settled(time, output, base + 3 * thalf, before, vdd, where)
+            for number, (input_edge, output_edge, start) in enumerate(
+                    (("rise", rise_out, base + thalf), ("fall", fall_out, base + 2 * thalf))):
+                delay[copy, segment_index, number], transition[copy, segment_index, number] = measure.edge(
+                    time, source, output, input_edge, output_edge, start, start + thalf, vdd, job.thresholds,
+                    f"{where}, input {input_edge}")
+                if job.currents:
+                    current = engine.vector(f"v{segment.related_pin.lower()}_{copy}#branch", where)
+                    charge[copy, segment_index, number] = measure.charge(time, current, start, start + thalf)
+    return delay, transition, charge
+
+
+def run_job(job):
+    """Every point of one deck in this worker's ngspice; the circuit is freed whatever happens."""
+    engine = _ENGINE
+    (engine.folder / f"{job.name}.sp").write_text(job.text)
+    engine.load(job.text, _where(job))
+    shape = (job.copies, len(job.segments), 2, len(job.points))
+    delay, transition, charge = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+    halves = np.zeros(len(job.points))
+    try:
+        for point, (slew, load) in enumerate(job.points):
+            rise = job.thresholds.ramp(slew, "rise")
+            fall = job.thresholds.ramp(slew, "fall")
+            thalf = max(rise, fall, job.quick) + job.settle[0] + job.settle[1] * load
+            for attempt in range(job.retries + 1):
+                for name, value in (("thalf", thalf), ("rrise", rise), ("rfall", fall), ("cload", load)):
+                    engine.command(f"alterparam {name}={value:.9g}")
+                engine.command("reset")
+                stop = 3 * len(job.segments) * thalf
+                engine.run(f"tran {thalf / job.steps_per_half:.6g} {stop:.6g}", _where(job, point=point))
+                try:
+                    found = _measure_point(engine, job, point, thalf)
+                    break
+                except measure.Unsettled:
+                    if attempt == job.retries:
+                        raise
+                    thalf *= 2
+            for array, values in zip((delay, transition, charge), found):
+                array[..., point] = values
+            halves[point] = thalf
+    finally:
+        engine.free()
+    return {"delay": delay, "transition": transition, "charge": charge, "thalf": halves,
+            "megabytes": resident_megabytes()}
+
+
+def _serve(folder, connection):
+    """A worker's life: one ngspice, decks from the parent until it says stop."""
+    start_worker(folder)
+    while True:
+        request = connection.recv()
+        if request is None:
+            break
+        function, arguments = request
+        try:
+            connection.send(("done", function(*arguments)))
+        except CharacterisationError as error:
+            connection.send(("failed", str(error)))
+        except Exception as error:  # anything else still names the deck, and the worker goes on
+            connection.send(("failed", f"{type(error).__name__}: {error}"))
+
+
+class Pool:
+    """Worker processes, each with its own libngspice and run folder, replaced after a fixed count of decks."""
+
+    def __init__(self, folder, workers, decks_per_worker, cache=None):
+        self.folder = Path(folder)
+        self.cache = Path(cache) if cache else None
+        if self.cache:
+            self.cache.mkdir(parents=True, exist_ok=True)
+        self.size = max(1, workers)
+        self.limit = decks_per_worker
+        self.context = multiprocessing.get_context("spawn")
+        self.workers = []
+
+    def _start(self):
+        parent, child = self.context.Pipe()
+        process = self.context.Process(target=_serve, args=(str(self.folder), child), daemon=True)
+        process.start()
+        child.close()
+        return {"process": process, "connection": parent, "count": 0, "job": None}
+
+    def _retire(self, worker):
+        try:
+            worker["connection"].send(None)
+        except OSError:
+            pass
+        worker["process"].join(timeout=30)
+        if worker["process"].is_alive():
+            worker["process"].kill()
+        worker["connection"].close()
+
+    def call(self, function, *arguments):
+        """Run one function in a fresh worker of its own, for tests and benchmarks."""
+        worker = self._start()
+        try:
+            worker["connection"].send((function, arguments))
+            state, value = worker["connection"].recv()
+        finally:
+            self._retire(worker)
+        if state != "done":
+            raise CharacterisationError(value)
+        return value
+
+    def run(self, jobs):
+        """{job name: results}, every finished deck cached at once so that a later failure loses nothing."""
+        results, queue, failures = {}, [], []
+        for job in jobs:
+            stored = self.cache / f"{job.key}.npz" if self.cache else None
+            if stored and stored.exists():
+                with np.load(stored) as data:
+                    results[job.name] = {name: data[name] for name in data.files}
+            else:
+                queue.append(job)
+        queue.reverse()
+        busy = []
+        while queue or busy:
+            while queue and len(busy) < self.size:
+                worker = self.workers.pop() if self.workers else self._start()
+                worker["job"] = queue.pop()
+                worker["connection"].send((run_job, (worker["job"],)))
+                busy.append(worker)
+            ready = multiprocessing.connection.wait([worker["connection"] for worker in busy])
+            for worker in [worker for worker in busy if worker["connection"] in ready]:
+                busy.remove(worker)
+                job = worker["job"]
+                try:
+                    state, value = worker["connection"].recv()
+                except (EOFError, OSError):
+                    failures.append(f"{_where(job)}: the worker died (exit code {worker['process'].exitcode})")
+                    self._retire(worker)
+                    continue
+                if state == "done":
+                    if self.cache:
+                        temporary = self.cache / f"{job.key}.tmp{os.getpid()}.npz"
+                        np.savez(temporary, **value)
+                        temporary.replace(self.cache / f"{job.key}.npz")
+                    results[job.name] = value
+                else:
+                    failures.append(value)
+                worker["count"] += 1
+                if worker["count"] >= self.limit:
+                    self._retire(worker)
+                else:
+                    self.workers.append(worker)
+        if failures:
+            raise CharacterisationError("\n".join(failures))
+        return results
+
+    def close(self):
+        for worker in self.workers:
+            self._retire(worker)
+        self.workers = []
+
+
+def loads(text, count, command):
+    """Resident megabytes after each of count loads of one deck, each run once and freed."""
+    engine = _ENGINE
+    found = []
+    for number in range(count):
+        engine.load(text, f"load {number}")
+        try:
+            engine.run(command, f"load {number}")
+        finally:
+            engine.free()
+        found.append(resident_megabytes())
+    return found
