@@ -13,6 +13,9 @@ lib: setup
 	$(PYTHON) -m clover_sigma lib --stage main --workers $(WORKERS)
 	mkdir -p liberty/$(CORNER)
 	for name in $(LIBRARIES); do cp build/lib/$(CORNER)/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/; done
+	for name in $(LIBRARIES); do signoff run signoff/$$name.toml; done
+	$(PYTHON) -m clover_sigma report
+	$(PYTHON) -m clover_sigma twins
 
 test: setup
 	$(PYTHON) -m pytest -q tests

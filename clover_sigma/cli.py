@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import header as header_reader
-from . import kit, liberty, montecarlo, nominal
+from . import kit, liberty, montecarlo, nominal, report
 from .errors import CharacterisationError
 from .pool import Pool
 
@@ -177,6 +177,31 @@ def describe(result):
     return {"capacitance": result.capacitance, "arcs": arcs}
 
 
+def write_report(arguments):
+    config = load_config()
+    text = report.first_cells(ROOT / "build/results/summary-main.json", ROOT / "build/signoff", list(config["library"]),
+                              arguments.corner)
+    out = ROOT / "reports/first-cells.md"
+    out.parent.mkdir(exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+
+
+def twins(arguments):
+    config = load_config()
+    cells = [cell for library in config["library"].values() for cell in library["cells"]]
+    cells = list(dict.fromkeys(cells))
+    names = {}
+    for library in config["library"]:
+        text = kit.shipped_liberty(library, arguments.corner)
+        names[library] = set(header_reader.read_header(text).cells)
+    missing = report.missing_twins(names, cells)
+    for cell, library in missing:
+        print(f"{cell}: missing from {library}")
+    print(f"{len(cells)} cells, {len(missing)} twins missing")
+    return missing
+
+
 def print_pending(_arguments):
     path = ROOT / "signoff/pending"
     rows = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
@@ -197,6 +222,12 @@ def main(argv=None):
     build.add_argument("--workers", type=int)
     build.add_argument("--run")
     build.set_defaults(handler=characterise)
+    written = commands.add_parser("report", help="write reports/first-cells.md from the main run and its signoff reports")
+    written.add_argument("--corner", default="tt_025C_1v80")
+    written.set_defaults(handler=write_report)
+    twin = commands.add_parser("twins", help="report each cell whose twin in the other library is missing")
+    twin.add_argument("--corner", default="tt_025C_1v80")
+    twin.set_defaults(handler=twins)
     pending = commands.add_parser("pending", help="print signoff/pending")
     pending.set_defaults(handler=print_pending)
     arguments = parser.parse_args(argv)

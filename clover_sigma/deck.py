@@ -52,23 +52,23 @@ def supply_nodes(cell):
     return nodes
 
 
-def _source_points(pin, segments, quick="tquick"):
-    """PWL points of one input over every segment, with times as expressions of thalf, rrise and rfall."""
-    def level(segment):
-        if segment.related_pin == pin:
-            return 0
-        return dict(segment.side)[pin]
+def _source_points(pin):
+    """PWL points of one input: it holds level_PIN and, where it is the related pin, rises and falls."""
+    level, related = f"level_{pin.lower()}", f"related_{pin.lower()}"
+    high = f"{level}+{related}*(1-{level})"
+    points = [("0", level), ("tstart", level), ("tstart+rrise", high), ("tstart+thalf", high),
+              ("tstart+thalf+rfall", level)]
+    return " ".join(f"{{{time}}} {{vdd*({value})}}" for time, value in points)
 
-    points = [("0", level(segments[0]))]
-    for number, segment in enumerate(segments):
-        base = f"{3 * number}*thalf"
-        now = level(segment)
-        if number and now != points[-1][1]:
-            points += [(base, points[-1][1]), (f"{base}+{quick}", now)]
-        if segment.related_pin == pin:
-            points += [(f"{base}+thalf", 0), (f"{base}+thalf+rrise", 1),
-                       (f"{base}+2*thalf", 1), (f"{base}+2*thalf+rfall", 0)]
-    return " ".join(f"{{{time}}} {{vdd*{value}}}" for time, value in points)
+
+def segment_parameters(segment, inputs):
+    """alterparam values that select one segment: every input's level and which one is related."""
+    side = dict(segment.side)
+    found = {}
+    for pin in inputs:
+        found[f"level_{pin.lower()}"] = 0 if pin == segment.related_pin else side[pin]
+        found[f"related_{pin.lower()}"] = int(pin == segment.related_pin)
+    return found
 
 
 def render(deck, netlist_text, models, cell, netlist_source, start):
@@ -83,7 +83,8 @@ def render(deck, netlist_text, models, cell, netlist_source, start):
     deck.text = environment.get_template("arc.sp").render(
         name=deck.name, cell=deck.cell, copies=deck.copies, section=deck.section, models=models, seed=deck.seed,
         temp=deck.temp, vdd=deck.vdd, netlist=netlist_text.strip(), ports=ports, nodes=nodes,
-        sources=[(pin, _source_points(pin, deck.segments)) for pin in cell.inputs],
+        sources=[(pin, _source_points(pin)) for pin in cell.inputs],
+        selectors=segment_parameters(deck.segments[0], cell.inputs),
         outputs=cell.outputs, saved=cell.inputs + cell.outputs, currents=cell.inputs if deck.currents else [],
         **start)
     return deck

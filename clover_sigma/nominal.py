@@ -58,12 +58,12 @@ def job(name, cell, header, netlist_text, netlist_source, models, section, seed,
     thresholds = measure.Thresholds.from_header(header)
     arc_deck = deck.ArcDeck(name, cell.name, header.name, section, seed, copies, segments, vdd=corner["vdd"],
                             temp=corner["temp"], thresholds=thresholds, currents=currents)
-    start = {"thalf": "1n", "rrise": "0.1n", "rfall": "0.1n", "tquick": f"{settings['quick_edge_ns']}n", "cload": "1f"}
+    start = {"thalf": "1n", "rrise": "0.1n", "rfall": "0.1n", "tstart": f"{settings['lead_ns']}n", "cload": "1f"}
     deck.render(arc_deck, netlist_text, models, cell, netlist_source, start)
     return Job(name=name, cell=cell.name, text=arc_deck.text, copies=copies, segments=segments, points=grid_points,
                thresholds=thresholds, vdd=corner["vdd"],
                settle=(settings["settle_ns"] * 1e-9, settings["settle_ns_per_pf"] * 1e-9 / 1e-12),
-               quick=settings["quick_edge_ns"] * 1e-9, steps_per_half=settings["steps_per_half"],
+               lead=settings["lead_ns"] * 1e-9, steps_per_half=settings["steps_per_half"],
                retries=settings["settle_retries"], currents=currents)
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import deck, measure
 from .errors import CharacterisationError
 from .ngspice import NgSpice, SimulationError, resident_megabytes
 
@@ -29,7 +29,7 @@ class Job:
     thresholds: object
     vdd: float
     settle: tuple            # (seconds, seconds per farad) given to an edge beyond its ramp
-    quick: float
+    lead: float              # time from the operating point to the first edge
     steps_per_half: int
     retries: int
     currents: bool = False
@@ -74,66 +74,70 @@ def _where(job, copy=None, point=None, segment=None):
     return text
 
 
-def _measure_point(engine, job, point, thalf):
-    time = engine.vector("time", _where(job, point=point))
-    vdd = job.vdd
-    shape = (job.copies, len(job.segments), 2)
+def _measure_segment(engine, job, point, number, thalf):
+    """(delay, transition, charge) of every copy, each [copy, edge], for one segment run at one point."""
+    segment = job.segments[number]
+    time = engine.vector("time", _where(job, point=point, segment=segment))
+    vdd, start = job.vdd, job.lead
+    shape = (job.copies, 2)
     delay, transition, charge = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+    rise_out = segment.output_on_rise
+    fall_out = "fall" if rise_out == "rise" else "rise"
+    before = 0.0 if rise_out == "rise" else vdd
     for copy in range(job.copies):
-        waves = {}
-        for segment_index, segment in enumerate(job.segments):
-            where = _where(job, copy, point, segment)
-            for name in (segment.related_pin, segment.pin):
-                if name not in waves:
-                    waves[name] = engine.vector(f"{name.lower()}_{copy}", where)
-            source, output = waves[segment.related_pin], waves[segment.pin]
-            base = 3 * segment_index * thalf
-            rise_out = segment.output_on_rise
-            fall_out = "fall" if rise_out == "rise" else "rise"
-            before = 0.0 if rise_out == "rise" else vdd
-            measure.settled(time, output, base + thalf, before, vdd, where)
-            measure.settled(time, output, base + 2 * thalf, vdd - before, vdd, where)
-            measure.settled(time, output, base + 3 * thalf, before, vdd, where)
-            for number, (input_edge, output_edge, start) in enumerate(
-                    (("rise", rise_out, base + thalf), ("fall", fall_out, base + 2 * thalf))):
-                delay[copy, segment_index, number], transition[copy, segment_index, number] = measure.edge(
-                    time, source, output, input_edge, output_edge, start, start + thalf, vdd, job.thresholds,
-                    f"{where}, input {input_edge}")
-                if job.currents:
-                    current = engine.vector(f"v{segment.related_pin.lower()}_{copy}#branch", where)
-                    charge[copy, segment_index, number] = measure.charge(time, current, start, start + thalf)
+        where = _where(job, copy, point, segment)
+        source = engine.vector(f"{segment.related_pin.lower()}_{copy}", where)
+        output = engine.vector(f"{segment.pin.lower()}_{copy}", where)
+        measure.settled(time, output, start, before, vdd, where)
+        measure.settled(time, output, start + thalf, vdd - before, vdd, where)
+        measure.settled(time, output, start + 2 * thalf, before, vdd, where)
+        for edge, (input_edge, output_edge, begin) in enumerate((("rise", rise_out, start), ("fall", fall_out, start + thalf))):
+            delay[copy, edge], transition[copy, edge] = measure.edge(
+                time, source, output, input_edge, output_edge, begin, begin + thalf, vdd, job.thresholds,
+                f"{where}, input {input_edge}")
+            if job.currents:
+                current = engine.vector(f"v{segment.related_pin.lower()}_{copy}#branch", where)
+                charge[copy, edge] = measure.charge(time, current, begin, begin + thalf)
     return delay, transition, charge
 
 
 def run_job(job):
-    """Every point of one deck in this worker's ngspice; the circuit is freed whatever happens."""
+    """Every point and segment of one deck in this worker's ngspice; the circuit is freed whatever happens.
+
+    Each segment runs as a transient of its own from the operating point of its side state, so the inner
+    nodes of a stack start where a static input vector leaves them.
+    """
     engine = _ENGINE
     (engine.folder / f"{job.name}.sp").write_text(job.text)
     engine.load(job.text, _where(job))
     shape = (job.copies, len(job.segments), 2, len(job.points))
     delay, transition, charge = np.zeros(shape), np.zeros(shape), np.zeros(shape)
-    halves = np.zeros(len(job.points))
+    halves = np.zeros((len(job.segments), len(job.points)))
+    inputs = sorted({job.segments[0].related_pin} | {pin for pin, _ in job.segments[0].side})
     try:
         for point, (slew, load) in enumerate(job.points):
             rise = job.thresholds.ramp(slew, "rise")
             fall = job.thresholds.ramp(slew, "fall")
-            thalf = max(rise, fall, job.quick) + job.settle[0] + job.settle[1] * load
-            for attempt in range(job.retries + 1):
-                for name, value in (("thalf", thalf), ("rrise", rise), ("rfall", fall), ("cload", load)):
-                    engine.command(f"alterparam {name}={value:.9g}")
-                engine.command("reset")
-                stop = 3 * len(job.segments) * thalf
-                engine.run(f"tran {thalf / job.steps_per_half:.6g} {stop:.6g}", _where(job, point=point))
-                try:
-                    found = _measure_point(engine, job, point, thalf)
-                    break
-                except measure.Unsettled:
-                    if attempt == job.retries:
-                        raise
-                    thalf *= 2
-            for array, values in zip((delay, transition, charge), found):
-                array[..., point] = values
-            halves[point] = thalf
+            for number, segment in enumerate(job.segments):
+                thalf = max(rise, fall) + job.settle[0] + job.settle[1] * load
+                for attempt in range(job.retries + 1):
+                    values = {"thalf": thalf, "rrise": rise, "rfall": fall, "cload": load, "tstart": job.lead}
+                    values |= deck.segment_parameters(segment, inputs)
+                    for name, value in values.items():
+                        engine.command(f"alterparam {name}={value:.9g}")
+                    engine.command("reset")
+                    engine.run(f"tran {thalf / job.steps_per_half:.6g} {job.lead + 2 * thalf:.6g}",
+                               _where(job, point=point, segment=segment))
+                    try:
+                        found = _measure_segment(engine, job, point, number, thalf)
+                        break
+                    except measure.Unsettled:
+                        if attempt == job.retries:
+                            raise
+                        thalf *= 2
+                for array, values in zip((delay, transition, charge), found):
+                    array[:, number, :, point] = values
+                halves[number, point] = thalf
     finally:
         engine.free()
     return {"delay": delay, "transition": transition, "charge": charge, "thalf": halves,

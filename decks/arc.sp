@@ -4,7 +4,8 @@
 {% endfor -%}
 .option seed={{ seed }}
 .temp {{ temp }}
-.param vdd={{ vdd }} thalf={{ thalf }} rrise={{ rrise }} rfall={{ rfall }} tquick={{ tquick }} cload={{ cload }}
+.param vdd={{ vdd }} thalf={{ thalf }} rrise={{ rrise }} rfall={{ rfall }} tstart={{ tstart }} cload={{ cload }}
+.param{% for name, value in selectors.items() %} {{ name }}={{ value }}{% endfor %}
 
 * CELL
 {{ netlist }}

@@ -5,7 +5,7 @@ from clover_sigma import cli, header, kit, nominal
 from clover_sigma.pool import Pool, loads
 
 CELLS = [(library, cell) for library in ("sky130_fd_sc_hd", "sky130_fd_sc_hdll") for cell in ("clkinv_4", "nand3_2")]
-SETTINGS = {"quick_edge_ns": 0.05, "settle_ns": 0.4, "settle_ns_per_pf": 10.0, "steps_per_half": 250,
+SETTINGS = {"lead_ns": 0.05, "settle_ns": 0.4, "settle_ns_per_pf": 10.0, "steps_per_half": 250,
             "settle_retries": 3}
 CORNER = {"vdd": 1.8, "temp": 25}
 

@@ -10,7 +10,7 @@ from conftest import made_cell, made_header
 RESISTANCE = 10e3
 LOAD_PF = 0.01
 SLEW_NS = 0.1
-SETTINGS = {"quick_edge_ns": 0.05, "settle_ns": 0.4, "settle_ns_per_pf": 10.0, "steps_per_half": 250,
+SETTINGS = {"lead_ns": 0.05, "settle_ns": 0.4, "settle_ns_per_pf": 10.0, "steps_per_half": 250,
             "settle_retries": 3}
 
 

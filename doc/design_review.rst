@@ -1,0 +1,91 @@
+Design review
+=============
+
+Each row is a finding of the design review of the first release, with the fix that the design took and the
+test or run that covers it in this repository. A row whose part is not built yet names its row in
+signoff/pending. Rows 12 to 15 are the cases of the second review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 28 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - The sensitivity route on all 12 cells does not fit CI's 60 minutes on 2 cores.
+     - high
+     - CI rebuilds a named sample (clkinv_4 and nand3_2 of each library). Stage counts are held in config/budget.toml.
+     - tests/test_budget.py computes the counts of the built stages from config and the kit headers. CPU time per stage is in reports/benchmark.md. Taking other cells from the committed library is not built yet (clover-sigma:ci-committed-cells).
+   * - 2
+     - Validation at three points of every table fails an exact library by chance, and fixed seeds make the miss permanent.
+     - high
+     - Gated list chosen for a family-wise chance of at most 1%, deep validation in ``make full``.
+     - Not built yet (clover-sigma:validation-gate, clover-sigma:deep-validation).
+   * - 3
+     - libngspice keeps every circuit, and every FET instance holds all 48 size bins, so workers grow to gigabytes.
+     - high
+     - ``destroy all`` and ``remcirc`` after every deck, only the measured vectors saved, workers replaced after a fixed count of decks, a run-time model copy with only the bins in use.
+     - tests/test_engine.py holds memory flat over ten loads of a 50-copy deck, and holds the inlined and the pruned sections equal to the ``.lib`` statement for every cell under tt and tt_mm. Load time and memory are in reports/benchmark.md.
+   * - 4
+     - A root-sum-square of stage sigmas misses the ring by about 25% because a slower edge slows the next stage.
+     - high
+     - Own path sum with the next stage's slope and full delay-transition correlation.
+     - Not built yet (clover-sigma:ring-sigma, clover-sigma:chain-test).
+   * - 5
+     - Yosys cannot map onto the six cells with ``abc -liberty``.
+     - high
+     - ``abc -g``, a techmap file, and ``dfflibmap``.
+     - Not built yet (clover-sigma:yosys-mapping).
+   * - 6
+     - A planted fault that makes the miss rule drop an arc, or that crashes ngspice, is caught by no value.
+     - medium
+     - Gates fail on any miss not already committed in signoff/pending. The switch fault runs the tt section.
+     - Not built yet (the four clover-sigma:fault rows and clover-sigma:miss-rule).
+   * - 7
+     - A dropped ring arc stops both ring gates.
+     - medium
+     - Ring gates run on the library as built, before anything is left out.
+     - Not built yet (clover-sigma:ring-period).
+   * - 8
+     - A law fitted without the cells' own sizes biases the LVF at exactly those devices.
+     - medium
+     - The written law is fitted on every size. The held-out refit is the gate only.
+     - Not built yet (clover-sigma:mismatch-law, clover-sigma:held-out-gate).
+   * - 9
+     - An additive law form can absorb the 1/(W·L) fault.
+     - medium
+     - Area exponent fixed at one half, product correction in 1/L, 1/W and 1/(W·L).
+     - Not built yet (clover-sigma:fault:area-scaling).
+   * - 10
+     - OpenSTA's POCV delay column includes the quantile, and switching modes in one process crashes OpenSTA 3.1.0.
+     - low
+     - Nominal timing in a plain sta process, POCV in its own process, only its sigma column read.
+     - Not built yet (clover-sigma:pocv-lookup). The Liberty writer's tests read every written library in a plain ``sta`` process. While they were written, ``sta::set_pocv_mode normal`` followed by ``report_checks`` also aborted on the shipped hd library cut down to two cells.
+   * - 11
+     - The special nfet's effective threshold law depends on the pair bias.
+     - low
+     - Pair bias in strong inversion, residual reported in the hd dfrtp_1 validation.
+     - Not built yet (clover-sigma:mismatch-law, clover-sigma:dfrtp_1-arcs).
+   * - 12
+     - Ring sigma sum treats a cell's rise and fall delays as independent, though the same threshold shifts set both. A device with sensitivities 1.0 and -0.1 contributes 0.9 sigma to the period, not 1.005.
+     - high
+     - The ring's path sum adds each device's signed rise and fall sensitivities, slew terms included, before squaring, and sums the variances over devices. It is tested on a ring as well as on the chain.
+     - Not built yet (clover-sigma:ring-signed-sum). The rule stands in doc/design.rst.
+   * - 13
+     - CI compares the sigma tables of cells outside its sample with themselves, so stale LVF passes.
+     - high
+     - CI recomputes sigma at one fixed interior grid point of every arc of every cell and compares it with the committed entry.
+     - Not built yet (clover-sigma:ci-sigma-spot-check). Today CI rebuilds every built cell in full, so nothing is copied.
+   * - 14
+     - The 1 ps floor lets large relative sigma errors pass wherever sigma is below 6.7 ps, and an entry of zero passes below 1 ps.
+     - high
+     - One mid-table point per cell is also gated at 15% with no floor, on 1000 samples.
+     - Not built yet (clover-sigma:mid-table-gate). Run main-20261219 shows the case: many entries lie below 1 ps (see reports/first-cells.md).
+   * - 15
+     - Once a ring cell is left out for a miss, CI has no complete library to run the ring gates on.
+     - medium
+     - The main job also commits the unfiltered tables of the ring cells in a file marked as not for release, which CI's ring gates read.
+     - Not built yet (clover-sigma:ring-unfiltered-tables).

@@ -1,0 +1,433 @@
+import concurrent.futures
+import datetime
+import hashlib
+import os
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from clover_sigma import arcs, cli, header, kit, montecarlo, nominal, pool  # noqa: E402
+from clover_sigma.pool import Pool  # noqa: E402
+
+WORKERS = 2
+CORNER = "tt_025C_1v80"
+LIBRARY = "sky130_fd_sc_hd"
+BATCH_CELL = "clkinv_4"
+ERROR_CELLS = ("clkinv_4", "nand3_2")
+COPIES = (1, 10, 25, 50)
+STEPS = (25, 100, 250, 1000, 2500)
+REFERENCE_STEPS = 2500
+STEP_COPIES = (1, 50)         # batch sizes swept over the step limit
+LIMIT_PERCENT = 0.2           # step-limit error allowed against the reference, share of delay
+CHECK_STEPS = (2500, 10000)   # reruns of the worst point
+TIGHT = ".option reltol=1e-5"
+LOAD_COPIES = 50
+LOAD_COUNT = 3
+LOAD_COMMAND = "tran 2p 1n"
+SOURCES = ("clover_sigma/*.py", "decks/*", "config/*.toml")
+
+
+# PURE FUNCTIONS
+
+def relative_error(values, reference):
+    """|values - reference| / |reference|, elementwise; a zero reference gives inf."""
+    values, reference = np.asarray(values, float), np.asarray(reference, float)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        found = np.abs(values - reference) / np.abs(reference)
+    return np.where((reference == 0) & (values == reference), 0.0, found)
+
+
+def worst(errors):
+    """(largest error, its index) of an array of errors."""
+    errors = np.asarray(errors, float)
+    index = np.unravel_index(int(np.argmax(errors)), errors.shape)
+    return float(errors[index]), tuple(int(number) for number in index)
+
+
+def per_copy_transient(cpu, copies, segments, points):
+    return cpu / (copies * segments * points)
+
+
+def status_megabytes(text, key):
+    """A kB field of /proc/self/status, in MB."""
+    for line in text.split("\n"):
+        if line.startswith(f"{key}:"):
+            return int(line.split()[1]) / 1024
+    return float("nan")
+
+
+def with_option(text, option):
+    """The deck with one more control line just above its .end."""
+    head, found, tail = text.rpartition("\n.end")
+    if not found or tail.strip():
+        raise ValueError("the deck does not end in .end")
+    return f"{head}\n{option}\n.end{tail}"
+
+
+def markdown(headings, rows):
+    lines = ["| " + " | ".join(headings) + " |", "|" + "|".join("---" for _ in headings) + "|"]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def digest(root, patterns):
+    found = hashlib.sha1()
+    for pattern in patterns:
+        for path in sorted(root.glob(pattern)):
+            found.update(path.name.encode() + path.read_bytes())
+    return found.hexdigest()[:12]
+
+
+# WORKER SIDE
+
+def _status(key):
+    with open("/proc/self/status") as handle:
+        return status_megabytes(handle.read(), key)
+
+
+def timed_job(job):
+    """run_job and the worker's CPU seconds spent in it."""
+    start = time.process_time()
+    found = pool.run_job(job)
+    found["cpu"] = time.process_time() - start
+    return found
+
+
+def timed_loads(text, count, command):
+    """Time and resident memory of each of count loads of one deck, each reset once, run once and freed."""
+    engine = pool._ENGINE
+    rows = []
+    baseline = _status("VmRSS")
+    for number in range(count):
+        wall, cpu = time.perf_counter(), time.process_time()
+        engine.load(text, f"load {number}")
+        row = {"wall": time.perf_counter() - wall, "cpu": time.process_time() - cpu, "loaded": _status("VmRSS")}
+        try:
+            # the engine sets parameters with alterparam, which takes effect only through a reset
+            engine.command(f"alterparam cload={1e-15 * (number + 2):.9g}")
+            cpu = time.process_time()
+            engine.command("reset")
+            row["reset"] = time.process_time() - cpu
+            engine.run(command, f"load {number}")
+            row["ran"] = _status("VmRSS")
+        finally:
+            engine.free()
+        row["freed"], row["peak"] = _status("VmRSS"), _status("VmHWM")
+        rows.append(row)
+    return baseline, rows
+
+
+# DECKS
+
+def read_cells(libraries, cells):
+    found = {}
+    for library in libraries:
+        names = [cli.full_name(library, cell) for cell in cells]
+        read = header.read_header(kit.shipped_liberty(library, CORNER), names)
+        for cell in cells:
+            path = cli.netlist(library, cell, ROOT / "build/extracted")
+            found[library, cell] = {"header": read, "cell": read.cells[cli.full_name(library, cell)],
+                                    "text": path.read_text(), "path": str(path)}
+    return found
+
+
+def make_job(name, entry, models, section, seed, copies, points, engine, corner, steps=None, currents=False):
+    settings = dict(engine)
+    if steps:
+        settings["steps_per_half"] = steps
+    return nominal.job(name, entry["cell"], entry["header"], entry["text"], entry["path"], models, section, seed,
+                       copies, points, settings, corner, currents=currents)
+
+
+def ci_jobs(config, cells, folder):
+    """Round 0 of the CI stage as characterise builds it: {stage: [jobs]}."""
+    corner, engine = config["corner"][CORNER], config["engine"]
+    samples, subgrid = config["ci"]["samples"], config["sigma"]["subgrid"]
+    stages = {"nominal": [], "monte_carlo": []}
+    for library in config["library"]:
+        for cell_name in config["ci"]["cells"]:
+            entry = cells[library, cell_name]
+            read, cell, text, path = entry["header"], entry["cell"], entry["text"], entry["path"]
+            name = cli.full_name(library, cell_name)
+            slews, loads = nominal.axes(cell, read)
+            wanted = [(slew, load) for slew in slews for load in loads]
+            wanted += [(slew, load) for _, _, slew, load in nominal.test_points(slews, loads)]
+            points = [nominal.point_of(read, slew, load) for slew, load in wanted]
+            points = [point for number, point in enumerate(points) if point not in points[:number]]
+            models = kit.pruned_section(corner["nominal_section"], [(text, path)], folder)
+            stages["nominal"].append(make_job(f"{name}__nominal0", entry, models, corner["nominal_section"], 1, 1,
+                                              points, engine, corner, currents=True))
+            sigma_points = [nominal.point_of(read, slew, load) for slew in slews[[i - 1 for i in subgrid]]
+                            for load in loads[[i - 1 for i in subgrid]]]
+            mismatch = kit.pruned_section(corner["mismatch_section"], [(text, path)], folder)
+            size = montecarlo.batch_size(text, samples, engine["max_fets_per_deck"], path)
+            for batch, copies in montecarlo.batches(samples, size):
+                seed = montecarlo.seed(config["seeds"]["monte_carlo"], library, cell_name, batch)
+                stages["monte_carlo"].append(make_job(f"{name}__mc{batch:03d}", entry, mismatch,
+                                                      corner["mismatch_section"], seed, copies, sigma_points,
+                                                      engine, corner))
+    return stages
+
+
+def weight(job):
+    return job.copies * len(job.segments) * len(job.points) * (job.steps_per_half + 150)
+
+
+def run_all(tasks, folder):
+    """{key: result} of (key, function, arguments, weight) tasks, heaviest first, each in a fresh worker."""
+    runner = Pool(folder, 1, 1)
+    ordered = sorted(tasks, key=lambda task: -task[3])
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as executor:
+        futures = {key: executor.submit(runner.call, function, *arguments) for key, function, arguments, _ in ordered}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def place(cell, segment, point, edge):
+    slew, load = point
+    return (f"{cell} {segment.label}, input {'rise' if edge == 0 else 'fall'}, "
+            f"{slew * 1e9:.4g} ns, {load * 1e12:.4g} pF")
+
+
+# MAIN
+
+def main():
+    started = time.perf_counter()
+    now = datetime.datetime.now(datetime.timezone.utc)
+    run = f"bench-{now:%Y%m%d-%H%M}"
+    sources = digest(ROOT, SOURCES)
+    config = cli.load_config()
+    engine, corner = config["engine"], config["corner"][CORNER]
+    configured = engine["steps_per_half"]
+    folder = Path(tempfile.mkdtemp(prefix="clover-bench-"))
+    libraries = list(config["library"])
+    cells = read_cells(libraries, sorted(set(ERROR_CELLS) | set(config["ci"]["cells"]) | {BATCH_CELL}))
+    subgrid = config["sigma"]["subgrid"]
+    tasks = []
+
+    # batch size and step limit
+    batch = cells[LIBRARY, BATCH_CELL]
+    batch_points = nominal.points(batch["cell"], batch["header"], subgrid)
+    mismatch = kit.pruned_section(corner["mismatch_section"], [(batch["text"], batch["path"])], folder / "models")
+    seed = montecarlo.seed(config["seeds"]["monte_carlo"], LIBRARY, BATCH_CELL, 0)
+    pairs = sorted({(copies, configured) for copies in COPIES} | {(copies, steps) for copies in STEP_COPIES
+                                                                  for steps in STEPS})
+    for copies, steps in pairs:
+        job = make_job(f"cost-{copies}-{steps}", batch, mismatch, corner["mismatch_section"], seed, copies,
+                       batch_points, engine, corner, steps)
+        tasks.append((("cost", copies, steps), timed_job, (job,), weight(job)))
+
+    # step-limit error, hd on the whole kit grid and the others on the sigma subgrid
+    error_points, nominal_models = {}, {}
+    for library in libraries:
+        for cell_name in ERROR_CELLS:
+            entry = cells[library, cell_name]
+            models = kit.pruned_section(corner["nominal_section"], [(entry["text"], entry["path"])], folder / "models")
+            points = nominal.points(entry["cell"], entry["header"], None if library == LIBRARY else subgrid)
+            error_points[library, cell_name], nominal_models[library, cell_name] = points, models
+            for steps in STEPS:
+                job = make_job(f"error-{cell_name}-{steps}", entry, models, corner["nominal_section"], 1, 1, points,
+                               engine, corner, steps)
+                tasks.append((("error", library, cell_name, steps), timed_job, (job,), weight(job)))
+
+    # load time and memory, with and without bin pruning
+    load_decks = {"whole section": make_job("load-whole", batch, kit.section(corner["mismatch_section"]),
+                                            corner["mismatch_section"], seed, LOAD_COPIES, batch_points, engine,
+                                            corner),
+                  "pruned bins": make_job("load-pruned", batch, mismatch, corner["mismatch_section"], seed,
+                                          LOAD_COPIES, batch_points, engine, corner)}
+    for name, job in load_decks.items():
+        tasks.append((("load", name), timed_loads, (job.text, LOAD_COUNT, LOAD_COMMAND), 0))
+
+    # CI stage, round 0, without the result cache
+    stages = ci_jobs(config, cells, folder / "models")
+    for stage, jobs in stages.items():
+        for job in jobs:
+            tasks.append((("ci", stage, job.name), timed_job, (job,), weight(job)))
+
+    results = run_all(tasks, folder / "run")
+
+    # worst delay of each cell at the configured limit, rerun finer and with tight tolerance
+    errors, checks = {}, []
+    for library in libraries:
+        for cell_name in ERROR_CELLS:
+            reference = results["error", library, cell_name, REFERENCE_STEPS]["delay"][0]
+            for steps in STEPS:
+                found = results["error", library, cell_name, steps]
+                errors[library, cell_name, steps] = relative_error(found["delay"][0], reference)
+            largest, (segment, edge, point) = worst(errors[library, cell_name, configured])
+            checks.append((library, cell_name, segment, edge, point))
+    check_tasks = []
+    for library, cell_name, segment, edge, point in checks:
+        entry = cells[library, cell_name]
+        chosen = [error_points[library, cell_name][point]]
+        for steps in (configured,) + CHECK_STEPS:
+            for option in ("", TIGHT):
+                job = make_job(f"check-{cell_name}-{steps}{'-tight' if option else ''}", entry, nominal_models[library, cell_name],
+                               corner["nominal_section"], 1, 1, chosen, engine, corner, steps)
+                if option:
+                    job.text = with_option(job.text, option)
+                check_tasks.append((("check", library, cell_name, steps, option), timed_job, (job,), weight(job)))
+    results |= run_all(check_tasks, folder / "run")
+    elapsed = time.perf_counter() - started
+    changed = digest(ROOT, SOURCES) != sources
+
+    # REPORT
+    print(f"# Benchmark {run}")
+    print()
+    print(f"Run {run}: `python3 tests/bench/bench.py` on {now:%Y-%m-%d} at {now:%H:%M} UTC, "
+          f"{os.cpu_count()}-core machine, {WORKERS} worker processes, {elapsed:.0f} s wall, engine sources "
+          f"{sources} (sha1 of {', '.join(SOURCES)}). CPU is time.process_time in the worker around run_job, "
+          f"which holds the deck load, every reset and transient, and the measurement. Every deck runs in a "
+          f"fresh worker without the result cache.")
+    if changed:
+        print()
+        print("The engine sources changed while this run was going, so its figures mix two versions.")
+    print()
+
+    print("## Copy-transient cost against batch size")
+    print()
+    print(f"{BATCH_CELL} of {LIBRARY}, section {corner['mismatch_section']} with pruned bins, "
+          f"steps_per_half {configured}, {len(batch_points)} points of the sigma subgrid.")
+    print()
+    rows = []
+    for copies in COPIES:
+        found = results["cost", copies, configured]
+        rows.append((copies, copies * len(batch_points), f"{found['cpu']:.2f}",
+                     f"{1e3 * per_copy_transient(found['cpu'], copies, 1, len(batch_points)):.1f}",
+                     f"{found['megabytes']:.0f}"))
+    print(markdown(("Copies per deck", "Copy-transients", "Deck CPU (s)", "CPU per copy-transient (ms)",
+                    "Worker RSS after deck (MB)"), rows))
+    print()
+
+    print("## Copy-transient cost against step limit")
+    print()
+    print("Same decks as above. The maximum time step is thalf / steps_per_half, and a window is two halves.")
+    print()
+    rows = []
+    for steps in STEPS:
+        row = [steps, f"1/{2 * steps}"]
+        for copies in STEP_COPIES:
+            found, base = results["cost", copies, steps], results["cost", copies, configured]
+            row += [f"{1e3 * per_copy_transient(found['cpu'], copies, 1, len(batch_points)):.1f}",
+                    f"{found['cpu'] / base['cpu']:.2f}"]
+        rows.append(row)
+    headings = ["steps_per_half", "Max step (of window)"]
+    for copies in STEP_COPIES:
+        headings += [f"{copies} cop{'y' if copies == 1 else 'ies'}: CPU per copy-transient (ms)",
+                     f"against {configured}"]
+    print(markdown(headings, rows))
+    print()
+
+    print(f"## Step-limit error against steps_per_half = {REFERENCE_STEPS}")
+    print()
+    print(f"One copy, section {corner['nominal_section']}, every side state and both edges. {LIBRARY} runs the "
+          f"whole kit grid, the other libraries the sigma subgrid {subgrid}. The error is |delay - reference| / "
+          f"|reference| and the bound is {LIMIT_PERCENT}%.")
+    print()
+    rows, summary = [], {}
+    for steps in STEPS:
+        if steps == REFERENCE_STEPS:
+            continue
+        for library in libraries:
+            for cell_name in ERROR_CELLS:
+                found = results["error", library, cell_name, steps]
+                reference = results["error", library, cell_name, REFERENCE_STEPS]
+                points = error_points[library, cell_name]
+                segments = arcs.segments(cells[library, cell_name]["cell"])
+                largest, (segment, edge, point) = worst(errors[library, cell_name, steps])
+                at = (segment, edge, point)
+                where = place(cell_name, segments[segment], points[point], edge)
+                over = int(np.sum(errors[library, cell_name, steps] > LIMIT_PERCENT / 100))
+                transition = worst(relative_error(found["transition"][0], reference["transition"][0]))[0]
+                shifted = int(np.sum(found["thalf"] != reference["thalf"]))
+                rows.append((steps, library, cell_name, len(points), f"{100 * largest:.3f}",
+                             f"{abs(found['delay'][0][at] - reference['delay'][0][at]) * 1e12:.3f}",
+                             f"{reference['delay'][0][at] * 1e12:.2f}", where,
+                             f"{over} of {errors[library, cell_name, steps].size}", f"{100 * transition:.3f}", shifted))
+                summary.setdefault(steps, []).append((largest, over, library, where))
+    print(markdown(("steps_per_half", "Library", "Cell", "Points", "Worst delay error (%)", "Its error (ps)",
+                    "Reference delay (ps)", "Where", "Delays over bound", "Worst transition error (%)",
+                    "Runs with another thalf"), rows))
+    print()
+    largest, over, library, where = max(summary[configured], key=lambda item: item[0])
+    total = sum(item[1] for item in summary[configured])
+    verdict = "meets" if largest <= LIMIT_PERCENT / 100 else "does not meet"
+    print(f"The configured steps_per_half = {configured} {verdict} the {LIMIT_PERCENT}% bound against the "
+          f"{REFERENCE_STEPS} reference: worst {100 * largest:.3f}% ({library}, {where}), {total} delays over "
+          f"the bound.")
+    passing = [steps for steps in sorted(summary) if max(item[0] for item in summary[steps]) <= LIMIT_PERCENT / 100]
+    print(f"Step limits of the sweep that meet the bound at every point: {passing or 'none'}.")
+    print()
+
+    print("### Worst points rerun")
+    print()
+    print(f"The worst delay of each cell at steps_per_half = {configured}, rerun alone at finer limits, with "
+          f"ngspice's default tolerances and with '{TIGHT}'. Delays in ps.")
+    print()
+    rows = []
+    for library, cell_name, segment, edge, point in checks:
+        segments = arcs.segments(cells[library, cell_name]["cell"])
+        row = [library, place(cell_name, segments[segment], error_points[library, cell_name][point], edge)]
+        row.append(f"{results['error', library, cell_name, REFERENCE_STEPS]['delay'][0][segment, edge, point] * 1e12:.4f}")
+        for steps in (configured,) + CHECK_STEPS:
+            for option in ("", TIGHT):
+                row.append(f"{results['check', library, cell_name, steps, option]['delay'][0][segment, edge, 0] * 1e12:.4f}")
+        tight = results["check", library, cell_name, CHECK_STEPS[-1], TIGHT]["delay"][0][segment, edge, 0]
+        plain = results["check", library, cell_name, configured, ""]["delay"][0][segment, edge, 0]
+        reference = results["error", library, cell_name, REFERENCE_STEPS]["delay"][0][segment, edge, point]
+        row += [f"{100 * float(relative_error(reference, tight)):.3f}", f"{100 * float(relative_error(plain, tight)):.3f}"]
+        rows.append(row)
+    headings = ["Library", "Where", f"Sweep, {REFERENCE_STEPS}"]
+    for steps in (configured,) + CHECK_STEPS:
+        headings += [f"{steps}", f"{steps}, reltol 1e-5"]
+    headings += [f"{REFERENCE_STEPS} against {CHECK_STEPS[-1]}, reltol 1e-5 (%)",
+                 f"{configured} against {CHECK_STEPS[-1]}, reltol 1e-5 (%)"]
+    print(markdown(headings, rows))
+    print()
+
+    print("## Deck load time and memory")
+    print()
+    print(f"{LOAD_COPIES}-copy {BATCH_CELL} deck of {LIBRARY}, section {corner['mismatch_section']}, loaded "
+          f"{LOAD_COUNT} times in one fresh worker. Each load is given one alterparam and reset, as every transient "
+          f"of the engine is, then run with '{LOAD_COMMAND}' and freed.")
+    print()
+    rows = []
+    for name in load_decks:
+        baseline, found = results["load", name]
+        for number in (0, len(found) - 1):
+            row = found[number]
+            rows.append((name, number + 1, f"{row['wall']:.2f}", f"{row['cpu']:.2f}", f"{row['reset']:.2f}",
+                         f"{baseline:.0f}", f"{row['loaded']:.0f}", f"{row['ran']:.0f}", f"{row['freed']:.0f}",
+                         f"{row['peak']:.0f}"))
+    print(markdown(("Models", "Load", "Load wall (s)", "Load CPU (s)", "Reset CPU (s)", "RSS before (MB)",
+                    "RSS loaded (MB)", "RSS after run (MB)", "RSS freed (MB)", "Peak RSS (MB)"), rows))
+    print()
+
+    print("## CI stage")
+    print()
+    print(f"Round 0 of `python3 -m clover_sigma lib --stage ci`, built as characterise builds it "
+          f"({config['ci']['samples']} samples). Refinement rounds add points only where a table misses, "
+          f"so they are not part of this figure.")
+    print()
+    rows, total, longest = [], 0.0, 0.0
+    for stage, jobs in stages.items():
+        cpu = [results["ci", stage, job.name]["cpu"] for job in jobs]
+        count = sum(job.copies * len(job.segments) * len(job.points) for job in jobs)
+        total, longest = total + sum(cpu), max(longest, max(cpu))
+        rows.append((stage, len(jobs), count, f"{sum(cpu):.0f}", f"{1e3 * sum(cpu) / count:.1f}", f"{max(cpu):.0f}"))
+    print(markdown(("Stage", "Decks", "Copy-transients", "CPU (s)", "CPU per copy-transient (ms)",
+                    "Longest deck CPU (s)"), rows))
+    print()
+    print(f"Round 0 in all: {total:.0f} CPU s, so at least {max(total / WORKERS, longest):.0f} s wall on "
+          f"{WORKERS} workers.")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,37 @@
+# clover-sigma
+
+clover-sigma characterises sky130 standard cells under the kit's local mismatch model and writes Liberty files that carry LVF sigma tables (`ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`) beside the nominal NLDM tables. Every number in a written library comes from our own ngspice runs. The kit's shipped Liberty is read for its header and cell structure only.
+
+The cells are simulated on the netlists that `signoff extract` gives from the kit layout (parasitics "c"), with the kit's `tt` section for nominal tables and `tt_mm` for Monte Carlo. libngspice is driven through ctypes, one worker process per core, each with its own run folder under build/run.
+
+## Commands
+
+Both commands set up what they need (`pip install -e ".[test]"`) and run on a fresh machine that has the tools below.
+
+| command | does |
+|---|---|
+| `make lib` | the main job: both libraries at tt_025C_1v80 with 200 Monte Carlo samples into build/lib, copies under liberty/, `signoff run` on both, and reports/first-cells.md |
+| `make check` | unit tests, the CI sample (50 samples), `signoff run` on both libraries, then the open items of signoff/pending; .ci/run calls it |
+
+`make bench` runs the benchmark behind reports/benchmark.md. `WORKERS=N` sets the worker count (default: every core).
+
+## Tools
+
+The project needs `signoff`, the sign-off command of this machine, and ngspice 45 with libngspice, OpenSTA (`sta`) and Yosys on PATH, with the sky130A and sky130_fd_sc_hdll kits under $PDK_ROOT. `signoff run signoff/NAME.toml` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Layout
+
+| path | contents |
+|---|---|
+| clover_sigma/ | the package: kit, ngspice, pool, header, arcs, deck, measure, nominal, montecarlo, interpolate, liberty, report, cli |
+| decks/ | SPICE deck templates |
+| config/ | libraries, cells, the CI sample, seeds, sample counts, engine limits, the CI budget table |
+| signoff/ | signoff configurations, the locked limits, and pending |
+| liberty/ | libraries from the last `make lib`, generated |
+| reports/ | short reports, each naming its run |
+| doc/ | design notes and the design review table |
+| tests/ | unit tests; tests/cases holds our own inputs, tests/fixtures files taken from elsewhere, tests/faults planted patches, tests/bench the benchmark |
+
+## Status
+
+clkinv_4 and nand3_2 of both libraries are characterised at tt_025C_1v80. Every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints.
