@@ -143,7 +143,7 @@ def pruned_section(name, netlists, folder):
             used.setdefault(device.model, set()).add((device.width, device.length))
     lines = section(name)
     key = hashlib.sha1(repr(sorted((k, sorted(v)) for k, v in used.items())).encode()).hexdigest()[:12]
-    folder = Path(folder) / f"models-{key}"
+    folder = Path(folder).resolve() / f"models-{key}"
     out = []
     for line in lines:
         if line.startswith(".include") and line.endswith("continuous/models_fet.spice"):

@@ -33,10 +33,12 @@ class Job:
     steps_per_half: int
     retries: int
     currents: bool = False
+    alters: tuple = ()       # alter commands, given again after every reset because reset undoes them
 
     @property
     def key(self):
-        text = json.dumps([self.text, self.points, self.steps_per_half, self.settle, self.retries, repr(self.thresholds)])
+        text = json.dumps([self.text, self.points, self.steps_per_half, self.settle, self.retries, repr(self.thresholds),
+                           list(self.alters)])
         return hashlib.sha1(text.encode()).hexdigest()[:20]
 
 
@@ -126,6 +128,8 @@ def run_job(job):
                     for name, value in values.items():
                         engine.command(f"alterparam {name}={value:.9g}")
                     engine.command("reset")
+                    for alter in job.alters:
+                        engine.command(alter)
                     engine.run(f"tran {thalf / job.steps_per_half:.6g} {job.lead + 2 * thalf:.6g}",
                                _where(job, point=point, segment=segment))
                     try:

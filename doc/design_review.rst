@@ -73,7 +73,7 @@ signoff/pending. Rows 12 to 15 are the cases of the second review of the plan.
      - Ring sigma sum treats a cell's rise and fall delays as independent, though the same threshold shifts set both. A device with sensitivities 1.0 and -0.1 contributes 0.9 sigma to the period, not 1.005.
      - high
      - The ring's path sum adds each device's signed rise and fall sensitivities, slew terms included, before squaring, and sums the variances over devices. It is tested on a ring as well as on the chain.
-     - Not built yet (clover-sigma:ring-signed-sum). The rule stands in doc/design.rst.
+     - Not built yet (clover-sigma:ring-signed-sum). The rule stands in doc/design.rst. Run threshold-shift-20261219 shows the case (see below).
    * - 13
      - CI compares the sigma tables of cells outside its sample with themselves, so stale LVF passes.
      - high
@@ -83,9 +83,46 @@ signoff/pending. Rows 12 to 15 are the cases of the second review of the plan.
      - The 1 ps floor lets large relative sigma errors pass wherever sigma is below 6.7 ps, and an entry of zero passes below 1 ps.
      - high
      - One mid-table point per cell is also gated at 15% with no floor, on 1000 samples.
-     - Not built yet (clover-sigma:mid-table-gate). Run main-20261219 shows the case: many entries lie below 1 ps (see reports/first-cells.md).
+     - Not built yet (clover-sigma:mid-table-gate). Run main-20261219-2213 shows the case: many entries lie below 1 ps (see reports/first-cells.md).
    * - 15
      - Once a ring cell is left out for a miss, CI has no complete library to run the ring gates on.
      - medium
      - The main job also commits the unfiltered tables of the ring cells in a file marked as not for release, which CI's ring gates read.
      - Not built yet (clover-sigma:ring-unfiltered-tables).
+
+Case 12 in one short run
+------------------------
+
+Run threshold-shift-20261219 (``python3 tests/bench/threshold_shift.py``, section tt) moved the delvto of the
+four NMOS of sky130_fd_sc_hd__clkinv_4 by +10 mV and measured both delays at four points of its grid. With a
+slow input the rise delay moves against the fall delay, by up to 0.43 of it, so the case holds. With a fast input
+both move the same way and the rise term is small.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input transition (ns)
+     - Load (pF)
+     - Change of cell_fall (ps)
+     - Change of cell_rise (ps)
+     - Rise over fall
+   * - 0.01
+     - 0.0005
+     - +0.224
+     - +0.021
+     - +0.096
+   * - 0.122474
+     - 0.0197837
+     - +1.299
+     - +0.018
+     - +0.014
+   * - 1.5
+     - 0.0005
+     - +10.567
+     - -4.500
+     - -0.426
+   * - 1.5
+     - 0.0197837
+     - +12.821
+     - -2.035
+     - -0.159

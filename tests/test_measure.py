@@ -102,3 +102,31 @@ def test_unsettled_output_is_told_apart():
     with pytest.raises(measure.Unsettled):
         measure.settled(time, volts, 0.5e-9, 1.8, 1.8, "w")
     measure.settled(time, volts, 0.5e-9, 1.0, 1.8, "w")
+
+
+def test_rc_stage_capacitance_is_its_load(tmp_path, root):
+    # all the charge of an edge goes through the resistor into the load, so the pin takes exactly the load
+    header = made_header(1.0)
+    cell = made_cell("rc_stage", ["A"], "A", [("A", "positive_unate", "")], [SLEW_NS], [LOAD_PF])
+    netlist = (root / "tests/cases/rc_stage.spice").read_text()
+    job = nominal.job("rc", cell, header, netlist, "rc_stage.spice", [], "none", 1, 1, nominal.points(cell, header),
+                      SETTINGS, {"vdd": 1.8, "temp": 25}, currents=True)
+    pool = Pool(tmp_path / "run", 1, 4, tmp_path / "cache")
+    try:
+        found = pool.run([job])["rc"]
+    finally:
+        pool.close()
+    result = nominal.tables(cell, header, job.segments, [SLEW_NS], [LOAD_PF], nominal.by_point(found, job.points))
+    assert result.capacitance["A"]["rise"] == pytest.approx(LOAD_PF, rel=0.01)
+    assert result.capacitance["A"]["fall"] == pytest.approx(LOAD_PF, rel=0.01)
+
+
+@pytest.mark.parametrize("volts, settled", [(1.8 * 0.979, False), (1.8 * 0.981, True), (1.8 * 1.021, False)])
+def test_settling_bound_is_two_percent_of_the_supply(volts, settled):
+    time = np.linspace(0, 1e-9, 11)
+    wave = np.full(11, volts)
+    if settled:
+        measure.settled(time, wave, 0.5e-9, 1.8, 1.8, "w")
+    else:
+        with pytest.raises(measure.Unsettled):
+            measure.settled(time, wave, 0.5e-9, 1.8, 1.8, "w")

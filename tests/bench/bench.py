@@ -26,8 +26,8 @@ STEPS = (25, 100, 250, 1000, 2500)
 REFERENCE_STEPS = 2500
 STEP_COPIES = (1, 50)         # batch sizes swept over the step limit
 LIMIT_PERCENT = 0.2           # step-limit error allowed against the reference, share of delay
-CHECK_STEPS = (2500, 10000)   # reruns of the worst point
-TIGHT = ".option reltol=1e-5"
+CHECK_STEPS = 10000           # rerun of the worst points
+TIGHT = ".option reltol=1e-5"  # ngspice defaults to 1e-3
 LOAD_COPIES = 50
 LOAD_COUNT = 3
 LOAD_COMMAND = "tran 2p 1n"
@@ -197,110 +197,45 @@ def place(cell, segment, point, edge):
 
 # MAIN
 
-def main():
-    started = time.perf_counter()
-    now = datetime.datetime.now(datetime.timezone.utc)
-    run = f"bench-{now:%Y%m%d-%H%M}"
-    sources = digest(ROOT, SOURCES)
-    config = cli.load_config()
-    engine, corner = config["engine"], config["corner"][CORNER]
+def cost_tasks(batch, models, seed, points, engine, corner):
     configured = engine["steps_per_half"]
-    folder = Path(tempfile.mkdtemp(prefix="clover-bench-"))
-    libraries = list(config["library"])
-    cells = read_cells(libraries, sorted(set(ERROR_CELLS) | set(config["ci"]["cells"]) | {BATCH_CELL}))
-    subgrid = config["sigma"]["subgrid"]
+    pairs = {(copies, configured) for copies in COPIES} | {(copies, steps) for copies in STEP_COPIES for steps in STEPS}
     tasks = []
-
-    # batch size and step limit
-    batch = cells[LIBRARY, BATCH_CELL]
-    batch_points = nominal.points(batch["cell"], batch["header"], subgrid)
-    mismatch = kit.pruned_section(corner["mismatch_section"], [(batch["text"], batch["path"])], folder / "models")
-    seed = montecarlo.seed(config["seeds"]["monte_carlo"], LIBRARY, BATCH_CELL, 0)
-    pairs = sorted({(copies, configured) for copies in COPIES} | {(copies, steps) for copies in STEP_COPIES
-                                                                  for steps in STEPS})
-    for copies, steps in pairs:
-        job = make_job(f"cost-{copies}-{steps}", batch, mismatch, corner["mismatch_section"], seed, copies,
-                       batch_points, engine, corner, steps)
+    for copies, steps in sorted(pairs):
+        job = make_job(f"cost-{copies}-{steps}", batch, models, corner["mismatch_section"], seed, copies, points,
+                       engine, corner, steps)
         tasks.append((("cost", copies, steps), timed_job, (job,), weight(job)))
+    return tasks
 
-    # step-limit error, hd on the whole kit grid and the others on the sigma subgrid
-    error_points, nominal_models = {}, {}
-    for library in libraries:
-        for cell_name in ERROR_CELLS:
-            entry = cells[library, cell_name]
-            models = kit.pruned_section(corner["nominal_section"], [(entry["text"], entry["path"])], folder / "models")
-            points = nominal.points(entry["cell"], entry["header"], None if library == LIBRARY else subgrid)
-            error_points[library, cell_name], nominal_models[library, cell_name] = points, models
-            for steps in STEPS:
-                job = make_job(f"error-{cell_name}-{steps}", entry, models, corner["nominal_section"], 1, 1, points,
-                               engine, corner, steps)
-                tasks.append((("error", library, cell_name, steps), timed_job, (job,), weight(job)))
 
-    # load time and memory, with and without bin pruning
-    load_decks = {"whole section": make_job("load-whole", batch, kit.section(corner["mismatch_section"]),
-                                            corner["mismatch_section"], seed, LOAD_COPIES, batch_points, engine,
-                                            corner),
-                  "pruned bins": make_job("load-pruned", batch, mismatch, corner["mismatch_section"], seed,
-                                          LOAD_COPIES, batch_points, engine, corner)}
-    for name, job in load_decks.items():
-        tasks.append((("load", name), timed_loads, (job.text, LOAD_COUNT, LOAD_COMMAND), 0))
+def error_tasks(entry, key, models, points, engine, corner):
+    """The step sweep of one cell, and the reference again with tight tolerance."""
+    tasks = []
+    for steps, option in [(steps, "") for steps in STEPS] + [(REFERENCE_STEPS, TIGHT)]:
+        job = make_job(f"error-{key[1]}-{steps}{'-tight' if option else ''}", entry, models, corner["nominal_section"],
+                       1, 1, points, engine, corner, steps)
+        if option:
+            job.text = with_option(job.text, option)
+        tasks.append((("error", *key, steps, option), timed_job, (job,), weight(job)))
+    return tasks
 
-    # CI stage, round 0, without the result cache
-    stages = ci_jobs(config, cells, folder / "models")
-    for stage, jobs in stages.items():
-        for job in jobs:
-            tasks.append((("ci", stage, job.name), timed_job, (job,), weight(job)))
 
-    results = run_all(tasks, folder / "run")
+def delay_errors(results, key, steps, option=""):
+    reference = results[("error", *key, REFERENCE_STEPS, option)]["delay"][0]
+    return relative_error(results[("error", *key, steps, "")]["delay"][0], reference)
 
-    # worst delay of each cell at the configured limit, rerun finer and with tight tolerance
-    errors, checks = {}, []
-    for library in libraries:
-        for cell_name in ERROR_CELLS:
-            reference = results["error", library, cell_name, REFERENCE_STEPS]["delay"][0]
-            for steps in STEPS:
-                found = results["error", library, cell_name, steps]
-                errors[library, cell_name, steps] = relative_error(found["delay"][0], reference)
-            largest, (segment, edge, point) = worst(errors[library, cell_name, configured])
-            checks.append((library, cell_name, segment, edge, point))
-    check_tasks = []
-    for library, cell_name, segment, edge, point in checks:
-        entry = cells[library, cell_name]
-        chosen = [error_points[library, cell_name][point]]
-        for steps in (configured,) + CHECK_STEPS:
-            for option in ("", TIGHT):
-                job = make_job(f"check-{cell_name}-{steps}{'-tight' if option else ''}", entry, nominal_models[library, cell_name],
-                               corner["nominal_section"], 1, 1, chosen, engine, corner, steps)
-                if option:
-                    job.text = with_option(job.text, option)
-                check_tasks.append((("check", library, cell_name, steps, option), timed_job, (job,), weight(job)))
-    results |= run_all(check_tasks, folder / "run")
-    elapsed = time.perf_counter() - started
-    changed = digest(ROOT, SOURCES) != sources
 
-    # REPORT
-    print(f"# Benchmark {run}")
-    print()
-    print(f"Run {run}: `python3 tests/bench/bench.py` on {now:%Y-%m-%d} at {now:%H:%M} UTC, "
-          f"{os.cpu_count()}-core machine, {WORKERS} worker processes, {elapsed:.0f} s wall, engine sources "
-          f"{sources} (sha1 of {', '.join(SOURCES)}). CPU is time.process_time in the worker around run_job, "
-          f"which holds the deck load, every reset and transient, and the measurement. Every deck runs in a "
-          f"fresh worker without the result cache.")
-    if changed:
-        print()
-        print("The engine sources changed while this run was going, so its figures mix two versions.")
-    print()
-
+def print_costs(results, points, configured, corner):
     print("## Copy-transient cost against batch size")
     print()
     print(f"{BATCH_CELL} of {LIBRARY}, section {corner['mismatch_section']} with pruned bins, "
-          f"steps_per_half {configured}, {len(batch_points)} points of the sigma subgrid.")
+          f"steps_per_half {configured}, {len(points)} points of the sigma subgrid.")
     print()
     rows = []
     for copies in COPIES:
         found = results["cost", copies, configured]
-        rows.append((copies, copies * len(batch_points), f"{found['cpu']:.2f}",
-                     f"{1e3 * per_copy_transient(found['cpu'], copies, 1, len(batch_points)):.1f}",
+        rows.append((copies, copies * len(points), f"{found['cpu']:.2f}",
+                     f"{1e3 * per_copy_transient(found['cpu'], copies, 1, len(points)):.1f}",
                      f"{found['megabytes']:.0f}"))
     print(markdown(("Copies per deck", "Copy-transients", "Deck CPU (s)", "CPU per copy-transient (ms)",
                     "Worker RSS after deck (MB)"), rows))
@@ -315,7 +250,7 @@ def main():
         row = [steps, f"1/{2 * steps}"]
         for copies in STEP_COPIES:
             found, base = results["cost", copies, steps], results["cost", copies, configured]
-            row += [f"{1e3 * per_copy_transient(found['cpu'], copies, 1, len(batch_points)):.1f}",
+            row += [f"{1e3 * per_copy_transient(found['cpu'], copies, 1, len(points)):.1f}",
                     f"{found['cpu'] / base['cpu']:.2f}"]
         rows.append(row)
     headings = ["steps_per_half", "Max step (of window)"]
@@ -325,81 +260,84 @@ def main():
     print(markdown(headings, rows))
     print()
 
+
+def print_errors(results, cells, error_points, checks, configured, subgrid, corner):
+    bound = LIMIT_PERCENT / 100
+    keys = list(error_points)
     print(f"## Step-limit error against steps_per_half = {REFERENCE_STEPS}")
     print()
     print(f"One copy, section {corner['nominal_section']}, every side state and both edges. {LIBRARY} runs the "
           f"whole kit grid, the other libraries the sigma subgrid {subgrid}. The error is |delay - reference| / "
-          f"|reference| and the bound is {LIMIT_PERCENT}%.")
+          f"|reference| and the bound is {LIMIT_PERCENT}%. The reference runs with ngspice's default tolerances, "
+          f"and again with '{TIGHT}'.")
     print()
     rows, summary = [], {}
     for steps in STEPS:
         if steps == REFERENCE_STEPS:
             continue
-        for library in libraries:
-            for cell_name in ERROR_CELLS:
-                found = results["error", library, cell_name, steps]
-                reference = results["error", library, cell_name, REFERENCE_STEPS]
-                points = error_points[library, cell_name]
-                segments = arcs.segments(cells[library, cell_name]["cell"])
-                largest, (segment, edge, point) = worst(errors[library, cell_name, steps])
-                at = (segment, edge, point)
+        for key in keys:
+            library, cell_name = key
+            points, segments = error_points[key], arcs.segments(cells[key]["cell"])
+            row = [steps, library, cell_name, len(points)]
+            for option in ("", TIGHT):
+                errors = delay_errors(results, key, steps, option)
+                largest, (segment, edge, point) = worst(errors)
+                over = int(np.sum(errors > bound))
+                row += [f"{100 * largest:.3f}", place(cell_name, segments[segment], points[point], edge),
+                        f"{over} of {errors.size}"]
                 where = place(cell_name, segments[segment], points[point], edge)
-                over = int(np.sum(errors[library, cell_name, steps] > LIMIT_PERCENT / 100))
-                transition = worst(relative_error(found["transition"][0], reference["transition"][0]))[0]
-                shifted = int(np.sum(found["thalf"] != reference["thalf"]))
-                rows.append((steps, library, cell_name, len(points), f"{100 * largest:.3f}",
-                             f"{abs(found['delay'][0][at] - reference['delay'][0][at]) * 1e12:.3f}",
-                             f"{reference['delay'][0][at] * 1e12:.2f}", where,
-                             f"{over} of {errors[library, cell_name, steps].size}", f"{100 * transition:.3f}", shifted))
-                summary.setdefault(steps, []).append((largest, over, library, where))
-    print(markdown(("steps_per_half", "Library", "Cell", "Points", "Worst delay error (%)", "Its error (ps)",
-                    "Reference delay (ps)", "Where", "Delays over bound", "Worst transition error (%)",
-                    "Runs with another thalf"), rows))
+                summary.setdefault((steps, option), []).append((largest, over, library, where))
+            rows.append(row)
+    print(markdown(("steps_per_half", "Library", "Cell", "Points", "Worst error (%)", "Where", "Over bound",
+                    "Worst against tight (%)", "Where", "Over bound"), rows))
     print()
-    largest, over, library, where = max(summary[configured], key=lambda item: item[0])
-    total = sum(item[1] for item in summary[configured])
-    verdict = "meets" if largest <= LIMIT_PERCENT / 100 else "does not meet"
-    print(f"The configured steps_per_half = {configured} {verdict} the {LIMIT_PERCENT}% bound against the "
-          f"{REFERENCE_STEPS} reference: worst {100 * largest:.3f}% ({library}, {where}), {total} delays over "
-          f"the bound.")
-    passing = [steps for steps in sorted(summary) if max(item[0] for item in summary[steps]) <= LIMIT_PERCENT / 100]
-    print(f"Step limits of the sweep that meet the bound at every point: {passing or 'none'}.")
-    print()
+    for option, name in (("", f"the {REFERENCE_STEPS} reference"),
+                         (TIGHT, f"the {REFERENCE_STEPS} reference with tight tolerance")):
+        largest, _, library, where = max(summary[configured, option], key=lambda item: item[0])
+        total = sum(item[1] for item in summary[configured, option])
+        verdict = "meets" if largest <= bound else "does not meet"
+        passing = [steps for steps, other in sorted(summary) if other == option
+                   and max(item[0] for item in summary[steps, option]) <= bound]
+        print(f"Against {name}, the configured steps_per_half = {configured} {verdict} the {LIMIT_PERCENT}% bound: "
+              f"worst {100 * largest:.3f}% ({library}, {where}), {total} delays over the bound. "
+              f"Step limits of the sweep that meet it at every point: {', '.join(map(str, passing)) or 'none'}.")
+        print()
 
-    print("### Worst points rerun")
+    print("### The reference itself")
     print()
-    print(f"The worst delay of each cell at steps_per_half = {configured}, rerun alone at finer limits, with "
-          f"ngspice's default tolerances and with '{TIGHT}'. Delays in ps.")
+    print(f"The worst delays of each cell at steps_per_half = {configured} against either reference, rerun alone "
+          f"at {CHECK_STEPS}. Delays in ps.")
     print()
     rows = []
-    for library, cell_name, segment, edge, point in checks:
-        segments = arcs.segments(cells[library, cell_name]["cell"])
-        row = [library, place(cell_name, segments[segment], error_points[library, cell_name][point], edge)]
-        row.append(f"{results['error', library, cell_name, REFERENCE_STEPS]['delay'][0][segment, edge, point] * 1e12:.4f}")
-        for steps in (configured,) + CHECK_STEPS:
-            for option in ("", TIGHT):
-                row.append(f"{results['check', library, cell_name, steps, option]['delay'][0][segment, edge, 0] * 1e12:.4f}")
-        tight = results["check", library, cell_name, CHECK_STEPS[-1], TIGHT]["delay"][0][segment, edge, 0]
-        plain = results["check", library, cell_name, configured, ""]["delay"][0][segment, edge, 0]
-        reference = results["error", library, cell_name, REFERENCE_STEPS]["delay"][0][segment, edge, point]
-        row += [f"{100 * float(relative_error(reference, tight)):.3f}", f"{100 * float(relative_error(plain, tight)):.3f}"]
-        rows.append(row)
-    headings = ["Library", "Where", f"Sweep, {REFERENCE_STEPS}"]
-    for steps in (configured,) + CHECK_STEPS:
-        headings += [f"{steps}", f"{steps}, reltol 1e-5"]
-    headings += [f"{REFERENCE_STEPS} against {CHECK_STEPS[-1]}, reltol 1e-5 (%)",
-                 f"{configured} against {CHECK_STEPS[-1]}, reltol 1e-5 (%)"]
-    print(markdown(headings, rows))
+    for (library, cell_name, segment, edge, point) in checks:
+        key = (library, cell_name)
+        segments = arcs.segments(cells[key]["cell"])
+        values = [results[("error", *key, configured, "")]["delay"][0][segment, edge, point],
+                  results[("error", *key, REFERENCE_STEPS, "")]["delay"][0][segment, edge, point],
+                  results[("check", *key, point, "")]["delay"][0][segment, edge, 0],
+                  results[("error", *key, REFERENCE_STEPS, TIGHT)]["delay"][0][segment, edge, point],
+                  results[("check", *key, point, TIGHT)]["delay"][0][segment, edge, 0]]
+        finest = values[-1]
+        rows.append([library, place(cell_name, segments[segment], error_points[key][point], edge)]
+                    + [f"{value * 1e12:.4f}" for value in values]
+                    + [f"{100 * float(relative_error(values[1], finest)):.3f}",
+                       f"{100 * float(relative_error(values[0], finest)):.3f}"])
+    print(markdown(("Library", "Where", f"{configured}", f"{REFERENCE_STEPS}", f"{CHECK_STEPS}",
+                    f"{REFERENCE_STEPS}, tight", f"{CHECK_STEPS}, tight",
+                    f"{REFERENCE_STEPS} against {CHECK_STEPS} tight (%)",
+                    f"{configured} against {CHECK_STEPS} tight (%)"), rows))
     print()
 
+
+def print_loads(results, names, corner):
     print("## Deck load time and memory")
     print()
     print(f"{LOAD_COPIES}-copy {BATCH_CELL} deck of {LIBRARY}, section {corner['mismatch_section']}, loaded "
-          f"{LOAD_COUNT} times in one fresh worker. Each load is given one alterparam and reset, as every transient "
-          f"of the engine is, then run with '{LOAD_COMMAND}' and freed.")
+          f"{LOAD_COUNT} times in one fresh worker. Each load is given one alterparam and reset, as every "
+          f"transient of the engine is, then run with '{LOAD_COMMAND}' and freed.")
     print()
     rows = []
-    for name in load_decks:
+    for name in names:
         baseline, found = results["load", name]
         for number in (0, len(found) - 1):
             row = found[number]
@@ -410,23 +348,108 @@ def main():
                     "RSS loaded (MB)", "RSS after run (MB)", "RSS freed (MB)", "Peak RSS (MB)"), rows))
     print()
 
+
+def print_ci(results, stages, samples):
     print("## CI stage")
     print()
-    print(f"Round 0 of `python3 -m clover_sigma lib --stage ci`, built as characterise builds it "
-          f"({config['ci']['samples']} samples). Refinement rounds add points only where a table misses, "
-          f"so they are not part of this figure.")
+    print(f"Round 0 of `python3 -m clover_sigma lib --stage ci`, built as characterise builds it ({samples} "
+          f"samples). Refinement rounds add points only where a table misses, so they are not part of this figure.")
     print()
-    rows, total, longest = [], 0.0, 0.0
+    rows, decks, total, longest = [], [], 0.0, 0.0
     for stage, jobs in stages.items():
         cpu = [results["ci", stage, job.name]["cpu"] for job in jobs]
-        count = sum(job.copies * len(job.segments) * len(job.points) for job in jobs)
+        counts = [job.copies * len(job.segments) * len(job.points) for job in jobs]
         total, longest = total + sum(cpu), max(longest, max(cpu))
-        rows.append((stage, len(jobs), count, f"{sum(cpu):.0f}", f"{1e3 * sum(cpu) / count:.1f}", f"{max(cpu):.0f}"))
+        rows.append((stage, len(jobs), sum(counts), f"{sum(cpu):.0f}", f"{1e3 * sum(cpu) / sum(counts):.1f}",
+                     f"{max(cpu):.0f}"))
+        decks += [(job.name, job.copies, len(job.segments), len(job.points), count, f"{seconds:.1f}",
+                   f"{1e3 * seconds / count:.1f}") for job, count, seconds in zip(jobs, counts, cpu)]
     print(markdown(("Stage", "Decks", "Copy-transients", "CPU (s)", "CPU per copy-transient (ms)",
                     "Longest deck CPU (s)"), rows))
     print()
     print(f"Round 0 in all: {total:.0f} CPU s, so at least {max(total / WORKERS, longest):.0f} s wall on "
           f"{WORKERS} workers.")
+    print()
+    print(markdown(("Deck", "Copies", "Side states", "Points", "Copy-transients", "CPU (s)",
+                    "CPU per copy-transient (ms)"), decks))
+
+
+def main():
+    started = time.perf_counter()
+    now = datetime.datetime.now(datetime.timezone.utc)
+    run = f"bench-{now:%Y%m%d-%H%M}"
+    sources = digest(ROOT, SOURCES)
+    config = cli.load_config()
+    engine, corner = config["engine"], config["corner"][CORNER]
+    configured = engine["steps_per_half"]
+    subgrid = config["sigma"]["subgrid"]
+    folder = Path(tempfile.mkdtemp(prefix="clover-bench-"))
+    libraries = list(config["library"])
+    cells = read_cells(libraries, sorted(set(ERROR_CELLS) | set(config["ci"]["cells"]) | {BATCH_CELL}))
+
+    # batch size and step limit
+    batch = cells[LIBRARY, BATCH_CELL]
+    batch_points = nominal.points(batch["cell"], batch["header"], subgrid)
+    mismatch = kit.pruned_section(corner["mismatch_section"], [(batch["text"], batch["path"])], folder / "models")
+    seed = montecarlo.seed(config["seeds"]["monte_carlo"], LIBRARY, BATCH_CELL, 0)
+    tasks = cost_tasks(batch, mismatch, seed, batch_points, engine, corner)
+
+    # step-limit error, hd on the whole kit grid and the others on the sigma subgrid
+    error_points, nominal_models = {}, {}
+    for library in libraries:
+        for cell_name in ERROR_CELLS:
+            key, entry = (library, cell_name), cells[library, cell_name]
+            nominal_models[key] = kit.pruned_section(corner["nominal_section"], [(entry["text"], entry["path"])],
+                                                     folder / "models")
+            error_points[key] = nominal.points(entry["cell"], entry["header"], None if library == LIBRARY else subgrid)
+            tasks += error_tasks(entry, key, nominal_models[key], error_points[key], engine, corner)
+
+    # load time and memory, with and without bin pruning
+    load_decks = {"whole section": kit.section(corner["mismatch_section"]), "pruned bins": mismatch}
+    for name, models in load_decks.items():
+        job = make_job("load", batch, models, corner["mismatch_section"], seed, LOAD_COPIES, batch_points, engine,
+                       corner)
+        tasks.append((("load", name), timed_loads, (job.text, LOAD_COUNT, LOAD_COMMAND), 0))
+
+    # CI stage, round 0, without the result cache
+    stages = ci_jobs(config, cells, folder / "models")
+    tasks += [(("ci", stage, job.name), timed_job, (job,), weight(job)) for stage, jobs in stages.items()
+              for job in jobs]
+
+    results = run_all(tasks, folder / "run")
+
+    # worst points of each cell against either reference, rerun finer
+    checks, check_tasks = [], []
+    for key, points in error_points.items():
+        for reference in ("", TIGHT):
+            _, (segment, edge, point) = worst(delay_errors(results, key, configured, reference))
+            if (*key, segment, edge, point) in checks:
+                continue
+            checks.append((*key, segment, edge, point))
+            for option in ("", TIGHT):
+                job = make_job(f"check-{key[1]}-{point}{'-tight' if option else ''}", cells[key], nominal_models[key],
+                               corner["nominal_section"], 1, 1, [points[point]], engine, corner, CHECK_STEPS)
+                if option:
+                    job.text = with_option(job.text, option)
+                check_tasks.append((("check", *key, point, option), timed_job, (job,), weight(job)))
+    results |= run_all(check_tasks, folder / "run")
+    elapsed = time.perf_counter() - started
+
+    print(f"# Benchmark {run}")
+    print()
+    print(f"Run {run}: `python3 tests/bench/bench.py` on {now:%Y-%m-%d} at {now:%H:%M} UTC, "
+          f"{os.cpu_count()}-core machine, {WORKERS} worker processes, {elapsed:.0f} s wall, engine sources "
+          f"{sources} (sha1 of {', '.join(SOURCES)}). CPU is time.process_time in the worker around run_job, "
+          f"which holds the deck load, every reset and transient, and the measurement. Every deck runs in a "
+          f"fresh worker without the result cache.")
+    if digest(ROOT, SOURCES) != sources:
+        print()
+        print("The engine sources changed while this run was going, so its figures may mix two versions.")
+    print()
+    print_costs(results, batch_points, configured, corner)
+    print_errors(results, cells, error_points, checks, configured, subgrid, corner)
+    print_loads(results, load_decks, corner)
+    print_ci(results, stages, config["ci"]["samples"])
 
 
 if __name__ == "__main__":
