@@ -142,7 +142,11 @@ def pruned_section(name, netlists, folder):
         for device in devices(text, source):
             used.setdefault(device.model, set()).add((device.width, device.length))
     lines = section(name)
-    key = hashlib.sha1(repr(sorted((k, sorted(v)) for k, v in used.items())).encode()).hexdigest()[:12]
+    # the key also follows the kit's files and this module, so a changed source or prune rule makes a new copy
+    sources = [Path(line.split(None, 1)[1]) for line in lines if line.endswith("continuous/models_fet.spice")]
+    stamp = [(str(path), path.stat().st_size, path.stat().st_mtime_ns) for path in sources]
+    stamp.append(hashlib.sha1(Path(__file__).read_bytes()).hexdigest())
+    key = hashlib.sha1(repr([sorted((k, sorted(v)) for k, v in used.items()), stamp]).encode()).hexdigest()[:12]
     folder = Path(folder).resolve() / f"models-{key}"
     out = []
     for line in lines:

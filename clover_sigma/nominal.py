@@ -59,6 +59,7 @@ def job(name, cell, header, netlist_text, netlist_source, models, section, seed,
     arc_deck = deck.ArcDeck(name, cell.name, header.name, section, seed, copies, segments, vdd=corner["vdd"],
                             temp=corner["temp"], thresholds=thresholds, currents=currents)
     start = {"thalf": "1n", "rrise": "0.1n", "rfall": "0.1n", "tstart": f"{settings['lead_ns']}n", "cload": "1f"}
+    start["options"] = settings.get("spice_options", "")
     deck.render(arc_deck, netlist_text, models, cell, netlist_source, start)
     return Job(name=name, cell=cell.name, text=arc_deck.text, copies=copies, segments=segments, points=grid_points,
                thresholds=thresholds, vdd=corner["vdd"],

@@ -16,6 +16,10 @@ from .ngspice import NgSpice, SimulationError, resident_megabytes
 _ENGINE = None
 _SLOT = None
 
+# A change to the engine's own code must not be served stale results from build/cache
+_SOURCES = [Path(__file__).with_name(name) for name in ("pool.py", "measure.py", "ngspice.py", "deck.py")]
+ENGINE_DIGEST = hashlib.sha1(b"".join(path.read_bytes() for path in _SOURCES)).hexdigest()[:12]
+
 
 @dataclass
 class Job:
@@ -37,8 +41,8 @@ class Job:
 
     @property
     def key(self):
-        text = json.dumps([self.text, self.points, self.steps_per_half, self.settle, self.retries, repr(self.thresholds),
-                           list(self.alters)])
+        text = json.dumps([ENGINE_DIGEST, self.text, self.points, self.steps_per_half, self.settle, self.retries,
+                           repr(self.thresholds), list(self.alters)])
         return hashlib.sha1(text.encode()).hexdigest()[:20]
 
 

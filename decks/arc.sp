@@ -2,7 +2,7 @@
 {% for line in models -%}
 {{ line }}
 {% endfor -%}
-.option seed={{ seed }}
+.option seed={{ seed }}{% if options %} {{ options }}{% endif %}
 .temp {{ temp }}
 .param vdd={{ vdd }} thalf={{ thalf }} rrise={{ rrise }} rfall={{ rfall }} tstart={{ tstart }} cload={{ cload }}
 .param{% for name, value in selectors.items() %} {{ name }}={{ value }}{% endfor %}

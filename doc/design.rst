@@ -10,14 +10,20 @@ locks for its life. A worker runs one deck at a time and is replaced after ``dec
 ``remcirc``. Decks save only the input and output nodes of each copy and, for the nominal deck, the input
 sources' currents.
 
-A deck holds one cell in one or more copies. Every copy is driven through the same sequence of segments, one for
-each side state of each timing group. A segment first sets the side inputs with quick edges, then the related pin
-rises and falls, and each edge is given ``thalf``: its ramp plus a settling time that grows with the load. A grid
-point is set with ``alterparam`` and ``reset``, then one ``tran`` covers every segment of every copy. The step
-limit is ``thalf / steps_per_half``. A point whose output has not reached its rail within 2% of the supply
-before the next edge runs again with twice the time, at most ``settle_retries`` times. Any other failure raises
-an error that names the deck, cell, copy, arc and point, and every finished deck is cached under build/cache, so
-nothing already computed is lost.
+A deck holds one cell in one or more copies, each with its own input sources and load capacitor. Every side
+state of every timing group (a segment) runs as a transient of its own: ``alterparam`` sets the grid point (input
+ramp, load, ``thalf``) and the segment's input levels, ``reset`` applies them, and the transient starts from the
+operating point of that input vector. The related pin then rises and falls, and each edge is given ``thalf``:
+its ramp plus a settling time that grows with the load. Starting each segment from its operating point leaves
+the inner nodes of a stack where a static vector leaves them. In one long transient through every segment, hd
+nand3_2 B to Y fell 4.1% faster than signoff's run at one grid point, and the worst arc error after the change is
+1.2% (reports/first-cells.md).
+
+The step limit is ``thalf / steps_per_half`` with ``.option reltol=1e-4``. A point whose output has not reached its
+rail within 2% of the supply before the next edge runs again with twice the time, at most ``settle_retries``
+times. Any other failure raises an error that names the deck, cell, copy, arc and point, and every finished deck
+is cached under build/cache, keyed by its text, its points and the engine's own code, so nothing already
+computed is lost.
 
 The models are the kit's section, inlined as its ``.param`` and ``.include`` lines, with
 continuous/models_fet.spice replaced by a run-time copy under build/models that keeps only the size bins the

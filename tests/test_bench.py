@@ -31,6 +31,16 @@ def test_cost_is_shared_over_copies_side_states_and_points(bench):
     assert bench.per_copy_transient(27.0, 50, 3, 9) == pytest.approx(0.02)
 
 
+def test_least_keeps_the_fastest_run_of_one_deck(bench):
+    results = {("cost", 1, 250, 0): {"cpu": 2.0, "megabytes": 49.0},
+               ("cost", 1, 250, 1): {"cpu": 1.6, "megabytes": 49.0},
+               ("cost", 10, 250, 0): {"cpu": 0.5, "megabytes": 53.0},
+               ("error", 1, 250, 0): {"cpu": 0.1}}
+    cpu, runs, spread, megabytes = bench.least(results, 1, 250)
+    assert (cpu, runs, megabytes) == (1.6, 2, 49.0)
+    assert spread == pytest.approx(0.25)
+
+
 def test_status_fields_are_read_in_megabytes(bench):
     text = "Name:\tpython3\nVmHWM:\t  204800 kB\nVmRSS:\t  102400 kB\n"
     assert bench.status_megabytes(text, "VmRSS") == 100.0
@@ -40,7 +50,8 @@ def test_status_fields_are_read_in_megabytes(bench):
 
 def test_option_goes_above_the_end_line_not_above_ends(bench):
     deck = "* title\n.subckt inv a y\n.ends inv\n.end\n"
-    assert bench.with_option(deck, ".option reltol=1e-5") == "* title\n.subckt inv a y\n.ends inv\n.option reltol=1e-5\n.end\n"
+    found = bench.with_option(deck, ".option reltol=1e-5")
+    assert found == "* title\n.subckt inv a y\n.ends inv\n.option reltol=1e-5\n.end\n"
     with pytest.raises(ValueError):
         bench.with_option("* title\n.ends inv\n", ".option reltol=1e-5")
 

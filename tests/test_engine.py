@@ -51,3 +51,18 @@ def test_inlined_and_pruned_sections_equal_the_lib_statement(tmp_path, root, sec
     if section == "tt_mm":
         spread = results[f"clkinv_4-sky130_fd_sc_hd-pruned"]["delay"][:, 0, 0, 0]
         assert len(set(spread)) == 3, "the copies of a mismatch deck must differ"
+
+
+def test_mismatch_draws_survive_alterparam_and_reset(tmp_path, root):
+    found, cell, text, source = read("sky130_fd_sc_hd", "nand3_2", root)
+    models = kit.pruned_section("tt_mm", [(text, source)], tmp_path / "models")
+    first, second = nominal.points(cell, found, [4]), nominal.points(cell, found, [1])
+    job = nominal.job("draws", cell, found, text, source, models, "tt_mm", 23, 4, first + second + first, SETTINGS, CORNER)
+    pool = Pool(tmp_path / "run", 1, 4, tmp_path / "cache")
+    try:
+        delay = pool.run([job])["draws"]["delay"]
+    finally:
+        pool.close()
+    # the same point after other points and other side states gives the same sample, copy by copy
+    assert np.array_equal(delay[..., 0], delay[..., 2])
+    assert len(set(delay[:, 0, 0, 0])) == 4

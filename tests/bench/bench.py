@@ -22,12 +22,14 @@ LIBRARY = "sky130_fd_sc_hd"
 BATCH_CELL = "clkinv_4"
 ERROR_CELLS = ("clkinv_4", "nand3_2")
 COPIES = (1, 10, 25, 50)
-STEPS = (25, 100, 250, 1000, 2500)
+STEPS = (25, 100, 250, 500, 1000, 2500)
 REFERENCE_STEPS = 2500
 STEP_COPIES = (1, 50)         # batch sizes swept over the step limit
+REPEATS = 3                   # runs of each short cost deck, of which the least CPU is kept
+SHORT = 120000                # weight of a short deck, about 12 s of CPU
 LIMIT_PERCENT = 0.2           # step-limit error allowed against the reference, share of delay
 CHECK_STEPS = 10000           # rerun of the worst points
-TIGHT = ".option reltol=1e-5"  # ngspice defaults to 1e-3
+TIGHT = ".option reltol=1e-5"  # a tighter reference than the engine's own reltol
 LOAD_COPIES = 50
 LOAD_COUNT = 3
 LOAD_COMMAND = "tran 2p 1n"
@@ -204,8 +206,16 @@ def cost_tasks(batch, models, seed, points, engine, corner):
     for copies, steps in sorted(pairs):
         job = make_job(f"cost-{copies}-{steps}", batch, models, corner["mismatch_section"], seed, copies, points,
                        engine, corner, steps)
-        tasks.append((("cost", copies, steps), timed_job, (job,), weight(job)))
+        for repeat in range(REPEATS if weight(job) <= SHORT else 1):
+            tasks.append((("cost", copies, steps, repeat), timed_job, (job,), weight(job)))
     return tasks
+
+
+def least(results, copies, steps):
+    """(least CPU s, runs, spread of the runs as a share of the least, worker MB) of one cost deck."""
+    runs = [results[key] for key in results if key[:3] == ("cost", copies, steps)]
+    cpu = [found["cpu"] for found in runs]
+    return min(cpu), len(cpu), max(cpu) / min(cpu) - 1, runs[0]["megabytes"]
 
 
 def error_tasks(entry, key, models, points, engine, corner):
@@ -229,16 +239,17 @@ def print_costs(results, points, configured, corner):
     print("## Copy-transient cost against batch size")
     print()
     print(f"{BATCH_CELL} of {LIBRARY}, section {corner['mismatch_section']} with pruned bins, "
-          f"steps_per_half {configured}, {len(points)} points of the sigma subgrid.")
+          f"steps_per_half {configured}, {len(points)} points of the sigma subgrid. A deck of under about "
+          f"{SHORT // 10000} s runs {REPEATS} times and the least CPU is given, with the spread of its runs.")
     print()
     rows = []
     for copies in COPIES:
-        found = results["cost", copies, configured]
-        rows.append((copies, copies * len(points), f"{found['cpu']:.2f}",
-                     f"{1e3 * per_copy_transient(found['cpu'], copies, 1, len(points)):.1f}",
-                     f"{found['megabytes']:.0f}"))
-    print(markdown(("Copies per deck", "Copy-transients", "Deck CPU (s)", "CPU per copy-transient (ms)",
-                    "Worker RSS after deck (MB)"), rows))
+        cpu, runs, spread, megabytes = least(results, copies, configured)
+        rows.append((copies, copies * len(points), f"{cpu:.2f}",
+                     f"{1e3 * per_copy_transient(cpu, copies, 1, len(points)):.1f}", runs, f"{100 * spread:.0f}",
+                     f"{megabytes:.0f}"))
+    print(markdown(("Copies per deck", "Copy-transients", "Deck CPU (s)", "CPU per copy-transient (ms)", "Runs",
+                    "Spread (%)", "Worker RSS after deck (MB)"), rows))
     print()
 
     print("## Copy-transient cost against step limit")
@@ -249,14 +260,14 @@ def print_costs(results, points, configured, corner):
     for steps in STEPS:
         row = [steps, f"1/{2 * steps}"]
         for copies in STEP_COPIES:
-            found, base = results["cost", copies, steps], results["cost", copies, configured]
-            row += [f"{1e3 * per_copy_transient(found['cpu'], copies, 1, len(points)):.1f}",
-                    f"{found['cpu'] / base['cpu']:.2f}"]
+            cpu, runs, spread, _ = least(results, copies, steps)
+            row += [f"{1e3 * per_copy_transient(cpu, copies, 1, len(points)):.1f}",
+                    f"{cpu / least(results, copies, configured)[0]:.2f}", f"{runs}, {100 * spread:.0f}%"]
         rows.append(row)
     headings = ["steps_per_half", "Max step (of window)"]
     for copies in STEP_COPIES:
         headings += [f"{copies} cop{'y' if copies == 1 else 'ies'}: CPU per copy-transient (ms)",
-                     f"against {configured}"]
+                     f"against {configured}", "Runs, spread"]
     print(markdown(headings, rows))
     print()
 
@@ -374,7 +385,7 @@ def print_ci(results, stages, samples):
                     "CPU per copy-transient (ms)"), decks))
 
 
-def main():
+def report(folder):
     started = time.perf_counter()
     now = datetime.datetime.now(datetime.timezone.utc)
     run = f"bench-{now:%Y%m%d-%H%M}"
@@ -383,7 +394,6 @@ def main():
     engine, corner = config["engine"], config["corner"][CORNER]
     configured = engine["steps_per_half"]
     subgrid = config["sigma"]["subgrid"]
-    folder = Path(tempfile.mkdtemp(prefix="clover-bench-"))
     libraries = list(config["library"])
     cells = read_cells(libraries, sorted(set(ERROR_CELLS) | set(config["ci"]["cells"]) | {BATCH_CELL}))
 
@@ -450,6 +460,11 @@ def main():
     print_errors(results, cells, error_points, checks, configured, subgrid, corner)
     print_loads(results, load_decks, corner)
     print_ci(results, stages, config["ci"]["samples"])
+
+
+def main():
+    with tempfile.TemporaryDirectory(prefix="clover-bench-") as folder:
+        report(Path(folder))
 
 
 if __name__ == "__main__":
