@@ -17,7 +17,7 @@ operating point of that input vector. The related pin then rises and falls, and 
 its ramp plus a settling time that grows with the load. Starting each segment from its operating point leaves
 the inner nodes of a stack where a static vector leaves them. In one long transient through every segment, hd
 nand3_2 B to Y fell 4.1% faster than signoff's run at one grid point, and the worst arc error after the change is
-1.2% (reports/first-cells.md).
+1.2% in run main-20261219-2213.
 
 The step limit is ``thalf / steps_per_half`` with ``.option reltol=1e-4``. A point whose output has not reached its
 rail within 2% of the supply before the next edge runs again with twice the time, at most ``settle_retries``
@@ -56,7 +56,7 @@ kit index positions 1, 4 and 7, with its own index in each ``ocv_sigma`` group.
 Rules for parts not built yet
 -----------------------------
 
-These rules come from the second review of the plan. Each part stands in signoff/pending until it is built.
+These rules come from the second design review. Each part stands in signoff/pending until it is built.
 
 - The ring's path sum adds each device's signed rise and fall sensitivities, with their slew terms, before
   squaring, and sums the variances over devices. It is tested on a ring as well as on the six-stage chain,

@@ -3,7 +3,7 @@ Design review
 
 Each row is a finding of the design review of the first release, with the fix that the design took and the
 test or run that covers it in this repository. A row whose part is not built yet names its row in
-signoff/pending. Rows 12 to 15 are the cases of the second review of the plan.
+signoff/pending. Rows 12 to 15 are the cases of the second design review.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ signoff/pending. Rows 12 to 15 are the cases of the second review of the plan.
      - The 1 ps floor lets large relative sigma errors pass wherever sigma is below 6.7 ps, and an entry of zero passes below 1 ps.
      - high
      - One mid-table point per cell is also gated at 15% with no floor, on 1000 samples.
-     - Not built yet (clover-sigma:mid-table-gate). Run main-20261219-2213 shows the case: many entries lie below 1 ps (see reports/first-cells.md).
+     - Not built yet (clover-sigma:mid-table-gate). Run main-20261219-2249 shows the case: sky130_fd_sc_hd__clkinv_4 has a cell_rise sigma of 0.59 ps and a rise_transition sigma of 0.13 ps at the centre of its table (reports/first-cells.md).
    * - 15
      - Once a ring cell is left out for a miss, CI has no complete library to run the ring gates on.
      - medium

@@ -272,15 +272,15 @@ def print_costs(results, points, configured, corner):
     print()
 
 
-def print_errors(results, cells, error_points, checks, configured, subgrid, corner):
+def print_errors(results, cells, error_points, checks, configured, subgrid, corner, engine_options=""):
     bound = LIMIT_PERCENT / 100
     keys = list(error_points)
     print(f"## Step-limit error against steps_per_half = {REFERENCE_STEPS}")
     print()
     print(f"One copy, section {corner['nominal_section']}, every side state and both edges. {LIBRARY} runs the "
           f"whole kit grid, the other libraries the sigma subgrid {subgrid}. The error is |delay - reference| / "
-          f"|reference| and the bound is {LIMIT_PERCENT}%. The reference runs with ngspice's default tolerances, "
-          f"and again with '{TIGHT}'.")
+          f"|reference| and the bound is {LIMIT_PERCENT}%. Every deck runs with the engine's own options "
+          f"('{engine_options}'), and the reference runs again with '{TIGHT}'.")
     print()
     rows, summary = [], {}
     for steps in STEPS:
@@ -457,7 +457,7 @@ def report(folder):
         print("The engine sources changed while this run was going, so its figures may mix two versions.")
     print()
     print_costs(results, batch_points, configured, corner)
-    print_errors(results, cells, error_points, checks, configured, subgrid, corner)
+    print_errors(results, cells, error_points, checks, configured, subgrid, corner, engine.get("spice_options", ""))
     print_loads(results, load_decks, corner)
     print_ci(results, stages, config["ci"]["samples"])
 

@@ -1,125 +1,130 @@
-<!-- Written from the output of tests/bench/bench.py, run bench-20261219-2236, with the test-suite time added -->
+<!-- Tables from the output of tests/bench/bench.py, run bench-20261219-2259 (make bench); the notes around them are ours -->
 # Engine benchmark
 
-The benchmark builds its decks with `nominal.job` as characterise does. It runs each deck in a fresh worker of `clover_sigma.pool`, two workers at a time, without the result cache. CPU is `time.process_time` in the worker around `run_job`. It covers the deck load, every reset and transient, and the measurement, but not the start of the worker. A copy-transient is one copy of a cell, one side state and both edges at one grid point.
+We hold speed and memory with this benchmark, not with timed tests. Every figure below comes from run
+bench-20261219-2259 (`python3 tests/bench/bench.py`, 2026-12-19, an 8-core machine with 2 worker processes and no
+other job of ours running), unless it names another run. Its engine is the one committed with the step limit of
+1/1000 of a window (steps_per_half = 500) and `.option reltol=1e-4`.
 
-Every figure comes from run bench-20261219-2236 unless it names another run. That run was `python3 tests/bench/bench.py` on 2026-12-19 at commit e11b4e2 (engine sources 052d4bf386ba in the run's output), on an 8-core KVM machine with 2 worker processes, and took 498 s wall. Another characterisation job used most of the other cores during the run, and under that load the CPU time of one deck varied by up to 20% between its runs. For this reason each short cost deck ran three times, and we give the least CPU with the spread.
+## What we take from it
 
-## Cost against batch size
+- The configured step limit meets the 0.2% bound on delay against the 1/5000 reference at every point measured,
+  with a worst of 0.079%. An earlier run (bench-20261219-2236) found that steps_per_half = 250 with ngspice's
+  default reltol of 1e-3 missed it at 8 of 464 delays (worst 0.269%), and that the default-reltol reference moved
+  by up to 0.28% at slow-input, light-load points. That run set the present values. tests/test_step_limit.py
+  holds four of its worst sky130_fd_sc_hd points to 0.2% in CI.
+- Pruning the model bins takes a 50-copy deck from about 364 MB to 70 MB and halves its load time, with the
+  same measures to every digit (tests/test_engine.py). Memory stays flat over repeated loads.
+- Batching pays up to about 10 copies a deck. The reset before every transient costs about 0.4 s on a 50-copy
+  deck, which is a large share of a small deck's time.
+- Round 0 of the CI stage costs about 579 CPU s, so at least 290 s on 2 workers.
 
-The deck is clkinv_4 of sky130_fd_sc_hd in section tt_mm with pruned bins. It runs at steps_per_half 250 on the 9 points of the sigma subgrid.
+Run bench-20261219-2259: `python3 tests/bench/bench.py` on 2026-12-19 at 22:59 UTC, 8-core machine, 2 worker processes, 649 s wall, engine sources 1e0aae5d1f2e (sha1 of clover_sigma/*.py, decks/*, config/*.toml). CPU is time.process_time in the worker around run_job, which holds the deck load, every reset and transient, and the measurement. Every deck runs in a fresh worker without the result cache.
+
+## Copy-transient cost against batch size
+
+clkinv_4 of sky130_fd_sc_hd, section tt_mm with pruned bins, steps_per_half 500, 9 points of the sigma subgrid. A deck of under about 12 s runs 3 times and the least CPU is given, with the spread of its runs.
 
 | Copies per deck | Copy-transients | Deck CPU (s) | CPU per copy-transient (ms) | Runs | Spread (%) | Worker RSS after deck (MB) |
 |---|---|---|---|---|---|---|
-| 1 | 9 | 0.48 | 53.5 | 3 | 14 | 49 |
-| 10 | 90 | 3.10 | 34.5 | 3 | 10 | 53 |
-| 25 | 225 | 8.01 | 35.6 | 3 | 12 | 59 |
-| 50 | 450 | 18.04 | 40.1 | 1 | 0 | 70 |
+| 1 | 9 | 0.74 | 82.8 | 3 | 9 | 49 |
+| 10 | 90 | 5.66 | 62.8 | 3 | 3 | 53 |
+| 25 | 225 | 15.35 | 68.2 | 1 | 0 | 59 |
+| 50 | 450 | 34.32 | 76.3 | 1 | 0 | 70 |
 
-Batching pays up to about 10 copies. From 10 to 50 copies the cost stays between 35 and 40 ms, which is inside the spread between runs. A 50-copy deck is the clkinv_4 batch that max_fets_per_deck = 500 gives. Every transient is preceded by `alterparam` and `reset`. On a 50-copy deck the reset alone takes 0.37 s of CPU, close to a fresh load (see the load table below), so the resets take about a fifth of that deck's CPU.
+## Copy-transient cost against step limit
 
-## Cost against step limit
+Same decks as above. The maximum time step is thalf / steps_per_half, and a window is two halves.
 
-These are the same decks. The maximum time step is thalf / steps_per_half, and a window is two halves.
-
-| steps_per_half | Max step (of window) | 1 copy: CPU per copy-transient (ms) | Against 250 | Runs, spread | 50 copies: CPU per copy-transient (ms) | Against 250 | Runs, spread |
+| steps_per_half | Max step (of window) | 1 copy: CPU per copy-transient (ms) | against 500 | Runs, spread | 50 copies: CPU per copy-transient (ms) | against 500 | Runs, spread |
 |---|---|---|---|---|---|---|---|
-| 25 | 1/50 | 33.5 | 0.63 | 3, 3% | 14.3 | 0.36 | 3, 11% |
-| 100 | 1/200 | 40.6 | 0.76 | 3, 8% | 21.4 | 0.53 | 3, 10% |
-| 250 | 1/500 | 53.5 | 1.00 | 3, 14% | 40.1 | 1.00 | 1 |
-| 1000 | 1/2000 | 113.1 | 2.12 | 3, 20% | 133.3 | 3.32 | 1 |
-| 2500 | 1/5000 | 256.5 | 4.80 | 3, 7% | 310.6 | 7.75 | 1 |
+| 25 | 1/50 | 32.7 | 0.40 | 3, 14% | 15.5 | 0.20 | 3, 13% |
+| 100 | 1/200 | 41.8 | 0.51 | 3, 4% | 26.9 | 0.35 | 3, 3% |
+| 250 | 1/500 | 55.9 | 0.68 | 3, 12% | 46.3 | 0.61 | 1, 0% |
+| 500 | 1/1000 | 82.8 | 1.00 | 3, 9% | 76.3 | 1.00 | 1, 0% |
+| 1000 | 1/2000 | 136.0 | 1.64 | 3, 7% | 133.3 | 1.75 | 1, 0% |
+| 2500 | 1/5000 | 279.2 | 3.37 | 3, 3% | 280.0 | 3.67 | 1, 0% |
 
-## Step-limit error
+## Step-limit error against steps_per_half = 2500
 
-The design holds the step-limit error to 0.2% of delay against steps_per_half = 2500, which is 1/5000 of a window. Each cell runs as one copy in section tt, with every side state and both edges. On sky130_fd_sc_hd the whole 7 x 7 kit grid is run, and on sky130_fd_sc_hdll the 3 x 3 sigma subgrid. This gives 464 delays at each step limit. The error is |delay - reference| / |reference|. We ran the reference twice, once with ngspice's default tolerances as the engine runs it and once with `.option reltol=1e-5` (tight).
+One copy, section tt, every side state and both edges. sky130_fd_sc_hd runs the whole kit grid, the other libraries the sigma subgrid [1, 4, 7]. The error is |delay - reference| / |reference| and the bound is 0.2%. Every deck runs with the engine's own options ('reltol=1e-4'), and the reference runs again with '.option reltol=1e-5'.
 
 | steps_per_half | Library | Cell | Points | Worst error (%) | Where | Over bound | Worst against tight (%) | Where | Over bound |
 |---|---|---|---|---|---|---|---|---|---|
-| 25 | sky130_fd_sc_hd | clkinv_4 | 49 | 5.706 | clkinv_4 A->Y, input rise, 1.5 ns, 0.005806 pF | 83 of 98 | 5.666 | clkinv_4 A->Y, input rise, 1.5 ns, 0.005806 pF | 83 of 98 |
-| 25 | sky130_fd_sc_hd | nand3_2 | 49 | 10.749 | nand3_2 A->Y [B=1 C=1], input rise, 1.5 ns, 0.0005 pF | 218 of 294 | 10.625 | nand3_2 A->Y [B=1 C=1], input rise, 1.5 ns, 0.0005 pF | 218 of 294 |
-| 25 | sky130_fd_sc_hdll | clkinv_4 | 9 | 16.263 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 16 of 18 | 16.138 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 16 of 18 |
-| 25 | sky130_fd_sc_hdll | nand3_2 | 9 | 6.370 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.0005 pF | 37 of 54 | 6.391 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.0005 pF | 37 of 54 |
-| 100 | sky130_fd_sc_hd | clkinv_4 | 49 | 1.092 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 30 of 98 | 0.822 | clkinv_4 A->Y, input fall, 0.01 ns, 0.01978 pF | 29 of 98 |
-| 100 | sky130_fd_sc_hd | nand3_2 | 49 | 0.749 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.001418 pF | 40 of 294 | 0.771 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.001418 pF | 37 of 294 |
-| 100 | sky130_fd_sc_hdll | clkinv_4 | 9 | 0.651 | clkinv_4 A->Y, input fall, 0.01 ns, 0.0005 pF | 7 of 18 | 0.650 | clkinv_4 A->Y, input fall, 0.01 ns, 0.0005 pF | 6 of 18 |
-| 100 | sky130_fd_sc_hdll | nand3_2 | 9 | 0.890 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.0005 pF | 16 of 54 | 0.845 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.0005 pF | 15 of 54 |
-| 250 | sky130_fd_sc_hd | clkinv_4 | 49 | 0.230 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 3 of 98 | 0.226 | clkinv_4 A->Y, input fall, 0.01 ns, 0.06741 pF | 2 of 98 |
-| 250 | sky130_fd_sc_hd | nand3_2 | 49 | 0.233 | nand3_2 A->Y [B=1 C=1], input rise, 1.5 ns, 0.0005 pF | 3 of 294 | 0.250 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.0005 pF | 2 of 294 |
-| 250 | sky130_fd_sc_hdll | clkinv_4 | 9 | 0.269 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 2 of 18 | 0.203 | clkinv_4 A->Y, input fall, 0.01 ns, 0.01651 pF | 1 of 18 |
-| 250 | sky130_fd_sc_hdll | nand3_2 | 9 | 0.169 | nand3_2 B->Y [A=1 C=1], input fall, 0.01 ns, 0.0005 pF | 0 of 54 | 0.121 | nand3_2 B->Y [A=1 C=1], input fall, 0.01 ns, 0.0005 pF | 0 of 54 |
-| 1000 | sky130_fd_sc_hd | clkinv_4 | 49 | 0.245 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 1 of 98 | 0.054 | clkinv_4 A->Y, input fall, 0.01 ns, 0.7828 pF | 0 of 98 |
-| 1000 | sky130_fd_sc_hd | nand3_2 | 49 | 0.144 | nand3_2 A->Y [B=1 C=1], input rise, 1.5 ns, 0.0005 pF | 0 of 294 | 0.039 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.26 pF | 0 of 294 |
-| 1000 | sky130_fd_sc_hdll | clkinv_4 | 9 | 0.155 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 0 of 18 | 0.047 | clkinv_4 A->Y, input fall, 0.01 ns, 0.5452 pF | 0 of 18 |
-| 1000 | sky130_fd_sc_hdll | nand3_2 | 9 | 0.090 | nand3_2 A->Y [B=1 C=1], input rise, 1.5 ns, 0.0005 pF | 0 of 54 | 0.043 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.1936 pF | 0 of 54 |
+| 25 | sky130_fd_sc_hd | clkinv_4 | 49 | 5.337 | clkinv_4 A->Y, input rise, 1.5 ns, 0.001704 pF | 80 of 98 | 5.337 | clkinv_4 A->Y, input rise, 1.5 ns, 0.001704 pF | 80 of 98 |
+| 25 | sky130_fd_sc_hd | nand3_2 | 49 | 10.722 | nand3_2 A->Y [B=1 C=1], input rise, 1.5 ns, 0.0005 pF | 175 of 294 | 10.722 | nand3_2 A->Y [B=1 C=1], input rise, 1.5 ns, 0.0005 pF | 175 of 294 |
+| 25 | sky130_fd_sc_hdll | clkinv_4 | 9 | 16.138 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 14 of 18 | 16.138 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 14 of 18 |
+| 25 | sky130_fd_sc_hdll | nand3_2 | 9 | 6.388 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.0005 pF | 32 of 54 | 6.388 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.0005 pF | 32 of 54 |
+| 100 | sky130_fd_sc_hd | clkinv_4 | 49 | 0.868 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 20 of 98 | 0.868 | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 20 of 98 |
+| 100 | sky130_fd_sc_hd | nand3_2 | 49 | 0.769 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.001418 pF | 29 of 294 | 0.769 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.001418 pF | 29 of 294 |
+| 100 | sky130_fd_sc_hdll | clkinv_4 | 9 | 0.650 | clkinv_4 A->Y, input fall, 0.01 ns, 0.0005 pF | 5 of 18 | 0.650 | clkinv_4 A->Y, input fall, 0.01 ns, 0.0005 pF | 5 of 18 |
+| 100 | sky130_fd_sc_hdll | nand3_2 | 9 | 0.846 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.0005 pF | 11 of 54 | 0.846 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.0005 pF | 11 of 54 |
+| 250 | sky130_fd_sc_hd | clkinv_4 | 49 | 0.160 | clkinv_4 A->Y, input fall, 0.01 ns, 0.06741 pF | 0 of 98 | 0.161 | clkinv_4 A->Y, input fall, 0.01 ns, 0.06741 pF | 0 of 98 |
+| 250 | sky130_fd_sc_hd | nand3_2 | 49 | 0.248 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.0005 pF | 1 of 294 | 0.248 | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.0005 pF | 1 of 294 |
+| 250 | sky130_fd_sc_hdll | clkinv_4 | 9 | 0.194 | clkinv_4 A->Y, input fall, 0.01 ns, 0.01651 pF | 0 of 18 | 0.195 | clkinv_4 A->Y, input fall, 0.01 ns, 0.01651 pF | 0 of 18 |
+| 250 | sky130_fd_sc_hdll | nand3_2 | 9 | 0.121 | nand3_2 B->Y [A=1 C=1], input fall, 0.01 ns, 0.0005 pF | 0 of 54 | 0.121 | nand3_2 B->Y [A=1 C=1], input fall, 0.01 ns, 0.0005 pF | 0 of 54 |
+| 500 | sky130_fd_sc_hd | clkinv_4 | 49 | 0.079 | clkinv_4 A->Y, input rise, 0.02305 ns, 0.7828 pF | 0 of 98 | 0.079 | clkinv_4 A->Y, input rise, 0.02305 ns, 0.7828 pF | 0 of 98 |
+| 500 | sky130_fd_sc_hd | nand3_2 | 49 | 0.045 | nand3_2 A->Y [B=1 C=1], input fall, 0.02305 ns, 0.26 pF | 0 of 294 | 0.045 | nand3_2 A->Y [B=1 C=1], input fall, 0.02305 ns, 0.26 pF | 0 of 294 |
+| 500 | sky130_fd_sc_hdll | clkinv_4 | 9 | 0.049 | clkinv_4 A->Y, input fall, 0.01 ns, 0.01651 pF | 0 of 18 | 0.050 | clkinv_4 A->Y, input fall, 0.01 ns, 0.01651 pF | 0 of 18 |
+| 500 | sky130_fd_sc_hdll | nand3_2 | 9 | 0.045 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.1936 pF | 0 of 54 | 0.048 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.1936 pF | 0 of 54 |
+| 1000 | sky130_fd_sc_hd | clkinv_4 | 49 | 0.025 | clkinv_4 A->Y, input fall, 0.01 ns, 0.2297 pF | 0 of 98 | 0.025 | clkinv_4 A->Y, input fall, 0.01 ns, 0.2297 pF | 0 of 98 |
+| 1000 | sky130_fd_sc_hd | nand3_2 | 49 | 0.048 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.26 pF | 0 of 294 | 0.051 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.26 pF | 0 of 294 |
+| 1000 | sky130_fd_sc_hdll | clkinv_4 | 9 | 0.040 | clkinv_4 A->Y, input fall, 0.01 ns, 0.5452 pF | 0 of 18 | 0.050 | clkinv_4 A->Y, input fall, 0.01 ns, 0.5452 pF | 0 of 18 |
+| 1000 | sky130_fd_sc_hdll | nand3_2 | 9 | 0.024 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.1936 pF | 0 of 54 | 0.027 | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.1936 pF | 0 of 54 |
 
-The configured steps_per_half = 250 does not meet the 0.2% bound at every point measured.
+Against the 2500 reference, the configured steps_per_half = 500 meets the 0.2% bound: worst 0.079% (sky130_fd_sc_hd, clkinv_4 A->Y, input rise, 0.02305 ns, 0.7828 pF), 0 delays over the bound. Step limits of the sweep that meet it at every point: 500, 1000.
 
-- Against the 2500 reference, 8 of 464 delays are over the bound. The worst is 0.269% (0.080 ps of 29.74 ps) at sky130_fd_sc_hdll clkinv_4, input rise, 1.5 ns, 0.0005 pF. On sky130_fd_sc_hd the worst is 0.233% at nand3_2 A->Y [B=1 C=1], input rise, 1.5 ns, 0.0005 pF.
-- Against the tight reference, 5 of 464 delays are over. The worst is 0.250% at sky130_fd_sc_hd nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.0005 pF. Some misses are at a fast input as well, for example 0.226% at clkinv_4 input fall, 0.01 ns, 0.0674 pF.
-- No limit in the sweep meets the bound against the 2500 reference, and that includes 1000 (0.245%). Against the tight reference, 1000 meets it with a worst of 0.054%.
+Against the 2500 reference with tight tolerance, the configured steps_per_half = 500 meets the 0.2% bound: worst 0.079% (sky130_fd_sc_hd, clkinv_4 A->Y, input rise, 0.02305 ns, 0.7828 pF), 0 delays over the bound. Step limits of the sweep that meet it at every point: 500, 1000.
 
-The reference is not good to 0.2% at the slow-input, light-load corner. We reran each of these worst delays alone at 10000 steps, which gives the table below. With default tolerances, the 2500 delay moves by up to 0.28% from the tight value, and it does not move steadily as the step limit falls. Under reltol 1e-5, the 2500 and 10000 delays agree within 0.003%. This means that at that corner the bound measures ngspice's default reltol (1e-3) rather than the step limit. We have not changed config/project.toml.
+### The reference itself
 
-| Library | Where | 250 | 2500 | 10000 | 2500, tight | 10000, tight | 2500 against 10000 tight (%) | 250 against 10000 tight (%) |
+The worst delays of each cell at steps_per_half = 500 against either reference, rerun alone at 10000. Delays in ps.
+
+| Library | Where | 500 | 2500 | 10000 | 2500, tight | 10000, tight | 2500 against 10000 tight (%) | 500 against 10000 tight (%) |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 21.3587 | 21.4080 | 21.3838 | 21.3481 | 21.3485 | 0.279 | 0.048 |
-| sky130_fd_sc_hd | clkinv_4 A->Y, input fall, 0.01 ns, 0.06741 pF | 99.8057 | 100.0308 | 100.0332 | 100.0314 | 100.0333 | 0.003 | 0.228 |
-| sky130_fd_sc_hd | nand3_2 A->Y [B=1 C=1], input rise, 1.5 ns, 0.0005 pF | 41.9617 | 42.0598 | 42.0247 | 42.0014 | 42.0019 | 0.138 | 0.096 |
-| sky130_fd_sc_hd | nand3_2 C->Y [A=1 B=1], input rise, 1.5 ns, 0.0005 pF | 72.4792 | 72.3246 | 72.3063 | 72.2987 | 72.2969 | 0.038 | 0.252 |
-| sky130_fd_sc_hdll | clkinv_4 A->Y, input rise, 1.5 ns, 0.0005 pF | 29.6558 | 29.7358 | 29.7328 | 29.6915 | 29.6914 | 0.150 | 0.120 |
-| sky130_fd_sc_hdll | clkinv_4 A->Y, input fall, 0.01 ns, 0.01651 pF | 40.1192 | 40.2001 | 40.2006 | 40.2009 | 40.2016 | 0.004 | 0.205 |
-| sky130_fd_sc_hdll | nand3_2 B->Y [A=1 C=1], input fall, 0.01 ns, 0.0005 pF | 44.8483 | 44.9242 | 44.9098 | 44.9024 | 44.9029 | 0.047 | 0.122 |
-
-Delays are in ps.
+| sky130_fd_sc_hd | clkinv_4 A->Y, input rise, 0.02305 ns, 0.7828 pF | 1027.6280 | 1028.4382 | 1028.4790 | 1028.4381 | 1028.4790 | 0.004 | 0.083 |
+| sky130_fd_sc_hd | nand3_2 A->Y [B=1 C=1], input fall, 0.02305 ns, 0.26 pF | 991.5405 | 991.9862 | 992.0147 | 991.9875 | 992.0148 | 0.003 | 0.048 |
+| sky130_fd_sc_hdll | clkinv_4 A->Y, input fall, 0.01 ns, 0.01651 pF | 40.1808 | 40.2006 | 40.2016 | 40.2009 | 40.2016 | 0.002 | 0.052 |
+| sky130_fd_sc_hdll | nand3_2 C->Y [A=1 B=1], input fall, 0.01 ns, 0.1936 pF | 831.1297 | 831.5080 | 831.5729 | 831.5329 | 831.5706 | 0.008 | 0.053 |
 
 ## Deck load time and memory
 
-The deck is a 50-copy clkinv_4 deck of sky130_fd_sc_hd in section tt_mm, loaded three times in one fresh worker. Each load is followed by one `alterparam` and `reset`, as every transient of the engine is, and is then run with `tran 2p 1n` and freed.
+50-copy clkinv_4 deck of sky130_fd_sc_hd, section tt_mm, loaded 3 times in one fresh worker. Each load is given one alterparam and reset, as every transient of the engine is, then run with 'tran 2p 1n' and freed.
 
 | Models | Load | Load wall (s) | Load CPU (s) | Reset CPU (s) | RSS before (MB) | RSS loaded (MB) | RSS after run (MB) | RSS freed (MB) | Peak RSS (MB) |
 |---|---|---|---|---|---|---|---|---|---|
-| whole section | 1 | 1.09 | 1.08 | 0.44 | 44 | 364 | 358 | 358 | 363 |
-| whole section | 3 | 0.88 | 0.88 | 0.43 | 44 | 365 | 361 | 361 | 365 |
-| pruned bins | 1 | 0.54 | 0.54 | 0.37 | 44 | 69 | 70 | 70 | 70 |
-| pruned bins | 3 | 0.53 | 0.53 | 0.37 | 44 | 70 | 70 | 70 | 70 |
-
-Pruning the bins cuts the worker from about 365 MB to 70 MB and halves the load time, but a reset costs nearly as much as before. Memory stays flat over repeated loads. Freeing the circuit returns little memory to the system, so a worker stays near its peak until it is replaced.
+| whole section | 1 | 1.13 | 1.12 | 0.44 | 44 | 364 | 364 | 364 | 364 |
+| whole section | 3 | 0.87 | 0.86 | 0.42 | 44 | 365 | 360 | 360 | 365 |
+| pruned bins | 1 | 0.58 | 0.57 | 0.41 | 44 | 69 | 70 | 70 | 70 |
+| pruned bins | 3 | 0.55 | 0.55 | 0.37 | 44 | 70 | 70 | 70 | 70 |
 
 ## CI stage
 
-The jobs are round 0 of `python3 -m clover_sigma lib --stage ci` with 50 samples, built as characterise builds them. The copy-transient counts are the same as config/budget.toml (nominal_first_round = 1352, monte_carlo = 3600).
+Round 0 of `python3 -m clover_sigma lib --stage ci`, built as characterise builds it (50 samples). Refinement rounds add points only where a table misses, so they are not part of this figure.
 
 | Stage | Decks | Copy-transients | CPU (s) | CPU per copy-transient (ms) | Longest deck CPU (s) |
 |---|---|---|---|---|---|
-| nominal | 4 | 1352 | 94 | 69.6 | 40 |
-| monte_carlo | 6 | 3600 | 250 | 69.5 | 94 |
+| nominal | 4 | 1352 | 145 | 107.6 | 61 |
+| monte_carlo | 6 | 3600 | 433 | 120.4 | 161 |
 
-Round 0 takes 344 CPU s in all, so it needs at least 172 s wall on 2 workers. The 41-copy nand3_2 batch is the longest single deck at 94 s.
+Round 0 in all: 579 CPU s, so at least 289 s wall on 2 workers.
 
 | Deck | Copies | Side states | Points | Copy-transients | CPU (s) | CPU per copy-transient (ms) |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_4__nominal0 | 1 | 1 | 169 | 169 | 7.8 | 46.0 |
-| sky130_fd_sc_hd__nand3_2__nominal0 | 1 | 3 | 169 | 507 | 40.0 | 78.9 |
-| sky130_fd_sc_hdll__clkinv_4__nominal0 | 1 | 1 | 169 | 169 | 7.7 | 45.6 |
-| sky130_fd_sc_hdll__nand3_2__nominal0 | 1 | 3 | 169 | 507 | 38.7 | 76.3 |
-| sky130_fd_sc_hd__clkinv_4__mc000 | 50 | 1 | 9 | 450 | 17.1 | 38.0 |
-| sky130_fd_sc_hd__nand3_2__mc000 | 41 | 3 | 9 | 1107 | 93.9 | 84.9 |
-| sky130_fd_sc_hd__nand3_2__mc001 | 9 | 3 | 9 | 243 | 13.9 | 57.1 |
-| sky130_fd_sc_hdll__clkinv_4__mc000 | 50 | 1 | 9 | 450 | 17.7 | 39.3 |
-| sky130_fd_sc_hdll__nand3_2__mc000 | 41 | 3 | 9 | 1107 | 94.1 | 85.0 |
-| sky130_fd_sc_hdll__nand3_2__mc001 | 9 | 3 | 9 | 243 | 13.6 | 56.0 |
-
-A copy-transient of nand3_2 costs about twice as much as one of clkinv_4. We have not broken that cost down.
-
-The unit tests took 116 s wall (118 passed). That was a single run of `python3 -m pytest -q tests` at 22:30 UTC on 2026-12-19, on commit e11b4e2, while the other job was running.
+| sky130_fd_sc_hd__clkinv_4__nominal0 | 1 | 1 | 169 | 169 | 13.4 | 79.4 |
+| sky130_fd_sc_hd__nand3_2__nominal0 | 1 | 3 | 169 | 507 | 58.8 | 115.9 |
+| sky130_fd_sc_hdll__clkinv_4__nominal0 | 1 | 1 | 169 | 169 | 12.6 | 74.8 |
+| sky130_fd_sc_hdll__nand3_2__nominal0 | 1 | 3 | 169 | 507 | 60.6 | 119.6 |
+| sky130_fd_sc_hd__clkinv_4__mc000 | 50 | 1 | 9 | 450 | 36.1 | 80.3 |
+| sky130_fd_sc_hd__nand3_2__mc000 | 41 | 3 | 9 | 1107 | 142.9 | 129.1 |
+| sky130_fd_sc_hd__nand3_2__mc001 | 9 | 3 | 9 | 243 | 26.0 | 107.1 |
+| sky130_fd_sc_hdll__clkinv_4__mc000 | 50 | 1 | 9 | 450 | 40.2 | 89.3 |
+| sky130_fd_sc_hdll__nand3_2__mc000 | 41 | 3 | 9 | 1107 | 160.8 | 145.2 |
+| sky130_fd_sc_hdll__nand3_2__mc001 | 9 | 3 | 9 | 243 | 27.4 | 112.9 |
 
 ## Not measured
 
-- The refinement rounds of the nominal stage, whose points depend on where the tables miss.
-- The real CI command end to end. build/cache returns every deck whose key it holds, so a timed run measures the cache more than the engine.
-- The signoff stage of `make check` and the main stage with 200 samples.
-- The cost against batch size of any cell other than clkinv_4 of sky130_fd_sc_hd. For nand3_2 and sky130_fd_sc_hdll, the only figures are the CI decks.
-- The step-limit error of the transitions against a bound, of the tt_mm decks and of sigma. The sky130_fd_sc_hdll figures cover only the 3 x 3 subgrid.
-- Whether 250 steps meets the bound once a tighter reltol is set in the deck, and what that costs.
-- The spread between runs of the decks over about 12 s, and any wall time on an idle machine.
+- The refinement rounds of the nominal stage, whose points depend on where the tables miss, and the main stage
+  (200 samples). Run main-20261219-2249 of `make lib` took 568 s wall on 6 workers for both.
+- The step-limit error of transitions and of the tt_mm Monte Carlo decks, and of sigma.
+- Cost against batch size for any cell other than sky130_fd_sc_hd clkinv_4.
