@@ -41,7 +41,8 @@ class Job:
 
     @property
     def key(self):
-        text = json.dumps([ENGINE_DIGEST, self.text, self.points, self.steps_per_half, self.settle, self.retries,
+        text = json.dumps([ENGINE_DIGEST, self.text, self.points, [repr(segment) for segment in self.segments],
+                           self.steps_per_half, self.settle, self.lead, self.retries, self.currents,
                            repr(self.thresholds), list(self.alters)])
         return hashlib.sha1(text.encode()).hexdigest()[:20]
 

@@ -15,11 +15,12 @@ state of every timing group (a segment) runs as a transient of its own: ``alterp
 ramp, load, ``thalf``) and the segment's input levels, ``reset`` applies them, and the transient starts from the
 operating point of that input vector. The related pin then rises and falls, and each edge is given ``thalf``:
 its ramp plus a settling time that grows with the load. Starting each segment from its operating point leaves
-the inner nodes of a stack where a static vector leaves them. In one long transient through every segment, hd
-nand3_2 B to Y fell 4.1% faster than signoff's run at one grid point, and the worst arc error after the change is
-1.2% in run main-20261219-2213.
+the inner nodes of a stack where a static vector leaves them. When one long transient ran through every segment (run
+main-20261219), hd nand3_2 B to Y fell 4.1% faster than signoff's run at one grid point. After the change the
+worst arc error of any cell is 1.5% (run main-20261219-2249, reports/first-cells.md).
 
-The step limit is ``thalf / steps_per_half`` with ``.option reltol=1e-4``. A point whose output has not reached its
+The step limit is ``thalf / steps_per_half`` (500, a thousandth of the two edges' window) with
+``.option reltol=1e-4``, which holds delays within 0.2% of a 1/5000 reference (reports/benchmark.md). A point whose output has not reached its
 rail within 2% of the supply before the next edge runs again with twice the time, at most ``settle_retries``
 times. Any other failure raises an error that names the deck, cell, copy, arc and point, and every finished deck
 is cached under build/cache, keyed by its text, its points and the engine's own code, so nothing already

@@ -122,6 +122,17 @@ Round 0 in all: 579 CPU s, so at least 289 s wall on 2 workers.
 | sky130_fd_sc_hdll__nand3_2__mc000 | 41 | 3 | 9 | 1107 | 160.8 | 145.2 |
 | sky130_fd_sc_hdll__nand3_2__mc001 | 9 | 3 | 9 | 243 | 27.4 | 112.9 |
 
+## A whole CI run
+
+A clean clone of main at commit ef5bddd ran `bash .ci/run` with an empty HOME and `WORKERS=2` on the same
+8-core machine at 23:20 UTC. It took 11 min 55 s wall and 19.5 CPU-min in all.
+
+| Stage | Wall |
+|---|---|
+| unit tests (121 passed) | 133 s |
+| CI sample, run ci-20261219-2322 (every refinement round included) | 566 s |
+| `signoff run` on both libraries | about 10 s |
+
 ## Not measured
 
 - The refinement rounds of the nominal stage, whose points depend on where the tables miss, and the main stage
