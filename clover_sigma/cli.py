@@ -193,8 +193,7 @@ def twins(arguments):
     cells = list(dict.fromkeys(cells))
     names = {}
     for library in config["library"]:
-        text = kit.shipped_liberty(library, arguments.corner)
-        names[library] = set(header_reader.read_header(text).cells)
+        names[library] = set(header_reader.read_header(kit.shipped_liberty(library, arguments.corner)).cells)
     missing = report.missing_twins(names, cells)
     for cell, library in missing:
         print(f"{cell}: missing from {library}")

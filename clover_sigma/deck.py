@@ -61,13 +61,12 @@ def _source_points(pin):
     return " ".join(f"{{{time}}} {{vdd*({value})}}" for time, value in points)
 
 
-def segment_parameters(segment, inputs):
+def segment_parameters(segment):
     """alterparam values that select one segment: every input's level and which one is related."""
-    side = dict(segment.side)
-    found = {}
-    for pin in inputs:
-        found[f"level_{pin.lower()}"] = 0 if pin == segment.related_pin else side[pin]
-        found[f"related_{pin.lower()}"] = int(pin == segment.related_pin)
+    found = {f"level_{segment.related_pin.lower()}": 0, f"related_{segment.related_pin.lower()}": 1}
+    for pin, level in segment.side:
+        found[f"level_{pin.lower()}"] = level
+        found[f"related_{pin.lower()}"] = 0
     return found
 
 
@@ -84,7 +83,7 @@ def render(deck, netlist_text, models, cell, netlist_source, start):
         name=deck.name, cell=deck.cell, copies=deck.copies, section=deck.section, models=models, seed=deck.seed,
         temp=deck.temp, vdd=deck.vdd, netlist=netlist_text.strip(), ports=ports, nodes=nodes,
         sources=[(pin, _source_points(pin)) for pin in cell.inputs],
-        selectors=segment_parameters(deck.segments[0], cell.inputs),
+        selectors=segment_parameters(deck.segments[0]),
         outputs=cell.outputs, saved=cell.inputs + cell.outputs, currents=cell.inputs if deck.currents else [],
         **start)
     return deck

@@ -169,12 +169,11 @@ def misses(result, header, segments, measured, tests, percent, picoseconds):
     seconds, _ = units(header)
     found = []
     for arc in result.arcs:
-        members = arc.members
         for row, column, slew, load in tests:
             point = point_of(header, slew, load)
             for delay_name, transition_name, output_edge in (("cell_rise", "rise_transition", "rise"),
                                                             ("cell_fall", "fall_transition", "fall")):
-                delay, transition, _ = pick(segments, members, measured, point, output_edge)
+                delay, transition, _ = pick(segments, arc.members, measured, point, output_edge)
                 for name, value in ((delay_name, delay / seconds), (transition_name, transition / seconds)):
                     table = interpolate.bilinear(arc.index_1, arc.index_2, arc.tables[name], slew, load,
                                                  f"{result.cell.name} {name}")

@@ -120,7 +120,6 @@ def run_job(job):
     shape = (job.copies, len(job.segments), 2, len(job.points))
     delay, transition, charge = np.zeros(shape), np.zeros(shape), np.zeros(shape)
     halves = np.zeros((len(job.segments), len(job.points)))
-    inputs = sorted({job.segments[0].related_pin} | {pin for pin, _ in job.segments[0].side})
     try:
         for point, (slew, load) in enumerate(job.points):
             rise = job.thresholds.ramp(slew, "rise")
@@ -129,7 +128,7 @@ def run_job(job):
                 thalf = max(rise, fall) + job.settle[0] + job.settle[1] * load
                 for attempt in range(job.retries + 1):
                     values = {"thalf": thalf, "rrise": rise, "rfall": fall, "cload": load, "tstart": job.lead}
-                    values |= deck.segment_parameters(segment, inputs)
+                    values |= deck.segment_parameters(segment)
                     for name, value in values.items():
                         engine.command(f"alterparam {name}={value:.9g}")
                     engine.command("reset")
