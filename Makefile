@@ -8,11 +8,17 @@ LIBRARIES = sky130_fd_sc_hd sky130_fd_sc_hdll
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-# main job: 200 samples, copies kept under liberty/
+# main job: 200 samples, the off-grid check, copies kept under liberty/
 lib: setup
 	$(PYTHON) -m clover_sigma lib --stage main --workers $(WORKERS)
-	mkdir -p liberty/$(CORNER)
-	for name in $(LIBRARIES); do cp build/lib/$(CORNER)/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/; done
+	$(PYTHON) -m clover_sigma offgrid --stage main --tables build/lib/$(CORNER)/unfiltered \
+	    --committed build/lib/$(CORNER)/offgrid --workers $(WORKERS)
+	mkdir -p liberty/$(CORNER)/unfiltered liberty/$(CORNER)/offgrid
+	for name in $(LIBRARIES); do \
+	    cp build/lib/$(CORNER)/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/; \
+	    cp build/lib/$(CORNER)/unfiltered/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/unfiltered/; \
+	done
+	cp build/lib/$(CORNER)/offgrid/*.csv liberty/$(CORNER)/offgrid/
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml; done
 	$(PYTHON) -m clover_sigma report
 	$(PYTHON) -m clover_sigma twins
@@ -20,11 +26,14 @@ lib: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# CI: unit tests, the CI sample, then signoff on both libraries
+# CI: unit tests, the CI sample, the off-grid check of the committed figures and tables, then signoff on both libraries
 check: setup
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m clover_sigma lib --stage ci --workers $(WORKERS)
-	status=0; for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \
+	status=0; \
+	$(PYTHON) -m clover_sigma offgrid --stage ci --tables liberty/$(CORNER)/unfiltered \
+	    --committed liberty/$(CORNER)/offgrid --workers $(WORKERS) || status=1; \
+	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \
 	$(PYTHON) -m clover_sigma pending; exit $$status
 
 bench: setup

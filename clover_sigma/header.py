@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import model
 from .errors import InputError
+from .pending import arc_labels
 
 # TOKENIZER
 _STATEMENT = re.compile(r"""
@@ -453,3 +454,54 @@ def read_header(path, cells=None):
         attributes=attributes,
         cells=read,
     )
+
+
+# TABLE VALUES
+def _values(table, shape, source):
+    found = [entry for entry in table.complex if entry[0] == "values"]
+    if len(found) != 1:
+        raise InputError(f"{source}:{table.line}: {table.kind} needs one values(...), it has {len(found)}")
+    _, arguments, line = found[0]
+    rows = [[_number(item.strip(), source, line, f"{table.kind} value") for item in argument.split(",") if item.strip()]
+            for argument in arguments]
+    if len(shape) == 2 and (len(rows) != shape[0] or any(len(row) != shape[1] for row in rows)):
+        raise InputError(f"{source}:{line}: {table.kind} values are not {shape[0]} rows of {shape[1]}")
+    return rows
+
+
+def read_tables(path, cells=None):
+    """{cell: {arc label: {table: (index_1, index_2, values)}}} of every timing group, sigma tables included.
+
+    Arcs are named as pending.arc_labels names them.
+    """
+    source = str(path)
+    wanted = None if cells is None else set(cells)
+    library = _parse(_read_text(path), source, wanted)
+    templates = {template.name: template for template in
+                 (_template(group, source) for group in library.groups if group.kind == "lu_table_template")}
+    found = {}
+    for group in library.children("cell"):
+        arcs = found.setdefault(group.args[0], {})
+        timings = [(pin, timing) for pin in group.children("pin") for timing in pin.children("timing")]
+        try:
+            labels = arc_labels([(pin.args[0], _attribute(timing, "related_pin", source, ""),
+                                  _attribute(timing, "when", source, ""), _attribute(timing, "timing_sense", source, ""))
+                                 for pin, timing in timings])
+        except InputError as error:
+            raise InputError(f"{source}:{group.line}: cell {group.args[0]}: {error}") from None
+        for (pin, timing), label in zip(timings, labels):
+            tables = arcs[label] = {}
+            for table in timing.groups:
+                template = templates.get(table.args[0] if table.args else "")
+                if template is None:
+                    raise InputError(f"{source}:{table.line}: {table.kind} uses a template that the library lacks")
+                index = [_index(table, number, source) or template.indices[number - 1]
+                         for number in range(1, len(template.indices) + 1)]
+                if len(index) != 2:
+                    continue
+                tables[table.kind] = (index[0], index[1],
+                                      _values(table, (len(index[0]), len(index[1])), source))
+    missing = [name for name in (cells or []) if name not in found]
+    if missing:
+        raise InputError(f"{source}: no cell {', '.join(missing)} in this library")
+    return found

@@ -4,6 +4,7 @@ import json
 import multiprocessing
 import multiprocessing.connection
 import os
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -168,6 +169,25 @@ def _serve(folder, connection):
             connection.send(("failed", f"{type(error).__name__}: {error}"))
 
 
+class _Progress:
+    """Decks done of all and the time left, printed at most every half minute and at the end."""
+
+    def __init__(self, total, every=30.0):
+        self.total, self.every = total, every
+        self.count = 0
+        self.started = self.printed = time.monotonic()
+
+    def done(self, job):
+        self.count += 1
+        now = time.monotonic()
+        if self.count < self.total and now - self.printed < self.every:
+            return
+        self.printed = now
+        elapsed = now - self.started
+        left = elapsed / self.count * (self.total - self.count)
+        print(f"  {self.count}/{self.total} decks, {elapsed:.0f} s, about {left:.0f} s left", flush=True)
+
+
 class Pool:
     """Worker processes, each with its own libngspice and run folder, replaced after a fixed count of decks."""
 
@@ -222,6 +242,7 @@ class Pool:
                 queue.append(job)
         queue.reverse()
         busy = []
+        progress = _Progress(len(queue))
         while queue or busy:
             while queue and len(busy) < self.size:
                 worker = self.workers.pop() if self.workers else self._start()
@@ -246,6 +267,7 @@ class Pool:
                     results[job.name] = value
                 else:
                     failures.append(value)
+                progress.done(job)
                 worker["count"] += 1
                 if worker["count"] >= self.limit:
                     self._retire(worker)

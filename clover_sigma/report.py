@@ -63,10 +63,11 @@ def worst_arcs(report):
     return worst
 
 
-def first_cells(summary_path, signoff_folder, libraries, corner):
+def first_cells(summary_path, signoff_folder, libraries, corner, offgrid_path):
     """The Markdown of reports/first-cells.md."""
     summary = _read_json(summary_path)
-    lines = [f"<!-- Written by python3 -m clover_sigma report from run {summary['run']} and signoff's report of it; do not edit -->",
+    offgrid = _read_json(offgrid_path)
+    lines = [f"<!-- Written by python3 -m clover_sigma report from runs {summary['run']} and {offgrid['run']} and signoff's report; do not edit -->",
              "# First cells", "",
              f"We characterised the first cells at {corner} in run {summary['run']} ({summary['samples']} Monte Carlo samples, "
              f"section tt_mm). The nominal tables were then judged by `signoff run` on each library.", "",
@@ -99,4 +100,40 @@ def first_cells(summary_path, signoff_folder, libraries, corner):
                 centre, far = values["centre"], values["far"]
                 lines.append(f"| {cell} | {name} | {table} | {centre[2] * 1e3:.2f} | {centre[3] * 1e3:.3f} | "
                              f"{far[2] * 1e3:.1f} | {far[3] * 1e3:.2f} |")
+    lines += off_grid(offgrid, summary.get("left_out", []))
     return "\n".join(lines) + "\n"
+
+
+def off_grid(result, left_out):
+    """The section "Off the sigma grid" from the off-grid check's results and the arcs left out of the release."""
+    figures = result.get("figures")
+    if not figures:
+        raise InputError(f"the off-grid results of run {result.get('run')} hold no figures")
+    lines = ["", "## Off the sigma grid", "",
+             f"Run {result['run']} ran {result['samples']} Monte Carlo samples (seed {result['seed']}) at two points of "
+             f"each cell that lie off the 3 x 3 sigma grid, one inside its first interval and one inside its last on "
+             f"both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table "
+             f"misses where the two differ by more than 15% of the entry or 1 ps, whichever is larger. Percentages "
+             f"are of the entry, and positive where the table is high.", "",
+             "| cell | arc | table | input transition | load | table (ps) | Monte Carlo (ps) | off by | bound (ps) | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for figure in figures:
+        ps = figure["seconds"] * 1e12
+        difference = figure["entry"] - figure["reference"]
+        lines.append(f"| {figure['cell']} | {figure['arc']} | {figure['table']} | {figure['slew']:g} | {figure['load']:g} | "
+                     f"{figure['entry'] * ps:.3f} | {figure['reference'] * ps:.3f} | "
+                     f"{100 * difference / figure['entry']:+.1f}% | {figure['bound'] * ps:.3f} | "
+                     f"{'miss' if figure['miss'] else 'pass'} |")
+    missed = sorted({(figure["cell"], figure["arc"], figure["table"]) for figure in figures if figure["miss"]})
+    lines += ["", "### Left out of the written library", ""]
+    if not left_out:
+        lines.append("No sigma table is left out.")
+        return lines
+    lines += ["Every sigma table of the arcs below is left out of the written library, because at least one of them "
+              "missed above and stands in signoff/pending. A timing group that carried sigma on one edge only would "
+              "give zero sigma on the other in a POCV run, so these arcs keep their nominal tables and no sigma.", "",
+              "| cell | arc | tables that missed |", "|---|---|---|"]
+    for cell, arc in left_out:
+        tables = ", ".join(table for name, label, table in missed if (name, label) == (cell, arc)) or "listed in signoff/pending"
+        lines.append(f"| {cell} | {arc} | {tables} |")
+    return lines

@@ -54,6 +54,53 @@ sample (every arc, edge and grid point) comes from one draw. Sample k is copy k 
 keeps a deck under 500 FET instances. Sigma is the sample standard deviation (n - 1) on the 3 x 3 subgrid of the
 kit index positions 1, 4 and 7, with its own index in each ``ocv_sigma`` group.
 
+Off-grid sigma check
+--------------------
+
+Sigma curves across the table more than the nominal delay does, and a 3 x 3 index that spans 0.01 to 1.5 ns
+and up to 0.78 pF cannot follow it everywhere. We therefore run Monte Carlo with the engine at fixed points off
+the sigma grid of every built cell and compare the result with the bilinear interpolation of the written table,
+as OpenSTA reads it. The points are in config/project.toml under ``[offgrid]``. Each cell has one point inside the
+first interval and one inside the last interval of both sigma axes, and tests/test_budget.py holds that.
+
+- 1000 samples a point, with the check's own seed (``seeds.offgrid``), so the reference sigma carries a sampling
+  error of about 2.2%.
+- At each point the side state with the greatest mean delay is judged, as the written table takes the slowest.
+- A table misses where its entry and the reference differ by more than 15% of the entry or 1 ps, whichever is
+  larger. A table's figure is its worst point, taken by the ratio of the difference to the bound.
+
+``make lib`` runs every sample against the unfiltered libraries that it has just built, and writes the reference
+sigma of every point to liberty/tt_025C_1v80/offgrid/figures.csv, with the samples of the first deck of each cell
+in reruns.csv. That run (offgrid-main-20261220-0430) took 648 s on 8 workers, about 86 CPU-min, because each
+1000-sample point costs about 0.3 CPU-s a copy-transient, nearly all of it in the BSIM4 model evaluation. On CI's
+2 cores that is about 43 minutes, which with the rest of CI passes the 60-minute limit. CI therefore follows the
+pattern of the ring gates. It reruns the first deck of each cell of the CI sample (692 copy-transients), requires
+every committed sample of that deck again within a relative 1e-6, and then judges the committed figures against
+the committed unfiltered libraries under the same bound and the same pending list. A change to the netlists, the
+models, the seeds or the deck writer therefore fails CI until ``make lib`` is run again, and a stale or edited
+table fails the gate.
+
+CI does not judge the sigma tables that it builds itself, because those come from 50 samples and their 10%
+sampling error would make the 15% bound fail by chance. The committed tables come from 200 samples.
+
+The check fails on every miss that no row of signoff/pending lists, and on every listed row of a judged cell that
+no longer misses, so the list cannot go stale. It prints the row to add for each unlisted miss, with its measured
+error.
+
+Misses
+------
+
+A sigma table that misses stands in signoff/pending as ``clover-sigma:CHECK:CELL/ARC/TABLE``, where ARC is written
+as ``A-Y``, or ``A-Y@(B&C)`` for a group with a ``when``. The writer reads the committed list and leaves out every
+``ocv_sigma`` group of each listed arc, not only the table that missed, because a timing group that carried sigma
+on one edge only would give zero sigma on the other edge in a POCV run. The arc keeps its nominal tables. A row
+naming an arc that the cell lacks, or a cell that no library of the release has, stops the build.
+
+Each run writes two copies of each library. build/lib/CORNER holds the release, with the listed arcs' sigma left
+out. build/lib/CORNER/unfiltered holds every table as built, marked as not for release on its first line, and is
+what the off-grid check judges. ``make lib`` commits both under liberty/, and a unit test holds that the
+released copy equals the unfiltered one except for exactly the listed arcs' sigma groups.
+
 Rules for parts not built yet
 -----------------------------
 

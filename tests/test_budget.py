@@ -1,13 +1,13 @@
 import tomllib
 
-from clover_sigma import arcs, cli, header, kit, nominal
+from clover_sigma import arcs, cli, header, kit, montecarlo, nominal
 
 
 def counts(root):
     config = cli.load_config()
     with open(root / "config/budget.toml", "rb") as handle:
         table = tomllib.load(handle)["ci"]
-    found = {"nominal_first_round": 0, "monte_carlo": 0}
+    found = {"nominal_first_round": 0, "monte_carlo": 0, "offgrid_rerun": 0}
     subgrid = len(config["sigma"]["subgrid"]) ** 2
     for library in config["library"]:
         names = [cli.full_name(library, cell) for cell in config["ci"]["cells"]]
@@ -19,6 +19,12 @@ def counts(root):
             points = len(slews) * len(loads) + len(nominal.test_points(slews, loads))
             found["nominal_first_round"] += segments * points
             found["monte_carlo"] += segments * subgrid * config["ci"]["samples"]
+            check = config["offgrid"]
+            text = cli.netlist(library, name.split("__", 1)[1], root / "build/extracted").read_text()
+            size = montecarlo.batch_size(text, check["samples"], config["engine"]["max_fets_per_deck"], name)
+            copies = sum(count for batch, count in montecarlo.batches(check["samples"], size)
+                         if batch in check["rerun_batches"])
+            found["offgrid_rerun"] += segments * len(check["points"][library][name.split("__", 1)[1]]) * copies
     return found, table
 
 
@@ -31,3 +37,30 @@ def test_test_points_lie_between_the_grid():
     points = nominal.test_points([1.0, 2.0, 4.0], [10.0, 20.0])
     assert len(points) == 5 * 3 - 3 * 2
     assert (0.5, 0.0, 1.5, 10.0) in points and (1.5, 0.5, 3.0, 15.0) in points
+
+
+def test_offgrid_points_lie_inside_the_first_and_the_last_sigma_interval(root):
+    config = cli.load_config()
+    subgrid = [position - 1 for position in config["sigma"]["subgrid"]]
+    for library in config["library"]:
+        names = [cli.full_name(library, cell) for cell in config["built"]["cells"]]
+        read = header.read_header(kit.shipped_liberty(library, "tt_025C_1v80"), names)
+        for name in names:
+            slews, loads = (axis[subgrid] for axis in nominal.axes(read.cells[name], read))
+            points = config["offgrid"]["points"][library][name.split("__", 1)[1]]
+            assert any(slews[0] < slew < slews[1] and loads[0] < load < loads[1] for slew, load in points), name
+            assert any(slews[-2] < slew < slews[-1] and loads[-2] < load < loads[-1] for slew, load in points), name
+
+
+def test_main_offgrid_count(root):
+    config = cli.load_config()
+    with open(root / "config/budget.toml", "rb") as handle:
+        table = tomllib.load(handle)["main"]
+    found = 0
+    for library in config["library"]:
+        names = [cli.full_name(library, cell) for cell in config["built"]["cells"]]
+        read = header.read_header(kit.shipped_liberty(library, "tt_025C_1v80"), names)
+        for name in names:
+            points = config["offgrid"]["points"][library][name.split("__", 1)[1]]
+            found += len(arcs.segments(read.cells[name])) * len(points) * config["offgrid"]["samples"]
+    assert found == table["offgrid"]

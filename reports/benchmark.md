@@ -133,6 +133,15 @@ A clean clone of main at commit ef5bddd ran `bash .ci/run` with an empty HOME an
 | CI sample, run ci-20261219-2322 (every refinement round included) | 566 s |
 | `signoff run` on both libraries | about 10 s |
 
+## Off-grid sigma check
+
+Run offgrid-main-20261220-0430 (`python3 -m clover_sigma offgrid --stage main`, 8 workers, 2026-12-20) ran
+16,000 copy-transients, 1000 samples at two points of each of the four cells, in 648 s wall, so about
+86 CPU-min or 0.3 CPU-s a copy-transient. One of its 50-copy clkinv_4 decks, timed alone with ngspice's `rusage`
+at the 0.6 ns, 0.3 pF point, took 11.4 s for 1026 time points and 2610 iterations, of which 8.4 s were device
+evaluation. That is three to four times the cost per copy-transient of the 9-point Monte Carlo decks above. This
+cost is why CI reruns one deck of each cell instead of every sample (doc/design.rst).
+
 ## Not measured
 
 - The refinement rounds of the nominal stage, whose points depend on where the tables miss, and the main stage
