@@ -8,8 +8,9 @@ LIBRARIES = sky130_fd_sc_hd sky130_fd_sc_hdll
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-# main job: 200 samples, the off-grid check, copies kept under liberty/
+# main job: the mismatch law, 200 samples, the off-grid check, copies kept under liberty/
 lib: setup
+	$(PYTHON) -m clover_sigma law --stage main --workers $(WORKERS)
 	$(PYTHON) -m clover_sigma lib --stage main --workers $(WORKERS)
 	$(PYTHON) -m clover_sigma offgrid --stage main --tables build/lib/$(CORNER)/unfiltered \
 	    --committed build/lib/$(CORNER)/offgrid --workers $(WORKERS)
@@ -19,18 +20,21 @@ lib: setup
 	    cp build/lib/$(CORNER)/unfiltered/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/unfiltered/; \
 	done
 	cp build/lib/$(CORNER)/offgrid/*.csv liberty/$(CORNER)/offgrid/
+	cp build/law/mismatch-law.$(CORNER).toml liberty/$(CORNER)/
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml; done
 	$(PYTHON) -m clover_sigma report
+	$(PYTHON) -m clover_sigma law-report
 	$(PYTHON) -m clover_sigma twins
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# CI: unit tests, the CI sample, the off-grid check of the committed figures and tables, then signoff on both libraries
+# CI: unit tests, the CI sample, the held-out gate, the off-grid check of the committed figures, then signoff
 check: setup
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m clover_sigma lib --stage ci --workers $(WORKERS)
 	status=0; \
+	$(PYTHON) -m clover_sigma law --stage ci --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma offgrid --stage ci --tables liberty/$(CORNER)/unfiltered \
 	    --committed liberty/$(CORNER)/offgrid --workers $(WORKERS) || status=1; \
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \

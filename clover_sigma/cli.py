@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import header as header_reader
-from . import kit, liberty, montecarlo, nominal, pending, report, validate
+from . import kit, liberty, montecarlo, nominal, pelgrom, pending, report, validate
 from .errors import CharacterisationError, InputError
 from .pool import Pool
 
@@ -302,6 +302,144 @@ def offgrid(arguments):
     return 1 if unlisted or stale else 0
 
 
+def pair_sizes(config):
+    """{kind: (fitting sizes, held-out sizes)} from config."""
+    return {kind: tuple([pelgrom.Size(kind, float(width), float(length)) for width, length in entry[group]]
+                        for group in ("fitting", "held_out"))
+            for kind, entry in config["pairs"]["kind"].items()}
+
+
+def pair_file(folder, size):
+    return Path(folder) / f"{size.kind}_{size.width:g}_{size.length:g}.npz"
+
+
+def read_pairs(folder, size):
+    path = pair_file(folder, size)
+    try:
+        with np.load(path) as data:
+            found = {name: data[name] for name in ("vth", "id", "gm")}
+    except OSError as error:
+        raise InputError(f"{path}: no pair data for {size.label} ({error})") from None
+    except (KeyError, ValueError) as error:
+        raise InputError(f"{path}: garbled pair data for {size.label} ({error})") from None
+    shapes = {name: values.shape for name, values in found.items()}
+    if len(set(shapes.values())) != 1:
+        raise InputError(f"{path}: the arrays of {size.label} differ in shape ({shapes})")
+    return found
+
+
+def law(arguments):
+    """Pair decks of every size, the held-out gate, and the written mismatch law."""
+    config = load_config()
+    settings = config["pairs"]
+    corner = config["corner"][arguments.corner]
+    engine = config["engine"]
+    build = ROOT / "build"
+    folder = build / "results" / "pairs"
+    run = arguments.run or f"pairs-{arguments.stage}-{datetime.datetime.now(datetime.timezone.utc):%Y%m%d-%H%M}"
+    kinds = pair_sizes(config)
+    every = [size for fitting, held_out in kinds.values() for size in fitting + held_out]
+    started = time.time()
+
+    # pair decks
+    if not arguments.cached:
+        wanted = every
+        decks = settings["decks_per_size"]
+        if arguments.rerun:
+            kind, width, length = arguments.rerun.split(":")
+            wanted = [size for size in every if (size.kind, size.width, size.length) == (kind, float(width), float(length))]
+            if not wanted:
+                raise InputError(f"config/project.toml: {arguments.rerun} is not a pair size")
+            decks = arguments.decks or decks
+        jobs = {}
+        for size in wanted:
+            models = pelgrom.model_lines(size, corner["mismatch_section"], build / "models")
+            jobs[size] = []
+            for deck in range(decks):
+                name = f"pairs_{size.kind}_{size.width:g}_{size.length:g}_{deck}"
+                text = pelgrom.deck_text(name, size, settings["pairs_per_deck"], pelgrom.seed(config["seeds"]["pairs"], size, deck),
+                                         models, corner["mismatch_section"], corner["temp"], settings["vds"],
+                                         settings["gate_start"])
+                jobs[size].append(pelgrom.PairJob(name, size, text, settings["pairs_per_deck"], settings["overdrive"],
+                                                  settings["vds"], settings["gate_start"]))
+        pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
+        try:
+            found = pool.run([job for size_jobs in jobs.values() for job in size_jobs], pelgrom.run_pair_job)
+        finally:
+            pool.close()
+        folder.mkdir(parents=True, exist_ok=True)
+        for size, size_jobs in jobs.items():
+            np.savez(pair_file(folder, size), **{quantity: np.concatenate([found[job.name][quantity] for job in size_jobs])
+                                                  for quantity in ("vth", "id", "gm")})
+        if arguments.rerun:
+            print(f"ran {decks} decks of {wanted[0].label} into {pair_file(folder, wanted[0])}")
+            return 0
+
+    # figures of every size
+    measured = {}
+    for size in every:
+        data = read_pairs(folder, size)
+        where = str(pair_file(folder, size))
+        measured[size] = {"pairs": len(data["vth"]), "sigma": pelgrom.pair_sigma(data["vth"], where),
+                          "current": pelgrom.current_readout(data["id"], data["gm"], where),
+                          "correlation": pelgrom.correlation(data["vth"], where)}
+
+    # held-out gate, then the law of every size once it passes
+    failed, rows, laws = [], [], []
+    print(f"{'kind':<18} {'W/L um':>10} {'pairs':>6} {'measured mV':>12} {'refit mV':>9} {'error':>8}  verdict")
+    for kind, (fitting, held_out) in kinds.items():
+        plain = kind in pelgrom.PLAIN
+        refit = pelgrom.fit(kind, fitting, [measured[size]["sigma"] for size in fitting], plain=plain)
+        errors = pelgrom.held_out_errors(refit, held_out, [measured[size]["sigma"] for size in held_out])
+        for size, sigma, predicted, error in errors:
+            verdict = "pass" if pelgrom.passes(error) else "miss"
+            print(f"{kind:<18} {size.width:>5g}/{size.length:<4g} {measured[size]['pairs']:>6} {sigma * 1e3:>12.3f} "
+                  f"{predicted * 1e3:>9.3f} {error:>7.1f}%  {verdict}")
+            rows.append({"kind": kind, "width": size.width, "length": size.length, "measured": sigma,
+                         "refit": predicted, "error": error, "pass": verdict == "pass"})
+            if verdict != "pass":
+                failed.append(f"{size.label}: refit {predicted * 1e3:.3f} mV against {sigma * 1e3:.3f} mV measured, "
+                              f"{error:+.1f}%")
+        laws.append(refit)
+    if not failed:
+        laws = [entry if entry.kind in pelgrom.PLAIN else
+                pelgrom.fit(entry.kind, kinds[entry.kind][0] + kinds[entry.kind][1],
+                            [measured[size]["sigma"] for size in kinds[entry.kind][0] + kinds[entry.kind][1]])
+                for entry in laws]
+
+    summary = {"run": run, "stage": arguments.stage, "seed": config["seeds"]["pairs"], "held_out": rows,
+               "laws": [vars(entry) for entry in laws], "seconds": round(time.time() - started, 1),
+               "sizes": [{"kind": size.kind, "width": size.width, "length": size.length,
+                          "held_out": size in kinds[size.kind][1]} | measured[size] for size in every]}
+    (build / "results").mkdir(parents=True, exist_ok=True)
+    (build / "results" / f"law-{arguments.stage}.json").write_text(json.dumps(summary, indent=1))
+    if failed:
+        print(f"held-out gate failed at {len(failed)} sizes (bound {pelgrom.HELD_OUT_PERCENT:g}%):")
+        for line in failed:
+            print(f"  {line}")
+        return 1
+    print(f"held-out gate passed at {len(rows)} sizes, run {run}")
+    if arguments.cached:
+        return 0
+
+    # the written law, and in CI the committed one held to it
+    written = build / "law" / f"mismatch-law.{arguments.corner}.toml"
+    pelgrom.write_law(written, laws, f"Generated by make lib (python3 -m clover_sigma law --stage main) from run {run}, "
+                                     f"{settings['pairs_per_deck'] * settings['decks_per_size']} pairs a size; do not edit")
+    print(f"wrote {written}")
+    if arguments.stage == "ci":
+        committed = ROOT / "liberty" / arguments.corner / written.name
+        before = pelgrom.read_law(committed)
+        for entry in laws:
+            old = before.get(entry.kind)
+            if old is None or any(abs(getattr(entry, name) - getattr(old, name)) > 1e-6 * max(abs(getattr(old, name)), 1e-9)
+                                  for name in ("area", "length", "width", "corner")):
+                print(f"{committed}: the law of {entry.kind} differs from the one just fitted; run make lib")
+                return 1
+        print(f"{committed} equals the law just fitted")
+    return 0
+
+
 def write_report(arguments):
     config = load_config()
     text = report.first_cells(ROOT / "build/results/summary-main.json", ROOT / "build/signoff", list(config["library"]),
@@ -310,6 +448,16 @@ def write_report(arguments):
     out.parent.mkdir(exist_ok=True)
     out.write_text(text)
     print(f"wrote {out}")
+
+
+def write_law_report(arguments):
+    config = load_config()
+    summary = report._read_json(ROOT / "build/results/law-main.json")
+    out = ROOT / "reports/mismatch-law.md"
+    plot = out.with_suffix(".png")
+    report.law_plot(summary, plot)
+    out.write_text(report.mismatch_law(summary, config["pairs"], plot.name))
+    print(f"wrote {out} and {plot}")
 
 
 def twins(arguments):
@@ -349,6 +497,8 @@ def main(argv=None):
     written = commands.add_parser("report", help="write reports/first-cells.md from the main run and its signoff reports")
     written.add_argument("--corner", default="tt_025C_1v80")
     written.set_defaults(handler=write_report)
+    law_report = commands.add_parser("law-report", help="write reports/mismatch-law.md from the main run of the law")
+    law_report.set_defaults(handler=write_law_report)
     twin = commands.add_parser("twins", help="report each cell whose twin in the other library is missing")
     twin.add_argument("--corner", default="tt_025C_1v80")
     twin.set_defaults(handler=twins)
@@ -362,6 +512,15 @@ def main(argv=None):
     check.add_argument("--workers", type=int)
     check.add_argument("--run")
     check.set_defaults(handler=offgrid)
+    pairs = commands.add_parser("law", help="pair decks, the held-out gate and the written mismatch law")
+    pairs.add_argument("--stage", choices=("main", "ci"), default="main")
+    pairs.add_argument("--corner", default="tt_025C_1v80")
+    pairs.add_argument("--cached", action="store_true", help="judge the pair data under build/results/pairs, simulate nothing")
+    pairs.add_argument("--rerun", help="KIND:W:L, run this size's decks alone and stop")
+    pairs.add_argument("--decks", type=int, help="with --rerun, how many of its decks")
+    pairs.add_argument("--workers", type=int)
+    pairs.add_argument("--run")
+    pairs.set_defaults(handler=law)
     listing = commands.add_parser("pending", help="print signoff/pending")
     listing.set_defaults(handler=print_pending)
     arguments = parser.parse_args(argv)

@@ -71,7 +71,7 @@ def start_worker(folder):
 
 
 def _where(job, copy=None, point=None, segment=None):
-    text = f"deck {job.name}, cell {job.cell}"
+    text = f"deck {job.name}, cell {getattr(job, 'cell', '') or job.size.label}"
     if copy is not None:
         text += f", copy {copy}"
     if segment is not None:
@@ -230,8 +230,12 @@ class Pool:
             raise CharacterisationError(value)
         return value
 
-    def run(self, jobs):
-        """{job name: results}, every finished deck cached at once so that a later failure loses nothing."""
+    def run(self, jobs, function=None):
+        """{job name: results}, every finished deck cached at once so that a later failure loses nothing.
+
+        function runs one job in a worker; run_job, the arc decks' runner, unless another is given.
+        """
+        function = function or run_job
         results, queue, failures = {}, [], []
         for job in jobs:
             stored = self.cache / f"{job.key}.npz" if self.cache else None
@@ -247,7 +251,7 @@ class Pool:
             while queue and len(busy) < self.size:
                 worker = self.workers.pop() if self.workers else self._start()
                 worker["job"] = queue.pop()
-                worker["connection"].send((run_job, (worker["job"],)))
+                worker["connection"].send((function, (worker["job"],)))
                 busy.append(worker)
             ready = multiprocessing.connection.wait([worker["connection"] for worker in busy])
             for worker in [worker for worker in busy if worker["connection"] in ready]:

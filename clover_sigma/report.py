@@ -3,6 +3,8 @@ import json
 import statistics
 from pathlib import Path
 
+import numpy as np
+
 from .errors import InputError
 
 
@@ -137,3 +139,100 @@ def off_grid(result, left_out):
         tables = ", ".join(table for name, label, table in missed if (name, label) == (cell, arc)) or "listed in signoff/pending"
         lines.append(f"| {cell} | {arc} | {tables} |")
     return lines
+
+
+# MISMATCH LAW
+GUIDE_AREA = {"nfet_01v8": 4.75, "special_nfet_01v8": 4.75, "pfet_01v8_hvt": 8.28, "pfet_01v8": 8.28}   # mV um
+
+
+def law_plot(summary, path):
+    """Pair sigma against 1/sqrt(W L) for every kind, measured and as the written law gives it."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    from .pelgrom import Law
+
+    laws = {entry["kind"]: Law(**entry) for entry in summary["laws"]}
+    figure, axes = pyplot.subplots(figsize=(7, 4.5))
+    for number, kind in enumerate(laws):
+        sizes = [size for size in summary["sizes"] if size["kind"] == kind]
+        x = [1 / (size["width"] * size["length"]) ** 0.5 for size in sizes]
+        colour = f"C{number}"
+        axes.plot(x, [size["sigma"] * 1e3 for size in sizes], "o", color=colour, label=f"{kind}, pairs")
+        axes.plot(x, [laws[kind].pair(size["width"], size["length"]) * 1e3 for size in sizes], "x", color=colour,
+                  label=f"{kind}, written law")
+        span = np.linspace(0, max(x) * 1.05, 50)
+        axes.plot(span, laws[kind].area * 1e3 * span, ":", color=colour, linewidth=0.8)
+    axes.set_xlabel("1/sqrt(W L) (1/um)")
+    axes.set_ylabel("pair threshold sigma (mV)")
+    axes.set_title(f"Pair sigma, run {summary['run']} (dotted: area term alone)")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+def mismatch_law(summary, settings, plot_name):
+    """The Markdown of reports/mismatch-law.md from the law command's summary."""
+    from .pelgrom import HELD_OUT_PERCENT, Law
+
+    laws = {entry["kind"]: Law(**entry) for entry in summary["laws"]}
+    pairs = settings["pairs_per_deck"] * settings["decks_per_size"]
+    lines = [f"<!-- Written by python3 -m clover_sigma law-report from run {summary['run']}; do not edit -->",
+             "# Mismatch law", "",
+             f"We fitted the threshold mismatch law of each device kind from our own pair decks in run {summary['run']} "
+             f"(section tt_mm, seed {summary['seed']}). Each size has {pairs} pairs in {settings['decks_per_size']} decks "
+             f"with their own seeds, so a pair sigma carries a sampling error of about "
+             f"{100 / (2 * (pairs - 1)) ** 0.5:.1f}%. Every device sits at |Vds| = {settings['vds'] * 1e3:g} mV and "
+             f"|Vgs| {settings['overdrive'] * 1e3:g} mV above the mean |vth| of its deck, and its threshold is the "
+             f"model's own vth at that operating point. The threshold difference of a pair gives the pair sigma, and a "
+             f"device's own sigma is the pair sigma over sqrt(2).", "",
+             "The law of a continuous kind is A_VT / sqrt(W L) (1 + c_L / L) (1 + c_W / W) (1 + c_A / (W L)) with the "
+             "area exponent fixed at one half, after the survey's sections on effective lengths and on higher "
+             "regression order for the area term (Mismatch Modeling of MOS Transistors for Deep Sub-micron "
+             "Technologies). It is fitted to the least relative error over every size. special_nfet_01v8 has two "
+             "bins only, so its law is the area term alone, fitted at the cells' size 0.36/0.15. Its mismatch moves "
+             "vth0, voff and toxe with draws of their own, so its law is an effective one at this bias.", "",
+             "## Written law", "",
+             "The guide's A_VT is the figure of Random Offset in CMOS IC Design (Designer's Guide, Threshold Voltage "
+             "Mismatch) as Monte Carlo on an Amplifier's Offset (Pelgrom's Law) gives it for sky130. It is shown for "
+             "comparison and is not a pass mark.", "",
+             "| kind | A_VT (mV um) | c_L (um) | c_W (um) | c_A (um2) | guide's A_VT (mV um) |", "|---|---|---|---|---|---|"]
+    for kind, law in laws.items():
+        lines.append(f"| {kind} | {law.area * 1e3:.3f} | {law.length:.4f} | {law.width:.4f} | {law.corner:.4f} | "
+                     f"{GUIDE_AREA[kind]:.2f} |")
+    lines += ["", "## Pair data and the law", "",
+              f"![pair sigma against 1/sqrt(W L)]({plot_name})", "",
+              "Held-out sizes are the cells' own, read from their extracted netlists, except for pfet_01v8, which no "
+              "cell uses. The written law is fitted on every size. The current readout is the sigma of the pairs' "
+              "drain-current difference over their mean gm, the Vgs shift that a current readout would give, and "
+              "its factor is that sigma over the threshold's. It is reported, not used.", "",
+              "| kind | W/L (um) | role | pair sigma (mV) | written law (mV) | law error | current readout (mV) | "
+              "factor | correlation |", "|---|---|---|---|---|---|---|---|---|"]
+    for size in summary["sizes"]:
+        law = laws[size["kind"]]
+        predicted = law.pair(size["width"], size["length"])
+        role = "held out" if size["held_out"] else "fitting"
+        if size["kind"] == "special_nfet_01v8":
+            role = "check" if size["held_out"] else "fitting"
+        lines.append(f"| {size['kind']} | {size['width']:g}/{size['length']:g} | {role} | {size['sigma'] * 1e3:.3f} | "
+                     f"{predicted * 1e3:.3f} | {100 * (predicted / size['sigma'] - 1):+.1f}% | "
+                     f"{size['current'] * 1e3:.3f} | {size['current'] / size['sigma']:.3f} | {size['correlation']:+.3f} |")
+    lines += ["", "## Held-out gate", "",
+              f"The gate refits each kind on its fitting sizes alone and requires every held-out pair sigma within "
+              f"{HELD_OUT_PERCENT:g}%. For special_nfet_01v8 the refit is its law at 0.36/0.15 and the held-out size is "
+              f"its check size in the other bin. The gate runs in CI.", "",
+              "| kind | W/L (um) | measured (mV) | refit (mV) | error | verdict |", "|---|---|---|---|---|---|"]
+    for row in summary["held_out"]:
+        lines.append(f"| {row['kind']} | {row['width']:g}/{row['length']:g} | {row['measured'] * 1e3:.3f} | "
+                     f"{row['refit'] * 1e3:.3f} | {row['error']:+.1f}% | {'pass' if row['pass'] else 'miss'} |")
+    worst = max(summary["held_out"], key=lambda row: abs(row["error"]))
+    correlation = max(summary["sizes"], key=lambda size: abs(size["correlation"]))
+    lines += ["", f"The worst held-out error is {worst['error']:+.1f}% ({worst['kind']} {worst['width']:g}/{worst['length']:g}). "
+              f"The largest correlation between the two devices of a pair is {correlation['correlation']:+.3f} "
+              f"({correlation['kind']} {correlation['width']:g}/{correlation['length']:g}), against "
+              f"3/sqrt(1000) = {3 / 1000 ** 0.5:.3f}, so the covariance term of the first-order sum is taken as zero, "
+              f"as every device draws its own AGAUSS."]
+    return "\n".join(lines) + "\n"

@@ -54,6 +54,42 @@ sample (every arc, edge and grid point) comes from one draw. Sample k is copy k 
 keeps a deck under 500 FET instances. Sigma is the sample standard deviation (n - 1) on the 3 x 3 subgrid of the
 kit index positions 1, 4 and 7, with its own index in each ``ocv_sigma`` group.
 
+Mismatch law
+------------
+
+The sensitivity route moves each device's delvto by its own threshold sigma, so the law must be in delvto
+units. We fit it from our own pair decks (decks/pair.sp). A deck holds 250 pairs of one size under the
+``tt_mm`` section with its own seed. It runs one operating point at ``gate_start`` to read the deck's mean |vth|,
+sets |Vgs| to that plus 0.2 V with ``alter``, and runs the operating point that is read. Every device sits at
+|Vds| = 50 mV with its source and bulk at ground, and a PMOS has its gate and drain below ground. The threshold of
+a device is the BSIM4 operating-point value ``@m.<instance>.<device>[vth]``. ngspice gives it as |Vth| for a PMOS,
+so a positive delvto lowers a PMOS's read value. The pair sigma is the sample standard deviation of the two
+devices' difference, and a device's own sigma is that over sqrt(2).
+
+- Each size has four decks, so 1000 pairs and a sampling error of 2.2%. The sizes are in config/project.toml
+  under ``[pairs.kind]``. The held-out sizes are exactly the cells' own, as tests/test_readout.py holds against
+  the extracted netlists. No cell uses pfet_01v8, so its one held-out size is 1.0/0.15, the cells' commonest PMOS
+  size.
+- The law of a continuous kind is A_VT / sqrt(W L) (1 + c_L / L) (1 + c_W / W) (1 + c_A / (W L)). It is fitted
+  by Gauss-Newton on the relative error, with A_VT solved in closed form at each step. The area exponent stays
+  at one half, so no term can stand in for it and a law scaled by 1/(W L) cannot be refitted into agreement.
+- special_nfet_01v8 has two bins only, so its law is A_VT alone, fitted at the cells' size 0.36/0.15. Its check
+  size is 0.40/0.17 in the other bin. Its mismatch also moves voff and toxe, so its law is an effective one.
+- The law written to liberty/tt_025C_1v80/mismatch-law.tt_025C_1v80.toml is fitted on every size. The held-out
+  gate refits each kind on its fitting sizes alone and requires every held-out pair sigma within 10%. A
+  measured sigma of zero is an infinite error, so a deck without mismatch fails the gate on its value.
+- CI runs every pair deck (140 decks, about 4 CPU-min) and the gate, and requires the law that it fits to equal
+  the committed one.
+- The covariance term of the first-order sum is zero, because every device draws its own AGAUSS.
+  tests/test_pairs.py holds the correlation of the two devices of 1000 pairs within 3/sqrt(1000) of zero.
+
+The current readout, the sigma of the pairs' drain-current difference over their mean gm, is reported beside
+the law and not used. tests/test_readout.py moves delvto by 2 mV and by 3 sigma at every cell size in a nominal
+deck. The vth readout returns each move within 1%, and the current readout misses it by more than 1% for
+pfet_01v8_hvt at L = 0.15 um. A first run of that deck gave 1.04 of a 2 mV step for nfet_01v8 at 0.42/0.15 and 0.82
+to 0.83 for pfet_01v8_hvt at 1.0/0.15 and 0.42/0.18. reports/mismatch-law.md gives the current readout's factor
+on the pair data at every size.
+
 Off-grid sigma check
 --------------------
 

@@ -3,7 +3,8 @@ Design review
 
 Each row is a finding of the design review of the first release, with the fix that the design took and the
 test or run that covers it in this repository. A row whose part is not built yet names its row in
-signoff/pending. Rows 12 to 15 are the cases of the second design review.
+signoff/pending. Rows 12 to 15 are the cases of the second design review, and rows L1 to L5 those of the review
+of the revised pair measurement.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +44,7 @@ signoff/pending. Rows 12 to 15 are the cases of the second design review.
      - A planted fault that makes the miss rule drop an arc, or that crashes ngspice, is caught by no value.
      - medium
      - Gates fail on any miss not already committed in signoff/pending. The switch fault runs the tt section.
-     - Not built yet (the four clover-sigma:fault rows and clover-sigma:miss-rule).
+     - The mismatch switch fault (tests/faults/mismatch_switch.patch) runs one pair deck under the tt section and fails the held-out gate on its zero sigma, under ``signoff run`` in both configurations. The miss rule is built for the off-grid check: it fails on every miss that signoff/pending does not list, and the writer leaves out the listed arcs' sigma groups (tests/test_pending.py). The linear-sum and rise-fall faults wait for the sensitivity route (clover-sigma:fault:linear-sum, clover-sigma:fault:rise-fall-swap).
    * - 7
      - A dropped ring arc stops both ring gates.
      - medium
@@ -53,12 +54,12 @@ signoff/pending. Rows 12 to 15 are the cases of the second design review.
      - A law fitted without the cells' own sizes biases the LVF at exactly those devices.
      - medium
      - The written law is fitted on every size. The held-out refit is the gate only.
-     - Not built yet (clover-sigma:mismatch-law, clover-sigma:held-out-gate).
+     - The written law is fitted on every size, with 1000 pairs at each of the cells' sizes. reports/mismatch-law.md gives it against the pair data at every size, and the held-out refit is the gate only.
    * - 9
      - An additive law form can absorb the 1/(W·L) fault.
      - medium
      - Area exponent fixed at one half, product correction in 1/L, 1/W and 1/(W·L).
-     - Not built yet (clover-sigma:fault:area-scaling).
+     - The area-scaling fault (tests/faults/area_scaling.patch) refits from the cached pair data. On the pair data of run pairs-main-20261220-0521 it missed 9 of the 13 held-out sizes, by -30.1% to +45.0%, and ``signoff run --only faults`` counts it caught in both configurations. tests/test_pelgrom.py shows that 1/(W L) data fitted with the fixed exponent misses the held-out sizes.
    * - 10
      - OpenSTA's POCV delay column includes the quantile, and switching modes in one process crashes OpenSTA 3.1.0.
      - low
@@ -68,7 +69,7 @@ signoff/pending. Rows 12 to 15 are the cases of the second design review.
      - The special nfet's effective threshold law depends on the pair bias.
      - low
      - Pair bias in strong inversion, residual reported in the hd dfrtp_1 validation.
-     - Not built yet (clover-sigma:mismatch-law, clover-sigma:dfrtp_1-arcs).
+     - The pairs are biased 0.2 V above their threshold. reports/mismatch-law.md calls the special nfet's law an effective one. Its residual in the hd dfrtp_1 validation waits for that cell (clover-sigma:dfrtp_1-arcs).
    * - 12
      - Ring sigma sum treats a cell's rise and fall delays as independent, though the same threshold shifts set both. A device with sensitivities 1.0 and -0.1 contributes 0.9 sigma to the period, not 1.005.
      - high
@@ -89,6 +90,44 @@ signoff/pending. Rows 12 to 15 are the cases of the second design review.
      - medium
      - The main job also commits the unfiltered tables of the ring cells in a file marked as not for release, which CI's ring gates read.
      - Not built yet (clover-sigma:ring-unfiltered-tables).
+
+Review of the revised pair measurement
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 28 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L1
+     - A diode-connected pair read by its Vgs returns 0.77 to 0.91 of a delvto step at L = 0.15 um, so a law in those units sets the cells' sigma up to a quarter low.
+     - high
+     - Each device's threshold is the model's own vth at one operating point.
+     - tests/test_readout.py moves delvto by 2 mV and by 3 sigma at every cell size and requires the read vth to move by the step within 1%, with the sign right for NMOS and PMOS.
+   * - L2
+     - A Vgs readout at |Vds| = 50 mV still returns 1.04 to 1.10 (nfet_01v8) and 0.82 to 0.87 (pfet_01v8_hvt) of a step.
+     - high
+     - As L1. The current readout is reported beside the law with its factor and not used.
+     - tests/test_readout.py keeps the case of pfet_01v8_hvt at L = 0.15 um, whose current readout misses the step by more than 1%. reports/mismatch-law.md gives the factor at every size.
+   * - L3
+     - 4000 pairs at ten or more sizes plus fitting sizes come to about 244 decks, twice the stage's share.
+     - medium
+     - 1000 pairs at every size in four decks, sizes read from the netlists, one operating point a deck.
+     - tests/test_budget.py computes the 140 pair decks from config and holds them to config/budget.toml. Run pairs-main-20261220-0521 ran them in 31 s on 8 workers.
+   * - L4
+     - A four-term fit over special_nfet_01v8's two bins is ill-conditioned.
+     - low
+     - Its law is the area term fitted at 0.36/0.15 and checked at 0.40/0.17 in its other bin.
+     - The held-out gate's special nfet row (reports/mismatch-law.md).
+   * - L5
+     - An ``alter`` of delvto to the bare move shifts pfet_01v8_hvt at 1.0/0.15 by its nominal -14 mV as well.
+     - medium
+     - The move is added to the instance's own nominal delvto (``pelgrom.delvto_alter``).
+     - tests/test_readout.py reads the nominal delvto of every cell size, holds pfet_01v8_hvt at 1.0/0.15 to -14 mV, and moves from it. That the sensitivity route's nominal copy equals the nominal deck waits for that route (clover-sigma:sensitivity-route).
 
 Case 12 in one short run
 ------------------------

@@ -7,7 +7,9 @@ def counts(root):
     config = cli.load_config()
     with open(root / "config/budget.toml", "rb") as handle:
         table = tomllib.load(handle)["ci"]
-    found = {"nominal_first_round": 0, "monte_carlo": 0, "offgrid_rerun": 0}
+    found = {"nominal_first_round": 0, "monte_carlo": 0, "offgrid_rerun": 0,
+             "pair_decks": sum(len(sizes) for fitting, held_out in cli.pair_sizes(config).values()
+                               for sizes in (fitting, held_out)) * config["pairs"]["decks_per_size"]}
     subgrid = len(config["sigma"]["subgrid"]) ** 2
     for library in config["library"]:
         names = [cli.full_name(library, cell) for cell in config["ci"]["cells"]]

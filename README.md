@@ -10,8 +10,8 @@ Both commands set up what they need (`pip install -e ".[test]"`) and run on a fr
 
 | command | does |
 |---|---|
-| `make lib` | the main job: both libraries at tt_025C_1v80 with 200 Monte Carlo samples into build/lib, the off-grid sigma check (1000 samples), copies under liberty/, `signoff run` on both, and reports/first-cells.md |
-| `make check` | unit tests, the CI sample (50 samples), the off-grid sigma check of the committed tables, `signoff run` on both libraries, then the open items of signoff/pending; .ci/run calls it |
+| `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 with 200 Monte Carlo samples into build/lib, the off-grid sigma check (1000 samples), copies under liberty/, `signoff run` on both, reports/first-cells.md and reports/mismatch-law.md |
+| `make check` | unit tests, the CI sample (50 samples), the pair decks with the held-out gate, the off-grid sigma check of the committed figures, `signoff run` on both libraries with the planted faults, then the open items of signoff/pending; .ci/run calls it |
 
 `make bench` runs the benchmark behind reports/benchmark.md. `WORKERS=N` sets the worker count (default: every core).
 
@@ -23,8 +23,8 @@ The project needs `signoff`, the sign-off command of this machine, and ngspice 4
 
 | path | contents |
 |---|---|
-| clover_sigma/ | the package: kit, ngspice, pool, header, arcs, deck, measure, nominal, montecarlo, interpolate, validate, pending, liberty, report, cli |
-| decks/ | SPICE deck templates |
+| clover_sigma/ | the package: kit, ngspice, pool, header, arcs, deck, measure, nominal, pelgrom, montecarlo, interpolate, validate, pending, liberty, report, cli |
+| decks/ | SPICE deck templates (arc, pair) |
 | config/ | libraries, cells, the CI sample, seeds, sample counts, engine limits, the CI budget table |
 | signoff/ | signoff configurations, the locked limits, and pending |
 | liberty/ | libraries from the last `make lib`, generated; liberty/CORNER/unfiltered holds the same with every sigma table as built, not for release |
@@ -34,4 +34,4 @@ The project needs `signoff`, the sign-off command of this machine, and ngspice 4
 
 ## Status
 
-clkinv_4 and nand3_2 of both libraries are characterised at tt_025C_1v80. Every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses the off-grid check, and the written library leaves out that arc's sigma groups.
+The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. clkinv_4 and nand3_2 of both libraries are characterised at tt_025C_1v80. Every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses the off-grid check, and the written library leaves out that arc's sigma groups.

@@ -1,3 +1,10 @@
 # Planted faults
 
-Each planted fault is a patch here, applied by `signoff run` to a copy of the project, and named by a [[fault]] entry in both signoff configurations. The first lines of every patch say that it is a deliberate test bug. None is written yet: the four faults of the design wait for the parts they guard, and each stands in signoff/pending.
+Each planted fault is a patch here, applied by `signoff run` to a copy of the project, and named by a [[fault]] entry in both signoff configurations. The first lines of every patch say that it is a deliberate test bug.
+
+| patch | build | caught by |
+|---|---|---|
+| area_scaling.patch | none, the gate refits from the cached pair data | the held-out gate, on the refit's error |
+| mismatch_switch.patch | one pair deck of nfet_01v8 0.42/0.15 under the tt section | the held-out gate, on that size's zero sigma |
+
+The faults of the sensitivity route and the validation gate wait for those parts and stand in signoff/pending.
