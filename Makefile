@@ -8,10 +8,12 @@ LIBRARIES = sky130_fd_sc_hd sky130_fd_sc_hdll
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-# main job: the mismatch law, 200 samples, the off-grid check, copies kept under liberty/
+# main job: the mismatch law, the libraries with sigma by the sensitivity route, the validation gate and the
+# off-grid check, copies kept under liberty/
 lib: setup
 	$(PYTHON) -m clover_sigma law --stage main --workers $(WORKERS)
 	$(PYTHON) -m clover_sigma lib --stage main --workers $(WORKERS)
+	$(PYTHON) -m clover_sigma validate --stage main --tables build/lib/$(CORNER)/unfiltered --workers $(WORKERS)
 	$(PYTHON) -m clover_sigma offgrid --stage main --tables build/lib/$(CORNER)/unfiltered \
 	    --committed build/lib/$(CORNER)/offgrid --workers $(WORKERS)
 	mkdir -p liberty/$(CORNER)/unfiltered liberty/$(CORNER)/offgrid
@@ -24,17 +26,20 @@ lib: setup
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml; done
 	$(PYTHON) -m clover_sigma report
 	$(PYTHON) -m clover_sigma law-report
+	$(PYTHON) -m clover_sigma routes-report
 	$(PYTHON) -m clover_sigma twins
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# CI: unit tests, the CI sample, the held-out gate, the off-grid check of the committed figures, then signoff
+# CI: unit tests, the held-out gate, the CI sample, the validation gate, the off-grid check of the committed
+# figures, then signoff with the planted faults
 check: setup
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m clover_sigma law --stage ci --workers $(WORKERS)
 	$(PYTHON) -m clover_sigma lib --stage ci --workers $(WORKERS)
 	status=0; \
-	$(PYTHON) -m clover_sigma law --stage ci --workers $(WORKERS) || status=1; \
+	$(PYTHON) -m clover_sigma validate --stage ci --tables build/lib/$(CORNER)/unfiltered --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma offgrid --stage ci --tables liberty/$(CORNER)/unfiltered \
 	    --committed liberty/$(CORNER)/offgrid --workers $(WORKERS) || status=1; \
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \

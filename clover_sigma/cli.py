@@ -1,4 +1,5 @@
 import argparse
+import copy
 import datetime
 import json
 import os
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import header as header_reader
-from . import kit, liberty, montecarlo, nominal, pelgrom, pending, report, validate
+from . import interpolate, kit, liberty, montecarlo, nominal, pelgrom, pending, report, taylor, validate
 from .errors import CharacterisationError, InputError
 from .pool import Pool
 
@@ -120,6 +121,40 @@ def characterise(arguments):
             active = still
             if not active:
                 break
+
+        # sensitivities on the final grid, or in CI at the sigma subgrid alone
+        laws = pelgrom.read_law(build / "law" / f"mismatch-law.{corner_name}.toml")
+        delvto = nominal_delvto(plans, corner, build)
+        jobs = []
+        for plan in plans:
+            plan["moves"] = taylor.moves(plan["text"], plan["path"], laws, delvto)
+            plan["groups"] = taylor.groups(plan["moves"], engine["max_fets_per_deck"])
+            plan["sensitivity_points"] = plan["sigma_points"] if arguments.stage == "ci" else \
+                [nominal.point_of(plan["header"], slew, load) for slew in plan["slews"] for load in plan["loads"]]
+            # a deck's points are split into chunks so that the workers share one cell
+            size = engine["sensitivity_points_per_deck"]
+            chunks = [plan["sensitivity_points"][start:start + size]
+                      for start in range(0, len(plan["sensitivity_points"]), size)]
+            plan["sensitivity"] = [[nominal.job(f"{plan['name']}__sensitivity{number:02d}_{part:02d}", plan["cell"],
+                                                plan["header"], plan["text"], plan["path"], plan["models"],
+                                                corner["nominal_section"], 1, 2 * len(group) + 1, chunk, engine, corner,
+                                                alters=taylor.alters(group))
+                                    for part, chunk in enumerate(chunks)]
+                                   for number, group in enumerate(plan["groups"])]
+            jobs += [job for deck_jobs in plan["sensitivity"] for job in deck_jobs]
+        found = pool.run(jobs)
+        for plan in plans:
+            parts = []
+            for deck_jobs, group in zip(plan["sensitivity"], plan["groups"]):
+                joined = {name: np.concatenate([found[job.name][name] for job in deck_jobs], axis=3)
+                          for name in ("delay", "transition")}
+                parts.append(taylor.contributions(joined, group, deck_jobs[0].name)[0])
+            plan["terms"] = taylor.terms_in_order(parts, plan["groups"])
+            folder = build / "results" / "sensitivity"
+            folder.mkdir(parents=True, exist_ok=True)
+            np.savez(folder / f"{plan['name']}.npz", delay=plan["terms"]["delay"], transition=plan["terms"]["transition"],
+                     points=np.array(plan["sensitivity_points"]), devices=np.array([move.device for move in plan["moves"]]),
+                     sigmas=np.array([move.sigma for move in plan["moves"]]))
     finally:
         pool.close()
 
@@ -128,8 +163,13 @@ def characterise(arguments):
     for plan in plans:
         library, header, cell, result = plan["library"], plan["header"], plan["cell"], plan["result"]
         samples_found = montecarlo.join([mismatch[job.name] for job in plan["mc"]])
-        montecarlo.assemble(result, header, plan["segments"], plan["sigma_slews"], plan["sigma_loads"],
+        crosscheck = copy.deepcopy(result)
+        montecarlo.assemble(crosscheck, header, plan["segments"], plan["sigma_slews"], plan["sigma_loads"],
                             plan["sigma_points"], samples_found)
+        if arguments.stage == "ci":
+            spot_check(result, header, plan, committed_tables(library, corner_name, [cell.name])[cell.name])
+        else:
+            taylor.assemble(result, header, plan["segments"], plan["sensitivity_points"], plan["terms"])
         written.setdefault(library, (header, []))[1].append(result)
         folder = build / "results" / library
         folder.mkdir(parents=True, exist_ok=True)
@@ -137,7 +177,9 @@ def characterise(arguments):
                  slews=plan["slews"], loads=plan["loads"],
                  **{f"{arc.pin}_{arc.group.related_pin}_{number}_{table}": values
                     for number, arc in enumerate(result.arcs) for table, values in arc.tables.items()})
-        summary["cells"][cell.name] = describe(result) | {
+        summary["cells"][cell.name] = describe(result, crosscheck, plan) | {
+            "crosscheck": crosscheck_points(result, crosscheck, plan),
+            "correlation": correlations(result, header, plan),
             "index_points": [len(plan["slews"]), len(plan["loads"])],
             "misses_between_points": [list(miss) for miss in plan["misses"]]}
         for miss in plan["misses"]:
@@ -152,8 +194,9 @@ def characterise(arguments):
     summary["left_out"] = []
     for library, (header, results) in written.items():
         command = "make lib" if arguments.stage == "main" else "make check"
-        made = (f"Generated by {command} (python3 -m clover_sigma lib --stage {arguments.stage}) from run {run}: "
-                f"{samples} Monte Carlo samples, section {corner['mismatch_section']}")
+        sigma = ("sigma by the sensitivity route on every grid point" if arguments.stage == "main" else
+                 "sigma of the committed library, held at the 3 x 3 subgrid to the sensitivity route")
+        made = f"Generated by {command} (python3 -m clover_sigma lib --stage {arguments.stage}) from run {run}: {sigma}"
         liberty.write_library(header, results, out / "unfiltered" / output_name(library, corner_name),
                               f"/* {made}; not for release: every sigma table as built, before the misses listed in "
                               f"signoff/pending are left out; do not edit */",
@@ -171,22 +214,107 @@ def characterise(arguments):
     print(f"run {run}: {len(plans)} cells in {summary['seconds']} s")
 
 
-def describe(result):
-    """Sigma at the centre and the far corner of each table, with the nominal value there, in ns."""
+def describe(result, crosscheck, plan):
+    """Sensitivity and Monte Carlo sigma at the centre and the far corner of the kit's grid, with the nominal value
+    there, in the library's time unit."""
     arcs = []
-    for arc in result.arcs:
+    for arc, check in zip(result.arcs, crosscheck.arcs):
         entry = {"pin": arc.pin, "related_pin": arc.group.related_pin, "when": arc.group.when, "tables": {}}
         for name, values in arc.sigma.items():
-            middle, last = len(arc.sigma_index_1) // 2, len(arc.sigma_index_1) - 1
-            positions = [int(np.flatnonzero(arc.index_1 == arc.sigma_index_1[i])[0]) for i in (middle, last)]
-            columns = [int(np.flatnonzero(arc.index_2 == arc.sigma_index_2[i])[0]) for i in (middle, last)]
-            entry["tables"][name] = {
-                "centre": [float(arc.sigma_index_1[middle]), float(arc.sigma_index_2[middle]),
-                           float(arc.tables[name][positions[0], columns[0]]), float(values[middle, middle])],
-                "far": [float(arc.sigma_index_1[last]), float(arc.sigma_index_2[last]),
-                        float(arc.tables[name][positions[1], columns[1]]), float(values[last, last])]}
+            entry["tables"][name] = {}
+            for place, position in (("centre", 1), ("far", -1)):
+                slew, load = plan["sigma_slews"][position], plan["sigma_loads"][position]
+                row = int(np.flatnonzero(arc.index_1 == slew)[0])
+                column = int(np.flatnonzero(arc.index_2 == load)[0])
+                sigma_row = int(np.flatnonzero(np.isclose(arc.sigma_index_1, slew, rtol=1e-9, atol=0))[0])
+                sigma_column = int(np.flatnonzero(np.isclose(arc.sigma_index_2, load, rtol=1e-9, atol=0))[0])
+                entry["tables"][name][place] = [float(slew), float(load), float(arc.tables[name][row, column]),
+                                                float(values[sigma_row, sigma_column]),
+                                                float(check.sigma[name][position, position])]
         arcs.append(entry)
     return {"capacitance": result.capacitance, "arcs": arcs}
+
+
+def crosscheck_points(result, crosscheck, plan):
+    """[(arc, table, slew, load, sensitivity, Monte Carlo)] on the sigma subgrid, in the library's time unit."""
+    found = []
+    for arc, label, check in zip(result.arcs, pending.result_labels(result), crosscheck.arcs):
+        for name in arc.sigma:
+            for row, slew in enumerate(plan["sigma_slews"]):
+                for column, load in enumerate(plan["sigma_loads"]):
+                    sigma_row = int(np.flatnonzero(np.isclose(arc.sigma_index_1, slew, rtol=1e-9, atol=0))[0])
+                    sigma_column = int(np.flatnonzero(np.isclose(arc.sigma_index_2, load, rtol=1e-9, atol=0))[0])
+                    found.append([label, name, float(slew), float(load), float(arc.sigma[name][sigma_row, sigma_column]),
+                                  float(check.sigma[name][row, column])])
+    return found
+
+
+def correlations(result, header, plan):
+    """{arc: {edge: [least, greatest]}} of the correlation between delay and transition sigma over the grid,
+    from each device's terms: sum d_i t_i / sqrt(sum d_i^2 sum t_i^2)."""
+    found = {}
+    for label, members in validate.arc_members(plan["cell"], plan["segments"]):
+        found[label] = {}
+        for edge, name in ((0, "input rise"), (1, "input fall")):
+            delay = plan["terms"]["delay"][:, members, edge, :]
+            transition = plan["terms"]["transition"][:, members, edge, :]
+            with np.errstate(invalid="ignore", divide="ignore"):
+                rho = np.sum(delay * transition, axis=0) / np.sqrt(np.sum(delay ** 2, axis=0) * np.sum(transition ** 2, axis=0))
+            rho = rho[np.isfinite(rho)]
+            found[label][name] = [float(rho.min()), float(rho.max())] if rho.size else None
+    return found
+
+
+def nominal_delvto(plans, corner, build):
+    """{Size: nominal delvto} of every device size of the plans, read from one deck in the nominal section."""
+    sizes = sorted({pelgrom.Size(device.model.removeprefix("sky130_fd_pr__"), device.width, device.length)
+                    for plan in plans for device in kit.devices(plan["text"], plan["path"])},
+                   key=lambda size: (size.kind, size.width, size.length))
+    lines = "\n".join(f"X{number} d g s b {size.model} w={size.width:g} l={size.length:g}" for number, size in enumerate(sizes))
+    models = kit.pruned_section(corner["nominal_section"], [(lines, "cell sizes")], build / "models")
+    text = pelgrom.readout_text(sizes, models, corner["temp"], 0.05, 0.9)
+    values = Pool(build / "run" / "delvto", 1, 1).call(pelgrom.nominal_delvto, text, sizes)
+    return dict(zip(sizes, map(float, values)))
+
+
+def committed_tables(library, corner, names):
+    return header_reader.read_tables(ROOT / "liberty" / corner / "unfiltered" / output_name(library, corner), names)
+
+
+def spot_check(result, header, plan, tables, tolerance=1e-6):
+    """Hold the committed sigma tables to the sensitivity route at the sigma subgrid, then take them over."""
+    seconds, _ = nominal.units(header)
+    index_of = {point: number for number, point in enumerate(plan["sensitivity_points"])}
+    sigma = {name: taylor.combine(values) for name, values in plan["terms"].items()}
+    labels = pending.result_labels(result)
+    for arc, label in zip(result.arcs, labels):
+        if label not in tables:
+            raise InputError(f"committed unfiltered library of {result.cell.name}: no timing group {label}")
+        for table_name, (output_edge, kind) in taylor.TABLES.items():
+            model_name = f"ocv_sigma_{table_name}"
+            committed = tables[label].get(model_name)
+            if committed is None:
+                raise InputError(f"committed unfiltered library: {result.cell.name} {label} has no {model_name}")
+            index_1, index_2, values = committed
+            for slew in plan["sigma_slews"]:
+                for load in plan["sigma_loads"]:
+                    row = int(np.flatnonzero(arc.index_1 == slew)[0])
+                    column = int(np.flatnonzero(arc.index_2 == load)[0])
+                    member = int(arc.side_states[table_name][row, column])
+                    point = index_of[nominal.point_of(header, slew, load)]
+                    fresh = sigma[kind][member, nominal.edge_of(plan["segments"][member], output_edge), point] / seconds
+                    try:
+                        before = values[index_1.index(float(slew))][index_2.index(float(load))]
+                    except ValueError:
+                        raise InputError(f"committed unfiltered library: {result.cell.name} {label} {model_name} has no "
+                                         f"entry at input transition {slew:g}, load {load:g}") from None
+                    if abs(fresh - before) > tolerance * abs(before):
+                        raise CharacterisationError(
+                            f"{result.cell.name} {label} {model_name} at input transition {slew:g}, load {load:g}: "
+                            f"the sensitivity route gives {fresh:.9g}, the committed library {before:.9g}; run make lib")
+            arc.sigma[table_name] = np.array(values, float)
+        arc.sigma_index_1, arc.sigma_index_2 = np.array(index_1, float), np.array(index_2, float)
+    return result
 
 
 def offgrid(arguments):
@@ -440,6 +568,146 @@ def law(arguments):
     return 0
 
 
+def validation(arguments):
+    """Validation Monte Carlo (seed B) against the sensitivity route at off-grid points, and the route against the
+    written tables there."""
+    config = load_config()
+    stage = config[arguments.stage]
+    check = config["validation"]
+    samples = check["samples"]
+    corner_name = arguments.corner
+    corner = config["corner"][corner_name]
+    engine = config["engine"]
+    run = arguments.run or f"validation-{arguments.stage}-{datetime.datetime.now(datetime.timezone.utc):%Y%m%d-%H%M}"
+    build = ROOT / "build"
+    cells = arguments.cells or stage.get("cells") or config["built"]["cells"]
+    folder = Path(arguments.tables)
+    laws = pelgrom.read_law(build / "law" / f"mismatch-law.{corner_name}.toml")
+    started = time.time()
+
+    # sensitivity decks at the grid corners around each point, Monte Carlo decks at the points
+    plans, jobs = [], []
+    for library in arguments.library or list(config["library"]):
+        names = [full_name(library, cell) for cell in cells]
+        header = header_reader.read_header(kit.shipped_liberty(library, corner_name), names)
+        source = folder / output_name(library, corner_name)
+        tables = header_reader.read_tables(source, names)
+        for cell_name in cells:
+            name = full_name(library, cell_name)
+            wanted = check["points"].get(library, {}).get(cell_name)
+            if not wanted:
+                raise InputError(f"config/project.toml: [validation.points.{library}] has no points for {cell_name}")
+            cell = header.cells[name]
+            path = netlist(library, cell_name, build / "extracted")
+            text = path.read_text()
+            plan = {"name": name, "library": library, "cell": cell, "header": header, "tables": tables[name],
+                    "source": str(source), "text": text, "path": str(path), "wanted": wanted}
+            index_1, index_2, _ = next(iter(tables[name].values()))["ocv_sigma_cell_rise"]
+            corners = []
+            for slew, load in wanted:
+                corners += [point for point in taylor.corner_points(index_1, index_2, slew, load) if point not in corners]
+            plan["corners"] = corners
+            plan["corner_points"] = [nominal.point_of(header, slew, load) for slew, load in corners]
+            plan["points"] = [nominal.point_of(header, slew, load) for slew, load in wanted]
+            plans.append(plan)
+    delvto = nominal_delvto(plans, corner, build)
+    for plan in plans:
+        models = kit.pruned_section(corner["nominal_section"], [(plan["text"], plan["path"])], build / "models")
+        plan["moves"] = taylor.moves(plan["text"], plan["path"], laws, delvto)
+        plan["groups"] = taylor.groups(plan["moves"], engine["max_fets_per_deck"])
+        plan["sensitivity"] = [nominal.job(f"{plan['name']}__validation_sensitivity{number:02d}", plan["cell"],
+                                           plan["header"], plan["text"], plan["path"], models, corner["nominal_section"],
+                                           1, 2 * len(group) + 1, plan["corner_points"], engine, corner,
+                                           alters=taylor.alters(group))
+                               for number, group in enumerate(plan["groups"])]
+        mismatch = kit.pruned_section(corner["mismatch_section"], [(plan["text"], plan["path"])], build / "models")
+        size = montecarlo.batch_size(plan["text"], samples, engine["max_fets_per_deck"], plan["path"])
+        cell_name = plan["name"].split("__", 1)[1]
+        plan["mc"] = [nominal.job(f"{plan['name']}__validation{batch:03d}", plan["cell"], plan["header"], plan["text"],
+                                  plan["path"], mismatch, corner["mismatch_section"],
+                                  montecarlo.seed(config["seeds"]["validation"], plan["library"], cell_name, batch),
+                                  copies, plan["points"], engine, corner)
+                      for batch, copies in montecarlo.batches(samples, size)]
+        jobs += plan["sensitivity"] + plan["mc"]
+    pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
+    try:
+        found = pool.run(jobs)
+    finally:
+        pool.close()
+
+    # entries of the route and of the written tables, against the Monte Carlo reference
+    figures, differs, ratios, several = [], [], [], []
+    for plan in plans:
+        seconds, farads = nominal.units(plan["header"])
+        segments = plan["sensitivity"][0].segments
+        parts = [taylor.contributions(found[job.name], group, job.name) for job, group in zip(plan["sensitivity"], plan["groups"])]
+        terms = taylor.terms_in_order([part[0] for part in parts], plan["groups"])
+        sigma = {name: taylor.combine(values) for name, values in terms.items()}
+        nominal_delay = parts[0][1]["delay"]
+        joined = montecarlo.join([found[job.name] for job in plan["mc"]])
+        reference = validate.references(plan["cell"], segments, joined, plan["points"], samples, seconds)
+        corner_index = {point: number for number, point in enumerate(plan["corners"])}
+        for label, members in validate.arc_members(plan["cell"], segments):
+            if label not in plan["tables"]:
+                raise InputError(f"{plan['source']}: {plan['name']} has no timing group {label}")
+            for number, (slew, load) in enumerate(plan["wanted"]):
+                entries = {}
+                for table_name in taylor.TABLES:
+                    index_1, index_2, values = plan["tables"][label][f"ocv_sigma_{table_name}"]
+                    around = taylor.corner_points(index_1, index_2, slew, load)
+                    corner_values = [taylor.entry(members, segments, nominal_delay, sigma, table_name, corner_index[point])
+                                     / seconds for point in around]
+                    fresh = interpolate.bilinear([around[0][0], around[2][0]], [around[0][1], around[1][1]],
+                                                 np.reshape(corner_values, (2, 2)), slew, load, f"{plan['name']} {label}")
+                    written = interpolate.bilinear(index_1, index_2, values, slew, load, f"{plan['source']} {label}")
+                    if abs(fresh - written) > 1e-6 * abs(written):
+                        differs.append(f"{plan['name']} {label} ocv_sigma_{table_name} at {slew:g}, {load:g}: written "
+                                       f"{written:.9g}, the sensitivity route {fresh:.9g}")
+                    entries[table_name] = fresh
+                    value, side_state = reference[(label, table_name, number)]
+                    figures.append(validate.Figure(plan["name"], label, table_name, slew, load, fresh, value, samples,
+                                                   side_state, validate.bound(fresh, seconds), seconds))
+                ratios.append(max(entries["cell_fall"], entries["cell_rise"]) / min(entries["cell_fall"], entries["cell_rise"]))
+                first = corner_index[around[0]]
+                several.append(validate.contributing(terms["delay"][:, members[0], :, first]))
+
+    print(f"{'cell':<28} {'arc':<12} {'table':<16} {'slew':>6} {'load':>7} {'route ps':>9} {'MC ps':>9} {'of entry':>9}  verdict")
+    for figure in figures:
+        ps = figure.seconds * 1e12
+        print(f"{figure.cell:<28} {figure.arc:<12} {figure.table:<16} {figure.slew:>6g} {figure.load:>7g} "
+              f"{figure.entry * ps:>9.3f} {figure.reference * ps:>9.3f} {figure.percent_of_entry:>8.1f}%  "
+              f"{'miss' if figure.miss else 'pass'}")
+    chance = validate.family_chance(validate.miss_chance(figure.entry, figure.samples, figure.seconds) for figure in figures)
+    print(f"family-wise chance that an exact library misses on this list: {100 * chance:.2g}% "
+          f"({len(figures)} entries, {samples} samples each)")
+    print(f"greatest fall over rise sigma on the list: {max(ratios):.2f}; most devices with 10% of a delay variance: {max(several)}")
+    listed = pending.table_misses(pending.read(ROOT / "signoff/pending"), "validation")
+    unlisted, stale = validate.gate(figures, listed, {plan["name"] for plan in plans})
+    result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"]["validation"],
+              "chance": chance, "ratio": max(ratios), "several": max(several), "seconds": round(time.time() - started, 1),
+              "figures": [vars(figure) | {"miss": figure.miss, "margin": figure.margin} for figure in figures]}
+    (build / "results").mkdir(parents=True, exist_ok=True)
+    (build / "results" / f"validation-{arguments.stage}.json").write_text(json.dumps(result, indent=1))
+    problems = []
+    if chance > 0.01:
+        problems.append(f"config/project.toml: the validation list gives an exact library a {100 * chance:.2f}% chance "
+                        f"of a miss, above 1%")
+    if max(ratios) < 2 or max(several) < 2:
+        problems.append("config/project.toml: the validation list needs a point where rise and fall sigma differ by 2 "
+                        "times and one where several devices contribute")
+    problems += [f"the written table differs from the sensitivity route: {line}" for line in differs]
+    problems += [f"not listed in signoff/pending, add: {validate.row_text(figure, 'validation', run)}" for figure in unlisted]
+    problems += [f"signoff/pending:{row.line}: {row.key} misses nowhere in this run; remove the row" for row in stale]
+    misses = sum(figure.miss for figure in validate.worst(figures).values())
+    print(f"run {run}: {len(figures)} figures, {misses} tables miss, {len(unlisted)} of them not listed, "
+          f"{result['seconds']} s")
+    if unlisted or stale:
+        print("validation gate failed")
+    for problem in problems:
+        print(problem)
+    return 1 if problems else 0
+
+
 def write_report(arguments):
     config = load_config()
     text = report.first_cells(ROOT / "build/results/summary-main.json", ROOT / "build/signoff", list(config["library"]),
@@ -457,6 +725,16 @@ def write_law_report(arguments):
     plot = out.with_suffix(".png")
     report.law_plot(summary, plot)
     out.write_text(report.mismatch_law(summary, config["pairs"], plot.name))
+    print(f"wrote {out} and {plot}")
+
+
+def write_routes_report(arguments):
+    summary = report._read_json(ROOT / "build/results/summary-main.json")
+    checked = report._read_json(ROOT / "build/results/validation-main.json")
+    out = ROOT / "reports/sigma-routes.md"
+    plot = out.with_suffix(".png")
+    report.routes_plot(summary, plot)
+    out.write_text(report.sigma_routes(summary, checked, plot.name))
     print(f"wrote {out} and {plot}")
 
 
@@ -499,6 +777,8 @@ def main(argv=None):
     written.set_defaults(handler=write_report)
     law_report = commands.add_parser("law-report", help="write reports/mismatch-law.md from the main run of the law")
     law_report.set_defaults(handler=write_law_report)
+    routes_report = commands.add_parser("routes-report", help="write reports/sigma-routes.md from the main run")
+    routes_report.set_defaults(handler=write_routes_report)
     twin = commands.add_parser("twins", help="report each cell whose twin in the other library is missing")
     twin.add_argument("--corner", default="tt_025C_1v80")
     twin.set_defaults(handler=twins)
@@ -521,6 +801,15 @@ def main(argv=None):
     pairs.add_argument("--workers", type=int)
     pairs.add_argument("--run")
     pairs.set_defaults(handler=law)
+    gate = commands.add_parser("validate", help="validation Monte Carlo against the sensitivity route and the written tables")
+    gate.add_argument("--stage", choices=("main", "ci"), default="main")
+    gate.add_argument("--tables", required=True, help="folder of the unfiltered libraries of this run")
+    gate.add_argument("--corner", default="tt_025C_1v80")
+    gate.add_argument("--library", action="append")
+    gate.add_argument("--cells", nargs="+")
+    gate.add_argument("--workers", type=int)
+    gate.add_argument("--run")
+    gate.set_defaults(handler=validation)
     listing = commands.add_parser("pending", help="print signoff/pending")
     listing.set_defaults(handler=print_pending)
     arguments = parser.parse_args(argv)

@@ -53,7 +53,7 @@ def points(cell, header, subgrid=None):
 
 
 def job(name, cell, header, netlist_text, netlist_source, models, section, seed, copies, grid_points, settings,
-        corner, currents=False):
+        corner, currents=False, alters=()):
     segments = arcs.segments(cell)
     thresholds = measure.Thresholds.from_header(header)
     arc_deck = deck.ArcDeck(name, cell.name, header.name, section, seed, copies, segments, vdd=corner["vdd"],
@@ -65,7 +65,7 @@ def job(name, cell, header, netlist_text, netlist_source, models, section, seed,
                thresholds=thresholds, vdd=corner["vdd"],
                settle=(settings["settle_ns"] * 1e-9, settings["settle_ns_per_pf"] * 1e-9 / 1e-12),
                lead=settings["lead_ns"] * 1e-9, steps_per_half=settings["steps_per_half"],
-               retries=settings["settle_retries"], currents=currents)
+               retries=settings["settle_retries"], currents=currents, alters=tuple(alters))
 
 
 def edge_of(segment, output_edge):

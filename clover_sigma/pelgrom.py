@@ -370,3 +370,21 @@ def threshold_moves(text, sizes, moves, overdrive):
     finally:
         engine.free()
     return found
+
+
+def nominal_delvto(text, sizes):
+    """Each size's own delvto in the section of a readout deck, V. Runs in a pool worker."""
+    from .pool import _ENGINE
+
+    engine = _ENGINE
+    engine.load(text, "delvto deck")
+    found = []
+    try:
+        engine.run("op", "delvto deck")
+        for number, size in enumerate(sizes):
+            path = f"m.xd{number}.{size.device}"
+            engine.command(f"let value{number} = @{path}[delvto]")
+            found.append(float(engine.vector(f"value{number}", f"delvto deck, {path}")[0]))
+    finally:
+        engine.free()
+    return np.array(found)

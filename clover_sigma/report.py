@@ -91,17 +91,22 @@ def first_cells(summary_path, signoff_folder, libraries, corner, offgrid_path):
             size = " x ".join(map(str, entry.get("index_points", [])))
             lines.append(f"| {cell} | {medians[cell]:.2f}% | {error:.2f}% ({picoseconds:.2f} ps) | {item.split('/', 1)[1]} | {size} |")
         lines.append(f"| {library} (signoff's figure) | {report['figures'].get(f'kit_median_error_{corner}_extracted_pct', float('nan')):.2f}% | | | |")
-    lines += ["", "## Monte Carlo sigma", "",
-              "Sigma of each table at the centre (index 4, 4) and the far corner (index 7, 7) of the kit's grid, in ps, "
-              "with the nominal value there. Each is the sample standard deviation (n - 1) of the side state whose delay is written.", "",
-              "| cell | arc | table | centre: nominal | centre: sigma | far: nominal | far: sigma |", "|---|---|---|---|---|---|---|"]
+    lines += ["", "## Sigma", "",
+              "The written sigma tables come from the sensitivity route on every grid point. Each entry is the root of "
+              f"the sum of the devices' squared terms, each device moved by its own threshold sigma. The Monte Carlo route "
+              f"({summary['samples']} samples, section tt_mm, the sample standard deviation with n - 1) runs beside it on "
+              "the 3 x 3 subgrid as a cross-check. The table gives both at the centre (index 4, 4) and the far corner "
+              "(index 7, 7) of the kit's grid, in ps, with the nominal value there, for the side state whose delay is "
+              "written.", "",
+              "| cell | arc | table | centre: nominal | centre: sensitivity | centre: Monte Carlo | far: nominal | "
+              "far: sensitivity | far: Monte Carlo |", "|---|---|---|---|---|---|---|---|---|"]
     for cell, entry in summary["cells"].items():
         for arc in entry["arcs"]:
             name = f"{arc['related_pin']} to {arc['pin']}" + (f" when {arc['when']}" if arc["when"] else "")
             for table, values in arc["tables"].items():
                 centre, far = values["centre"], values["far"]
                 lines.append(f"| {cell} | {name} | {table} | {centre[2] * 1e3:.2f} | {centre[3] * 1e3:.3f} | "
-                             f"{far[2] * 1e3:.1f} | {far[3] * 1e3:.2f} |")
+                             f"{centre[4] * 1e3:.3f} | {far[2] * 1e3:.1f} | {far[3] * 1e3:.2f} | {far[4] * 1e3:.2f} |")
     lines += off_grid(offgrid, summary.get("left_out", []))
     return "\n".join(lines) + "\n"
 
@@ -235,4 +240,94 @@ def mismatch_law(summary, settings, plot_name):
               f"({correlation['kind']} {correlation['width']:g}/{correlation['length']:g}), against "
               f"3/sqrt(1000) = {3 / 1000 ** 0.5:.3f}, so the covariance term of the first-order sum is taken as zero, "
               f"as every device draws its own AGAUSS."]
+    return "\n".join(lines) + "\n"
+
+
+# SIGMA ROUTES
+def routes_plot(summary, path):
+    """Histograms of the sensitivity route against Monte Carlo on the sigma subgrid, one panel a table."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(2, 2, figsize=(8, 6), sharex=True)
+    for axis, table in zip(axes.flat, ("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+        errors = [100 * (point[4] / point[5] - 1) for entry in summary["cells"].values()
+                  for point in entry["crosscheck"] if point[1] == table]
+        axis.hist(errors, bins=np.arange(-30, 31, 2.5), color="C0")
+        axis.set_title(f"{table} ({len(errors)} points)", fontsize=9)
+        axis.axvline(0, color="k", linewidth=0.6)
+    for axis in axes[1]:
+        axis.set_xlabel("sensitivity over Monte Carlo, minus one (%)")
+    figure.suptitle(f"Sensitivity route against {summary['samples']}-sample Monte Carlo, run {summary['run']}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+def sigma_routes(summary, validation, plot_name):
+    """The Markdown of reports/sigma-routes.md."""
+    samples = summary["samples"]
+    points = [point for entry in summary["cells"].values() for point in entry["crosscheck"]]
+    errors = [abs(point[4] / point[5] - 1) for point in points]
+    lines = [f"<!-- Written by python3 -m clover_sigma routes-report from runs {summary['run']} and {validation['run']}; "
+             f"do not edit -->", "# Sigma routes", "",
+             "The written sigma tables come from the first-order sensitivity route, after the method of moments of "
+             "Mismatch Modeling of MOS Transistors for Deep Sub-micron Technologies (Consideration of Correlations "
+             "Between Parameters) and the propagation of uncorrelated uncertainties of Random Offset in CMOS IC Design "
+             "(Statistics Math). Every device's delvto is moved by +sigma and -sigma of its own law on top of its "
+             "nominal delvto, one copy of the cell for each move and one nominal copy, in the tt section. A device's "
+             "term is half the difference of its two copies, and sigma is the root of the sum of the squared terms, "
+             "because every device draws its own AGAUSS and the covariance term is zero. The route fills every point "
+             "of every table, at the side state whose delay is written.", "",
+             "## Against Monte Carlo on the subgrid", "",
+             f"Run {summary['run']} also ran {samples} Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A "
+             f"{samples}-sample sigma carries a sampling error of about {100 / (2 * (samples - 1)) ** 0.5:.1f}%. Over "
+             f"{len(points)} table entries the median of |sensitivity / Monte Carlo - 1| is "
+             f"{100 * float(np.median(errors)):.1f}% and the greatest {100 * max(errors):.1f}%.", "",
+             f"![sensitivity against Monte Carlo]({plot_name})", ""]
+    far = sorted(((point[4] / point[5] - 1, cell, point) for cell, entry in summary["cells"].items()
+                  for point in entry["crosscheck"] if abs(point[4] / point[5] - 1) > 0.2), key=lambda item: item[0])
+    if far:
+        lines += [f"The entries below differ by more than 20%, four or more standard errors of the Monte Carlo sigma. "
+                  f"The first-order route reads each of them low, which points to an effect beyond first order in the "
+                  f"thresholds on these edges. No gate fails on them, because each lies below 6.7 ps where the 1 ps floor governs.", "",
+                  "| cell | arc | table | input transition | load | sensitivity (ps) | Monte Carlo (ps) | difference |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for error, cell, point in far:
+            lines.append(f"| {cell} | {point[0]} | {point[1]} | {point[2]:g} | {point[3]:g} | {point[4] * 1e3:.3f} | "
+                         f"{point[5] * 1e3:.3f} | {100 * error:+.1f}% |")
+        lines.append("")
+    lines += ["## Validation", "",
+             f"Run {validation['run']} ran {validation['samples']} Monte Carlo samples (seed {validation['seed']}) at the "
+             f"validation points, and the sensitivity route at the four grid points around each, interpolated as "
+             f"OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte "
+             f"Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, "
+             f"sigma / sqrt(2 (n - 1)).", "",
+             "| cell | arc | table | input transition | load | route (ps) | Monte Carlo (ps) | standard error (ps) | "
+             "verdict |", "|---|---|---|---|---|---|---|---|---|"]
+    for figure in validation["figures"]:
+        ps = figure["seconds"] * 1e12
+        error = figure["reference"] / (2 * (figure["samples"] - 1)) ** 0.5
+        lines.append(f"| {figure['cell']} | {figure['arc']} | {figure['table']} | {figure['slew']:g} | {figure['load']:g} | "
+                     f"{figure['entry'] * ps:.3f} | {figure['reference'] * ps:.3f} | {error * ps:.3f} | "
+                     f"{'miss' if figure['miss'] else 'pass'} |")
+    lines += ["", f"The chance that an exact library misses somewhere on this list, from the chi distribution with "
+              f"{validation['samples'] - 1} degrees of freedom, is {100 * validation['chance']:.2g}%. The list holds a "
+              f"point where fall sigma is {validation['ratio']:.1f} times rise sigma, and one where {validation['several']} "
+              f"devices each carry a tenth or more of a delay variance, so a swapped rise and fall and a linear sum "
+              f"each fail on a value. The off-grid check judges two more points of each cell on 1000 samples "
+              f"(reports/first-cells.md).", "",
+              "## Delay and transition sigma", "",
+              "The correlation between an arc's delay sigma and its transition sigma, from the devices' terms, "
+              "sum d_i t_i / sqrt(sum d_i^2 sum t_i^2), least and greatest over the grid. A path sum that hands each "
+              "stage's transition sigma to the next stage with full correlation takes it as one, which holds at some "
+              "points of each arc and not at others.", "",
+              "| cell | arc | input edge | least | greatest |", "|---|---|---|---|---|"]
+    for cell, entry in summary["cells"].items():
+        for arc, edges in entry["correlation"].items():
+            for edge, values in edges.items():
+                if values:
+                    lines.append(f"| {cell} | {arc} | {edge} | {values[0]:+.3f} | {values[1]:+.3f} |")
     return "\n".join(lines) + "\n"

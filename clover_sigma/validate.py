@@ -1,4 +1,5 @@
 import csv
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -268,3 +269,72 @@ def check_reruns(path, decks):
                                     f"{what} {value:.9g} ps, committed {before:.9g} ps")
     problems += [f"{path}:{line}: deck {key[0]} was not rerun" for key, (line, _, _) in committed.items()]
     return problems
+
+
+# CHANCE OF A MISS
+def chi_square_cdf(value, freedom):
+    """P(X <= value) for X chi-square with the given degrees of freedom, by the regularised lower gamma function."""
+    if freedom <= 0:
+        raise CharacterisationError(f"a chi-square distribution needs positive degrees of freedom, not {freedom}")
+    if value <= 0:
+        return 0.0
+    shape, x = freedom / 2, value / 2
+    log_front = shape * math.log(x) - x - math.lgamma(shape)
+    if x < shape + 1:
+        # series
+        term = total = 1 / shape
+        for step in range(1, 10000):
+            term *= x / (shape + step)
+            total += term
+            if term < total * 1e-15:
+                break
+        return min(1.0, math.exp(log_front) * total)
+    # continued fraction for the upper tail (modified Lentz)
+    tiny = 1e-300
+    b = x + 1 - shape
+    c, d = 1 / tiny, 1 / b
+    h = d
+    for step in range(1, 10000):
+        a = -step * (step - shape)
+        b += 2
+        d = a * d + b
+        d = tiny if abs(d) < tiny else d
+        c = b + a / c
+        c = tiny if abs(c) < tiny else c
+        d = 1 / d
+        delta = d * c
+        h *= delta
+        if abs(delta - 1) < 1e-15:
+            break
+    return max(0.0, 1 - math.exp(log_front) * h)
+
+
+def miss_chance(entry, samples, seconds, percent=PERCENT, floor_ps=FLOOR_PS):
+    """The chance that an exact library entry misses against a sigma of the given sample count.
+
+    The sample sigma s of n samples follows sigma chi_(n-1) / sqrt(n - 1), and the entry misses where
+    |s - sigma| exceeds the bound.
+    """
+    if samples < 2:
+        raise CharacterisationError(f"{samples} samples give no sigma")
+    limit = bound(entry, seconds, percent, floor_ps) / entry
+    freedom = samples - 1
+    low = chi_square_cdf(max(0.0, 1 - limit) ** 2 * freedom, freedom) if limit < 1 else 0.0
+    high = 1 - chi_square_cdf((1 + limit) ** 2 * freedom, freedom)
+    return low + high
+
+
+def family_chance(chances):
+    """The chance that at least one of independent checks misses."""
+    survive = 1.0
+    for chance in chances:
+        survive *= 1 - chance
+    return 1 - survive
+
+
+def contributing(terms, share=0.1):
+    """The most devices that each carry at least the given share of a variance, over the columns. terms: [device, edge]."""
+    squares = np.asarray(terms, float) ** 2
+    if squares.ndim != 2 or not np.all(np.isfinite(squares)):
+        raise InputError("device terms must be finite and [device, edge]")
+    return int(np.max(np.sum(squares >= share * squares.sum(axis=0), axis=0)))

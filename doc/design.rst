@@ -49,10 +49,44 @@ the midpoint is added to that axis, for every table of the cell, for at most ``r
 written delay at each point is that of the slowest side state, and the transition and sigma written beside it
 are that side state's.
 
-Monte Carlo sigma uses the ``tt_mm`` section, with the seed set in the deck so that every measurement of one
-sample (every arc, edge and grid point) comes from one draw. Sample k is copy k mod B of batch k div B, where B
-keeps a deck under 500 FET instances. Sigma is the sample standard deviation (n - 1) on the 3 x 3 subgrid of the
-kit index positions 1, 4 and 7, with its own index in each ``ocv_sigma`` group.
+Sigma routes
+------------
+
+The written ``ocv_sigma`` tables come from the sensitivity route, on the same index as the nominal tables. Each
+device of the cell is moved by +sigma and -sigma of its own law with an ``alter`` of its delvto, put on top of its
+nominal delvto, which is read from a deck of the ``tt`` section before the moves are written. A deck holds the
+cell in 2 n + 1 copies for n devices: copy 0 is nominal, and copies 2 i + 1 and 2 i + 2 carry device i up and
+down. ``reset`` undoes ``alter``, so the moves are given again after every ``reset``. A cell whose copies would
+pass 500 FET instances is split over several decks, and the grid points of a deck over chunks of
+``sensitivity_points_per_deck``, so that one cell spreads over the workers. A device's term is half the
+difference of its two copies, and sigma is the root of the sum of the squared terms, since the covariance term is
+zero. Each table takes the side state whose delay is written at that point. The terms are kept under
+build/results/sensitivity by cell, with their points and devices.
+
+Monte Carlo runs beside it as a cross-check, on the ``tt_mm`` section with the seed set in the deck, so that every
+measurement of one sample comes from one draw. Sample k is copy k mod B of batch k div B, where B keeps a deck
+under 500 FET instances. Its sigma is the sample standard deviation (n - 1) on the 3 x 3 subgrid of the kit index
+positions 1, 4 and 7. reports/sigma-routes.md compares the two routes there. In run main-20261220-0539 the
+median difference was 3.5%, but the route read ten entries 20 to 39% low, most of them fall_transition of
+nand3_2 at a 1.5 ns input and a light load (about 1 to 2.5 ps). Those entries lie below 6.7 ps, where the 1 ps
+floor of the gates governs, so no gate fails on them. The mid-table gate of the second review, with no floor,
+is the check that would (clover-sigma:mid-table-gate).
+
+The validation gate runs 200 Monte Carlo samples with seed B at the points of ``[validation]`` in
+config/project.toml, and the sensitivity route at the four grid points around each. The route's entries are
+interpolated as OpenSTA reads the table and must agree with Monte Carlo within 15% of the entry or 1 ps. The gate
+also requires the written table to equal the route there within a relative 1e-6. The points lie where sigma is a
+few ps, so the 1 ps floor governs and an exact library misses by chance almost never. The gate prints that chance
+from the chi distribution with 199 degrees of freedom and stops the build above 1%. It also requires a point
+where fall and rise sigma differ by two times and one where two or more devices each carry a tenth of a delay
+variance, so that a swapped rise and fall and a linear sum fail on a value. The two off-grid points of each cell
+are gated on their 1000 samples by the off-grid check below, not again here.
+
+The sensitivity route on every grid point of the four cells costs about an hour of CPU, which CI on 2 cores
+cannot carry. ``make lib`` runs it on the whole grid. CI runs it on the 3 x 3 subgrid, requires every committed
+entry there within a relative 1e-6, and then writes the committed tables into its own library, so that its
+library equals the release. The validation gate in CI recomputes the route at its own grid points, so a change to
+the route fails there too.
 
 Mismatch law
 ------------

@@ -24,7 +24,7 @@ of the revised pair measurement.
      - Validation at three points of every table fails an exact library by chance, and fixed seeds make the miss permanent.
      - high
      - Gated list chosen for a family-wise chance of at most 1%, deep validation in ``make full``.
-     - Not built yet (clover-sigma:validation-gate, clover-sigma:deep-validation).
+     - ``python3 -m clover_sigma validate`` prints the family-wise chance over its list and stops the build above 1%, and tests/test_validate.py holds the chi-square and chance computations to hand values. The linear-sum and rise-fall faults fail the gate on a value. The deep validation of ``make full`` is not built yet (clover-sigma:deep-validation).
    * - 3
      - libngspice keeps every circuit, and every FET instance holds all 48 size bins, so workers grow to gigabytes.
      - high
@@ -44,7 +44,7 @@ of the revised pair measurement.
      - A planted fault that makes the miss rule drop an arc, or that crashes ngspice, is caught by no value.
      - medium
      - Gates fail on any miss not already committed in signoff/pending. The switch fault runs the tt section.
-     - The mismatch switch fault (tests/faults/mismatch_switch.patch) runs one pair deck under the tt section and fails the held-out gate on its zero sigma, under ``signoff run`` in both configurations. The miss rule is built for the off-grid check: it fails on every miss that signoff/pending does not list, and the writer leaves out the listed arcs' sigma groups (tests/test_pending.py). The linear-sum and rise-fall faults wait for the sensitivity route (clover-sigma:fault:linear-sum, clover-sigma:fault:rise-fall-swap).
+     - The four planted faults stand in both signoff configurations and each fails a gate on a value: the mismatch switch (one pair deck under the tt section) and the 1/(W L) law fail the held-out gate, and the linear sum and the swapped rise and fall fail the validation gate. The gates fail on every miss that signoff/pending does not list, and the writer leaves out the listed arcs' sigma groups (tests/test_pending.py).
    * - 7
      - A dropped ring arc stops both ring gates.
      - medium
@@ -64,7 +64,7 @@ of the revised pair measurement.
      - OpenSTA's POCV delay column includes the quantile, and switching modes in one process crashes OpenSTA 3.1.0.
      - low
      - Nominal timing in a plain sta process, POCV in its own process, only its sigma column read.
-     - Not built yet (clover-sigma:pocv-lookup). The Liberty writer's tests read every written library in a plain ``sta`` process. While they were written, ``sta::set_pocv_mode normal`` followed by ``report_checks`` also aborted on the shipped hd library cut down to two cells.
+     - tests/test_pocv.py runs one POCV sta process at quantile 0 and one at quantile 1 for each edge of sky130_fd_sc_hd__clkinv_4, off the grid in both axes, and requires the difference of the arrivals to equal our bilinear lookup of the written sigma, and the quantile-0 arrival our nominal lookup. In these runs OpenSTA 3.1 did not abort, with ``sta::set_pocv_mode normal`` given right after ``link_design``. While the Liberty writer's tests were written, ``sta::set_pocv_mode normal`` followed by ``report_checks`` had aborted on the shipped hd library cut down to two cells. The ring's own POCV comparison waits for the ring (clover-sigma:ring-sigma).
    * - 11
      - The special nfet's effective threshold law depends on the pair bias.
      - low
@@ -84,7 +84,7 @@ of the revised pair measurement.
      - The 1 ps floor lets large relative sigma errors pass wherever sigma is below 6.7 ps, and an entry of zero passes below 1 ps.
      - high
      - One mid-table point per cell is also gated at 15% with no floor, on 1000 samples.
-     - Not built yet (clover-sigma:mid-table-gate). Run main-20261219-2249 shows the case: sky130_fd_sc_hd__clkinv_4 has a cell_rise sigma of 0.59 ps and a rise_transition sigma of 0.13 ps at the centre of its table (reports/first-cells.md).
+     - Not built yet (clover-sigma:mid-table-gate). Run main-20261219-2249 shows the case: sky130_fd_sc_hd__clkinv_4 has a cell_rise sigma of 0.59 ps and a rise_transition sigma of 0.13 ps at the centre of its table. Run main-20261220-0539 shows it again: the sensitivity route reads nand3_2's fall_transition sigma 20 to 36% low against Monte Carlo at a 1.5 ns input and a light load, and every gate passes it on the floor (reports/sigma-routes.md).
    * - 15
      - Once a ring cell is left out for a miss, CI has no complete library to run the ring gates on.
      - medium

@@ -7,7 +7,8 @@ def counts(root):
     config = cli.load_config()
     with open(root / "config/budget.toml", "rb") as handle:
         table = tomllib.load(handle)["ci"]
-    found = {"nominal_first_round": 0, "monte_carlo": 0, "offgrid_rerun": 0,
+    found = {"nominal_first_round": 0, "monte_carlo": 0, "offgrid_rerun": 0, "sensitivity_subgrid": 0,
+             "validation_sensitivity": 0, "validation_monte_carlo": 0,
              "pair_decks": sum(len(sizes) for fitting, held_out in cli.pair_sizes(config).values()
                                for sizes in (fitting, held_out)) * config["pairs"]["decks_per_size"]}
     subgrid = len(config["sigma"]["subgrid"]) ** 2
@@ -27,6 +28,14 @@ def counts(root):
             copies = sum(count for batch, count in montecarlo.batches(check["samples"], size)
                          if batch in check["rerun_batches"])
             found["offgrid_rerun"] += segments * len(check["points"][library][name.split("__", 1)[1]]) * copies
+            fets = len(kit.devices(text, name))
+            per_deck = (config["engine"]["max_fets_per_deck"] // fets - 1) // 2
+            sensitivity_copies = sum(2 * len(range(start, min(start + per_deck, fets))) + 1
+                                     for start in range(0, fets, per_deck))
+            found["sensitivity_subgrid"] += segments * subgrid * sensitivity_copies
+            validation = config["validation"]["points"][library][name.split("__", 1)[1]]
+            found["validation_sensitivity"] += segments * 4 * len(validation) * sensitivity_copies
+            found["validation_monte_carlo"] += segments * len(validation) * config["validation"]["samples"]
     return found, table
 
 

@@ -313,3 +313,43 @@ def test_committed_figure_is_judged_against_the_table(tmp_path):
         assert found.entry == pytest.approx(0.002)
         assert found.reference == pytest.approx(reference * 1e-3)
         assert found.miss is miss
+
+
+# CHANCE OF A MISS
+def test_chi_square_against_hand_values():
+    # with two degrees of freedom the distribution function is 1 - exp(-x / 2)
+    for value in (0.5, 3.0, 9.0):
+        assert validate.chi_square_cdf(value, 2) == pytest.approx(1 - np.exp(-value / 2), rel=1e-12)
+    # with one, it is erf(sqrt(x / 2))
+    assert validate.chi_square_cdf(4.0, 1) == pytest.approx(0.9544997361036416, rel=1e-12)
+    assert validate.chi_square_cdf(0.0, 199) == 0.0
+
+
+def test_chance_of_an_exact_entry_against_hand_values():
+    # 200 samples and the 15% bound: P(chi2 < 0.85^2 * 199) + P(chi2 > 1.15^2 * 199)
+    hand = validate.chi_square_cdf(0.85 ** 2 * 199, 199) + 1 - validate.chi_square_cdf(1.15 ** 2 * 199, 199)
+    assert validate.miss_chance(0.010, 200, NS) == pytest.approx(hand)
+    assert 1 / 400 < hand < 1 / 340
+    # below 6.7 ps the 1 ps floor governs, so a 3 ps entry would have to be off by a third
+    assert validate.miss_chance(0.003, 200, NS) < 1e-9
+    assert validate.miss_chance(0.010, 1000, NS) < 1e-9
+
+
+def test_family_chance_against_a_hand_value():
+    assert validate.family_chance([0.1, 0.2]) == pytest.approx(1 - 0.9 * 0.8)
+    assert validate.family_chance([]) == 0.0
+
+
+def test_chance_needs_two_samples():
+    with pytest.raises(CharacterisationError):
+        validate.miss_chance(0.010, 1, NS)
+
+
+def test_contributing_devices_against_a_hand_count():
+    # variances 9, 4, 2.25 and 0.25 of 15.5 ps2: three devices carry a tenth (1.55) or more on the first edge
+    terms = np.array([[3.0, 1.0], [2.0, 0.1], [1.5, 0.1], [0.5, 0.1]])
+    assert validate.contributing(terms) == 3
+    assert validate.contributing(terms[::-1]) == 3
+    assert validate.contributing(np.array([[1.0], [0.3]])) == 1
+    with pytest.raises(InputError):
+        validate.contributing(np.array([1.0, np.nan]))

@@ -1,0 +1,134 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import kit, measure, nominal
+from .errors import CharacterisationError, InputError
+from .pelgrom import Size, delvto_alter
+
+
+# sigma table -> (output edge, measure) that fills it
+TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+          "rise_transition": ("rise", "transition"), "fall_transition": ("fall", "transition")}
+
+
+@dataclass(frozen=True)
+class Move:
+    """One device of the cell, moved by its own threshold sigma on top of its nominal delvto."""
+    device: str              # instance in the cell's netlist (X3)
+    size: Size
+    sigma: float             # V
+    nominal: float           # V
+
+    def path(self, copy):
+        return f"m.x{copy}.{self.device.lower()}.{self.size.device}"
+
+
+def moves(netlist_text, source, laws, delvto):
+    """A Move of every FET of the netlist. delvto maps a Size to its nominal delvto."""
+    found = []
+    for device in kit.devices(netlist_text, source):
+        kind = device.model.removeprefix("sky130_fd_pr__")
+        if kind not in laws:
+            raise InputError(f"{source}: {device.name} is a {device.model}, for which the mismatch law has no kind")
+        size = Size(kind, device.width, device.length)
+        if size not in delvto:
+            raise InputError(f"{source}: no nominal delvto was read for {size.label}")
+        found.append(Move(device.name, size, laws[kind].device(size.width, size.length), float(delvto[size])))
+    if not found:
+        raise InputError(f"{source}: the netlist has no FET")
+    return found
+
+
+def groups(all_moves, max_fets):
+    """The moves split so that a deck of 2 n + 1 copies of the cell stays within max_fets instances."""
+    fets = len(all_moves)
+    if not fets:
+        raise CharacterisationError("no device to move")
+    per_deck = (max_fets // fets - 1) // 2
+    if per_deck < 1:
+        raise CharacterisationError(f"a cell of {fets} FETs needs {3 * fets} instances for one move, over {max_fets}")
+    return [all_moves[start:start + per_deck] for start in range(0, fets, per_deck)]
+
+
+def alters(group):
+    """Copy 0 is nominal; copies 2 i + 1 and 2 i + 2 carry device i moved up and down by its sigma."""
+    commands = []
+    for number, move in enumerate(group):
+        commands.append(delvto_alter(move.path(2 * number + 1), move.nominal, move.sigma))
+        commands.append(delvto_alter(move.path(2 * number + 2), move.nominal, -move.sigma))
+    return commands
+
+
+def contributions(found, group, where):
+    """Each device's half difference (d+ - d-) / 2, its term s_i sigma_i, as [device, side state, edge, point].
+
+    found holds delay and transition as [copy, side state, edge, point] in seconds.
+    """
+    terms = {}
+    for name in ("delay", "transition"):
+        values = np.asarray(found[name], float)
+        if values.ndim != 4 or values.shape[0] != 2 * len(group) + 1:
+            raise InputError(f"{where}: {name} has shape {values.shape}, expected {2 * len(group) + 1} copies")
+        if not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"{where}: a {name} is not a finite number")
+        terms[name] = (values[1::2] - values[2::2]) / 2
+    return terms, {name: np.asarray(found[name], float)[0] for name in ("delay", "transition")}
+
+
+def combine(terms):
+    """Sigma from the per-device terms: the root of the sum of squares, the covariance term being zero."""
+    terms = np.asarray(terms, float)
+    return np.sqrt(np.sum(terms ** 2, axis=0))
+
+
+def assemble(result, header, segments, points, terms):
+    """Fill each arc's ocv_sigma tables on its whole grid from the side state written at each point.
+
+    terms holds delay and transition as [device, side state, edge, point], points the (s, F) of the last axis.
+    """
+    seconds, _ = nominal.units(header)
+    index_of = {point: number for number, point in enumerate(points)}
+    sigma = {name: combine(values) for name, values in terms.items()}
+    for arc in result.arcs:
+        arc.sigma_index_1, arc.sigma_index_2 = np.array(arc.index_1, float), np.array(arc.index_2, float)
+        for table_name, (output_edge, kind) in TABLES.items():
+            values = np.zeros((len(arc.index_1), len(arc.index_2)))
+            for row, slew in enumerate(arc.index_1):
+                for column, load in enumerate(arc.index_2):
+                    point = nominal.point_of(header, slew, load)
+                    if point not in index_of:
+                        raise CharacterisationError(f"{result.cell.name}: no sensitivity run at input transition "
+                                                    f"{slew:g}, load {load:g}")
+                    member = int(arc.side_states[table_name][row, column])
+                    edge = nominal.edge_of(segments[member], output_edge)
+                    values[row, column] = sigma[kind][member, edge, index_of[point]] / seconds
+            arc.sigma[table_name] = values
+    return result
+
+
+def terms_in_order(parts, groups_of_moves):
+    """The terms of every device in netlist order, joined from the decks of each group."""
+    joined = {name: np.concatenate([part[name] for part in parts], axis=0) for name in ("delay", "transition")}
+    count = sum(len(group) for group in groups_of_moves)
+    if any(len(values) != count for values in joined.values()):
+        raise CharacterisationError(f"{count} devices moved, but the decks gave terms of another count")
+    return joined
+
+
+def corner_points(index_1, index_2, slew, load):
+    """The four grid points around an off-grid point, in library units, as OpenSTA's interpolation takes them."""
+    from .interpolate import _interval
+
+    row, column = _interval(index_1, slew, "sigma index"), _interval(index_2, load, "sigma index")
+    return [(float(index_1[row + first]), float(index_2[column + second])) for first in (0, 1) for second in (0, 1)]
+
+
+def entry(arc_members, segments, nominal_delay, sigma, table_name, point):
+    """The table entry of one grid point: the sigma of the member side state with the greatest nominal delay."""
+    output_edge, kind = TABLES[table_name]
+    edges = [nominal.edge_of(segments[member], output_edge) for member in arc_members]
+    delays = np.array([[nominal_delay[member, edge, point]] for member, edge in zip(arc_members, edges)])
+    chosen = int(nominal.slowest(delays)[0])
+    return sigma[kind][arc_members[chosen], edges[chosen], point]

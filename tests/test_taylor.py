@@ -1,0 +1,318 @@
+import math
+
+import numpy as np
+import pytest
+
+from clover_sigma import arcs, measure, nominal, pending, taylor
+from clover_sigma.cli import spot_check
+from clover_sigma.errors import CharacterisationError, InputError
+from clover_sigma.model import ArcResult, CellResult
+from clover_sigma.pelgrom import Law, Size
+from conftest import made_cell, made_header
+
+SLEWS = [0.01, 0.1]
+LOADS = [0.001, 0.01]
+NFET = Size("nfet_01v8", 0.42, 0.15)
+HVT = Size("pfet_01v8_hvt", 1.0, 0.15)
+
+NETLIST = """\
+.subckt nokit__nand2_1 A B VGND VNB VPB VPWR Y
+X0 VGND A n0 VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.2 pd=2 as=0.2 ps=2 w=1 l=0.15
+X2 n0 B Y VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+.ends
+"""
+LAWS = {"nfet_01v8": Law("nfet_01v8", 0.005, length=0.02), "pfet_01v8_hvt": Law("pfet_01v8_hvt", 0.006)}
+DELVTO = {NFET: 0.003, HVT: -0.014}
+
+# sigma of [side state, edge, point] in seconds, the larger state changing from point to point
+DELAY_SIGMA = np.array([[[12, 31, 17, 44], [25, 9, 38, 15]],
+                        [[20, 14, 41, 11], [8, 36, 19, 27]]]) * 1e-12
+TRANSITION_SIGMA = np.array([[[5, 22, 13, 30], [18, 7, 26, 10]],
+                             [[16, 11, 29, 6], [4, 24, 14, 21]]]) * 1e-12
+
+
+def made_moves(count):
+    return [taylor.Move(f"X{number}", NFET, 0.01, 0.0) for number in range(count)]
+
+
+def xor_result(side_states):
+    """The non-unate xor2 arc from A: state B=0 gives the output rise on A rising, B=1 the fall."""
+    cell = made_cell("nokit__xor2_1", ["A", "B"], "(A&!B) | (!A&B)", [("A", "non_unate", "")], SLEWS, LOADS)
+    group = cell.pin("Y").timing[0]
+    arc = ArcResult("Y", group, np.array(SLEWS), np.array(LOADS),
+                    tables={name: np.ones((2, 2)) for name in side_states},
+                    side_states={name: np.array(states) for name, states in side_states.items()}, members=[0, 1])
+    return CellResult(cell, arcs=[arc]), arcs.segments(cell)
+
+
+def two_device_terms():
+    """Terms of 0.6 and -0.8 of each sigma, whose root sum of squares is the sigma itself."""
+    return {"delay": np.stack([0.6 * DELAY_SIGMA, -0.8 * DELAY_SIGMA]),
+            "transition": np.stack([0.6 * TRANSITION_SIGMA, -0.8 * TRANSITION_SIGMA])}
+
+
+# both orders of state 0 and 1 along each axis
+SIDE_STATES = {"cell_rise": [[0, 1], [1, 0]], "cell_fall": [[1, 0], [0, 1]],
+               "rise_transition": [[0, 1], [1, 0]], "fall_transition": [[1, 0], [0, 1]]}
+
+
+# SUM OF TERMS
+def test_root_sum_of_squares_against_hand():
+    terms = np.array([2.0e-12, -1.5e-12, 0.5e-12]).reshape(3, 1, 1, 1)
+    by_hand = math.sqrt(4.0 + 2.25 + 0.25) * 1e-12
+    assert taylor.combine(terms).shape == (1, 1, 1)
+    assert taylor.combine(terms)[0, 0, 0] == pytest.approx(by_hand, rel=1e-12)
+
+    linear = abs(np.sum(terms, axis=0))[0, 0, 0]      # the linear sum of the planted fault
+    assert linear == pytest.approx(1.0e-12, rel=1e-12)
+    assert abs(linear - by_hand) > 0.15 * by_hand
+
+
+def test_root_sum_of_squares_per_entry():
+    terms = np.array([[3.0e-12, 0.0], [4.0e-12, -1.0e-12]])
+    assert taylor.combine(terms) == pytest.approx([5.0e-12, 1.0e-12], rel=1e-12)
+
+
+# CONTRIBUTIONS
+def seven_copies():
+    shape = (7, 2, 2, 3)
+    delay = 100e-12 + 1e-13 * np.arange(np.prod(shape)).reshape(shape) ** 1.5
+    return {"delay": delay, "transition": 0.7 * delay[::-1]}
+
+
+def test_contributions_are_half_differences_in_device_order():
+    found = seven_copies()
+    terms, nominal_copy = taylor.contributions(found, made_moves(3), "nokit deck")
+    for name in ("delay", "transition"):
+        assert terms[name].shape == (3, 2, 2, 3)
+        for device in range(3):
+            expected = (found[name][2 * device + 1] - found[name][2 * device + 2]) / 2
+            np.testing.assert_allclose(terms[name][device], expected, rtol=1e-12)
+        np.testing.assert_array_equal(nominal_copy[name], found[name][0])
+
+
+def test_contributions_of_a_linear_cell_are_sensitivity_times_sigma():
+    sensitivities = np.array([2e-10, -5e-11, 1e-10])       # s/V
+    sigmas = np.array([0.010, 0.020, 0.005])              # V
+    moves = np.zeros((7, 3))
+    for device, sigma in enumerate(sigmas):
+        moves[2 * device + 1, device], moves[2 * device + 2, device] = sigma, -sigma
+    delay = (80e-12 + moves @ sensitivities).reshape(7, 1, 1, 1)
+    terms, _ = taylor.contributions({"delay": delay, "transition": delay}, made_moves(3), "nokit deck")
+    np.testing.assert_allclose(terms["delay"].ravel(), sensitivities * sigmas, rtol=1e-9)
+
+
+@pytest.mark.parametrize("copies", [6, 8])
+def test_contributions_reject_a_wrong_copy_count(copies):
+    found = {name: values[:copies] if copies < 7 else np.concatenate([values, values[:1]])
+             for name, values in seven_copies().items()}
+    with pytest.raises(InputError, match="7 copies"):
+        taylor.contributions(found, made_moves(3), "nokit deck")
+
+
+def test_contributions_reject_a_table_without_points():
+    found = {name: values[..., 0] for name, values in seven_copies().items()}
+    with pytest.raises(InputError, match="shape"):
+        taylor.contributions(found, made_moves(3), "nokit deck")
+
+
+@pytest.mark.parametrize("name, bad", [("delay", np.nan), ("transition", np.inf)])
+def test_contributions_reject_a_number_that_is_not_finite(name, bad):
+    found = seven_copies()
+    found[name][4, 1, 0, 2] = bad
+    with pytest.raises(measure.MeasureError, match=name):
+        taylor.contributions(found, made_moves(3), "nokit deck")
+    assert issubclass(measure.MeasureError, CharacterisationError)
+    assert issubclass(InputError, CharacterisationError)
+
+
+# ALTERS
+def test_alters_put_each_move_on_its_own_copies():
+    group = [taylor.Move("X3", HVT, 0.010, -0.014), taylor.Move("X0", NFET, 0.020, 0.003)]
+    assert taylor.alters(group) == [
+        "alter @m.x1.x3.msky130_fd_pr__pfet_01v8_hvt[delvto] = -0.004",
+        "alter @m.x2.x3.msky130_fd_pr__pfet_01v8_hvt[delvto] = -0.024",
+        "alter @m.x3.x0.msky130_fd_pr__nfet_01v8[delvto] = 0.023",
+        "alter @m.x4.x0.msky130_fd_pr__nfet_01v8[delvto] = -0.017",
+    ]
+
+
+def test_alters_reject_a_sigma_that_is_not_finite():
+    with pytest.raises(CharacterisationError, match="finite"):
+        taylor.alters([taylor.Move("X3", HVT, math.nan, -0.014)])
+
+
+# MOVES
+def test_moves_of_every_fet_with_its_law_and_delvto():
+    found = taylor.moves(NETLIST, "nokit.spice", LAWS, DELVTO)
+    assert [(move.device, move.size, move.nominal) for move in found] == [
+        ("X0", NFET, 0.003), ("X1", HVT, -0.014), ("X2", NFET, 0.003)]
+
+    # nfet pair 0.005 / sqrt(0.42 * 0.15) (1 + 0.02 / 0.15), over sqrt(2) for one device
+    by_hand = 0.005 / math.sqrt(0.063) * (1 + 0.02 / 0.15) / math.sqrt(2)
+    assert found[0].sigma == pytest.approx(by_hand, rel=1e-12)
+    assert found[1].sigma == pytest.approx(LAWS["pfet_01v8_hvt"].pair(1.0, 0.15) / math.sqrt(2), rel=1e-12)
+    assert found[2].sigma == found[0].sigma
+
+
+def test_moves_reject_a_kind_without_a_law():
+    text = NETLIST.replace("X2 n0 B Y VNB sky130_fd_pr__nfet_01v8", "X2 n0 B Y VNB sky130_fd_pr__special_nfet_01v8")
+    with pytest.raises(InputError, match=r"nokit\.spice: X2 .*special_nfet_01v8"):
+        taylor.moves(text, "nokit.spice", LAWS, DELVTO)
+
+
+def test_moves_reject_a_size_without_delvto():
+    text = NETLIST.replace("w=1 l=0.15", "w=1 l=0.18")
+    with pytest.raises(InputError, match="pfet_01v8_hvt 1/0.18"):
+        taylor.moves(text, "nokit.spice", LAWS, DELVTO)
+
+
+def test_moves_reject_a_netlist_without_fets():
+    with pytest.raises(InputError, match="no FET"):
+        taylor.moves(".subckt nokit__empty A Y\n.ends\n", "nokit.spice", LAWS, DELVTO)
+
+
+# GROUPS
+@pytest.mark.parametrize("max_fets, per_deck", [(500, 20), (108, 4), (107, 3), (36, 1)])
+def test_groups_fit_within_the_instance_limit(max_fets, per_deck):
+    moves = made_moves(12)
+    found = taylor.groups(moves, max_fets)
+    assert per_deck == (max_fets // 12 - 1) // 2
+    assert all(1 <= len(group) <= per_deck for group in found)
+    assert len(found) == math.ceil(12 / per_deck)
+    assert max((2 * len(group) + 1) * 12 for group in found) <= max_fets
+    assert [move for group in found for move in group] == moves
+
+
+def test_groups_reject_a_cell_too_large_for_one_move():
+    with pytest.raises(CharacterisationError, match="36 instances"):
+        taylor.groups(made_moves(12), 35)
+
+
+# ASSEMBLY
+def test_assemble_writes_the_sigma_of_the_named_side_state():
+    header = made_header()
+    result, segments = xor_result(SIDE_STATES)
+    points = [nominal.point_of(header, slew, load) for slew in SLEWS for load in LOADS]
+    taylor.assemble(result, header, segments, points, two_device_terms())
+    arc = result.arcs[0]
+
+    # state 0 rises on A rising (edge 0), state 1 rises on A falling (edge 1)
+    edges = {"rise": {0: 0, 1: 1}, "fall": {0: 1, 1: 0}}
+    for table, sigma, output_edge in (("cell_rise", DELAY_SIGMA, "rise"), ("cell_fall", DELAY_SIGMA, "fall"),
+                                      ("rise_transition", TRANSITION_SIGMA, "rise"),
+                                      ("fall_transition", TRANSITION_SIGMA, "fall")):
+        expected = np.zeros((2, 2))
+        for row in range(2):
+            for column in range(2):
+                state = SIDE_STATES[table][row][column]
+                expected[row, column] = sigma[state, edges[output_edge][state], 2 * row + column] / 1e-9
+        np.testing.assert_allclose(arc.sigma[table], expected, rtol=1e-9)
+
+    # the named state is written whether it is the larger (36 ps over 31 ps) or the smaller (20 ps under 25 ps)
+    assert arc.sigma["cell_rise"][0, 1] == pytest.approx(0.036, rel=1e-9)
+    assert arc.sigma["cell_fall"][0, 0] == pytest.approx(0.020, rel=1e-9)
+    np.testing.assert_array_equal(arc.sigma_index_1, SLEWS)
+    np.testing.assert_array_equal(arc.sigma_index_2, LOADS)
+
+
+def test_assemble_reads_the_library_time_unit():
+    header = made_header()
+    header.time_unit = "1ps"
+    result, segments = xor_result(SIDE_STATES)
+    points = [nominal.point_of(header, slew, load) for slew in SLEWS for load in LOADS]
+    taylor.assemble(result, header, segments, points, two_device_terms())
+    assert result.arcs[0].sigma["cell_rise"][0, 1] == pytest.approx(36.0, rel=1e-9)
+
+
+def test_assemble_rejects_a_point_without_a_sensitivity_run():
+    header = made_header()
+    result, segments = xor_result(SIDE_STATES)
+    points = [nominal.point_of(header, slew, load) for slew in SLEWS for load in LOADS]
+    terms = {name: values[..., :3] for name, values in two_device_terms().items()}
+    with pytest.raises(CharacterisationError, match="no sensitivity run at input transition 0.1, load 0.01"):
+        taylor.assemble(result, header, segments, points[:3], terms)
+
+
+# JOINED TERMS
+def test_terms_join_in_device_order():
+    parts = [{"delay": np.arange(8.0).reshape(2, 2, 2), "transition": -np.arange(8.0).reshape(2, 2, 2)},
+             {"delay": 10 + np.arange(4.0).reshape(1, 2, 2), "transition": -10 - np.arange(4.0).reshape(1, 2, 2)}]
+    joined = taylor.terms_in_order(parts, [made_moves(2), made_moves(1)])
+    np.testing.assert_array_equal(joined["delay"][:, 0, 0], [0.0, 4.0, 10.0])
+    np.testing.assert_array_equal(joined["transition"][:, 1, 1], [-3.0, -7.0, -13.0])
+
+
+@pytest.mark.parametrize("sizes", [(2, 2), (2, 0), (1, 1)])
+def test_terms_reject_a_count_unlike_the_groups(sizes):
+    parts = [{"delay": np.zeros((2, 1)), "transition": np.zeros((2, 1))},
+             {"delay": np.zeros((1, 1)), "transition": np.zeros((1, 1))}]
+    with pytest.raises(CharacterisationError, match="devices moved"):
+        taylor.terms_in_order(parts, [made_moves(count) for count in sizes])
+
+
+def test_terms_reject_a_transition_count_unlike_the_delay():
+    parts = [{"delay": np.zeros((2, 1)), "transition": np.zeros((1, 1))}]
+    with pytest.raises(CharacterisationError, match="devices moved"):
+        taylor.terms_in_order(parts, [made_moves(2)])
+
+
+# SPOT CHECK
+def spot_inputs(change=None):
+    """A result, its plan at the sigma subgrid (every slew, load 0.01) and the committed tables that assemble gives."""
+    header = made_header()
+    result, segments = xor_result(SIDE_STATES)
+    points = [nominal.point_of(header, slew, load) for slew in SLEWS for load in LOADS]
+    terms = two_device_terms()
+    written, _ = xor_result(SIDE_STATES)
+    taylor.assemble(written, header, segments, points, terms)
+    label = pending.result_labels(result)[0]
+    committed = {f"ocv_sigma_{table}": (list(SLEWS), list(LOADS), values.tolist())
+                 for table, values in written.arcs[0].sigma.items()}
+    if change:
+        table, row, column, factor = change
+        committed[f"ocv_sigma_{table}"][2][row][column] *= factor
+    plan = {"sensitivity_points": points, "terms": terms, "sigma_slews": np.array(SLEWS),
+            "sigma_loads": np.array([0.01]), "segments": segments}
+    return result, header, plan, {label: committed}
+
+
+# the last case is off the sigma subgrid, so it is taken over unchecked
+@pytest.mark.parametrize("change", [None, ("cell_fall", 1, 1, 1 + 0.9e-6), ("rise_transition", 0, 1, 1 - 0.9e-6),
+                                    ("cell_rise", 1, 0, 1.5)])
+def test_spot_check_takes_over_a_table_that_agrees(change):
+    result, header, plan, tables = spot_inputs(change)
+    spot_check(result, header, plan, tables)
+    arc = result.arcs[0]
+    label = pending.result_labels(result)[0]
+    for table in SIDE_STATES:
+        np.testing.assert_array_equal(arc.sigma[table], tables[label][f"ocv_sigma_{table}"][2])
+    np.testing.assert_array_equal(arc.sigma_index_1, SLEWS)
+    np.testing.assert_array_equal(arc.sigma_index_2, LOADS)
+
+
+@pytest.mark.parametrize("change", [("cell_fall", 1, 1, 1 + 1.1e-6), ("rise_transition", 0, 1, 1 - 1.1e-6),
+                                    ("fall_transition", 1, 1, 2.0)])
+def test_spot_check_rejects_a_table_that_disagrees(change):
+    result, header, plan, tables = spot_inputs(change)
+    with pytest.raises(CharacterisationError, match=f"ocv_sigma_{change[0]} .*run make lib"):
+        spot_check(result, header, plan, tables)
+
+
+def test_spot_check_rejects_a_missing_table_or_entry():
+    result, header, plan, tables = spot_inputs()
+    label = pending.result_labels(result)[0]
+    del tables[label]["ocv_sigma_cell_fall"]
+    with pytest.raises(InputError, match="has no ocv_sigma_cell_fall"):
+        spot_check(result, header, plan, tables)
+
+    result, header, plan, tables = spot_inputs()
+    slews, _, values = tables[label]["ocv_sigma_cell_rise"]
+    tables[label]["ocv_sigma_cell_rise"] = (slews, [0.001, 0.02], values)
+    with pytest.raises(InputError, match="no entry at input transition 0.01, load 0.01"):
+        spot_check(result, header, plan, tables)
+
+    result, header, plan, _ = spot_inputs()
+    with pytest.raises(InputError, match="no timing group"):
+        spot_check(result, header, plan, {})

@@ -2,7 +2,7 @@
 
 clover-sigma characterises sky130 standard cells under the kit's local mismatch model and writes Liberty files that carry LVF sigma tables (`ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`) beside the nominal NLDM tables. Every number in a written library comes from our own ngspice runs. The kit's shipped Liberty is read for its header and cell structure only.
 
-The cells are simulated on the netlists that `signoff extract` gives from the kit layout (parasitics "c"), with the kit's `tt` section for nominal tables and `tt_mm` for Monte Carlo. libngspice is driven through ctypes, one worker process per core, each with its own run folder under build/run.
+The cells are simulated on the netlists that `signoff extract` gives from the kit layout (parasitics "c"), with the kit's `tt` section for nominal tables and the sensitivity route, and `tt_mm` for Monte Carlo. libngspice is driven through ctypes, one worker process per core, each with its own run folder under build/run.
 
 ## Commands
 
@@ -10,8 +10,8 @@ Both commands set up what they need (`pip install -e ".[test]"`) and run on a fr
 
 | command | does |
 |---|---|
-| `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 with 200 Monte Carlo samples into build/lib, the off-grid sigma check (1000 samples), copies under liberty/, `signoff run` on both, reports/first-cells.md and reports/mismatch-law.md |
-| `make check` | unit tests, the CI sample (50 samples), the pair decks with the held-out gate, the off-grid sigma check of the committed figures, `signoff run` on both libraries with the planted faults, then the open items of signoff/pending; .ci/run calls it |
+| `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 into build/lib with sigma by the sensitivity route on every grid point and 200 Monte Carlo samples beside it, the validation gate, the off-grid sigma check (1000 samples), copies under liberty/, `signoff run` on both, and the reports |
+| `make check` | unit tests, the pair decks with the held-out gate, the CI sample (the sensitivity route on the 3 x 3 subgrid held to the committed tables, 50 Monte Carlo samples), the validation gate, the off-grid sigma check of the committed figures, `signoff run` on both libraries with the planted faults, then the open items of signoff/pending; .ci/run calls it |
 
 `make bench` runs the benchmark behind reports/benchmark.md. `WORKERS=N` sets the worker count (default: every core).
 
@@ -23,7 +23,7 @@ The project needs `signoff`, the sign-off command of this machine, and ngspice 4
 
 | path | contents |
 |---|---|
-| clover_sigma/ | the package: kit, ngspice, pool, header, arcs, deck, measure, nominal, pelgrom, montecarlo, interpolate, validate, pending, liberty, report, cli |
+| clover_sigma/ | the package: kit, ngspice, pool, header, arcs, deck, measure, nominal, pelgrom, taylor, montecarlo, interpolate, validate, pending, liberty, report, cli |
 | decks/ | SPICE deck templates (arc, pair) |
 | config/ | libraries, cells, the CI sample, seeds, sample counts, engine limits, the CI budget table |
 | signoff/ | signoff configurations, the locked limits, and pending |
@@ -34,4 +34,4 @@ The project needs `signoff`, the sign-off command of this machine, and ngspice 4
 
 ## Status
 
-The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. clkinv_4 and nand3_2 of both libraries are characterised at tt_025C_1v80. Every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses the off-grid check, and the written library leaves out that arc's sigma groups.
+The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. clkinv_4 and nand3_2 of both libraries are characterised at tt_025C_1v80, with LVF on every grid point from the sensitivity route and held by the validation gate. Every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses the off-grid check, and the written library leaves out that arc's sigma groups.

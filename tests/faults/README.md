@@ -6,5 +6,5 @@ Each planted fault is a patch here, applied by `signoff run` to a copy of the pr
 |---|---|---|
 | area_scaling.patch | none, the gate refits from the cached pair data | the held-out gate, on the refit's error |
 | mismatch_switch.patch | one pair deck of nfet_01v8 0.42/0.15 under the tt section | the held-out gate, on that size's zero sigma |
-
-The faults of the sensitivity route and the validation gate wait for those parts and stand in signoff/pending.
+| linear_sum.patch | none, the gate recomputes the route from the cached sensitivity decks | the validation gate, on the route's entries |
+| rise_fall_swap.patch | none, as above | the validation gate, on the route's entries |
