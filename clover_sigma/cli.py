@@ -346,16 +346,14 @@ def offgrid(arguments):
         header = header_reader.read_header(kit.shipped_liberty(library, corner_name), names)
         source = folder / output_name(library, corner_name)
         tables = header_reader.read_tables(source, names)
-        points_of = check["points"].get(library, {})
         for cell_name in cells:
             name = full_name(library, cell_name)
-            if cell_name not in points_of:
-                raise InputError(f"config/project.toml: [offgrid.points.{library}] has no points for {cell_name}")
+            wanted = config_points(config, "offgrid", library, cell_name)
             cell = header.cells[name]
             path = netlist(library, cell_name, build / "extracted")
             text = path.read_text()
             models = kit.pruned_section(corner["mismatch_section"], [(text, str(path))], build / "models")
-            points = [nominal.point_of(header, slew, load) for slew, load in points_of[cell_name]]
+            points = [nominal.point_of(header, slew, load) for slew, load in wanted]
             size = montecarlo.batch_size(text, samples, engine["max_fets_per_deck"], str(path))
             plan = {"name": name, "cell": cell, "header": header, "tables": tables, "source": str(source),
                     "points": points, "jobs": [], "reruns": []}
@@ -428,6 +426,21 @@ def offgrid(arguments):
     for row in stale:
         print(f"signoff/pending:{row.line}: {row.key} misses nowhere in this run; remove the row")
     return 1 if unlisted or stale else 0
+
+
+def config_points(config, check, library, cell):
+    """The (input transition, load) points of one cell under [CHECK.points.LIBRARY], in library units."""
+    where = f"config/project.toml: [{check}.points.{library}] {cell}"
+    points = config.get(check, {}).get("points", {}).get(library, {}).get(cell)
+    if not points:
+        raise InputError(f"{where}: no points")
+    found = []
+    for point in points:
+        if not (isinstance(point, list) and len(point) == 2
+                and all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in point)):
+            raise InputError(f"{where}: {point!r} is not a pair of positive numbers (input transition, load)")
+        found.append((float(point[0]), float(point[1])))
+    return found
 
 
 def pair_sizes(config):
@@ -594,9 +607,7 @@ def validation(arguments):
         tables = header_reader.read_tables(source, names)
         for cell_name in cells:
             name = full_name(library, cell_name)
-            wanted = check["points"].get(library, {}).get(cell_name)
-            if not wanted:
-                raise InputError(f"config/project.toml: [validation.points.{library}] has no points for {cell_name}")
+            wanted = config_points(config, "validation", library, cell_name)
             cell = header.cells[name]
             path = netlist(library, cell_name, build / "extracted")
             text = path.read_text()

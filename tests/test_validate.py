@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from clover_sigma import arcs, measure, pending, validate
+from clover_sigma import arcs, cli, measure, pending, validate
 from clover_sigma.errors import CharacterisationError, InputError
 from clover_sigma.header import read_tables
 from conftest import made_cell
@@ -353,3 +353,26 @@ def test_contributing_devices_against_a_hand_count():
     assert validate.contributing(np.array([[1.0], [0.3]])) == 1
     with pytest.raises(InputError):
         validate.contributing(np.array([1.0, np.nan]))
+
+
+# POINT LISTS
+def test_configured_points_are_read():
+    config = cli.load_config()
+    for check in ("offgrid", "validation"):
+        for library in config["library"]:
+            for cell in config["built"]["cells"]:
+                assert cli.config_points(config, check, library, cell)
+
+
+@pytest.mark.parametrize("points, message", [
+    (None, "no points"),
+    ([], "no points"),
+    ([[0.1, "x"]], "pair of positive numbers"),
+    ([[0.1]], "pair of positive numbers"),
+    ([[0.1, -0.01]], "pair of positive numbers"),
+])
+def test_missing_or_garbled_points_fail(points, message):
+    config = {"validation": {"points": {"nokit": {} if points is None else {"inv_1": points}}}}
+    with pytest.raises(InputError, match=message) as error:
+        cli.config_points(config, "validation", "nokit", "inv_1")
+    assert "[validation.points.nokit] inv_1" in str(error.value)

@@ -142,9 +142,27 @@ at the 0.6 ns, 0.3 pF point, took 11.4 s for 1026 time points and 2610 iteration
 evaluation. That is three to four times the cost per copy-transient of the 9-point Monte Carlo decks above. This
 cost is why CI reruns one deck of each cell instead of every sample (doc/design.rst).
 
+## Sensitivity route and the main job
+
+Run main-20261220-0539 of `make lib` (7 workers, 2026-12-20, with a CI run of 2 workers on the same 8 cores for
+part of it) gave these wall times. The sensitivity phase ran 28 decks: each cell in 2 n + 1 copies for its n
+FETs, over every point of its refined grid in chunks of 16 points.
+
+| Phase | Decks | Wall (s) |
+|---|---|---|
+| pair decks of the law (run pairs-main-20261220-0538) | 140 | 47 |
+| nominal round 0 and Monte Carlo 200 on the 3 x 3 subgrid | 21 | 856 |
+| nominal refinement rounds | 4 | 329 |
+| sensitivity route on every grid point | 28 | 1038 |
+| off-grid check, 1000 samples (run offgrid-main-20261220-0616) | 70 | 582 |
+| validation gate, 200 samples (run validation-main-20261220-0619, 2 workers) | 17 | 310 |
+
+A smoke run of the sensitivity route on sky130_fd_sc_hd__clkinv_4 alone (21 copies, 143 points, 5 workers) took
+73 s for its 9 decks. Each of the planted faults is judged by `signoff run` on a copy of the project, and the
+four of one configuration took 251 to 261 s in the main work tree.
+
 ## Not measured
 
-- The refinement rounds of the nominal stage, whose points depend on where the tables miss, and the main stage
-  (200 samples). Run main-20261219-2249 of `make lib` took 568 s wall on 6 workers for both.
+- CPU time per phase of the main job. The wall times above were taken with other work on the machine.
 - The step-limit error of transitions and of the tt_mm Monte Carlo decks, and of sigma.
 - Cost against batch size for any cell other than sky130_fd_sc_hd clkinv_4.
