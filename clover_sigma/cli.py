@@ -317,6 +317,50 @@ def spot_check(result, header, plan, tables, tolerance=1e-6):
     return result
 
 
+def check_plans(config, check, libraries, cells, corner, folder):
+    """Per cell of a Monte Carlo check: its header, netlist, configured points and the unfiltered tables judged."""
+    plans = []
+    for library in libraries:
+        names = [full_name(library, cell) for cell in cells]
+        header = header_reader.read_header(kit.shipped_liberty(library, corner), names)
+        source = folder / output_name(library, corner)
+        tables = header_reader.read_tables(source, names)
+        for cell_name in cells:
+            name = full_name(library, cell_name)
+            wanted = config_points(config, check, library, cell_name)
+            path = netlist(library, cell_name, ROOT / "build" / "extracted")
+            plans.append({"name": name, "library": library, "cell_name": cell_name, "cell": header.cells[name],
+                          "header": header, "tables": tables[name], "source": str(source), "text": path.read_text(),
+                          "path": str(path), "wanted": wanted,
+                          "points": [nominal.point_of(header, slew, load) for slew, load in wanted]})
+    return plans
+
+
+def judge(figures, check, plans, result, stem):
+    """Print the figures, gate them against signoff/pending, and keep them under build/results.
+
+    Returns the problems as lines: misses that no row lists and rows that miss nowhere.
+    """
+    print(f"{'cell':<28} {'arc':<12} {'table':<16} {'slew':>8} {'load':>9} {'entry ps':>9} {'MC ps':>9} {'of entry':>9}  verdict")
+    for figure in figures:
+        ps = figure.seconds * 1e12
+        print(f"{figure.cell:<28} {figure.arc:<12} {figure.table:<16} {figure.slew:>8g} {figure.load:>9g} "
+              f"{figure.entry * ps:>9.3f} {figure.reference * ps:>9.3f} {figure.percent_of_entry:>8.1f}%  "
+              f"{'miss' if figure.miss else 'pass'}")
+    listed = pending.table_misses(pending.read(ROOT / "signoff/pending"), check)
+    unlisted, stale = validate.gate(figures, listed, {plan["name"] for plan in plans})
+    result["figures"] = [vars(figure) | {"miss": figure.miss, "margin": figure.margin} for figure in figures]
+    (ROOT / "build" / "results").mkdir(parents=True, exist_ok=True)
+    (ROOT / "build" / "results" / f"{stem}-{result['stage']}.json").write_text(json.dumps(result, indent=1))
+    misses = sum(figure.miss for figure in validate.worst(figures).values())
+    print(f"run {result['run']}: {len(figures)} figures, {misses} tables miss, {len(unlisted)} of them not listed, "
+          f"{len(stale)} stale rows, {result['seconds']} s")
+    if unlisted or stale:
+        print(f"{check} gate failed")
+    return ([f"not listed in signoff/pending, add: {validate.row_text(figure, check, result['run'])}" for figure in unlisted]
+            + [f"signoff/pending:{row.line}: {row.key} misses nowhere in this run; remove the row" for row in stale])
+
+
 def offgrid(arguments):
     """Monte Carlo at off-grid points of each cell against the unfiltered sigma tables.
 
@@ -340,34 +384,21 @@ def offgrid(arguments):
     started = time.time()
 
     # decks of every sample, or of the rerun batches only
-    plans, jobs = [], []
-    for library in libraries:
-        names = [full_name(library, cell) for cell in cells]
-        header = header_reader.read_header(kit.shipped_liberty(library, corner_name), names)
-        source = folder / output_name(library, corner_name)
-        tables = header_reader.read_tables(source, names)
-        for cell_name in cells:
-            name = full_name(library, cell_name)
-            wanted = config_points(config, "offgrid", library, cell_name)
-            cell = header.cells[name]
-            path = netlist(library, cell_name, build / "extracted")
-            text = path.read_text()
-            models = kit.pruned_section(corner["mismatch_section"], [(text, str(path))], build / "models")
-            points = [nominal.point_of(header, slew, load) for slew, load in wanted]
-            size = montecarlo.batch_size(text, samples, engine["max_fets_per_deck"], str(path))
-            plan = {"name": name, "cell": cell, "header": header, "tables": tables, "source": str(source),
-                    "points": points, "jobs": [], "reruns": []}
-            for batch, copies in montecarlo.batches(samples, size):
-                if not full and batch not in check["rerun_batches"]:
-                    continue
-                seed = montecarlo.seed(config["seeds"]["offgrid"], library, cell_name, batch)
-                job = nominal.job(f"{name}__offgrid{batch:03d}", cell, header, text, str(path), models,
-                                  corner["mismatch_section"], seed, copies, points, engine, corner)
-                plan["jobs"].append(job)
-                if batch in check["rerun_batches"]:
-                    plan["reruns"].append(job)
-            jobs += plan["jobs"]
-            plans.append(plan)
+    plans, jobs = check_plans(config, "offgrid", libraries, cells, corner_name, folder), []
+    for plan in plans:
+        models = kit.pruned_section(corner["mismatch_section"], [(plan["text"], plan["path"])], build / "models")
+        size = montecarlo.batch_size(plan["text"], samples, engine["max_fets_per_deck"], plan["path"])
+        plan["jobs"], plan["reruns"] = [], []
+        for batch, copies in montecarlo.batches(samples, size):
+            if not full and batch not in check["rerun_batches"]:
+                continue
+            seed = montecarlo.seed(config["seeds"]["offgrid"], plan["library"], plan["cell_name"], batch)
+            job = nominal.job(f"{plan['name']}__offgrid{batch:03d}", plan["cell"], plan["header"], plan["text"],
+                              plan["path"], models, corner["mismatch_section"], seed, copies, plan["points"], engine, corner)
+            plan["jobs"].append(job)
+            if batch in check["rerun_batches"]:
+                plan["reruns"].append(job)
+        jobs += plan["jobs"]
 
     pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
     try:
@@ -385,7 +416,7 @@ def offgrid(arguments):
             seconds, farads = nominal.units(plan["header"])
             joined = montecarlo.join([found[job.name] for job in plan["jobs"]])
             reference = validate.references(plan["cell"], plan["jobs"][0].segments, joined, plan["points"], samples, seconds)
-            figures += validate.compare(plan["name"], plan["tables"][plan["name"]], reference, plan["points"], samples,
+            figures += validate.compare(plan["name"], plan["tables"], reference, plan["points"], samples,
                                         seconds, farads, plan["source"])
         validate.write_figures(committed / "figures.csv", figures, made)
         validate.write_reruns(committed / "reruns.csv", reruns, made)
@@ -403,29 +434,14 @@ def offgrid(arguments):
             mine = [(line, row) for line, row in rows if row["cell"] == plan["name"]]
             if not mine:
                 raise InputError(f"{committed / 'figures.csv'}: no figures of {plan['name']}")
-            figures += validate.committed_figures(mine, plan["tables"], seconds, farads, plan["source"])
+            figures += validate.committed_figures(mine, {plan["name"]: plan["tables"]}, seconds, farads, plan["source"])
 
-    print(f"{'cell':<28} {'arc':<12} {'table':<16} {'slew':>8} {'load':>9} {'entry ps':>9} {'MC ps':>9} {'of entry':>9}  verdict")
-    for figure in figures:
-        ps = figure.seconds * 1e12
-        print(f"{figure.cell:<28} {figure.arc:<12} {figure.table:<16} {figure.slew:>8g} {figure.load:>9g} "
-              f"{figure.entry * ps:>9.3f} {figure.reference * ps:>9.3f} {figure.percent_of_entry:>8.1f}%  "
-              f"{'miss' if figure.miss else 'pass'}")
-    listed = pending.table_misses(pending.read(ROOT / "signoff/pending"), "off-grid")
-    unlisted, stale = validate.gate(figures, listed, {plan["name"] for plan in plans})
     result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"]["offgrid"],
-              "tables": str(folder), "seconds": round(time.time() - started, 1),
-              "figures": [vars(figure) | {"miss": figure.miss, "margin": figure.margin} for figure in figures]}
-    (build / "results").mkdir(parents=True, exist_ok=True)
-    (build / "results" / f"offgrid-{arguments.stage}.json").write_text(json.dumps(result, indent=1))
-    misses = sum(figure.miss for figure in validate.worst(figures).values())
-    print(f"run {run}: {len(figures)} figures, {misses} tables miss, {len(unlisted)} of them not listed, "
-          f"{len(stale)} stale rows, {result['seconds']} s")
-    for figure in unlisted:
-        print(f"not listed in signoff/pending, add: {validate.row_text(figure, 'off-grid', run)}")
-    for row in stale:
-        print(f"signoff/pending:{row.line}: {row.key} misses nowhere in this run; remove the row")
-    return 1 if unlisted or stale else 0
+              "tables": str(folder), "seconds": round(time.time() - started, 1)}
+    problems = judge(figures, "off-grid", plans, result, "offgrid")
+    for problem in problems:
+        print(problem)
+    return 1 if problems else 0
 
 
 def config_points(config, check, library, cell):
@@ -599,28 +615,15 @@ def validation(arguments):
     started = time.time()
 
     # sensitivity decks at the grid corners around each point, Monte Carlo decks at the points
-    plans, jobs = [], []
-    for library in arguments.library or list(config["library"]):
-        names = [full_name(library, cell) for cell in cells]
-        header = header_reader.read_header(kit.shipped_liberty(library, corner_name), names)
-        source = folder / output_name(library, corner_name)
-        tables = header_reader.read_tables(source, names)
-        for cell_name in cells:
-            name = full_name(library, cell_name)
-            wanted = config_points(config, "validation", library, cell_name)
-            cell = header.cells[name]
-            path = netlist(library, cell_name, build / "extracted")
-            text = path.read_text()
-            plan = {"name": name, "library": library, "cell": cell, "header": header, "tables": tables[name],
-                    "source": str(source), "text": text, "path": str(path), "wanted": wanted}
-            index_1, index_2, _ = next(iter(tables[name].values()))["ocv_sigma_cell_rise"]
-            corners = []
-            for slew, load in wanted:
-                corners += [point for point in taylor.corner_points(index_1, index_2, slew, load) if point not in corners]
-            plan["corners"] = corners
-            plan["corner_points"] = [nominal.point_of(header, slew, load) for slew, load in corners]
-            plan["points"] = [nominal.point_of(header, slew, load) for slew, load in wanted]
-            plans.append(plan)
+    plans, jobs = check_plans(config, "validation", arguments.library or list(config["library"]), cells, corner_name,
+                              folder), []
+    for plan in plans:
+        index_1, index_2, _ = next(iter(plan["tables"].values()))["ocv_sigma_cell_rise"]
+        corners = []
+        for slew, load in plan["wanted"]:
+            corners += [point for point in taylor.corner_points(index_1, index_2, slew, load) if point not in corners]
+        plan["corners"] = corners
+        plan["corner_points"] = [nominal.point_of(plan["header"], slew, load) for slew, load in corners]
     delvto = nominal_delvto(plans, corner, build)
     for plan in plans:
         models = kit.pruned_section(corner["nominal_section"], [(plan["text"], plan["path"])], build / "models")
@@ -633,10 +636,9 @@ def validation(arguments):
                                for number, group in enumerate(plan["groups"])]
         mismatch = kit.pruned_section(corner["mismatch_section"], [(plan["text"], plan["path"])], build / "models")
         size = montecarlo.batch_size(plan["text"], samples, engine["max_fets_per_deck"], plan["path"])
-        cell_name = plan["name"].split("__", 1)[1]
         plan["mc"] = [nominal.job(f"{plan['name']}__validation{batch:03d}", plan["cell"], plan["header"], plan["text"],
                                   plan["path"], mismatch, corner["mismatch_section"],
-                                  montecarlo.seed(config["seeds"]["validation"], plan["library"], cell_name, batch),
+                                  montecarlo.seed(config["seeds"]["validation"], plan["library"], plan["cell_name"], batch),
                                   copies, plan["points"], engine, corner)
                       for batch, copies in montecarlo.batches(samples, size)]
         jobs += plan["sensitivity"] + plan["mc"]
@@ -682,24 +684,13 @@ def validation(arguments):
                 first = corner_index[around[0]]
                 several.append(validate.contributing(terms["delay"][:, members[0], :, first]))
 
-    print(f"{'cell':<28} {'arc':<12} {'table':<16} {'slew':>6} {'load':>7} {'route ps':>9} {'MC ps':>9} {'of entry':>9}  verdict")
-    for figure in figures:
-        ps = figure.seconds * 1e12
-        print(f"{figure.cell:<28} {figure.arc:<12} {figure.table:<16} {figure.slew:>6g} {figure.load:>7g} "
-              f"{figure.entry * ps:>9.3f} {figure.reference * ps:>9.3f} {figure.percent_of_entry:>8.1f}%  "
-              f"{'miss' if figure.miss else 'pass'}")
     chance = validate.family_chance(validate.miss_chance(figure.entry, figure.samples, figure.seconds) for figure in figures)
+    result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"]["validation"],
+              "chance": chance, "ratio": max(ratios), "several": max(several), "seconds": round(time.time() - started, 1)}
+    problems = judge(figures, "validation", plans, result, "validation")
     print(f"family-wise chance that an exact library misses on this list: {100 * chance:.2g}% "
           f"({len(figures)} entries, {samples} samples each)")
     print(f"greatest fall over rise sigma on the list: {max(ratios):.2f}; most devices with 10% of a delay variance: {max(several)}")
-    listed = pending.table_misses(pending.read(ROOT / "signoff/pending"), "validation")
-    unlisted, stale = validate.gate(figures, listed, {plan["name"] for plan in plans})
-    result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"]["validation"],
-              "chance": chance, "ratio": max(ratios), "several": max(several), "seconds": round(time.time() - started, 1),
-              "figures": [vars(figure) | {"miss": figure.miss, "margin": figure.margin} for figure in figures]}
-    (build / "results").mkdir(parents=True, exist_ok=True)
-    (build / "results" / f"validation-{arguments.stage}.json").write_text(json.dumps(result, indent=1))
-    problems = []
     if chance > 0.01:
         problems.append(f"config/project.toml: the validation list gives an exact library a {100 * chance:.2f}% chance "
                         f"of a miss, above 1%")
@@ -707,13 +698,6 @@ def validation(arguments):
         problems.append("config/project.toml: the validation list needs a point where rise and fall sigma differ by 2 "
                         "times and one where several devices contribute")
     problems += [f"the written table differs from the sensitivity route: {line}" for line in differs]
-    problems += [f"not listed in signoff/pending, add: {validate.row_text(figure, 'validation', run)}" for figure in unlisted]
-    problems += [f"signoff/pending:{row.line}: {row.key} misses nowhere in this run; remove the row" for row in stale]
-    misses = sum(figure.miss for figure in validate.worst(figures).values())
-    print(f"run {run}: {len(figures)} figures, {misses} tables miss, {len(unlisted)} of them not listed, "
-          f"{result['seconds']} s")
-    if unlisted or stale:
-        print("validation gate failed")
     for problem in problems:
         print(problem)
     return 1 if problems else 0

@@ -26,6 +26,18 @@ def batch_deck(netlist, seed):
     return "\n".join(lines + [".tran 2p 4.2n", ".end"])
 
 
+def batch_sigma(netlist, seed, folder):
+    """({edge: delays}, {edge: sigma}) of the batch deck, run by ngspice on its own."""
+    deck = folder / "second.sp"
+    deck.write_text(batch_deck(netlist, seed))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stderr[-2000:]
+    values = {edge: [float(value) for value in re.findall(rf"^{edge}\d+\s*=\s*(\S+)", done.stdout, re.M)]
+              for edge in ("fall", "rise")}
+    assert all(len(found) == SAMPLES for found in values.values()), done.stdout[-2000:]
+    return values, {edge: measure.sigma(found) for edge, found in values.items()}
+
+
 def test_monte_carlo_sigma_against_a_second_simulation(tmp_path, root):
     path = cli.netlist("sky130_fd_sc_hd", "clkinv_4", root / "build/extracted")
     netlist = path.read_text()
@@ -45,14 +57,7 @@ def test_monte_carlo_sigma_against_a_second_simulation(tmp_path, root):
     ours = {"fall": measure.sigma(delays[:, 0]), "rise": measure.sigma(delays[:, 1])}
 
     # ngspice in batch mode with its own measures, seed 202
-    deck = tmp_path / "second.sp"
-    deck.write_text(batch_deck(netlist, 202))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=900)
-    assert done.returncode == 0, done.stderr[-2000:]
-    values = {edge: [float(value) for value in re.findall(rf"^{edge}\d+\s*=\s*(\S+)", done.stdout, re.M)]
-              for edge in ("fall", "rise")}
-    assert all(len(found) == SAMPLES for found in values.values()), done.stdout[-2000:]
-    second = {edge: measure.sigma(found) for edge, found in values.items()}
+    values, second = batch_sigma(netlist, 202, tmp_path)
 
     # two independent 80-sample sigmas agree within about 4 of their joint sampling errors, which a factor
     # of 2 or a swapped edge (rise and fall sigma differ several times here) cannot

@@ -1,12 +1,9 @@
-import re
-import subprocess
-
 import numpy as np
 import pytest
 
-from clover_sigma import cli, header, kit, measure, nominal, pelgrom, taylor
+from clover_sigma import cli, header, kit, nominal, pelgrom, taylor
 from clover_sigma.pool import Pool
-from test_second_simulation import LOAD_PF, SAMPLES, SETTINGS, SLEW_NS, batch_deck
+from test_second_simulation import LOAD_PF, SETTINGS, SLEW_NS, batch_sigma
 
 CORNER = {"vdd": 1.8, "temp": 25, "nominal_section": "tt"}
 
@@ -58,14 +55,7 @@ def test_sensitivity_sigma_against_a_batch_monte_carlo(route, tmp_path):
     sigma = taylor.combine(terms["delay"])[0, :, 0]
     ours = {"fall": sigma[0], "rise": sigma[1]}
 
-    deck = tmp_path / "second.sp"
-    deck.write_text(batch_deck(text, 303))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=900)
-    assert done.returncode == 0, done.stderr[-2000:]
-    values = {edge: [float(value) for value in re.findall(rf"^{edge}\d+\s*=\s*(\S+)", done.stdout, re.M)]
-              for edge in ("fall", "rise")}
-    assert all(len(found_values) == SAMPLES for found_values in values.values())
-    second = {edge: measure.sigma(found_values) for edge, found_values in values.items()}
+    _, second = batch_sigma(text, 303, tmp_path)
 
     # an 80-sample sigma is known to about 8%, and rise and fall differ several times, so a factor of 2 or a
     # swapped edge falls outside these bounds
