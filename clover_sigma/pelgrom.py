@@ -55,8 +55,10 @@ class PairJob:
 
     @property
     def key(self):
+        from .pool import portable
+
         source = hashlib.sha1(Path(__file__).read_bytes()).hexdigest()
-        text = json.dumps([source, self.text, self.overdrive, self.vds, self.gate_start, list(self.alters)])
+        text = json.dumps([source, portable(self.text), self.overdrive, self.vds, self.gate_start, list(self.alters)])
         return hashlib.sha1(text.encode()).hexdigest()[:20]
 
 

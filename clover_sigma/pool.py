@@ -20,6 +20,15 @@ _SLOT = None
 # A change to the engine's own code must not be served stale results from build/cache
 _SOURCES = [Path(__file__).with_name(name) for name in ("pool.py", "measure.py", "ngspice.py", "deck.py")]
 ENGINE_DIGEST = hashlib.sha1(b"".join(path.read_bytes() for path in _SOURCES)).hexdigest()[:12]
+PROJECT = str(Path(__file__).resolve().parent.parent)
+
+
+def portable(text):
+    """Deck text without the project's own folder, so that a copy of the project finds the same cached results.
+
+    The pruned model files that decks include from build/models are named by a digest of the sizes they keep, the kit's
+    files and the pruning code, so the same name holds the same models in any copy."""
+    return text.replace(PROJECT, "<project>")
 
 
 @dataclass
@@ -42,7 +51,7 @@ class Job:
 
     @property
     def key(self):
-        text = json.dumps([ENGINE_DIGEST, self.text, self.points, [repr(segment) for segment in self.segments],
+        text = json.dumps([ENGINE_DIGEST, portable(self.text), self.points, [repr(segment) for segment in self.segments],
                            self.steps_per_half, self.settle, self.lead, self.retries, self.currents,
                            repr(self.thresholds), list(self.alters)])
         return hashlib.sha1(text.encode()).hexdigest()[:20]

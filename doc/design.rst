@@ -127,9 +127,9 @@ on the pair data at every size.
 Off-grid sigma check
 --------------------
 
-Sigma curves across the table more than the nominal delay does, and a 3 x 3 index that spans 0.01 to 1.5 ns
-and up to 0.78 pF cannot follow it everywhere. We therefore run Monte Carlo with the engine at fixed points off
-the sigma grid of every built cell and compare the result with the bilinear interpolation of the written table,
+Sigma curves across the table more than the nominal delay does. A 3 x 3 index that spans 0.01 to 1.5 ns and up
+to 0.78 pF could not follow it everywhere, and the tables now carry every point of the nominal grid. We run Monte
+Carlo with the engine at fixed points off the grid of every built cell and compare the result with the bilinear interpolation of the written table,
 as OpenSTA reads it. The points are in config/project.toml under ``[offgrid]``. Each cell has one point inside the
 first interval and one inside the last interval of both sigma axes, and tests/test_budget.py holds that.
 
@@ -150,8 +150,8 @@ the committed unfiltered libraries under the same bound and the same pending lis
 models, the seeds or the deck writer therefore fails CI until ``make lib`` is run again, and a stale or edited
 table fails the gate.
 
-CI does not judge the sigma tables that it builds itself, because those come from 50 samples and their 10%
-sampling error would make the 15% bound fail by chance. The committed tables come from 200 samples.
+The tables that CI writes are the committed ones, held at the 3 x 3 subgrid to the sensitivity route, so the
+committed figures are judged against what CI would release.
 
 The check fails on every miss that no row of signoff/pending lists, and on every listed row of a judged cell that
 no longer misses, so the list cannot go stale. It prints the row to add for each unlisted miss, with its measured
@@ -161,7 +161,8 @@ Misses
 ------
 
 A sigma table that misses stands in signoff/pending as ``clover-sigma:CHECK:CELL/ARC/TABLE``, where ARC is written
-as ``A-Y``, or ``A-Y@(B&C)`` for a group with a ``when``. The writer reads the committed list and leaves out every
+as ``A-Y``, or ``A-Y@(B&C)`` for a group with a ``when``. Two groups of one pin that differ only in their sense, as
+xor2_1 and mux2_1 have, add it (``A-X[positive_unate]``). The writer reads the committed list and leaves out every
 ``ocv_sigma`` group of each listed arc, not only the table that missed, because a timing group that carried sigma
 on one edge only would give zero sigma on the other edge in a POCV run. The arc keeps its nominal tables. A row
 naming an arc that the cell lacks, or a cell that no library of the release has, stops the build.

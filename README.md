@@ -27,11 +27,11 @@ The project needs `signoff`, the sign-off command of this machine, and ngspice 4
 | decks/ | SPICE deck templates (arc, pair) |
 | config/ | libraries, cells, the CI sample, seeds, sample counts, engine limits, the CI budget table |
 | signoff/ | signoff configurations, the locked limits, and pending |
-| liberty/ | libraries from the last `make lib`, generated; liberty/CORNER/unfiltered holds the same with every sigma table as built, not for release |
+| liberty/ | what the last `make lib` wrote: the libraries, the same with every sigma table as built in liberty/CORNER/unfiltered (not for release), the fitted mismatch law, and the off-grid check's figures with the samples that CI reruns |
 | reports/ | short reports, each naming its run |
 | doc/ | design notes and the design review table |
 | tests/ | unit tests; tests/cases holds our own inputs, tests/fixtures files taken from elsewhere, tests/faults planted patches, tests/bench the benchmark |
 
 ## Status
 
-The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. clkinv_4 and nand3_2 of both libraries are characterised at tt_025C_1v80, with LVF on every grid point from the sensitivity route and held by the validation gate. Every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses the off-grid check, and the written library leaves out that arc's sigma groups.
+The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. clkinv_4 and nand3_2 of both libraries are characterised at tt_025C_1v80, with LVF on every grid point from the sensitivity route and held by the validation gate. Every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses the validation gate or the off-grid check, and the written library leaves out that arc's sigma groups. None misses today.
