@@ -79,7 +79,7 @@ of the revised pair measurement.
      - CI compares the sigma tables of cells outside its sample with themselves, so stale LVF passes.
      - high
      - CI recomputes sigma at one fixed interior grid point of every arc of every cell and compares it with the committed entry.
-     - Not built yet (clover-sigma:ci-sigma-spot-check). Today CI rebuilds every built cell in full, so nothing is copied.
+     - For the built cells, all of which are in the CI sample, CI recomputes the sensitivity route at the 3 x 3 subgrid of every arc and requires each committed entry within a relative 1e-6 before it writes the committed tables. Cells outside the CI sample wait for more cells (clover-sigma:ci-sigma-spot-check).
    * - 14
      - The 1 ps floor lets large relative sigma errors pass wherever sigma is below 6.7 ps, and an entry of zero passes below 1 ps.
      - high
