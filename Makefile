@@ -8,20 +8,23 @@ LIBRARIES = sky130_fd_sc_hd sky130_fd_sc_hdll
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-# main job: the mismatch law, the libraries with sigma by the sensitivity route, the validation gate and the
-# off-grid check, copies kept under liberty/
+# main job: the mismatch law, the libraries with sigma by the sensitivity route, the validation gate, the
+# off-grid check and the mid-table gate, copies kept under liberty/
 lib: setup
 	$(PYTHON) -m clover_sigma law --stage main --workers $(WORKERS)
 	$(PYTHON) -m clover_sigma lib --stage main --workers $(WORKERS)
 	$(PYTHON) -m clover_sigma validate --stage main --tables build/lib/$(CORNER)/unfiltered --workers $(WORKERS)
 	$(PYTHON) -m clover_sigma offgrid --stage main --tables build/lib/$(CORNER)/unfiltered \
 	    --committed build/lib/$(CORNER)/offgrid --workers $(WORKERS)
-	mkdir -p liberty/$(CORNER)/unfiltered liberty/$(CORNER)/offgrid
+	$(PYTHON) -m clover_sigma midtable --stage main --tables build/lib/$(CORNER)/unfiltered \
+	    --committed build/lib/$(CORNER)/midtable --workers $(WORKERS)
+	mkdir -p liberty/$(CORNER)/unfiltered liberty/$(CORNER)/offgrid liberty/$(CORNER)/midtable
 	for name in $(LIBRARIES); do \
 	    cp build/lib/$(CORNER)/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/; \
 	    cp build/lib/$(CORNER)/unfiltered/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/unfiltered/; \
 	done
 	cp build/lib/$(CORNER)/offgrid/*.csv liberty/$(CORNER)/offgrid/
+	cp build/lib/$(CORNER)/midtable/*.csv liberty/$(CORNER)/midtable/
 	cp build/law/mismatch-law.$(CORNER).toml liberty/$(CORNER)/
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml; done
 	$(PYTHON) -m clover_sigma report
@@ -32,8 +35,8 @@ lib: setup
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# CI: unit tests, the held-out gate, the CI sample, the validation gate, the off-grid check of the committed
-# figures, then signoff with the planted faults
+# CI: unit tests, the held-out gate, the CI sample with the spot check of the committed cells, the validation
+# gate, the off-grid check and the mid-table gate of the committed figures, then signoff with the planted faults
 check: setup
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m clover_sigma law --stage ci --workers $(WORKERS)
@@ -42,6 +45,8 @@ check: setup
 	$(PYTHON) -m clover_sigma validate --stage ci --tables build/lib/$(CORNER)/unfiltered --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma offgrid --stage ci --tables liberty/$(CORNER)/unfiltered \
 	    --committed liberty/$(CORNER)/offgrid --workers $(WORKERS) || status=1; \
+	$(PYTHON) -m clover_sigma midtable --stage ci --tables liberty/$(CORNER)/unfiltered \
+	    --committed liberty/$(CORNER)/midtable --workers $(WORKERS) || status=1; \
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \
 	$(PYTHON) -m clover_sigma pending; exit $$status
 

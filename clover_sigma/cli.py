@@ -24,6 +24,11 @@ def load_config(path=None):
         return tomllib.load(handle)
 
 
+def built_cells(config, library):
+    """The built cells of one library, less those that wait for a run in [built.waiting]."""
+    return [cell for cell in config["built"]["cells"] if cell not in config["built"].get("waiting", {}).get(library, [])]
+
+
 def full_name(library, cell):
     return f"{library}__{cell}"
 
@@ -58,11 +63,15 @@ def characterise(arguments):
     cells = arguments.cells or stage.get("cells") or config["built"]["cells"]
     started = time.time()
 
-    plans = []
+    # in CI the built cells outside the sample come from the committed library, held to the route at one point
+    plans, taken = [], []
     for library in libraries:
+        built = built_cells(config, library)
+        library_cells = [cell for cell in cells if cell in built]
+        committed_cells = [] if arguments.stage == "main" else [cell for cell in built if cell not in cells]
         shipped = kit.shipped_liberty(library, corner_name)
-        header = header_reader.read_header(shipped, [full_name(library, cell) for cell in cells])
-        for cell_name in cells:
+        header = header_reader.read_header(shipped, [full_name(library, cell) for cell in library_cells + committed_cells])
+        for cell_name in library_cells:
             name = full_name(library, cell_name)
             cell = header.cells[name]
             path = netlist(library, cell_name, build / "extracted")
@@ -84,6 +93,8 @@ def characterise(arguments):
                 plan["mc"].append(nominal.job(f"{name}__mc{batch:03d}", cell, header, text, str(path), mismatch_models,
                                               corner["mismatch_section"], seed, copies, plan["sigma_points"], engine, corner))
             plans.append(plan)
+        if committed_cells:
+            taken += committed_plans(library, header, committed_cells, corner_name, config, build)
 
     # nominal rounds, each adding points where the table between its points misses
     pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
@@ -124,8 +135,17 @@ def characterise(arguments):
 
         # sensitivities on the final grid, or in CI at the sigma subgrid alone
         laws = pelgrom.read_law(build / "law" / f"mismatch-law.{corner_name}.toml")
-        delvto = nominal_delvto(plans, corner, build)
+        delvto = nominal_delvto(plans + taken, corner, build)
         jobs = []
+        for plan in taken:
+            plan["moves"] = taylor.moves(plan["text"], plan["path"], laws, delvto)
+            plan["groups"] = taylor.groups(plan["moves"], engine["max_fets_per_deck"])
+            point = nominal.point_of(plan["header"], *plan["spot"])
+            plan["spot_jobs"] = [nominal.job(f"{plan['name']}__spot{number:02d}", plan["cell"], plan["header"], plan["text"],
+                                             plan["path"], plan["models"], corner["nominal_section"], 1, 2 * len(group) + 1,
+                                             [point], engine, corner, alters=taylor.alters(group))
+                                 for number, group in enumerate(plan["groups"])]
+            jobs += plan["spot_jobs"]
         for plan in plans:
             plan["moves"] = taylor.moves(plan["text"], plan["path"], laws, delvto)
             plan["groups"] = taylor.groups(plan["moves"], engine["max_fets_per_deck"])
@@ -158,8 +178,23 @@ def characterise(arguments):
     finally:
         pool.close()
 
+    # committed cells: the sigma of every arc at the spot point, computed again
+    summary = {"run": run, "stage": arguments.stage, "samples": samples, "corner": corner_name, "cells": {},
+               "spot_check": []}
+    problems = []
+    for plan in taken:
+        rows, found_problems = spot_check_committed(plan, found)
+        summary["spot_check"] += [[plan["name"], *row] for row in rows]
+        problems += found_problems
+    if taken:
+        print(f"spot check of {len(taken)} committed cells at one grid point: {len(summary['spot_check'])} entries, "
+              f"{len(problems)} off by more than {validate.SPOT_PERCENT:g}%")
+    if problems:
+        for problem in problems:
+            print(problem)
+        raise CharacterisationError(f"{len(problems)} committed sigma entries differ from the sensitivity route; run make lib")
+
     written = {}
-    summary = {"run": run, "stage": arguments.stage, "samples": samples, "corner": corner_name, "cells": {}}
     for plan in plans:
         library, header, cell, result = plan["library"], plan["header"], plan["cell"], plan["result"]
         samples_found = montecarlo.join([mismatch[job.name] for job in plan["mc"]])
@@ -185,6 +220,12 @@ def characterise(arguments):
         for miss in plan["misses"]:
             print(f"{cell.name}: {miss[0]} between points ({miss[1]}, {miss[2]}) interpolates {miss[3]:.5g}, "
                   f"ngspice {miss[4]:.5g}, after {engine['refine_rounds']} rounds of added points")
+
+    for plan in taken:
+        written.setdefault(plan["library"], (plan["header"], []))[1].append(plan["result"])
+    order = config["built"]["cells"]
+    for library, (_, results) in written.items():
+        results.sort(key=lambda result: order.index(result.cell.name.split("__", 1)[1]))
 
     # every table as built, then the release with the listed misses left out
     out = build / "lib" / corner_name
@@ -212,6 +253,42 @@ def characterise(arguments):
     (build / "results").mkdir(parents=True, exist_ok=True)
     (build / "results" / f"summary-{arguments.stage}.json").write_text(json.dumps(summary, indent=1))
     print(f"run {run}: {len(plans)} cells in {summary['seconds']} s")
+
+
+def committed_plans(library, header, names, corner_name, config, build):
+    """Plans of cells taken from the committed unfiltered library, each with its spot point in library units."""
+    corner = config["corner"][corner_name]
+    spot = config["ci"]["spot_point"]
+    source = ROOT / "liberty" / corner_name / "unfiltered" / output_name(library, corner_name)
+    full = [full_name(library, cell) for cell in names]
+    tables = header_reader.read_tables(source, full)
+    capacitance = header_reader.read_capacitance(source, full)
+    plans = []
+    for cell_name, name in zip(names, full):
+        cell = header.cells[name]
+        path = netlist(library, cell_name, build / "extracted")
+        text = path.read_text()
+        slews, loads = nominal.axes(cell, header)
+        if not all(1 < position < len(axis) for position, axis in zip(spot, (slews, loads))):
+            raise InputError(f"config/project.toml: [ci] spot_point {spot} is not an interior point of {name}")
+        plans.append({"library": library, "header": header, "cell": cell, "cell_name": cell_name, "name": name,
+                      "text": text, "path": str(path), "tables": tables[name], "source": str(source),
+                      "result": liberty.result_from_tables(cell, tables[name], capacitance[name], str(source)),
+                      "spot": (float(slews[spot[0] - 1]), float(loads[spot[1] - 1])),
+                      "models": kit.pruned_section(corner["nominal_section"], [(text, str(path))], build / "models")})
+    return plans
+
+
+def spot_check_committed(plan, found):
+    """validate.spot_check of one committed cell from its sensitivity decks at the spot point."""
+    seconds, _ = nominal.units(plan["header"])
+    parts = [taylor.contributions(found[job.name], group, job.name) for job, group in zip(plan["spot_jobs"], plan["groups"])]
+    terms = taylor.terms_in_order([part[0] for part in parts], plan["groups"])
+    sigma = {name: taylor.combine(values) for name, values in terms.items()}
+    segments = plan["spot_jobs"][0].segments
+    fresh = {(label, table): taylor.entry(members, segments, parts[0][1]["delay"], sigma, table, 0) / seconds
+             for label, members in validate.arc_members(plan["cell"], segments) for table in taylor.TABLES}
+    return validate.spot_check(plan["name"], fresh, plan["tables"], *plan["spot"], plan["source"])
 
 
 def describe(result, crosscheck, plan):
@@ -321,11 +398,12 @@ def check_plans(config, check, libraries, cells, corner, folder):
     """Per cell of a Monte Carlo check: its header, netlist, configured points and the unfiltered tables judged."""
     plans = []
     for library in libraries:
-        names = [full_name(library, cell) for cell in cells]
+        library_cells = [cell for cell in cells if cell in built_cells(config, library)]
+        names = [full_name(library, cell) for cell in library_cells]
         header = header_reader.read_header(kit.shipped_liberty(library, corner), names)
         source = folder / output_name(library, corner)
         tables = header_reader.read_tables(source, names)
-        for cell_name in cells:
+        for cell_name in library_cells:
             name = full_name(library, cell_name)
             wanted = config_points(config, check, library, cell_name)
             path = netlist(library, cell_name, ROOT / "build" / "extracted")
@@ -341,10 +419,10 @@ def judge(figures, check, plans, result, stem):
 
     Returns the problems as lines: misses that no row lists and rows that miss nowhere.
     """
-    print(f"{'cell':<28} {'arc':<12} {'table':<16} {'slew':>8} {'load':>9} {'entry ps':>9} {'MC ps':>9} {'of entry':>9}  verdict")
+    print(f"{'cell':<28} {'arc':<22} {'table':<16} {'slew':>8} {'load':>9} {'entry ps':>9} {'MC ps':>9} {'of entry':>9}  verdict")
     for figure in figures:
         ps = figure.seconds * 1e12
-        print(f"{figure.cell:<28} {figure.arc:<12} {figure.table:<16} {figure.slew:>8g} {figure.load:>9g} "
+        print(f"{figure.cell:<28} {figure.arc:<22} {figure.table:<16} {figure.slew:>8g} {figure.load:>9g} "
               f"{figure.entry * ps:>9.3f} {figure.reference * ps:>9.3f} {figure.percent_of_entry:>8.1f}%  "
               f"{'miss' if figure.miss else 'pass'}")
     listed = pending.table_misses(pending.read(ROOT / "signoff/pending"), check)
@@ -362,41 +440,54 @@ def judge(figures, check, plans, result, stem):
 
 
 def offgrid(arguments):
-    """Monte Carlo at off-grid points of each cell against the unfiltered sigma tables.
+    """Monte Carlo at off-grid points of each cell against the unfiltered sigma tables, 15% of the entry or 1 ps."""
+    return point_check(arguments, "offgrid", "off-grid")
 
-    The main stage runs every sample and writes the figures with the samples of the rerun batches. The CI stage
-    runs the rerun batches alone, requires the committed samples from them, and judges the committed figures.
+
+def midtable(arguments):
+    """Monte Carlo at one mid-table point of each cell against the unfiltered sigma tables, 15% with no floor."""
+    return point_check(arguments, "midtable", "mid-table")
+
+
+def point_check(arguments, section, check):
+    """A Monte Carlo check at fixed points of each cell, with its own seed, against the unfiltered sigma tables.
+
+    The main stage runs every sample of every built cell and writes the figures with the samples of the rerun
+    batches. The CI stage runs the rerun batches of its sample alone, requires the committed samples from them,
+    and judges the committed figures of every built cell.
     """
     config = load_config()
-    stage = config[arguments.stage]
-    check = config["offgrid"]
-    samples = check["samples"]
+    settings = config[section]
+    samples = settings["samples"]
+    floor_ps = float(settings["floor_ps"])
     corner_name = arguments.corner
     corner = config["corner"][corner_name]
     engine = config["engine"]
     full = arguments.stage == "main"
-    run = arguments.run or f"offgrid-{arguments.stage}-{datetime.datetime.now(datetime.timezone.utc):%Y%m%d-%H%M}"
+    run = arguments.run or f"{section}-{arguments.stage}-{datetime.datetime.now(datetime.timezone.utc):%Y%m%d-%H%M}"
     build = ROOT / "build"
     libraries = arguments.library or list(config["library"])
-    cells = arguments.cells or stage.get("cells") or config["built"]["cells"]
+    cells = arguments.cells or settings.get("cells") or config["built"]["cells"]
+    rerun_cells = [cell for cell in config["ci"]["cells"] if cell in cells]
     folder = Path(arguments.tables)
     committed = Path(arguments.committed)
     started = time.time()
 
     # decks of every sample, or of the rerun batches only
-    plans, jobs = check_plans(config, "offgrid", libraries, cells, corner_name, folder), []
+    plans, jobs = check_plans(config, section, libraries, cells, corner_name, folder), []
     for plan in plans:
         models = kit.pruned_section(corner["mismatch_section"], [(plan["text"], plan["path"])], build / "models")
         size = montecarlo.batch_size(plan["text"], samples, engine["max_fets_per_deck"], plan["path"])
         plan["jobs"], plan["reruns"] = [], []
         for batch, copies in montecarlo.batches(samples, size):
-            if not full and batch not in check["rerun_batches"]:
+            rerun = batch in settings["rerun_batches"] and plan["cell_name"] in rerun_cells
+            if not full and not rerun:
                 continue
-            seed = montecarlo.seed(config["seeds"]["offgrid"], plan["library"], plan["cell_name"], batch)
-            job = nominal.job(f"{plan['name']}__offgrid{batch:03d}", plan["cell"], plan["header"], plan["text"],
+            seed = montecarlo.seed(config["seeds"][section], plan["library"], plan["cell_name"], batch)
+            job = nominal.job(f"{plan['name']}__{section}{batch:03d}", plan["cell"], plan["header"], plan["text"],
                               plan["path"], models, corner["mismatch_section"], seed, copies, plan["points"], engine, corner)
             plan["jobs"].append(job)
-            if batch in check["rerun_batches"]:
+            if rerun:
                 plan["reruns"].append(job)
         jobs += plan["jobs"]
 
@@ -409,15 +500,15 @@ def offgrid(arguments):
 
     # figures from every sample, or from the committed ones once the reruns agree
     figures = []
-    made = (f"Generated by make lib (python3 -m clover_sigma offgrid --stage main) from run {run}: {samples} Monte Carlo "
-            f"samples a point, seed {config['seeds']['offgrid']}; do not edit")
+    made = (f"Generated by make lib (python3 -m clover_sigma {section} --stage main) from run {run}: {samples} Monte "
+            f"Carlo samples a point, seed {config['seeds'][section]}; do not edit")
     if full:
         for plan in plans:
             seconds, farads = nominal.units(plan["header"])
             joined = montecarlo.join([found[job.name] for job in plan["jobs"]])
             reference = validate.references(plan["cell"], plan["jobs"][0].segments, joined, plan["points"], samples, seconds)
             figures += validate.compare(plan["name"], plan["tables"], reference, plan["points"], samples,
-                                        seconds, farads, plan["source"])
+                                        seconds, farads, plan["source"], floor_ps)
         validate.write_figures(committed / "figures.csv", figures, made)
         validate.write_reruns(committed / "reruns.csv", reruns, made)
     else:
@@ -425,8 +516,8 @@ def offgrid(arguments):
         if problems:
             for problem in problems[:20]:
                 print(problem)
-            raise CharacterisationError(f"{len(problems)} committed off-grid samples are not given again by the rerun decks, "
-                                        f"so the committed figures no longer hold; run make lib")
+            raise CharacterisationError(f"{len(problems)} committed {check} samples are not given again by the rerun "
+                                        f"decks, so the committed figures no longer hold; run make lib")
         print(f"{len(reruns)} rerun decks gave their committed samples again")
         rows = validate.read_figures(committed / "figures.csv")
         for plan in plans:
@@ -434,11 +525,12 @@ def offgrid(arguments):
             mine = [(line, row) for line, row in rows if row["cell"] == plan["name"]]
             if not mine:
                 raise InputError(f"{committed / 'figures.csv'}: no figures of {plan['name']}")
-            figures += validate.committed_figures(mine, {plan["name"]: plan["tables"]}, seconds, farads, plan["source"])
+            figures += validate.committed_figures(mine, {plan["name"]: plan["tables"]}, seconds, farads, plan["source"],
+                                                  floor_ps)
 
-    result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"]["offgrid"],
-              "tables": str(folder), "seconds": round(time.time() - started, 1)}
-    problems = judge(figures, "off-grid", plans, result, "offgrid")
+    result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"][section],
+              "floor_ps": floor_ps, "tables": str(folder), "seconds": round(time.time() - started, 1)}
+    problems = judge(figures, check, plans, result, section)
     for problem in problems:
         print(problem)
     return 1 if problems else 0
@@ -635,12 +727,13 @@ def validation(arguments):
                                            alters=taylor.alters(group))
                                for number, group in enumerate(plan["groups"])]
         mismatch = kit.pruned_section(corner["mismatch_section"], [(plan["text"], plan["path"])], build / "models")
-        size = montecarlo.batch_size(plan["text"], samples, engine["max_fets_per_deck"], plan["path"])
+        plan["samples"] = check.get("cell_samples", {}).get(plan["cell_name"], samples)
+        size = montecarlo.batch_size(plan["text"], plan["samples"], engine["max_fets_per_deck"], plan["path"])
         plan["mc"] = [nominal.job(f"{plan['name']}__validation{batch:03d}", plan["cell"], plan["header"], plan["text"],
                                   plan["path"], mismatch, corner["mismatch_section"],
                                   montecarlo.seed(config["seeds"]["validation"], plan["library"], plan["cell_name"], batch),
                                   copies, plan["points"], engine, corner)
-                      for batch, copies in montecarlo.batches(samples, size)]
+                      for batch, copies in montecarlo.batches(plan["samples"], size)]
         jobs += plan["sensitivity"] + plan["mc"]
     pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
     try:
@@ -658,7 +751,7 @@ def validation(arguments):
         sigma = {name: taylor.combine(values) for name, values in terms.items()}
         nominal_delay = parts[0][1]["delay"]
         joined = montecarlo.join([found[job.name] for job in plan["mc"]])
-        reference = validate.references(plan["cell"], segments, joined, plan["points"], samples, seconds)
+        reference = validate.references(plan["cell"], segments, joined, plan["points"], plan["samples"], seconds)
         corner_index = {point: number for number, point in enumerate(plan["corners"])}
         for label, members in validate.arc_members(plan["cell"], segments):
             if label not in plan["tables"]:
@@ -678,8 +771,8 @@ def validation(arguments):
                                        f"{written:.9g}, the sensitivity route {fresh:.9g}")
                     entries[table_name] = fresh
                     value, side_state = reference[(label, table_name, number)]
-                    figures.append(validate.Figure(plan["name"], label, table_name, slew, load, fresh, value, samples,
-                                                   side_state, validate.bound(fresh, seconds), seconds))
+                    figures.append(validate.Figure(plan["name"], label, table_name, slew, load, fresh, value,
+                                                   plan["samples"], side_state, validate.bound(fresh, seconds), seconds))
                 ratios.append(max(entries["cell_fall"], entries["cell_rise"]) / min(entries["cell_fall"], entries["cell_rise"]))
                 first = corner_index[around[0]]
                 several.append(validate.contributing(terms["delay"][:, members[0], :, first]))
@@ -688,8 +781,9 @@ def validation(arguments):
     result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"]["validation"],
               "chance": chance, "ratio": max(ratios), "several": max(several), "seconds": round(time.time() - started, 1)}
     problems = judge(figures, "validation", plans, result, "validation")
+    counts = sorted({figure.samples for figure in figures})
     print(f"family-wise chance that an exact library misses on this list: {100 * chance:.2g}% "
-          f"({len(figures)} entries, {samples} samples each)")
+          f"({len(figures)} entries, {' or '.join(map(str, counts))} samples each)")
     print(f"greatest fall over rise sigma on the list: {max(ratios):.2f}; most devices with 10% of a delay variance: {max(several)}")
     if chance > 0.01:
         problems.append(f"config/project.toml: the validation list gives an exact library a {100 * chance:.2f}% chance "
@@ -705,8 +799,11 @@ def validation(arguments):
 
 def write_report(arguments):
     config = load_config()
+    # a check whose main run was not repeated is given by the CI stage's judgement of its committed figures
+    checks = [next((path for path in (ROOT / f"build/results/{name}-main.json", ROOT / f"build/results/{name}-ci.json")
+                    if path.exists()), ROOT / f"build/results/{name}-main.json") for name in ("offgrid", "midtable")]
     text = report.first_cells(ROOT / "build/results/summary-main.json", ROOT / "build/signoff", list(config["library"]),
-                              arguments.corner, ROOT / "build/results/offgrid-main.json")
+                              arguments.corner, *checks)
     out = ROOT / "reports/first-cells.md"
     out.parent.mkdir(exist_ok=True)
     out.write_text(text)
@@ -734,17 +831,48 @@ def write_routes_report(arguments):
 
 
 def twins(arguments):
+    """reports/twins.md and its plot: each built cell's sigma in one library against its twin in the other."""
     config = load_config()
-    cells = [cell for library in config["library"].values() for cell in library["cells"]]
-    cells = list(dict.fromkeys(cells))
-    names = {}
-    for library in config["library"]:
-        names[library] = set(header_reader.read_header(kit.shipped_liberty(library, arguments.corner)).cells)
-    missing = report.missing_twins(names, cells)
+    libraries = list(config["library"])
+    cells = list(dict.fromkeys(cell for library in config["library"].values() for cell in library["cells"]))
+    headers = {library: header_reader.read_header(kit.shipped_liberty(library, arguments.corner)) for library in libraries}
+    missing = report.missing_twins({library: set(header.cells) for library, header in headers.items()}, cells)
     for cell, library in missing:
         print(f"{cell}: missing from {library}")
     print(f"{len(cells)} cells, {len(missing)} twins missing")
-    return missing
+    if len(libraries) != 2:
+        raise InputError(f"config/project.toml: the twin report compares two libraries, not {len(libraries)}")
+
+    # sigma of every built cell with both twins, from the unfiltered libraries
+    folder = Path(arguments.tables)
+    built = [cell for cell in config["built"]["cells"] if not any(name == cell for name, _ in missing)
+             and all(cell in built_cells(config, library) for library in libraries)]
+    sources = [folder / output_name(library, arguments.corner) for library in libraries]
+    tables = [header_reader.read_tables(source, [full_name(library, cell) for cell in built])
+              for library, source in zip(libraries, sources)]
+    runs = []
+    for source in sources:
+        first = source.read_text().split("\n", 1)[0]
+        if " from run " not in first:
+            raise InputError(f"{source}:1: the first line names no run")
+        runs.append(first.split(" from run ", 1)[1].split(":")[0].split()[0])
+    rows, outside, agree = {}, {}, {}
+    for cell in built:
+        pair = []
+        for library, found in zip(libraries, tables):
+            name = full_name(library, cell)
+            pair.append((found[name], report.arc_classes(headers[library].cells[name])))
+        rows[cell], outside[cell] = report.twin_entries(pair[0], pair[1], f"{cell} of {' and '.join(libraries)}")
+        axes = [nominal.axes(headers[library].cells[full_name(library, cell)], headers[library]) for library in libraries]
+        agree[cell] = (bool(np.array_equal(axes[0][0], axes[1][0])), bool(np.array_equal(axes[0][1], axes[1][1])))
+    out = ROOT / "reports" / "twins.md"
+    plot = out.with_suffix(".png")
+    report.twins_plot(rows, libraries, plot)
+    waiting = [(cell, library) for cell in config["built"]["cells"] for library in libraries
+               if cell not in built_cells(config, library)]
+    out.write_text(report.twins(rows, outside, missing, libraries, list(dict.fromkeys(runs)), agree, plot.name, waiting))
+    print(f"wrote {out} and {plot}")
+    return 0
 
 
 def print_pending(_arguments):
@@ -774,8 +902,10 @@ def main(argv=None):
     law_report.set_defaults(handler=write_law_report)
     routes_report = commands.add_parser("routes-report", help="write reports/sigma-routes.md from the main run")
     routes_report.set_defaults(handler=write_routes_report)
-    twin = commands.add_parser("twins", help="report each cell whose twin in the other library is missing")
+    twin = commands.add_parser("twins", help="write reports/twins.md: sigma of each cell against its twin, and missing twins")
     twin.add_argument("--corner", default="tt_025C_1v80")
+    twin.add_argument("--tables", default=str(ROOT / "build/lib/tt_025C_1v80/unfiltered"),
+                      help="folder of the unfiltered libraries")
     twin.set_defaults(handler=twins)
     check = commands.add_parser("offgrid", help="Monte Carlo at off-grid points against the written sigma tables")
     check.add_argument("--stage", choices=("main", "ci"), default="main")
@@ -787,6 +917,16 @@ def main(argv=None):
     check.add_argument("--workers", type=int)
     check.add_argument("--run")
     check.set_defaults(handler=offgrid)
+    middle = commands.add_parser("midtable", help="Monte Carlo at one mid-table point against the written sigma tables")
+    middle.add_argument("--stage", choices=("main", "ci"), default="main")
+    middle.add_argument("--tables", required=True, help="folder of the unfiltered libraries to judge")
+    middle.add_argument("--committed", required=True, help="folder of the figures and rerun samples, written by main")
+    middle.add_argument("--corner", default="tt_025C_1v80")
+    middle.add_argument("--library", action="append")
+    middle.add_argument("--cells", nargs="+")
+    middle.add_argument("--workers", type=int)
+    middle.add_argument("--run")
+    middle.set_defaults(handler=midtable)
     pairs = commands.add_parser("law", help="pair decks, the held-out gate and the written mismatch law")
     pairs.add_argument("--stage", choices=("main", "ci"), default="main")
     pairs.add_argument("--corner", default="tt_025C_1v80")

@@ -505,3 +505,22 @@ def read_tables(path, cells=None):
     if missing:
         raise InputError(f"{source}: no cell {', '.join(missing)} in this library")
     return found
+
+
+def read_capacitance(path, cells):
+    """{cell: {input pin: {"rise": c, "fall": c, "mean": c}}} of a written library, in its capacitance unit."""
+    source = str(path)
+    library = _parse(_read_text(path), source, set(cells))
+    found = {}
+    for group in library.children("cell"):
+        pins = found.setdefault(group.args[0], {})
+        for pin in group.children("pin"):
+            if _attribute(pin, "direction", source, "") != "input":
+                continue
+            pins[pin.args[0]] = {"rise": _float(pin, "rise_capacitance", source),
+                                 "fall": _float(pin, "fall_capacitance", source),
+                                 "mean": _float(pin, "capacitance", source)}
+    missing = [name for name in cells if name not in found]
+    if missing:
+        raise InputError(f"{source}: no cell {', '.join(missing)} in this library")
+    return found

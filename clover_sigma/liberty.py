@@ -7,7 +7,7 @@ import jinja2
 import numpy as np
 
 from . import model
-from .errors import CharacterisationError
+from .errors import CharacterisationError, InputError
 from .header import NOMINAL, THRESHOLDS, UNITS
 
 DIGITS = 10
@@ -205,7 +205,9 @@ def _capacitance(cell, pin, result):
     for edge, value in (("rise", rise), ("fall", fall)):
         if not math.isfinite(value) or value < 0:
             raise CharacterisationError(f"{where}: {edge} capacitance {value} is not a finite non-negative number")
-    return {"capacitance": _format((rise + fall) / 2), "rise": _format(rise), "fall": _format(fall)}
+    # a cell taken from a written library keeps its written mean, which the rounded rise and fall cannot give again
+    mean = float(entry.get("mean", (rise + fall) / 2))
+    return {"capacitance": _format(mean), "rise": _format(rise), "fall": _format(fall)}
 
 
 def _limit(value, where):
@@ -376,3 +378,46 @@ def write_library(header, results, path, first_line, library_name=None):
     temporary.write_text(text)
     temporary.replace(path)
     return path
+
+
+# CELLS TAKEN FROM A WRITTEN LIBRARY
+def result_from_tables(cell, tables, capacitance, source):
+    """A CellResult of one cell as a written library holds it. tables and capacitance are the cell's entries of
+    header.read_tables and header.read_capacitance; cell is the shipped cell, whose groups it must match."""
+    from .nominal import groups
+    from .pending import arc_labels
+
+    shipped = groups(cell)
+    labels = arc_labels([(pin.name, group.related_pin, group.when, group.timing_sense) for pin, _, group in shipped])
+    extra = sorted(set(tables) - set(labels))
+    if extra:
+        raise InputError(f"{source}: {cell.name} has timing groups {', '.join(extra)}, which the shipped cell lacks")
+    result = model.CellResult(cell)
+    for (pin, _, group), label in zip(shipped, labels):
+        where = f"{source}: {cell.name} {label}"
+        if label not in tables:
+            raise InputError(f"{where}: no such timing group")
+        found = tables[label]
+        missing = [name for name in model.TIMING_TABLES if name not in found]
+        if missing:
+            raise InputError(f"{where}: no {', '.join(missing)}")
+        index_1, index_2, _ = found["cell_rise"]
+        arc = model.ArcResult(pin.name, group, np.array(index_1, float), np.array(index_2, float))
+        for name in model.TIMING_TABLES:
+            if found[name][0] != index_1 or found[name][1] != index_2:
+                raise InputError(f"{where}: {name} has another index than cell_rise")
+            arc.tables[name] = np.array(found[name][2], float)
+        sigma = [name for name in model.TIMING_TABLES if model.SIGMA_PREFIX + name in found]
+        for name in sigma:
+            sigma_1, sigma_2, values = found[model.SIGMA_PREFIX + name]
+            first = found[model.SIGMA_PREFIX + sigma[0]]
+            if sigma_1 != first[0] or sigma_2 != first[1]:
+                raise InputError(f"{where}: {model.SIGMA_PREFIX}{name} has another index than the other sigma tables")
+            arc.sigma[name] = np.array(values, float)
+            arc.sigma_index_1, arc.sigma_index_2 = np.array(sigma_1, float), np.array(sigma_2, float)
+        result.arcs.append(arc)
+    for pin_name in cell.inputs:
+        if pin_name not in capacitance:
+            raise InputError(f"{source}: {cell.name} pin {pin_name} has no rise_capacitance and fall_capacitance")
+        result.capacitance[pin_name] = dict(capacitance[pin_name])
+    return result

@@ -65,11 +65,13 @@ def worst_arcs(report):
     return worst
 
 
-def first_cells(summary_path, signoff_folder, libraries, corner, offgrid_path):
+def first_cells(summary_path, signoff_folder, libraries, corner, offgrid_path, midtable_path):
     """The Markdown of reports/first-cells.md."""
     summary = _read_json(summary_path)
     offgrid = _read_json(offgrid_path)
-    lines = [f"<!-- Written by python3 -m clover_sigma report from runs {summary['run']} and {offgrid['run']} and signoff's report; do not edit -->",
+    midtable = _read_json(midtable_path)
+    lines = [f"<!-- Written by python3 -m clover_sigma report from runs {summary['run']}, {offgrid['run']} and "
+             f"{midtable['run']} and signoff's report; do not edit -->",
              "# First cells", "",
              f"We characterised the first cells at {corner} in run {summary['run']} ({summary['samples']} Monte Carlo samples, "
              f"section tt_mm). The nominal tables were then judged by `signoff run` on each library.", "",
@@ -107,21 +109,28 @@ def first_cells(summary_path, signoff_folder, libraries, corner, offgrid_path):
                 centre, far = values["centre"], values["far"]
                 lines.append(f"| {cell} | {name} | {table} | {centre[2] * 1e3:.2f} | {centre[3] * 1e3:.3f} | "
                              f"{centre[4] * 1e3:.3f} | {far[2] * 1e3:.1f} | {far[3] * 1e3:.2f} | {far[4] * 1e3:.2f} |")
-    lines += off_grid(offgrid, summary.get("left_out", []))
+    lines += check_section(offgrid, "Off the sigma grid",
+                           f"at two points of clkinv_4 and nand3_2, one inside the first interval and one inside the "
+                           f"last of the 3 x 3 subgrid on both axes, and compared the sigma with the bilinear "
+                           f"interpolation of the unfiltered tables. A table misses where the two differ by more than "
+                           f"15% of the entry or 1 ps, whichever is larger.")
+    lines += check_section(midtable, "Mid-table gate",
+                           f"at one point of every cell inside the fourth interval of both axes, and compared the sigma "
+                           f"with the bilinear interpolation of the unfiltered tables. A table misses where the two "
+                           f"differ by more than 15% of the entry, with no floor.")
+    lines += left_out_section(offgrid["figures"] + midtable["figures"], summary.get("left_out", []))
     return "\n".join(lines) + "\n"
 
 
-def off_grid(result, left_out):
-    """The section "Off the sigma grid" from the off-grid check's results and the arcs left out of the release."""
+def check_section(result, title, what):
+    """A section of the figures of one Monte Carlo point check."""
     figures = result.get("figures")
     if not figures:
-        raise InputError(f"the off-grid results of run {result.get('run')} hold no figures")
-    lines = ["", "## Off the sigma grid", "",
-             f"Run {result['run']} ran {result['samples']} Monte Carlo samples (seed {result['seed']}) at two points of "
-             f"each cell that lie off the 3 x 3 sigma grid, one inside its first interval and one inside its last on "
-             f"both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table "
-             f"misses where the two differ by more than 15% of the entry or 1 ps, whichever is larger. Percentages "
-             f"are of the entry, and positive where the table is high.", "",
+        raise InputError(f"the results of run {result.get('run')} hold no figures")
+    made = (f"Run {result['run']} judged the committed figures of a {result['samples']}-sample run (seed "
+            f"{result['seed']})" if result.get("stage") == "ci" else
+            f"Run {result['run']} ran {result['samples']} Monte Carlo samples (seed {result['seed']})")
+    lines = ["", f"## {title}", "", f"{made} {what} Percentages are of the entry, and positive where the table is high.", "",
              "| cell | arc | table | input transition | load | table (ps) | Monte Carlo (ps) | off by | bound (ps) | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for figure in figures:
@@ -129,10 +138,15 @@ def off_grid(result, left_out):
         difference = figure["entry"] - figure["reference"]
         lines.append(f"| {figure['cell']} | {figure['arc']} | {figure['table']} | {figure['slew']:g} | {figure['load']:g} | "
                      f"{figure['entry'] * ps:.3f} | {figure['reference'] * ps:.3f} | "
-                     f"{100 * difference / figure['entry']:+.1f}% | {figure['bound'] * ps:.3f} | "
+                     f"{100 * difference / figure['entry'] if figure['entry'] else float('inf'):+.1f}% | {figure['bound'] * ps:.3f} | "
                      f"{'miss' if figure['miss'] else 'pass'} |")
+    return lines
+
+
+def left_out_section(figures, left_out):
+    """The section "Left out of the written library" from the point checks' figures."""
     missed = sorted({(figure["cell"], figure["arc"], figure["table"]) for figure in figures if figure["miss"]})
-    lines += ["", "### Left out of the written library", ""]
+    lines = ["", "## Left out of the written library", ""]
     if not left_out:
         lines.append("No sigma table is left out.")
         return lines
@@ -331,3 +345,123 @@ def sigma_routes(summary, validation, plot_name):
                 if values:
                     lines.append(f"| {cell} | {arc} | {edge} | {values[0]:+.3f} | {values[1]:+.3f} |")
     return "\n".join(lines) + "\n"
+
+
+# TWINS
+def arc_classes(cell):
+    """{arc label: arc class} of a shipped cell. A class joins the groups of one pin pair and sense that differ
+    only in when, so that a library that splits a group by side state lines up with one that does not."""
+    from .nominal import groups
+    from .pending import arc_labels
+
+    found = groups(cell)
+    labels = arc_labels([(pin.name, group.related_pin, group.when, group.timing_sense) for pin, _, group in found])
+    senses = {}
+    for pin, _, group in found:
+        senses.setdefault((pin.name, group.related_pin), set()).add(group.timing_sense)
+    return {label: f"{group.related_pin}-{pin.name}" + (f"[{group.timing_sense}]" if len(senses[(pin.name, group.related_pin)]) > 1 else "")
+            for (pin, _, group), label in zip(found, labels)}
+
+
+def class_sigma(tables, classes, arc_class, table, slew, load, where):
+    """The sigma of an arc class at a point: that of its group with the greatest nominal delay there, as a library
+    with one group for the class writes it. tables: read_tables' entry for the cell."""
+    from .interpolate import bilinear
+
+    delay_name = "cell_rise" if table in ("cell_rise", "rise_transition") else "cell_fall"
+    labels = [label for label, name in classes.items() if name == arc_class]
+    if not labels:
+        raise InputError(f"{where}: no timing group of class {arc_class}")
+    delays = []
+    for label in labels:
+        if label not in tables or delay_name not in tables[label] or f"ocv_sigma_{table}" not in tables[label]:
+            raise InputError(f"{where}: {label} has no {delay_name} or ocv_sigma_{table}")
+        delays.append(bilinear(*tables[label][delay_name], slew, load, f"{where} {label} {delay_name}"))
+    chosen = labels[int(np.argmax(delays))]
+    return bilinear(*tables[chosen][f"ocv_sigma_{table}"], slew, load, f"{where} {chosen} ocv_sigma_{table}")
+
+
+def twin_entries(first, second, where):
+    """Rows (arc class, table, slew, load, first sigma, second sigma) at the first library's sigma grid points that
+    lie inside the second library's, and the count of those points outside it. first and second: (tables, classes)."""
+    first_tables, first_classes = first
+    second_tables, second_classes = second
+    rows, outside = [], set()
+    alone = sorted(set(first_classes.values()) ^ set(second_classes.values()))
+    if alone:
+        raise InputError(f"{where}: arc class {', '.join(alone)} is in one library only")
+    for arc_class in dict.fromkeys(first_classes.values()):
+        label = next(label for label, name in first_classes.items() if name == arc_class)
+        second_label = next(label for label, name in second_classes.items() if name == arc_class)
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            index_1, index_2, _ = first_tables[label][f"ocv_sigma_{table}"]
+            other_1, other_2, _ = second_tables[second_label][f"ocv_sigma_{table}"]
+            for slew in index_1:
+                for load in index_2:
+                    if not (other_1[0] <= slew <= other_1[-1] and other_2[0] <= load <= other_2[-1]):
+                        outside.add((slew, load))
+                        continue
+                    rows.append((arc_class, table, slew, load,
+                                 class_sigma(first_tables, first_classes, arc_class, table, slew, load, where),
+                                 class_sigma(second_tables, second_classes, arc_class, table, slew, load, where)))
+    return rows, len(outside)
+
+
+def twins_plot(rows, names, path):
+    """Histograms of second over first library sigma, one panel a table."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(2, 2, figsize=(8, 6), sharex=True)
+    for axis, table in zip(axes.flat, ("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+        ratios = [row[5] / row[4] for cell_rows in rows.values() for row in cell_rows if row[1] == table]
+        axis.hist(ratios, bins=np.arange(0.0, 3.01, 0.1), color="C0")
+        axis.set_title(f"{table} ({len(ratios)} entries)", fontsize=9)
+        axis.axvline(1, color="k", linewidth=0.6)
+    for axis in axes[1]:
+        axis.set_xlabel(f"{names[1]} sigma over {names[0]} sigma")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+def twins(rows, outside, missing, names, runs, axes_agree, plot_name, waiting=()):
+    """The Markdown of reports/twins.md. rows: {cell: twin_entries rows}; outside: {cell: count};
+    axes_agree: {cell: (slews agree, loads agree)}; missing: [(cell, library)]."""
+    lines = [f"<!-- Written by python3 -m clover_sigma twins from the unfiltered libraries of run {', '.join(runs)}; "
+             f"do not edit -->", "# Twin cells", "",
+             f"Each cell of {names[0]} is compared with its twin in {names[1]}, table by table, at every point of "
+             f"the {names[0]} sigma grid that lies inside the {names[1]} grid. Where a grid point of one is not a point "
+             f"of the other, the {names[1]} sigma is its bilinear lookup there, as OpenSTA reads it. Where "
+             f"{names[1]} splits one of our arc classes into groups by when, the sigma at each point is that of its "
+             f"group with the greatest nominal delay, which is what a single group writes. The figures are from the "
+             f"unfiltered libraries of run {', '.join(runs)}.", ""]
+    if missing:
+        lines += ["## Missing twins", ""] + [f"- {cell} is missing from {library}" for cell, library in missing] + [""]
+    if waiting:
+        lines += ["## Not compared", ""] + [f"- {cell} is not built in {library} yet (signoff/pending)"
+                                           for cell, library in waiting] + [""]
+    lines += ["## Grids", "", "| cell | input transitions | loads | points compared | points outside the other grid |",
+              "|---|---|---|---|---|"]
+    for cell in rows:
+        slews, loads = axes_agree[cell]
+        lines.append(f"| {cell} | {'agree' if slews else 'differ'} | {'agree' if loads else 'differ'} | "
+                     f"{len({(row[2], row[3]) for row in rows[cell]})} | {outside[cell]} |")
+    lines += ["", f"## Sigma of {names[1]} over {names[0]}", "",
+              "Medians over the points compared, with the least and greatest ratio of the four tables.", "",
+              "| cell | arc | cell_rise | cell_fall | rise_transition | fall_transition | least | greatest |",
+              "|---|---|---|---|---|---|---|---|"]
+    for cell, cell_rows in rows.items():
+        for arc_class in dict.fromkeys(row[0] for row in cell_rows):
+            mine = [row for row in cell_rows if row[0] == arc_class]
+            ratios = [row[5] / row[4] for row in mine]
+            medians = [statistics.median([row[5] / row[4] for row in mine if row[1] == table])
+                       for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+            lines.append(f"| {cell} | {arc_class} | " + " | ".join(f"{value:.2f}" for value in medians)
+                         + f" | {min(ratios):.2f} | {max(ratios):.2f} |")
+    every = [row[5] / row[4] for cell_rows in rows.values() for row in cell_rows]
+    lines += ["", f"Over all {len(every)} entries the median ratio is {statistics.median(every):.2f}.", "",
+              f"![{names[1]} over {names[0]} sigma]({plot_name})", ""]
+    return "\n".join(lines)

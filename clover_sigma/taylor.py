@@ -1,9 +1,9 @@
-import math
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import kit, measure, nominal
+from .interpolate import interval
 from .errors import CharacterisationError, InputError
 from .pelgrom import Size, delvto_alter
 
@@ -119,9 +119,7 @@ def terms_in_order(parts, groups_of_moves):
 
 def corner_points(index_1, index_2, slew, load):
     """The four grid points around an off-grid point, in library units, as OpenSTA's interpolation takes them."""
-    from .interpolate import _interval
-
-    row, column = _interval(index_1, slew, "sigma index"), _interval(index_2, load, "sigma index")
+    row, column = interval(index_1, slew, "sigma index"), interval(index_2, load, "sigma index")
     return [(float(index_1[row + first]), float(index_2[column + second])) for first in (0, 1) for second in (0, 1)]
 
 

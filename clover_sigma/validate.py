@@ -43,7 +43,9 @@ class Figure:
 
     @property
     def margin(self):
-        """|entry - reference| over the bound: above one is a miss."""
+        """|entry - reference| over the bound: above one is a miss. A zero bound (a zero entry with no floor) misses."""
+        if self.bound <= 0:
+            return float("inf")
         return abs(self.difference) / self.bound
 
     @property
@@ -106,7 +108,7 @@ def references(cell, segments, found, points, samples, seconds):
     return result
 
 
-def compare(cell, tables, reference, points, samples, seconds, farads, source):
+def compare(cell, tables, reference, points, samples, seconds, farads, source, floor_ps=FLOOR_PS):
     """[Figure] of every sigma table of the cell at every point. tables: read_tables' entry for the cell."""
     figures = []
     for (label, table, number), (sigma, side_state) in sorted(reference.items(), key=lambda item: (item[0][0], item[0][2], item[0][1])):
@@ -119,7 +121,7 @@ def compare(cell, tables, reference, points, samples, seconds, farads, source):
         slew, load = points[number][0] / seconds, points[number][1] / farads
         entry = interpolate.bilinear(index_1, index_2, values, slew, load, f"{source} {cell} {label} {name}")
         figures.append(Figure(cell, label, table, slew, load, entry, sigma, samples, side_state,
-                              bound(entry, seconds), seconds))
+                              bound(entry, seconds, floor_ps=floor_ps), seconds))
     return figures
 
 
@@ -154,6 +156,42 @@ def row_text(figure, check, run):
             f"{sense} by {abs(figure.percent_of_entry):.1f}% of the entry at input transition {figure.slew:g}, load {figure.load:g}: "
             f"written {figure.entry * ps:.3f} ps, Monte Carlo {figure.reference * ps:.3f} ps "
             f"({figure.samples} samples, run {run}), bound {figure.bound * ps:.3f} ps")
+
+
+# SPOT CHECK OF COMMITTED CELLS
+SPOT_PERCENT = 2.0          # of the fresh sigma
+
+
+def spot_check(cell, fresh, tables, slew, load, source, percent=SPOT_PERCENT):
+    """(rows, problems): committed sigma entries at one grid point against the sensitivity route computed again.
+
+    fresh maps (arc label, table) to the route's sigma there, tables is read_tables' entry for the cell, and
+    slew and load are the point in library units. Every arc that carries sigma in the committed library must
+    be in fresh. rows hold (arc, table, fresh, committed, percent of fresh).
+    """
+    rows, problems = [], []
+    committed_arcs = {label for label, arc in tables.items() if any(name.startswith(SIGMA_PREFIX) for name in arc)}
+    for label in sorted(committed_arcs - {label for label, _ in fresh}):
+        problems.append(f"{source}: {cell} {label} has sigma tables that the spot check did not compute again")
+    for (label, table), value in fresh.items():
+        name = SIGMA_PREFIX + table
+        if label not in tables or name not in tables[label]:
+            raise InputError(f"{source}: {cell} {label} has no {name}")
+        if not np.isfinite(value) or value <= 0:
+            raise CharacterisationError(f"{cell} {label} {name}: the sensitivity route gives {value} at input "
+                                        f"transition {slew:g}, load {load:g}")
+        index_1, index_2, values = tables[label][name]
+        row = np.flatnonzero(np.isclose(index_1, slew, rtol=1e-9, atol=0))
+        column = np.flatnonzero(np.isclose(index_2, load, rtol=1e-9, atol=0))
+        if len(row) != 1 or len(column) != 1:
+            raise InputError(f"{source}: {cell} {label} {name} has no entry at input transition {slew:g}, load {load:g}")
+        before = float(values[row[0]][column[0]])
+        percent_off = 100 * (before - value) / value
+        rows.append((label, table, value, before, percent_off))
+        if not abs(percent_off) <= percent:
+            problems.append(f"{source}: {cell} {label} {name} at input transition {slew:g}, load {load:g}: committed "
+                            f"{before:.6g}, the sensitivity route {value:.6g}, {percent_off:+.2f}% (bound {percent:g}%)")
+    return rows, problems
 
 
 # COMMITTED RESULTS
@@ -215,13 +253,16 @@ def read_figures(path):
     for line, row in found:
         for name in ("slew", "load", "reference_ps"):
             row[name] = _float(path, line, row, name)
-        row["samples"] = int(_float(path, line, row, "samples"))
+        samples = _float(path, line, row, "samples")
+        if samples != int(samples) or samples < 2:
+            raise InputError(f"{path}:{line}: samples '{row['samples']}' is not a whole count of two or more")
+        row["samples"] = int(samples)
         if row["reference_ps"] <= 0:
             raise InputError(f"{path}:{line}: a reference sigma of {row['reference_ps']} ps")
     return found
 
 
-def committed_figures(rows, tables, seconds, farads, source):
+def committed_figures(rows, tables, seconds, farads, source, floor_ps=FLOOR_PS):
     """[Figure] of committed Monte Carlo references against the tables of one cell. rows: read_figures' rows."""
     figures = []
     for line, row in rows:
@@ -230,7 +271,7 @@ def committed_figures(rows, tables, seconds, farads, source):
             raise InputError(f"{source}: no cell {row['cell']}, which the committed figures name")
         reference = {(row["arc"], row["table"], 0): (row["reference_ps"] * 1e-12 / seconds, row["side_state"])}
         point = [(row["slew"] * seconds, row["load"] * farads)]
-        figures += compare(row["cell"], cell, reference, point, row["samples"], seconds, farads, source)
+        figures += compare(row["cell"], cell, reference, point, row["samples"], seconds, farads, source, floor_ps)
     return figures
 
 

@@ -76,17 +76,28 @@ The validation gate runs 200 Monte Carlo samples with seed B at the points of ``
 config/project.toml, and the sensitivity route at the four grid points around each. The route's entries are
 interpolated as OpenSTA reads the table and must agree with Monte Carlo within 15% of the entry or 1 ps. The gate
 also requires the written table to equal the route there within a relative 1e-6. The points lie where sigma is a
-few ps, so the 1 ps floor governs and an exact library misses by chance almost never. The gate prints that chance
+few ps, so the 1 ps floor governs and an exact library misses by chance almost never. mux2_1 is the exception.
+Its delay sigma is 7 to 12 ps even at the lightest load and the fastest input, where the relative bound governs
+and each entry misses by chance once in about 370 at 200 samples, and its ten timing groups in the two libraries
+alone would give the list a chance of about 3%. mux2_1 therefore takes 1000 samples (``cell_samples``). The gate prints that chance
 from the chi distribution with 199 degrees of freedom and stops the build above 1%. It also requires a point
 where fall and rise sigma differ by two times and one where two or more devices each carry a tenth of a delay
 variance, so that a swapped rise and fall and a linear sum fail on a value. The two off-grid points of each cell
 are gated on their 1000 samples by the off-grid check below, not again here.
 
-The sensitivity route on every grid point of the four cells costs about an hour of CPU, which CI on 2 cores
-cannot carry. ``make lib`` runs it on the whole grid. CI runs it on the 3 x 3 subgrid, requires every committed
-entry there within a relative 1e-6, and then writes the committed tables into its own library, so that its
-library equals the release. The validation gate in CI recomputes the route at its own grid points, so a change to
-the route fails there too.
+The sensitivity route on every grid point of every cell costs hours of CPU, which CI on 2 cores cannot carry.
+``make lib`` runs it on the whole grid. CI rebuilds a sample (``[ci] cells``, clkinv_4 and nand3_2 of each
+library). For the sample it runs the route on the 3 x 3 subgrid, requires every committed entry there within a
+relative 1e-6, and then writes the committed tables into its own library, so that its library equals the
+release. The validation gate in CI recomputes the route at its own grid points, so a change to the route fails
+there too.
+
+The other built cells are taken whole from the committed unfiltered library: nominal tables, sigma tables and pin
+capacitance, written again unchanged. For each of them CI computes the route again at one interior grid point,
+the kit index positions (4, 4) (``[ci] spot_point``), and compares every arc's four sigma entries there with the
+committed ones. An entry more than 2% off the route's value stops the build, so a stale or edited table of a cell
+outside the sample cannot pass. The route's side state at that point is the one with the greatest delay in the
+nominal copy of the spot deck. signoff then simulates every cell's nominal tables again, in or out of the sample.
 
 Mismatch law
 ------------
@@ -129,9 +140,12 @@ Off-grid sigma check
 
 Sigma curves across the table more than the nominal delay does. A 3 x 3 index that spans 0.01 to 1.5 ns and up
 to 0.78 pF could not follow it everywhere, and the tables now carry every point of the nominal grid. We run Monte
-Carlo with the engine at fixed points off the grid of every built cell and compare the result with the bilinear interpolation of the written table,
-as OpenSTA reads it. The points are in config/project.toml under ``[offgrid]``. Each cell has one point inside the
-first interval and one inside the last interval of both sigma axes, and tests/test_budget.py holds that.
+Carlo with the engine at fixed points off the grid of clkinv_4 and nand3_2 (``[offgrid] cells``) and compare the
+result with the bilinear interpolation of the written table, as OpenSTA reads it. The points are in
+config/project.toml under ``[offgrid]``. Each cell has one point inside the first interval and one inside the last
+interval of both axes of the 3 x 3 subgrid, and tests/test_budget.py holds that. The same check of a21oi_1, mux2_1
+and xor2_1 would cost 60,000 copy-transients, about 5 CPU-h, and is not run yet (clover-sigma:offgrid-new-cells).
+Those cells are judged by the validation gate and the mid-table gate.
 
 - 1000 samples a point, with the check's own seed (``seeds.offgrid``), so the reference sigma carries a sampling
   error of about 2.2%.
@@ -157,6 +171,37 @@ The check fails on every miss that no row of signoff/pending lists, and on every
 no longer misses, so the list cannot go stale. It prints the row to add for each unlisted miss, with its measured
 error.
 
+Mid-table gate
+--------------
+
+The validation list and the off-grid check judge mostly entries of a few ps, where the 1 ps floor governs, so a
+route that reads a mid-table entry 20% low can pass both. The mid-table gate runs 1000 Monte Carlo samples with
+its own seed (``seeds.midtable``) at one point of every built cell, inside the fourth interval of both axes (0.2 ns
+and about the middle of the fourth load interval, ``[midtable]`` in config/project.toml). It judges every sigma
+table there at 15% of the entry with no floor, so a zero entry misses. It uses the off-grid check's code, its
+figure files and its pending rule.
+
+Run midtable-pre ran the 8000 copy-transients of clkinv_4 and nand3_2 in 1423 s on one worker, about 0.18 CPU-s
+each, so the 38,000 of every built cell cost about 2 CPU-h, which CI cannot carry, so it runs in ``make lib`` and its figures
+are committed under liberty/tt_025C_1v80/midtable. CI reruns the first deck of each cell of its sample (346
+copy-transients), requires the committed samples again within a relative 1e-6, and judges the committed figures
+of every built cell against the committed unfiltered tables.
+
+In run midtable-main-20261220-1650 one table missed: hdll clkinv_4 fall_transition at (0.2 ns, 0.03 pF) is 18.0%
+high. The point lies in a grid cell whose corners, at 0.122 and 0.202 ns and 0.0165 and 0.0347 pF, hold 0.647,
+2.718, 0.381 and 1.470 ps (run main-20261220-1650), so that sigma is far from bilinear there. The grid is refined
+where the nominal tables miss between their points, not where the sigma tables do. A refinement driven by the
+sigma tables is not built yet.
+
+Twin report
+-----------
+
+reports/twins.md compares each cell's sigma in sky130_fd_sc_hd with its twin in sky130_fd_sc_hdll. Both kits
+index the cells on the same input transitions, but their loads differ, so the hdll entry is its bilinear lookup
+at each hd grid point that lies inside the hdll grid. hdll splits several of hd's groups by ``when``. There the
+hdll sigma at a point is that of the group with the greatest nominal delay, which is what hd's single group
+writes. A cell that one kit lacks is listed as missing by name.
+
 Misses
 ------
 
@@ -180,9 +225,5 @@ These rules come from the second design review. Each part stands in signoff/pend
 - The ring's path sum adds each device's signed rise and fall sensitivities, with their slew terms, before
   squaring, and sums the variances over devices. It is tested on a ring as well as on the six-stage chain,
   because one edge passes each stage of a chain only once.
-- CI recomputes sigma at one fixed interior grid point of every arc of every cell, built in CI or not, and
-  compares it with the committed entry.
-- Besides the gated validation list, one mid-table point per cell is gated at 15% with no 1 ps floor, on 1000
-  samples.
 - The main job also commits the unfiltered tables of the ring cells, in a file marked as not for release, so
   that CI's ring gates still run when a ring cell is left out of the written library for a miss.

@@ -79,12 +79,12 @@ of the revised pair measurement.
      - CI compares the sigma tables of cells outside its sample with themselves, so stale LVF passes.
      - high
      - CI recomputes sigma at one fixed interior grid point of every arc of every cell and compares it with the committed entry.
-     - For the built cells, all of which are in the CI sample, CI recomputes the sensitivity route at the 3 x 3 subgrid of every arc and requires each committed entry within a relative 1e-6 before it writes the committed tables. Cells outside the CI sample wait for more cells (clover-sigma:ci-sigma-spot-check).
+     - For clkinv_4 and nand3_2, the CI sample, CI recomputes the sensitivity route at the 3 x 3 subgrid of every arc and requires each committed entry within a relative 1e-6 before it writes the committed tables. a21oi_1, mux2_1 and xor2_1 are taken from the committed library, and CI recomputes the route at the kit index (4, 4) of every arc and stops on an entry more than 2% off. tests/test_committed_cells.py holds the 2% bound on both sides and a missing committed cell.
    * - 14
      - The 1 ps floor lets large relative sigma errors pass wherever sigma is below 6.7 ps, and an entry of zero passes below 1 ps.
      - high
      - One mid-table point per cell is also gated at 15% with no floor, on 1000 samples.
-     - Not built yet (clover-sigma:mid-table-gate). Run main-20261219-2249 shows the case: sky130_fd_sc_hd__clkinv_4 has a cell_rise sigma of 0.59 ps and a rise_transition sigma of 0.13 ps at the centre of its table. Run main-20261220-0539 shows it again: the sensitivity route reads nand3_2's fall_transition sigma 20 to 36% low against Monte Carlo at a 1.5 ns input and a light load, and every gate passes it on the floor (reports/sigma-routes.md).
+     - The mid-table gate (doc/design.rst) runs 1000 samples at one point inside the fourth interval of both axes of every built cell in ``make lib``, and CI reruns the first deck of each cell of its sample and judges the committed figures. tests/test_midtable.py holds the bound at 14.9% and 15.1%, a zero entry and garbled samples. Run midtable-main-20261220-1650 judged 120 tables and found one miss, hdll clkinv_4 fall_transition at (0.2 ns, 0.03 pF), 18.0% high (1.216 against 0.997 ps). That arc's sigma is left out of the release and stands in signoff/pending. The other figures lie between -6.5% and +14.1% of their entries.
    * - 15
      - Once a ring cell is left out for a miss, CI has no complete library to run the ring gates on.
      - medium

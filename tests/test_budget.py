@@ -7,8 +7,8 @@ def counts(root):
     config = cli.load_config()
     with open(root / "config/budget.toml", "rb") as handle:
         table = tomllib.load(handle)["ci"]
-    found = {"nominal_first_round": 0, "monte_carlo": 0, "offgrid_rerun": 0, "sensitivity_subgrid": 0,
-             "validation_sensitivity": 0, "validation_monte_carlo": 0,
+    found = {"nominal_first_round": 0, "monte_carlo": 0, "offgrid_rerun": 0, "midtable_rerun": 0,
+             "sensitivity_subgrid": 0, "spot_check": 0, "validation_sensitivity": 0, "validation_monte_carlo": 0,
              "pair_decks": sum(len(sizes) for fitting, held_out in cli.pair_sizes(config).values()
                                for sizes in (fitting, held_out)) * config["pairs"]["decks_per_size"]}
     subgrid = len(config["sigma"]["subgrid"]) ** 2
@@ -22,21 +22,31 @@ def counts(root):
             points = len(slews) * len(loads) + len(nominal.test_points(slews, loads))
             found["nominal_first_round"] += segments * points
             found["monte_carlo"] += segments * subgrid * config["ci"]["samples"]
-            check = config["offgrid"]
             text = cli.netlist(library, name.split("__", 1)[1], root / "build/extracted").read_text()
-            size = montecarlo.batch_size(text, check["samples"], config["engine"]["max_fets_per_deck"], name)
-            copies = sum(count for batch, count in montecarlo.batches(check["samples"], size)
-                         if batch in check["rerun_batches"])
-            found["offgrid_rerun"] += segments * len(check["points"][library][name.split("__", 1)[1]]) * copies
-            fets = len(kit.devices(text, name))
-            per_deck = (config["engine"]["max_fets_per_deck"] // fets - 1) // 2
-            sensitivity_copies = sum(2 * len(range(start, min(start + per_deck, fets))) + 1
-                                     for start in range(0, fets, per_deck))
+            for section in ("offgrid", "midtable"):
+                check = config[section]
+                size = montecarlo.batch_size(text, check["samples"], config["engine"]["max_fets_per_deck"], name)
+                copies = sum(count for batch, count in montecarlo.batches(check["samples"], size)
+                             if batch in check["rerun_batches"])
+                found[f"{section}_rerun"] += segments * len(check["points"][library][name.split("__", 1)[1]]) * copies
+            sensitivity_copies = copies_of_route(text, name, config)
             found["sensitivity_subgrid"] += segments * subgrid * sensitivity_copies
             validation = config["validation"]["points"][library][name.split("__", 1)[1]]
             found["validation_sensitivity"] += segments * 4 * len(validation) * sensitivity_copies
             found["validation_monte_carlo"] += segments * len(validation) * config["validation"]["samples"]
+        committed = [cli.full_name(library, cell) for cell in cli.built_cells(config, library) if cell not in config["ci"]["cells"]]
+        read = header.read_header(kit.shipped_liberty(library, "tt_025C_1v80"), committed)
+        for name in committed:
+            text = cli.netlist(library, name.split("__", 1)[1], root / "build/extracted").read_text()
+            found["spot_check"] += len(arcs.segments(read.cells[name])) * copies_of_route(text, name, config)
     return found, table
+
+
+def copies_of_route(text, name, config):
+    """Copies of a cell in the sensitivity decks of one point: 2 n + 1 for each group of moved devices."""
+    fets = len(kit.devices(text, name))
+    per_deck = (config["engine"]["max_fets_per_deck"] // fets - 1) // 2
+    return sum(2 * len(range(start, min(start + per_deck, fets))) + 1 for start in range(0, fets, per_deck))
 
 
 def test_ci_stage_counts_match_the_budget_table(root):
@@ -54,7 +64,7 @@ def test_offgrid_points_lie_inside_the_first_and_the_last_sigma_interval(root):
     config = cli.load_config()
     subgrid = [position - 1 for position in config["sigma"]["subgrid"]]
     for library in config["library"]:
-        names = [cli.full_name(library, cell) for cell in config["built"]["cells"]]
+        names = [cli.full_name(library, cell) for cell in config["offgrid"]["cells"]]
         read = header.read_header(kit.shipped_liberty(library, "tt_025C_1v80"), names)
         for name in names:
             slews, loads = (axis[subgrid] for axis in nominal.axes(read.cells[name], read))
@@ -63,15 +73,18 @@ def test_offgrid_points_lie_inside_the_first_and_the_last_sigma_interval(root):
             assert any(slews[-2] < slew < slews[-1] and loads[-2] < load < loads[-1] for slew, load in points), name
 
 
-def test_main_offgrid_count(root):
+def test_main_offgrid_and_midtable_counts(root):
     config = cli.load_config()
     with open(root / "config/budget.toml", "rb") as handle:
         table = tomllib.load(handle)["main"]
-    found = 0
-    for library in config["library"]:
-        names = [cli.full_name(library, cell) for cell in config["built"]["cells"]]
-        read = header.read_header(kit.shipped_liberty(library, "tt_025C_1v80"), names)
-        for name in names:
-            points = config["offgrid"]["points"][library][name.split("__", 1)[1]]
-            found += len(arcs.segments(read.cells[name])) * len(points) * config["offgrid"]["samples"]
-    assert found == table["offgrid"]
+    for section in ("offgrid", "midtable"):
+        found = 0
+        for library in config["library"]:
+            cells = [cell for cell in config[section].get("cells") or config["built"]["cells"]
+                     if cell in cli.built_cells(config, library)]
+            names = [cli.full_name(library, cell) for cell in cells]
+            read = header.read_header(kit.shipped_liberty(library, "tt_025C_1v80"), names)
+            for name in names:
+                points = config[section]["points"][library][name.split("__", 1)[1]]
+                found += len(arcs.segments(read.cells[name])) * len(points) * config[section]["samples"]
+        assert found == table[section], section

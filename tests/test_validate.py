@@ -358,9 +358,9 @@ def test_contributing_devices_against_a_hand_count():
 # POINT LISTS
 def test_configured_points_are_read():
     config = cli.load_config()
-    for check in ("offgrid", "validation"):
+    for check in ("offgrid", "validation", "midtable"):
         for library in config["library"]:
-            for cell in config["built"]["cells"]:
+            for cell in config[check].get("cells") or cli.built_cells(config, library):
                 assert cli.config_points(config, check, library, cell)
 
 

@@ -1,11 +1,11 @@
-<!-- Written by python3 -m clover_sigma routes-report from runs main-20261220-0539 and validation-main-20261220-0619; do not edit -->
+<!-- Written by python3 -m clover_sigma routes-report from runs main-20261220-1650 and validation-main-20261220-1650; do not edit -->
 # Sigma routes
 
 The written sigma tables come from the first-order sensitivity route, after the method of moments of Mismatch Modeling of MOS Transistors for Deep Sub-micron Technologies (Consideration of Correlations Between Parameters) and the propagation of uncorrelated uncertainties of Random Offset in CMOS IC Design (Statistics Math). Every device's delvto is moved by +sigma and -sigma of its own law on top of its nominal delvto, one copy of the cell for each move and one nominal copy, in the tt section. A device's term is half the difference of its two copies, and sigma is the root of the sum of the squared terms, because every device draws its own AGAUSS and the covariance term is zero. The route fills every point of every table, at the side state whose delay is written.
 
 ## Against Monte Carlo on the subgrid
 
-Run main-20261220-0539 also ran 200 Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A 200-sample sigma carries a sampling error of about 5.0%. Over 288 table entries the median of |sensitivity / Monte Carlo - 1| is 3.5% and the greatest 39.0%.
+Run main-20261220-1650 also ran 200 Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A 200-sample sigma carries a sampling error of about 5.0%. Over 1080 table entries the median of |sensitivity / Monte Carlo - 1| is 3.6% and the greatest 39.0%.
 
 ![sensitivity against Monte Carlo](sigma-routes.png)
 
@@ -15,6 +15,7 @@ The entries below differ by more than 20%, four or more standard errors of the M
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__clkinv_4 | A-Y | fall_transition | 0.122474 | 0.0005 | 0.120 | 0.197 | -39.0% |
 | sky130_fd_sc_hd__nand3_2 | C-Y | fall_transition | 1.5 | 0.0114022 | 1.123 | 1.751 | -35.9% |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | fall_transition | 1.5 | 0.0005 | 0.169 | 0.263 | -35.8% |
 | sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | fall_transition | 1.5 | 0.0098398 | 1.461 | 2.264 | -35.5% |
 | sky130_fd_sc_hd__clkinv_4 | A-Y | rise_transition | 0.122474 | 0.0005 | 0.035 | 0.052 | -31.6% |
 | sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | fall_transition | 1.5 | 0.0005 | 1.733 | 2.470 | -29.8% |
@@ -23,10 +24,12 @@ The entries below differ by more than 20%, four or more standard errors of the M
 | sky130_fd_sc_hd__nand3_2 | B-Y | fall_transition | 1.5 | 0.0114022 | 1.727 | 2.248 | -23.2% |
 | sky130_fd_sc_hd__nand3_2 | B-Y | fall_transition | 1.5 | 0.0005 | 1.607 | 2.028 | -20.7% |
 | sky130_fd_sc_hd__clkinv_4 | A-Y | fall_transition | 1.5 | 0.0005 | 1.968 | 2.470 | -20.3% |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | rise_transition | 1.5 | 0.0005 | 0.627 | 0.508 | +23.5% |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | rise_transition | 1.5 | 0.0005 | 0.976 | 0.789 | +23.7% |
 
 ## Validation
 
-Run validation-main-20261220-0619 ran 200 Monte Carlo samples (seed 40961) at the validation points, and the sensitivity route at the four grid points around each, interpolated as OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, sigma / sqrt(2 (n - 1)).
+Run validation-main-20261220-1650 ran 200 Monte Carlo samples (seed 40961) at the validation points, and the sensitivity route at the four grid points around each, interpolated as OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, sigma / sqrt(2 (n - 1)).
 
 | cell | arc | table | input transition | load | route (ps) | Monte Carlo (ps) | standard error (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -46,6 +49,34 @@ Run validation-main-20261220-0619 ran 200 Monte Carlo samples (seed 40961) at th
 | sky130_fd_sc_hd__nand3_2 | C-Y | cell_fall | 0.1 | 0.006 | 2.559 | 2.556 | 0.128 | pass |
 | sky130_fd_sc_hd__nand3_2 | C-Y | rise_transition | 0.1 | 0.006 | 1.041 | 1.036 | 0.052 | pass |
 | sky130_fd_sc_hd__nand3_2 | C-Y | fall_transition | 0.1 | 0.006 | 0.908 | 0.917 | 0.046 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A1-Y | cell_rise | 0.1 | 0.004 | 2.352 | 2.277 | 0.114 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A1-Y | cell_fall | 0.1 | 0.004 | 3.424 | 3.327 | 0.167 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A1-Y | rise_transition | 0.1 | 0.004 | 1.914 | 1.841 | 0.092 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A1-Y | fall_transition | 0.1 | 0.004 | 0.994 | 0.938 | 0.047 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A2-Y | cell_rise | 0.1 | 0.004 | 2.726 | 2.506 | 0.126 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A2-Y | cell_fall | 0.1 | 0.004 | 3.587 | 3.379 | 0.169 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A2-Y | rise_transition | 0.1 | 0.004 | 2.337 | 2.164 | 0.108 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A2-Y | fall_transition | 0.1 | 0.004 | 1.407 | 1.416 | 0.071 | pass |
+| sky130_fd_sc_hd__a21oi_1 | B1-Y | cell_rise | 0.1 | 0.004 | 2.669 | 2.513 | 0.126 | pass |
+| sky130_fd_sc_hd__a21oi_1 | B1-Y | cell_fall | 0.1 | 0.004 | 3.214 | 3.248 | 0.163 | pass |
+| sky130_fd_sc_hd__a21oi_1 | B1-Y | rise_transition | 0.1 | 0.004 | 2.358 | 2.189 | 0.110 | pass |
+| sky130_fd_sc_hd__a21oi_1 | B1-Y | fall_transition | 0.1 | 0.004 | 0.281 | 0.275 | 0.014 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | cell_rise | 0.1 | 0.004 | 4.045 | 3.975 | 0.199 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | cell_fall | 0.1 | 0.004 | 3.905 | 3.803 | 0.191 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | rise_transition | 0.1 | 0.004 | 2.108 | 2.102 | 0.105 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | fall_transition | 0.1 | 0.004 | 1.107 | 1.093 | 0.055 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | cell_rise | 0.1 | 0.004 | 2.865 | 2.801 | 0.140 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | cell_fall | 0.1 | 0.004 | 3.721 | 4.015 | 0.201 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | rise_transition | 0.1 | 0.004 | 2.499 | 2.419 | 0.121 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | fall_transition | 0.1 | 0.004 | 1.524 | 1.596 | 0.080 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | cell_rise | 0.1 | 0.004 | 4.630 | 4.379 | 0.219 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | cell_fall | 0.1 | 0.004 | 3.848 | 3.752 | 0.188 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | rise_transition | 0.1 | 0.004 | 2.510 | 2.425 | 0.122 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | fall_transition | 0.1 | 0.004 | 1.106 | 1.091 | 0.055 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | cell_rise | 0.1 | 0.004 | 2.493 | 2.519 | 0.126 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | cell_fall | 0.1 | 0.004 | 3.587 | 3.358 | 0.168 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | rise_transition | 0.1 | 0.004 | 2.084 | 2.090 | 0.105 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | fall_transition | 0.1 | 0.004 | 1.164 | 1.208 | 0.061 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_rise | 0.1 | 0.01 | 0.392 | 0.358 | 0.018 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_fall | 0.1 | 0.01 | 2.231 | 2.224 | 0.111 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | rise_transition | 0.1 | 0.01 | 0.180 | 0.166 | 0.008 | pass |
@@ -62,8 +93,68 @@ Run validation-main-20261220-0619 ran 200 Monte Carlo samples (seed 40961) at th
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | cell_fall | 0.1 | 0.006 | 2.134 | 2.300 | 0.115 | pass |
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | rise_transition | 0.1 | 0.006 | 1.697 | 1.626 | 0.081 | pass |
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | fall_transition | 0.1 | 0.006 | 1.332 | 1.446 | 0.072 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | cell_rise | 0.1 | 0.003 | 2.164 | 2.120 | 0.106 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | cell_fall | 0.1 | 0.003 | 2.788 | 2.485 | 0.125 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | rise_transition | 0.1 | 0.003 | 2.297 | 2.268 | 0.114 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | fall_transition | 0.1 | 0.003 | 1.395 | 1.295 | 0.065 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | cell_rise | 0.1 | 0.003 | 2.603 | 2.603 | 0.130 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | cell_fall | 0.1 | 0.003 | 2.894 | 2.808 | 0.141 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | rise_transition | 0.1 | 0.003 | 2.945 | 2.838 | 0.142 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | fall_transition | 0.1 | 0.003 | 1.775 | 1.626 | 0.082 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | cell_rise | 0.1 | 0.003 | 1.724 | 1.674 | 0.084 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | cell_fall | 0.1 | 0.003 | 2.436 | 2.353 | 0.118 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | rise_transition | 0.1 | 0.003 | 1.788 | 1.791 | 0.090 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | fall_transition | 0.1 | 0.003 | 0.182 | 0.139 | 0.007 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | cell_rise | 0.1 | 0.003 | 2.122 | 2.086 | 0.105 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | cell_fall | 0.1 | 0.003 | 2.434 | 2.352 | 0.118 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | rise_transition | 0.1 | 0.003 | 2.335 | 2.300 | 0.115 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | fall_transition | 0.1 | 0.003 | 0.188 | 0.140 | 0.007 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | cell_rise | 0.1 | 0.003 | 2.638 | 2.558 | 0.128 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | cell_fall | 0.1 | 0.003 | 2.436 | 2.353 | 0.118 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | rise_transition | 0.1 | 0.003 | 2.958 | 2.848 | 0.143 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | fall_transition | 0.1 | 0.003 | 0.464 | 0.352 | 0.018 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | cell_rise | 0.1 | 0.004 | 7.107 | 7.896 | 0.177 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | cell_fall | 0.1 | 0.004 | 10.031 | 10.560 | 0.236 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | rise_transition | 0.1 | 0.004 | 1.811 | 1.815 | 0.041 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | fall_transition | 0.1 | 0.004 | 2.555 | 2.765 | 0.062 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | cell_rise | 0.1 | 0.004 | 7.058 | 7.848 | 0.176 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | cell_fall | 0.1 | 0.004 | 10.907 | 11.348 | 0.254 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | rise_transition | 0.1 | 0.004 | 1.859 | 1.879 | 0.042 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | fall_transition | 0.1 | 0.004 | 1.826 | 1.785 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | cell_rise | 0.1 | 0.004 | 7.296 | 7.224 | 0.162 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | cell_fall | 0.1 | 0.004 | 10.201 | 10.231 | 0.229 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | rise_transition | 0.1 | 0.004 | 1.806 | 1.737 | 0.039 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | fall_transition | 0.1 | 0.004 | 2.570 | 2.672 | 0.060 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | cell_rise | 0.1 | 0.004 | 7.354 | 7.282 | 0.163 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | cell_fall | 0.1 | 0.004 | 11.479 | 11.454 | 0.256 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | rise_transition | 0.1 | 0.004 | 1.873 | 1.798 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | fall_transition | 0.1 | 0.004 | 1.904 | 1.909 | 0.043 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | cell_rise | 0.1 | 0.004 | 7.536 | 7.497 | 0.168 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | cell_fall | 0.1 | 0.004 | 11.168 | 11.568 | 0.259 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | rise_transition | 0.1 | 0.004 | 1.806 | 1.737 | 0.039 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | fall_transition | 0.1 | 0.004 | 1.826 | 1.785 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | cell_rise | 0.1 | 0.004 | 7.469 | 7.926 | 0.177 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | cell_fall | 0.1 | 0.004 | 12.192 | 12.344 | 0.276 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | rise_transition | 0.1 | 0.004 | 1.796 | 1.799 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | fall_transition | 0.1 | 0.004 | 1.904 | 1.909 | 0.043 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | cell_rise | 0.1 | 0.003 | 3.476 | 3.493 | 0.175 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | cell_fall | 0.1 | 0.003 | 4.148 | 4.060 | 0.204 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | rise_transition | 0.1 | 0.003 | 2.637 | 2.865 | 0.144 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | fall_transition | 0.1 | 0.003 | 1.321 | 1.343 | 0.067 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | cell_rise | 0.1 | 0.003 | 2.823 | 2.952 | 0.148 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | cell_fall | 0.1 | 0.003 | 2.978 | 3.005 | 0.151 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | rise_transition | 0.1 | 0.003 | 3.273 | 3.429 | 0.172 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | fall_transition | 0.1 | 0.003 | 2.018 | 2.118 | 0.106 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | cell_rise | 0.1 | 0.003 | 4.174 | 4.237 | 0.212 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | cell_fall | 0.1 | 0.003 | 4.163 | 4.005 | 0.201 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | rise_transition | 0.1 | 0.003 | 3.277 | 3.433 | 0.172 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | fall_transition | 0.1 | 0.003 | 1.314 | 1.340 | 0.067 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | cell_rise | 0.1 | 0.003 | 2.366 | 2.558 | 0.128 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | cell_fall | 0.1 | 0.003 | 2.897 | 2.973 | 0.149 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | rise_transition | 0.1 | 0.003 | 2.627 | 2.857 | 0.143 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | fall_transition | 0.1 | 0.003 | 1.661 | 1.733 | 0.087 | pass |
 
-The chance that an exact library misses somewhere on this list, from the chi distribution with 199 degrees of freedom, is 1.7e-09%. The list holds a point where fall sigma is 5.8 times rise sigma, and one where 6 devices each carry a tenth or more of a delay variance, so a swapped rise and fall and a linear sum each fail on a value. The off-grid check judges two more points of each cell on 1000 samples (reports/first-cells.md).
+The chance that an exact library misses somewhere on this list, from the chi distribution with 199 degrees of freedom, is 0.0025%. The list holds a point where fall sigma is 5.8 times rise sigma, and one where 6 devices each carry a tenth or more of a delay variance, so a swapped rise and fall and a linear sum each fail on a value. The off-grid check judges two more points of each cell on 1000 samples (reports/first-cells.md).
 
 ## Delay and transition sigma
 
@@ -79,6 +170,20 @@ The correlation between an arc's delay sigma and its transition sigma, from the 
 | sky130_fd_sc_hd__nand3_2 | B-Y | input fall | -0.221 | +1.000 |
 | sky130_fd_sc_hd__nand3_2 | C-Y | input rise | -0.050 | +1.000 |
 | sky130_fd_sc_hd__nand3_2 | C-Y | input fall | -0.092 | +1.000 |
+| sky130_fd_sc_hd__a21oi_1 | A1-Y | input rise | -0.141 | +0.999 |
+| sky130_fd_sc_hd__a21oi_1 | A1-Y | input fall | -0.190 | +1.000 |
+| sky130_fd_sc_hd__a21oi_1 | A2-Y | input rise | +0.330 | +1.000 |
+| sky130_fd_sc_hd__a21oi_1 | A2-Y | input fall | -0.025 | +1.000 |
+| sky130_fd_sc_hd__a21oi_1 | B1-Y | input rise | +0.146 | +1.000 |
+| sky130_fd_sc_hd__a21oi_1 | B1-Y | input fall | -0.526 | +1.000 |
+| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | input rise | +0.105 | +0.998 |
+| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | input fall | -0.084 | +0.994 |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | input rise | +0.415 | +1.000 |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | input fall | +0.004 | +1.000 |
+| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | input rise | +0.152 | +0.998 |
+| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | input fall | -0.356 | +0.988 |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | input rise | +0.235 | +0.999 |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | input fall | -0.128 | +1.000 |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | input rise | -0.999 | +1.000 |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | input fall | -0.767 | +1.000 |
 | sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | input rise | -0.305 | +0.998 |
@@ -87,3 +192,33 @@ The correlation between an arc's delay sigma and its transition sigma, from the 
 | sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | input fall | +0.018 | +1.000 |
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | input rise | +0.065 | +1.000 |
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | input fall | +0.153 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | input rise | -0.117 | +0.999 |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | input fall | -0.217 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | input rise | +0.297 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | input fall | +0.073 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | input rise | -0.276 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | input fall | -0.643 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | input rise | +0.019 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | input fall | -0.615 | +0.999 |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | input rise | +0.296 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | input fall | -0.027 | +0.999 |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | input rise | +0.117 | +0.975 |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | input fall | +0.151 | +0.982 |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | input rise | +0.139 | +0.974 |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | input fall | -0.155 | +0.979 |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | input rise | +0.087 | +0.973 |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | input fall | +0.167 | +0.984 |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | input rise | +0.145 | +0.971 |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | input fall | -0.133 | +0.975 |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | input rise | +0.112 | +0.972 |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | input fall | +0.034 | +0.981 |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | input rise | +0.100 | +0.957 |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | input fall | +0.186 | +0.955 |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | input rise | +0.108 | +0.995 |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | input fall | +0.135 | +0.993 |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | input rise | +0.394 | +1.000 |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | input fall | +0.112 | +1.000 |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | input rise | +0.211 | +0.994 |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | input fall | -0.361 | +0.987 |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | input rise | -0.073 | +0.999 |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | input fall | -0.143 | +1.000 |
