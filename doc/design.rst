@@ -49,6 +49,10 @@ the midpoint is added to that axis, for every table of the cell, for at most ``r
 written delay at each point is that of the slowest side state, and the transition and sigma written beside it
 are that side state's.
 
+The new points of a round run as one deck on one worker. hd mux2_1 grew to 27 x 17 points, and its third round
+(974 points of six side states) had run for over 2 h in run main-20261220-1346 when it was stopped. That cell
+waits in ``[built.waiting]`` and stands in signoff/pending until the rounds are split over the workers.
+
 Sigma routes
 ------------
 
@@ -78,8 +82,8 @@ interpolated as OpenSTA reads the table and must agree with Monte Carlo within 1
 also requires the written table to equal the route there within a relative 1e-6. The points lie where sigma is a
 few ps, so the 1 ps floor governs and an exact library misses by chance almost never. mux2_1 is the exception.
 Its delay sigma is 7 to 12 ps even at the lightest load and the fastest input, where the relative bound governs
-and each entry misses by chance once in about 370 at 200 samples, and its ten timing groups in the two libraries
-alone would give the list a chance of about 3%. mux2_1 therefore takes 1000 samples (``cell_samples``). The gate prints that chance
+and each entry misses by chance once in about 370 at 200 samples. Its six timing groups in sky130_fd_sc_hdll alone
+gave the list a chance of 3.2% in run pre-validation-hdll. mux2_1 therefore takes 1000 samples (``cell_samples``). The gate prints that chance
 from the chi distribution with 199 degrees of freedom and stops the build above 1%. It also requires a point
 where fall and rise sigma differ by two times and one where two or more devices each carry a tenth of a delay
 variance, so that a swapped rise and fall and a linear sum fail on a value. The two off-grid points of each cell

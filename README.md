@@ -34,4 +34,4 @@ The project needs `signoff`, the sign-off command of this machine, and ngspice 4
 
 ## Status
 
-The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. nand3_2, a21oi_1, mux2_1, xor2_1 and clkinv_4 of both libraries are characterised at tt_025C_1v80, with LVF on every grid point from the sensitivity route, held by the validation gate, the off-grid check (clkinv_4 and nand3_2) and the mid-table gate. dfrtp_1 and every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses a gate, and the written library leaves out that arc's sigma groups.
+The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. nand3_2, a21oi_1, xor2_1 and clkinv_4 of both libraries and mux2_1 of sky130_fd_sc_hdll are characterised at tt_025C_1v80, with LVF on every grid point from the sensitivity route, held by the validation gate, the off-grid check (clkinv_4 and nand3_2) and the mid-table gate. mux2_1 of sky130_fd_sc_hd, dfrtp_1 and every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses a gate, and the written library leaves out that arc's sigma groups.
