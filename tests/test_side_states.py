@@ -15,7 +15,7 @@ FUNCTIONS = {"a21oi_1": ("Y", "(!A1&!B1) | (!A2&!B1)"),
              "xor2_1": ("X", "(A&!B) | (!A&B)")}
 
 # KIT CELLS
-# Expected side states, worked out by hand from the functions above, as
+# Expected side states, read from the functions above, as
 # (group index, related pin, side, output edge on a rise of the related pin).
 A21OI_STATES = [
     ("A1", (("A2", 1), ("B1", 0)), "fall"),
