@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import header as header_reader
-from . import interpolate, kit, liberty, montecarlo, nominal, pelgrom, pending, report, taylor, validate
+from . import arcs, interpolate, kit, liberty, montecarlo, nominal, pelgrom, pending, report, taylor, validate
 from .errors import CharacterisationError, InputError
 from .pool import Pool
 
@@ -43,6 +43,13 @@ def netlist(library, cell, folder):
         if done.returncode or not path.exists():
             raise CharacterisationError(f"{path}: signoff extract did not write it: {done.stdout[-400:]}{done.stderr[-400:]}")
     return path
+
+
+def chunked(points, size):
+    """The points in runs of at most size, in their order; one run per deck."""
+    if not isinstance(size, int) or size < 1:
+        raise InputError(f"config/project.toml: points per deck must be a whole number of one or more, not {size!r}")
+    return [points[start:start + size] for start in range(0, len(points), size)]
 
 
 def output_name(library, corner):
@@ -110,20 +117,23 @@ def characterise(arguments):
                 points = [nominal.point_of(header, slew, load) for slew, load in wanted]
                 points = [point for number, point in enumerate(points)
                           if point not in plan["measured"] and point not in points[:number]]
-                plan["job"] = nominal.job(f"{plan['name']}__nominal{round_number}", cell, header, plan["text"],
-                                          plan["path"], plan["models"], corner["nominal_section"], 1, 1, points, engine,
-                                          corner, currents=True)
-                jobs.append(plan["job"])
+                # a round's points are split into decks of a fixed count, so that one cell spreads over the workers
+                plan["jobs"] = [nominal.job(f"{plan['name']}__nominal{round_number}_{part:02d}", cell, header, plan["text"],
+                                            plan["path"], plan["models"], corner["nominal_section"], 1, 1, chunk, engine,
+                                            corner, currents=True)
+                                for part, chunk in enumerate(chunked(points, engine["nominal_points_per_deck"]))]
+                jobs += plan["jobs"]
             found = pool.run(jobs)
             mismatch.update({name: value for name, value in found.items() if "__mc" in name})
             still = []
             for plan in active:
-                job = plan["job"]
-                plan["measured"].update(nominal.by_point(found[job.name], job.points))
-                plan["result"] = nominal.tables(plan["cell"], plan["header"], job.segments, plan["slews"], plan["loads"],
+                for job in plan["jobs"]:
+                    plan["measured"].update(nominal.by_point(found[job.name], job.points))
+                segments = arcs.segments(plan["cell"])
+                plan["result"] = nominal.tables(plan["cell"], plan["header"], segments, plan["slews"], plan["loads"],
                                                 plan["measured"])
-                plan["segments"] = job.segments
-                plan["misses"] = nominal.misses(plan["result"], plan["header"], job.segments, plan["measured"],
+                plan["segments"] = segments
+                plan["misses"] = nominal.misses(plan["result"], plan["header"], segments, plan["measured"],
                                                 nominal.test_points(plan["slews"], plan["loads"]),
                                                 engine["refine_percent"], engine["refine_ps"])
                 if plan["misses"] and round_number < engine["refine_rounds"]:
@@ -152,9 +162,7 @@ def characterise(arguments):
             plan["sensitivity_points"] = plan["sigma_points"] if arguments.stage == "ci" else \
                 [nominal.point_of(plan["header"], slew, load) for slew in plan["slews"] for load in plan["loads"]]
             # a deck's points are split into chunks so that the workers share one cell
-            size = engine["sensitivity_points_per_deck"]
-            chunks = [plan["sensitivity_points"][start:start + size]
-                      for start in range(0, len(plan["sensitivity_points"]), size)]
+            chunks = chunked(plan["sensitivity_points"], engine["sensitivity_points_per_deck"])
             plan["sensitivity"] = [[nominal.job(f"{plan['name']}__sensitivity{number:02d}_{part:02d}", plan["cell"],
                                                 plan["header"], plan["text"], plan["path"], plan["models"],
                                                 corner["nominal_section"], 1, 2 * len(group) + 1, chunk, engine, corner,
@@ -282,11 +290,9 @@ def committed_plans(library, header, names, corner_name, config, build):
 def spot_check_committed(plan, found):
     """validate.spot_check of one committed cell from its sensitivity decks at the spot point."""
     seconds, _ = nominal.units(plan["header"])
-    parts = [taylor.contributions(found[job.name], group, job.name) for job, group in zip(plan["spot_jobs"], plan["groups"])]
-    terms = taylor.terms_in_order([part[0] for part in parts], plan["groups"])
-    sigma = {name: taylor.combine(values) for name, values in terms.items()}
+    sigma, nominal_delay, _ = taylor.sigma_of_decks(found, [job.name for job in plan["spot_jobs"]], plan["groups"])
     segments = plan["spot_jobs"][0].segments
-    fresh = {(label, table): taylor.entry(members, segments, parts[0][1]["delay"], sigma, table, 0) / seconds
+    fresh = {(label, table): taylor.entry(members, segments, nominal_delay, sigma, table, 0) / seconds
              for label, members in validate.arc_members(plan["cell"], segments) for table in taylor.TABLES}
     return validate.spot_check(plan["name"], fresh, plan["tables"], *plan["spot"], plan["source"])
 
@@ -746,10 +752,7 @@ def validation(arguments):
     for plan in plans:
         seconds, farads = nominal.units(plan["header"])
         segments = plan["sensitivity"][0].segments
-        parts = [taylor.contributions(found[job.name], group, job.name) for job, group in zip(plan["sensitivity"], plan["groups"])]
-        terms = taylor.terms_in_order([part[0] for part in parts], plan["groups"])
-        sigma = {name: taylor.combine(values) for name, values in terms.items()}
-        nominal_delay = parts[0][1]["delay"]
+        sigma, nominal_delay, terms = taylor.sigma_of_decks(found, [job.name for job in plan["sensitivity"]], plan["groups"])
         joined = montecarlo.join([found[job.name] for job in plan["mc"]])
         reference = validate.references(plan["cell"], segments, joined, plan["points"], plan["samples"], seconds)
         corner_index = {point: number for number, point in enumerate(plan["corners"])}
@@ -907,26 +910,18 @@ def main(argv=None):
     twin.add_argument("--tables", default=str(ROOT / "build/lib/tt_025C_1v80/unfiltered"),
                       help="folder of the unfiltered libraries")
     twin.set_defaults(handler=twins)
-    check = commands.add_parser("offgrid", help="Monte Carlo at off-grid points against the written sigma tables")
-    check.add_argument("--stage", choices=("main", "ci"), default="main")
-    check.add_argument("--tables", required=True, help="folder of the unfiltered libraries to judge")
-    check.add_argument("--committed", required=True, help="folder of the figures and rerun samples, written by main")
-    check.add_argument("--corner", default="tt_025C_1v80")
-    check.add_argument("--library", action="append")
-    check.add_argument("--cells", nargs="+")
-    check.add_argument("--workers", type=int)
-    check.add_argument("--run")
-    check.set_defaults(handler=offgrid)
-    middle = commands.add_parser("midtable", help="Monte Carlo at one mid-table point against the written sigma tables")
-    middle.add_argument("--stage", choices=("main", "ci"), default="main")
-    middle.add_argument("--tables", required=True, help="folder of the unfiltered libraries to judge")
-    middle.add_argument("--committed", required=True, help="folder of the figures and rerun samples, written by main")
-    middle.add_argument("--corner", default="tt_025C_1v80")
-    middle.add_argument("--library", action="append")
-    middle.add_argument("--cells", nargs="+")
-    middle.add_argument("--workers", type=int)
-    middle.add_argument("--run")
-    middle.set_defaults(handler=midtable)
+    for name, handler, text in (("offgrid", offgrid, "Monte Carlo at off-grid points against the written sigma tables"),
+                                ("midtable", midtable, "Monte Carlo at one mid-table point against the written sigma tables")):
+        check = commands.add_parser(name, help=text)
+        check.add_argument("--stage", choices=("main", "ci"), default="main")
+        check.add_argument("--tables", required=True, help="folder of the unfiltered libraries to judge")
+        check.add_argument("--committed", required=True, help="folder of the figures and rerun samples, written by main")
+        check.add_argument("--corner", default="tt_025C_1v80")
+        check.add_argument("--library", action="append")
+        check.add_argument("--cells", nargs="+")
+        check.add_argument("--workers", type=int)
+        check.add_argument("--run")
+        check.set_defaults(handler=handler)
     pairs = commands.add_parser("law", help="pair decks, the held-out gate and the written mismatch law")
     pairs.add_argument("--stage", choices=("main", "ci"), default="main")
     pairs.add_argument("--corner", default="tt_025C_1v80")

@@ -92,6 +92,10 @@ def devices(netlist_text, source="netlist"):
         sizes = {key.lower(): float(value) for key, value in _SIZE.findall(line)}
         if "w" not in sizes or "l" not in sizes:
             raise InputError(f"{source}:{number}: FET {words[0]} has no w or l")
+        for key in ("m", "mult"):
+            if sizes.get(key, 1.0) != 1.0:
+                raise InputError(f"{source}:{number}: FET {words[0]} has {key}={sizes[key]:g}; a multiplied FET is not "
+                                 f"supported, because its mismatch would be moved as one device")
         fingers = sizes.get("nf", 1.0)
         found.append(Device(words[0], models[0], sizes["w"] / fingers, sizes["l"]))
     return found

@@ -117,6 +117,17 @@ def terms_in_order(parts, groups_of_moves):
     return joined
 
 
+def sigma_of_decks(found, deck_names, groups_of_moves):
+    """(sigma of delay and transition, nominal delay of copy 0, terms) from one deck of each group of moves; found maps
+    a deck's name to its results. Sigma and the nominal delay are [side state, edge, point], the terms of each measure
+    [device, side state, edge, point] in netlist order."""
+    if len(deck_names) != len(groups_of_moves):
+        raise CharacterisationError(f"{len(groups_of_moves)} groups of moves, but {len(deck_names)} decks")
+    parts = [contributions(found[name], group, name) for name, group in zip(deck_names, groups_of_moves)]
+    terms = terms_in_order([part[0] for part in parts], groups_of_moves)
+    return {name: combine(values) for name, values in terms.items()}, parts[0][1]["delay"], terms
+
+
 def corner_points(index_1, index_2, slew, load):
     """The four grid points around an off-grid point, in library units, as OpenSTA's interpolation takes them."""
     row, column = interval(index_1, slew, "sigma index"), interval(index_2, load, "sigma index")

@@ -49,9 +49,14 @@ the midpoint is added to that axis, for every table of the cell, for at most ``r
 written delay at each point is that of the slowest side state, and the transition and sigma written beside it
 are that side state's.
 
-The new points of a round run as one deck on one worker. hd mux2_1 grew to 27 x 17 points, and its third round
-(974 points of six side states) had run for over 2 h in run main-20261220-1346 when it was stopped. That cell
-waits in ``[built.waiting]`` and stands in signoff/pending until the rounds are split over the workers.
+The new points of a round are split into decks of ``nominal_points_per_deck`` points (64), so that a large round
+spreads over the workers. Each point runs from its own ``reset``, so the split does not change a measured value.
+Before the split, a round ran as one deck on one worker: hd mux2_1 grew to 27 x 17 points, and its third round (974
+points of six side states) had run for over 2 h in run main-20261220-1346 when it was stopped. A built cell whose
+run has not finished waits in ``[built.waiting]`` of config/project.toml and stands in signoff/pending by name. hd
+mux2_1 waits there: with the split, its third round ran in 204 s on 8 workers (16 decks, run main-20261220-1911),
+but its sensitivity decks, 29 chunks of 25 copies, took about 20 min each with ten runs sharing the 8 cores, and
+that run had not finished when this landed.
 
 Sigma routes
 ------------

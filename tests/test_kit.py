@@ -1,6 +1,7 @@
 import pytest
 
 from clover_sigma import kit
+from clover_sigma.errors import InputError
 
 MODELS = """\
 .subckt fet_a d g s b
@@ -52,3 +53,15 @@ def test_section_inlines_nested_sections(tmp_path):
     library.write_text(".lib tt_mm\n.param MC_MM_SWITCH=1\n.lib models.lib.spice base\n.endl tt_mm\n"
                        ".lib base\n.include inner/fet.spice\n.endl base\n")
     assert kit.section("tt_mm", library) == [".param MC_MM_SWITCH=1", f".include {tmp_path / 'inner/fet.spice'}"]
+
+
+@pytest.mark.parametrize("key", ["m", "mult", "M"])
+def test_a_multiplied_fet_fails_naming_file_line_and_device(key):
+    text = f"* cell\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nX1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {key}=2\n"
+    with pytest.raises(InputError, match=r"cell.spice:3: FET X1 has .*=2; a multiplied FET is not supported"):
+        kit.devices(text, "cell.spice")
+
+
+def test_a_fet_of_m_one_is_one_device():
+    found = kit.devices("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1\n", "cell.spice")
+    assert [(device.name, device.width, device.length) for device in found] == [("X0", 0.42, 0.15)]

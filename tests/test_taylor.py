@@ -316,3 +316,26 @@ def test_spot_check_rejects_a_missing_table_or_entry():
     result, header, plan, _ = spot_inputs()
     with pytest.raises(InputError, match="no timing group"):
         spot_check(result, header, plan, {})
+
+
+# SIGMA FROM THE DECKS OF EACH GROUP
+def test_sigma_of_decks_is_the_root_sum_square_over_both_decks():
+    # deck one moves two devices (five copies), deck two one device (three copies); [copy, side state, edge, point]
+    first = np.full((5, 1, 2, 1), 100e-12)
+    first[1], first[2] = 103e-12, 99e-12          # term 2 ps
+    first[3], first[4] = 100e-12, 98e-12          # term 1 ps
+    second = np.full((3, 1, 2, 1), 100e-12)
+    second[0, 0, 1, 0] = 101e-12                  # copy 0 of the second deck is not the nominal taken
+    second[1], second[2] = 101e-12, 97e-12        # term 2 ps
+    found = {"one": {"delay": first, "transition": 2 * first}, "two": {"delay": second, "transition": 2 * second}}
+    sigma, nominal_delay, terms = taylor.sigma_of_decks(found, ["one", "two"], [made_moves(2), made_moves(1)])
+    np.testing.assert_allclose(terms["delay"][:, 0, 0, 0], [2e-12, 1e-12, 2e-12], rtol=1e-9)
+    assert sigma["delay"][0, 0, 0] == pytest.approx(3e-12, rel=1e-9)          # sqrt(4 + 1 + 4) ps
+    assert sigma["transition"][0, 1, 0] == pytest.approx(6e-12, rel=1e-9)
+    np.testing.assert_array_equal(nominal_delay, first[0])
+
+
+def test_sigma_of_decks_rejects_a_deck_count_unlike_the_groups():
+    found = {"one": {"delay": np.zeros((3, 1, 2, 1)), "transition": np.zeros((3, 1, 2, 1))}}
+    with pytest.raises(CharacterisationError, match="2 groups of moves, but 1 decks"):
+        taylor.sigma_of_decks(found, ["one"], [made_moves(1), made_moves(1)])

@@ -34,10 +34,9 @@ def route(tmp_path_factory):
         found = pool.run(jobs)
     finally:
         pool.close()
-    parts = [taylor.contributions(found[job.name], group, job.name) for job, group in zip(jobs, groups)]
-    sigma = {name: taylor.combine(values) for name, values in taylor.terms_in_order([part[0] for part in parts], groups).items()}
+    sigma, nominal_delay, _ = taylor.sigma_of_decks(found, [job.name for job in jobs], groups)
     segments = jobs[0].segments
-    ours = {(label, table): taylor.entry(members, segments, parts[0][1]["delay"], sigma, table, 0) * 1e12
+    ours = {(label, table): taylor.entry(members, segments, nominal_delay, sigma, table, 0) * 1e12
             for label, members in validate.arc_members(cell, segments) if label.startswith("A-X")
             for table in taylor.TABLES}
     return ours
