@@ -8,29 +8,40 @@ LIBRARIES = sky130_fd_sc_hd sky130_fd_sc_hdll
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-# main job: the mismatch law, the libraries with sigma by the sensitivity route, the validation gate, the
-# off-grid check and the mid-table gate, copies kept under liberty/
+# main job: the mismatch law, the libraries with sigma by the sensitivity route on the sigma index, the validation
+# gate, the off-grid check and the mid-table gate, copies kept under liberty/. A gate that misses still lets the
+# rest run, so that its figures are written, and fails the job at the end.
 lib: setup
 	$(PYTHON) -m clover_sigma law --stage main --workers $(WORKERS)
-	$(PYTHON) -m clover_sigma lib --stage main --workers $(WORKERS)
-	$(PYTHON) -m clover_sigma validate --stage main --tables build/lib/$(CORNER)/unfiltered --workers $(WORKERS)
+	rm -rf build/lib/$(CORNER)
+	status=0; \
+	$(PYTHON) -m clover_sigma lib --stage main --workers $(WORKERS) || status=1; \
+	test -f build/lib/$(CORNER)/unfiltered/sky130_fd_sc_hd__$(CORNER)__lvf.lib || exit 1; \
+	$(PYTHON) -m clover_sigma validate --stage main --tables build/lib/$(CORNER)/unfiltered \
+	    --committed build/lib/$(CORNER)/validation --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma offgrid --stage main --tables build/lib/$(CORNER)/unfiltered \
-	    --committed build/lib/$(CORNER)/offgrid --workers $(WORKERS)
+	    --committed build/lib/$(CORNER)/offgrid --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma midtable --stage main --tables build/lib/$(CORNER)/unfiltered \
-	    --committed build/lib/$(CORNER)/midtable --workers $(WORKERS)
-	mkdir -p liberty/$(CORNER)/unfiltered liberty/$(CORNER)/offgrid liberty/$(CORNER)/midtable
+	    --committed build/lib/$(CORNER)/midtable --workers $(WORKERS) || status=1; \
+	$(PYTHON) -m clover_sigma release --stage main --tables build/lib/$(CORNER)/unfiltered \
+	    --figures build/lib/$(CORNER) --out build/lib/$(CORNER) || exit 1; \
+	mkdir -p liberty/$(CORNER)/unfiltered liberty/$(CORNER)/offgrid liberty/$(CORNER)/midtable \
+	    liberty/$(CORNER)/validation liberty/$(CORNER)/refinement; \
 	for name in $(LIBRARIES); do \
 	    cp build/lib/$(CORNER)/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/; \
 	    cp build/lib/$(CORNER)/unfiltered/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/unfiltered/; \
-	done
-	cp build/lib/$(CORNER)/offgrid/*.csv liberty/$(CORNER)/offgrid/
-	cp build/lib/$(CORNER)/midtable/*.csv liberty/$(CORNER)/midtable/
-	cp build/law/mismatch-law.$(CORNER).toml liberty/$(CORNER)/
-	for name in $(LIBRARIES); do signoff run signoff/$$name.toml; done
-	$(PYTHON) -m clover_sigma report
-	$(PYTHON) -m clover_sigma law-report
-	$(PYTHON) -m clover_sigma routes-report
-	$(PYTHON) -m clover_sigma twins
+	done; \
+	cp build/lib/$(CORNER)/offgrid/*.csv liberty/$(CORNER)/offgrid/; \
+	cp build/lib/$(CORNER)/midtable/*.csv liberty/$(CORNER)/midtable/; \
+	cp build/lib/$(CORNER)/refinement/*.csv liberty/$(CORNER)/refinement/; \
+	cp build/lib/$(CORNER)/validation/*.csv liberty/$(CORNER)/validation/; \
+	cp build/law/mismatch-law.$(CORNER).toml liberty/$(CORNER)/; \
+	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \
+	$(PYTHON) -m clover_sigma report; \
+	$(PYTHON) -m clover_sigma law-report; \
+	$(PYTHON) -m clover_sigma routes-report; \
+	$(PYTHON) -m clover_sigma twins; \
+	exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -47,6 +58,8 @@ check: setup
 	    --committed liberty/$(CORNER)/offgrid --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma midtable --stage ci --tables liberty/$(CORNER)/unfiltered \
 	    --committed liberty/$(CORNER)/midtable --workers $(WORKERS) || status=1; \
+	$(PYTHON) -m clover_sigma release --stage ci --tables build/lib/$(CORNER)/unfiltered \
+	    --figures liberty/$(CORNER) --out build/lib/$(CORNER) || exit 1; \
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \
 	$(PYTHON) -m clover_sigma pending; exit $$status
 

@@ -1,403 +1,19 @@
 import argparse
-import copy
 import datetime
 import json
 import os
-import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from . import header as header_reader
-from . import arcs, interpolate, kit, liberty, montecarlo, nominal, pelgrom, pending, report, taylor, validate
+from . import interpolate, kit, montecarlo, nominal, pelgrom, pending, release, report, taylor, validate
+from .characterise import characterise, nominal_delvto
 from .errors import CharacterisationError, InputError
 from .pool import Pool
-
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def load_config(path=None):
-    with open(path or ROOT / "config/project.toml", "rb") as handle:
-        return tomllib.load(handle)
-
-
-def built_cells(config, library):
-    """The built cells of one library, less those that wait for a run in [built.waiting]."""
-    return [cell for cell in config["built"]["cells"] if cell not in config["built"].get("waiting", {}).get(library, [])]
-
-
-def full_name(library, cell):
-    return f"{library}__{cell}"
-
-
-def netlist(library, cell, folder):
-    """The extracted netlist that signoff simulates, made by signoff extract when it is missing."""
-    name = full_name(library, cell)
-    path = Path(folder) / f"{name}.spice"
-    if not path.exists():
-        configuration = ROOT / f"signoff/{library}.toml"
-        done = subprocess.run(["signoff", "extract", str(configuration), name], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode or not path.exists():
-            raise CharacterisationError(f"{path}: signoff extract did not write it: {done.stdout[-400:]}{done.stderr[-400:]}")
-    return path
-
-
-def chunked(points, size):
-    """The points in runs of at most size, in their order; one run per deck."""
-    if not isinstance(size, int) or size < 1:
-        raise InputError(f"config/project.toml: points per deck must be a whole number of one or more, not {size!r}")
-    return [points[start:start + size] for start in range(0, len(points), size)]
-
-
-def output_name(library, corner):
-    return f"{library}__{corner}__lvf.lib"
-
-
-def characterise(arguments):
-    config = load_config()
-    stage = config[arguments.stage]
-    samples = arguments.samples or stage["samples"]
-    corner_name = arguments.corner
-    corner = config["corner"][corner_name]
-    engine = config["engine"]
-    subgrid = config["sigma"]["subgrid"]
-    run = arguments.run or f"{arguments.stage}-{datetime.datetime.now(datetime.timezone.utc):%Y%m%d-%H%M}"
-    build = ROOT / "build"
-    libraries = arguments.library or list(config["library"])
-    cells = arguments.cells or stage.get("cells") or config["built"]["cells"]
-    started = time.time()
-
-    # in CI the built cells outside the sample come from the committed library, held to the route at one point
-    plans, taken = [], []
-    for library in libraries:
-        built = built_cells(config, library)
-        library_cells = [cell for cell in cells if cell in built]
-        committed_cells = [] if arguments.stage == "main" else [cell for cell in built if cell not in cells]
-        shipped = kit.shipped_liberty(library, corner_name)
-        header = header_reader.read_header(shipped, [full_name(library, cell) for cell in library_cells + committed_cells])
-        for cell_name in library_cells:
-            name = full_name(library, cell_name)
-            cell = header.cells[name]
-            path = netlist(library, cell_name, build / "extracted")
-            text = path.read_text()
-            models_folder = build / "models"
-            plan = {"library": library, "header": header, "cell": cell, "name": name, "text": text, "path": str(path),
-                    "models": kit.pruned_section(corner["nominal_section"], [(text, str(path))], models_folder),
-                    "measured": {}, "misses": []}
-            plan["slews"], plan["loads"] = nominal.axes(cell, header)
-            plan["sigma_slews"] = plan["slews"][[position - 1 for position in subgrid]]
-            plan["sigma_loads"] = plan["loads"][[position - 1 for position in subgrid]]
-            plan["sigma_points"] = [nominal.point_of(header, slew, load) for slew in plan["sigma_slews"]
-                                    for load in plan["sigma_loads"]]
-            mismatch_models = kit.pruned_section(corner["mismatch_section"], [(text, str(path))], models_folder)
-            size = montecarlo.batch_size(text, samples, engine["max_fets_per_deck"], str(path))
-            plan["mc"] = []
-            for batch, copies in montecarlo.batches(samples, size):
-                seed = montecarlo.seed(config["seeds"]["monte_carlo"], library, cell_name, batch)
-                plan["mc"].append(nominal.job(f"{name}__mc{batch:03d}", cell, header, text, str(path), mismatch_models,
-                                              corner["mismatch_section"], seed, copies, plan["sigma_points"], engine, corner))
-            plans.append(plan)
-        if committed_cells:
-            taken += committed_plans(library, header, committed_cells, corner_name, config, build)
-
-    # nominal rounds, each adding points where the table between its points misses
-    pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
-    mismatch = {}
-    try:
-        active = list(plans)
-        for round_number in range(engine["refine_rounds"] + 1):
-            jobs = [] if round_number else [job for plan in plans for job in plan["mc"]]
-            for plan in active:
-                header, cell = plan["header"], plan["cell"]
-                wanted = [(slew, load) for slew in plan["slews"] for load in plan["loads"]]
-                wanted += [(slew, load) for _, _, slew, load in nominal.test_points(plan["slews"], plan["loads"])]
-                points = [nominal.point_of(header, slew, load) for slew, load in wanted]
-                points = [point for number, point in enumerate(points)
-                          if point not in plan["measured"] and point not in points[:number]]
-                # a round's points are split into decks of a fixed count, so that one cell spreads over the workers
-                plan["jobs"] = [nominal.job(f"{plan['name']}__nominal{round_number}_{part:02d}", cell, header, plan["text"],
-                                            plan["path"], plan["models"], corner["nominal_section"], 1, 1, chunk, engine,
-                                            corner, currents=True)
-                                for part, chunk in enumerate(chunked(points, engine["nominal_points_per_deck"]))]
-                jobs += plan["jobs"]
-            found = pool.run(jobs)
-            mismatch.update({name: value for name, value in found.items() if "__mc" in name})
-            still = []
-            for plan in active:
-                for job in plan["jobs"]:
-                    plan["measured"].update(nominal.by_point(found[job.name], job.points))
-                segments = arcs.segments(plan["cell"])
-                plan["result"] = nominal.tables(plan["cell"], plan["header"], segments, plan["slews"], plan["loads"],
-                                                plan["measured"])
-                plan["segments"] = segments
-                plan["misses"] = nominal.misses(plan["result"], plan["header"], segments, plan["measured"],
-                                                nominal.test_points(plan["slews"], plan["loads"]),
-                                                engine["refine_percent"], engine["refine_ps"])
-                if plan["misses"] and round_number < engine["refine_rounds"]:
-                    plan["slews"], plan["loads"] = nominal.refine(plan["slews"], plan["loads"], plan["misses"])
-                    still.append(plan)
-            active = still
-            if not active:
-                break
-
-        # sensitivities on the final grid, or in CI at the sigma subgrid alone
-        laws = pelgrom.read_law(build / "law" / f"mismatch-law.{corner_name}.toml")
-        delvto = nominal_delvto(plans + taken, corner, build)
-        jobs = []
-        for plan in taken:
-            plan["moves"] = taylor.moves(plan["text"], plan["path"], laws, delvto)
-            plan["groups"] = taylor.groups(plan["moves"], engine["max_fets_per_deck"])
-            point = nominal.point_of(plan["header"], *plan["spot"])
-            plan["spot_jobs"] = [nominal.job(f"{plan['name']}__spot{number:02d}", plan["cell"], plan["header"], plan["text"],
-                                             plan["path"], plan["models"], corner["nominal_section"], 1, 2 * len(group) + 1,
-                                             [point], engine, corner, alters=taylor.alters(group))
-                                 for number, group in enumerate(plan["groups"])]
-            jobs += plan["spot_jobs"]
-        for plan in plans:
-            plan["moves"] = taylor.moves(plan["text"], plan["path"], laws, delvto)
-            plan["groups"] = taylor.groups(plan["moves"], engine["max_fets_per_deck"])
-            plan["sensitivity_points"] = plan["sigma_points"] if arguments.stage == "ci" else \
-                [nominal.point_of(plan["header"], slew, load) for slew in plan["slews"] for load in plan["loads"]]
-            # a deck's points are split into chunks so that the workers share one cell
-            chunks = chunked(plan["sensitivity_points"], engine["sensitivity_points_per_deck"])
-            plan["sensitivity"] = [[nominal.job(f"{plan['name']}__sensitivity{number:02d}_{part:02d}", plan["cell"],
-                                                plan["header"], plan["text"], plan["path"], plan["models"],
-                                                corner["nominal_section"], 1, 2 * len(group) + 1, chunk, engine, corner,
-                                                alters=taylor.alters(group))
-                                    for part, chunk in enumerate(chunks)]
-                                   for number, group in enumerate(plan["groups"])]
-            jobs += [job for deck_jobs in plan["sensitivity"] for job in deck_jobs]
-        found = pool.run(jobs)
-        for plan in plans:
-            parts = []
-            for deck_jobs, group in zip(plan["sensitivity"], plan["groups"]):
-                joined = {name: np.concatenate([found[job.name][name] for job in deck_jobs], axis=3)
-                          for name in ("delay", "transition")}
-                parts.append(taylor.contributions(joined, group, deck_jobs[0].name)[0])
-            plan["terms"] = taylor.terms_in_order(parts, plan["groups"])
-            folder = build / "results" / "sensitivity"
-            folder.mkdir(parents=True, exist_ok=True)
-            np.savez(folder / f"{plan['name']}.npz", delay=plan["terms"]["delay"], transition=plan["terms"]["transition"],
-                     points=np.array(plan["sensitivity_points"]), devices=np.array([move.device for move in plan["moves"]]),
-                     sigmas=np.array([move.sigma for move in plan["moves"]]))
-    finally:
-        pool.close()
-
-    # committed cells: the sigma of every arc at the spot point, computed again
-    summary = {"run": run, "stage": arguments.stage, "samples": samples, "corner": corner_name, "cells": {},
-               "spot_check": []}
-    problems = []
-    for plan in taken:
-        rows, found_problems = spot_check_committed(plan, found)
-        summary["spot_check"] += [[plan["name"], *row] for row in rows]
-        problems += found_problems
-    if taken:
-        print(f"spot check of {len(taken)} committed cells at one grid point: {len(summary['spot_check'])} entries, "
-              f"{len(problems)} off by more than {validate.SPOT_PERCENT:g}%")
-    if problems:
-        for problem in problems:
-            print(problem)
-        raise CharacterisationError(f"{len(problems)} committed sigma entries differ from the sensitivity route; run make lib")
-
-    written = {}
-    for plan in plans:
-        library, header, cell, result = plan["library"], plan["header"], plan["cell"], plan["result"]
-        samples_found = montecarlo.join([mismatch[job.name] for job in plan["mc"]])
-        crosscheck = copy.deepcopy(result)
-        montecarlo.assemble(crosscheck, header, plan["segments"], plan["sigma_slews"], plan["sigma_loads"],
-                            plan["sigma_points"], samples_found)
-        if arguments.stage == "ci":
-            spot_check(result, header, plan, committed_tables(library, corner_name, [cell.name])[cell.name])
-        else:
-            taylor.assemble(result, header, plan["segments"], plan["sensitivity_points"], plan["terms"])
-        written.setdefault(library, (header, []))[1].append(result)
-        folder = build / "results" / library
-        folder.mkdir(parents=True, exist_ok=True)
-        np.savez(folder / f"{cell.name}.npz", mc_delay=samples_found["delay"], mc_transition=samples_found["transition"],
-                 slews=plan["slews"], loads=plan["loads"],
-                 **{f"{arc.pin}_{arc.group.related_pin}_{number}_{table}": values
-                    for number, arc in enumerate(result.arcs) for table, values in arc.tables.items()})
-        summary["cells"][cell.name] = describe(result, crosscheck, plan) | {
-            "crosscheck": crosscheck_points(result, crosscheck, plan),
-            "correlation": correlations(result, header, plan),
-            "index_points": [len(plan["slews"]), len(plan["loads"])],
-            "misses_between_points": [list(miss) for miss in plan["misses"]]}
-        for miss in plan["misses"]:
-            print(f"{cell.name}: {miss[0]} between points ({miss[1]}, {miss[2]}) interpolates {miss[3]:.5g}, "
-                  f"ngspice {miss[4]:.5g}, after {engine['refine_rounds']} rounds of added points")
-
-    for plan in taken:
-        written.setdefault(plan["library"], (plan["header"], []))[1].append(plan["result"])
-    order = config["built"]["cells"]
-    for library, (_, results) in written.items():
-        results.sort(key=lambda result: order.index(result.cell.name.split("__", 1)[1]))
-
-    # every table as built, then the release with the listed misses left out
-    out = build / "lib" / corner_name
-    out.mkdir(parents=True, exist_ok=True)
-    misses = pending.table_misses(pending.read(ROOT / "signoff/pending"))
-    known = {full_name(library, cell) for library, entry in config["library"].items() for cell in entry["cells"]}
-    summary["left_out"] = []
-    for library, (header, results) in written.items():
-        command = "make lib" if arguments.stage == "main" else "make check"
-        sigma = ("sigma by the sensitivity route on every grid point" if arguments.stage == "main" else
-                 "sigma of the committed library, held at the 3 x 3 subgrid to the sensitivity route")
-        made = f"Generated by {command} (python3 -m clover_sigma lib --stage {arguments.stage}) from run {run}: {sigma}"
-        liberty.write_library(header, results, out / "unfiltered" / output_name(library, corner_name),
-                              f"/* {made}; not for release: every sigma table as built, before the misses listed in "
-                              f"signoff/pending are left out; do not edit */",
-                              library_name=f"{library}__{corner_name}__lvf")
-        kept, dropped = pending.leave_out(results, misses, known)
-        liberty.write_library(header, kept, out / output_name(library, corner_name), f"/* {made}; do not edit */",
-                              library_name=f"{library}__{corner_name}__lvf")
-        for cell_name, arc in dropped:
-            print(f"{cell_name} {arc}: sigma tables left out, listed as a miss in signoff/pending")
-            summary["left_out"].append([cell_name, arc])
-        print(f"wrote {out / output_name(library, corner_name)} and its unfiltered copy")
-    summary["seconds"] = round(time.time() - started, 1)
-    (build / "results").mkdir(parents=True, exist_ok=True)
-    (build / "results" / f"summary-{arguments.stage}.json").write_text(json.dumps(summary, indent=1))
-    print(f"run {run}: {len(plans)} cells in {summary['seconds']} s")
-
-
-def committed_plans(library, header, names, corner_name, config, build):
-    """Plans of cells taken from the committed unfiltered library, each with its spot point in library units."""
-    corner = config["corner"][corner_name]
-    spot = config["ci"]["spot_point"]
-    source = ROOT / "liberty" / corner_name / "unfiltered" / output_name(library, corner_name)
-    full = [full_name(library, cell) for cell in names]
-    tables = header_reader.read_tables(source, full)
-    capacitance = header_reader.read_capacitance(source, full)
-    plans = []
-    for cell_name, name in zip(names, full):
-        cell = header.cells[name]
-        path = netlist(library, cell_name, build / "extracted")
-        text = path.read_text()
-        slews, loads = nominal.axes(cell, header)
-        if not all(1 < position < len(axis) for position, axis in zip(spot, (slews, loads))):
-            raise InputError(f"config/project.toml: [ci] spot_point {spot} is not an interior point of {name}")
-        plans.append({"library": library, "header": header, "cell": cell, "cell_name": cell_name, "name": name,
-                      "text": text, "path": str(path), "tables": tables[name], "source": str(source),
-                      "result": liberty.result_from_tables(cell, tables[name], capacitance[name], str(source)),
-                      "spot": (float(slews[spot[0] - 1]), float(loads[spot[1] - 1])),
-                      "models": kit.pruned_section(corner["nominal_section"], [(text, str(path))], build / "models")})
-    return plans
-
-
-def spot_check_committed(plan, found):
-    """validate.spot_check of one committed cell from its sensitivity decks at the spot point."""
-    seconds, _ = nominal.units(plan["header"])
-    sigma, nominal_delay, _ = taylor.sigma_of_decks(found, [job.name for job in plan["spot_jobs"]], plan["groups"])
-    segments = plan["spot_jobs"][0].segments
-    fresh = {(label, table): taylor.entry(members, segments, nominal_delay, sigma, table, 0) / seconds
-             for label, members in validate.arc_members(plan["cell"], segments) for table in taylor.TABLES}
-    return validate.spot_check(plan["name"], fresh, plan["tables"], *plan["spot"], plan["source"])
-
-
-def describe(result, crosscheck, plan):
-    """Sensitivity and Monte Carlo sigma at the centre and the far corner of the kit's grid, with the nominal value
-    there, in the library's time unit."""
-    arcs = []
-    for arc, check in zip(result.arcs, crosscheck.arcs):
-        entry = {"pin": arc.pin, "related_pin": arc.group.related_pin, "when": arc.group.when, "tables": {}}
-        for name, values in arc.sigma.items():
-            entry["tables"][name] = {}
-            for place, position in (("centre", 1), ("far", -1)):
-                slew, load = plan["sigma_slews"][position], plan["sigma_loads"][position]
-                row = int(np.flatnonzero(arc.index_1 == slew)[0])
-                column = int(np.flatnonzero(arc.index_2 == load)[0])
-                sigma_row = int(np.flatnonzero(np.isclose(arc.sigma_index_1, slew, rtol=1e-9, atol=0))[0])
-                sigma_column = int(np.flatnonzero(np.isclose(arc.sigma_index_2, load, rtol=1e-9, atol=0))[0])
-                entry["tables"][name][place] = [float(slew), float(load), float(arc.tables[name][row, column]),
-                                                float(values[sigma_row, sigma_column]),
-                                                float(check.sigma[name][position, position])]
-        arcs.append(entry)
-    return {"capacitance": result.capacitance, "arcs": arcs}
-
-
-def crosscheck_points(result, crosscheck, plan):
-    """[(arc, table, slew, load, sensitivity, Monte Carlo)] on the sigma subgrid, in the library's time unit."""
-    found = []
-    for arc, label, check in zip(result.arcs, pending.result_labels(result), crosscheck.arcs):
-        for name in arc.sigma:
-            for row, slew in enumerate(plan["sigma_slews"]):
-                for column, load in enumerate(plan["sigma_loads"]):
-                    sigma_row = int(np.flatnonzero(np.isclose(arc.sigma_index_1, slew, rtol=1e-9, atol=0))[0])
-                    sigma_column = int(np.flatnonzero(np.isclose(arc.sigma_index_2, load, rtol=1e-9, atol=0))[0])
-                    found.append([label, name, float(slew), float(load), float(arc.sigma[name][sigma_row, sigma_column]),
-                                  float(check.sigma[name][row, column])])
-    return found
-
-
-def correlations(result, header, plan):
-    """{arc: {edge: [least, greatest]}} of the correlation between delay and transition sigma over the grid,
-    from each device's terms: sum d_i t_i / sqrt(sum d_i^2 sum t_i^2)."""
-    found = {}
-    for label, members in validate.arc_members(plan["cell"], plan["segments"]):
-        found[label] = {}
-        for edge, name in ((0, "input rise"), (1, "input fall")):
-            delay = plan["terms"]["delay"][:, members, edge, :]
-            transition = plan["terms"]["transition"][:, members, edge, :]
-            with np.errstate(invalid="ignore", divide="ignore"):
-                rho = np.sum(delay * transition, axis=0) / np.sqrt(np.sum(delay ** 2, axis=0) * np.sum(transition ** 2, axis=0))
-            rho = rho[np.isfinite(rho)]
-            found[label][name] = [float(rho.min()), float(rho.max())] if rho.size else None
-    return found
-
-
-def nominal_delvto(plans, corner, build):
-    """{Size: nominal delvto} of every device size of the plans, read from one deck in the nominal section."""
-    sizes = sorted({pelgrom.Size(device.model.removeprefix("sky130_fd_pr__"), device.width, device.length)
-                    for plan in plans for device in kit.devices(plan["text"], plan["path"])},
-                   key=lambda size: (size.kind, size.width, size.length))
-    lines = "\n".join(f"X{number} d g s b {size.model} w={size.width:g} l={size.length:g}" for number, size in enumerate(sizes))
-    models = kit.pruned_section(corner["nominal_section"], [(lines, "cell sizes")], build / "models")
-    text = pelgrom.readout_text(sizes, models, corner["temp"], 0.05, 0.9)
-    values = Pool(build / "run" / "delvto", 1, 1).call(pelgrom.nominal_delvto, text, sizes)
-    return dict(zip(sizes, map(float, values)))
-
-
-def committed_tables(library, corner, names):
-    return header_reader.read_tables(ROOT / "liberty" / corner / "unfiltered" / output_name(library, corner), names)
-
-
-def spot_check(result, header, plan, tables, tolerance=1e-6):
-    """Hold the committed sigma tables to the sensitivity route at the sigma subgrid, then take them over."""
-    seconds, _ = nominal.units(header)
-    index_of = {point: number for number, point in enumerate(plan["sensitivity_points"])}
-    sigma = {name: taylor.combine(values) for name, values in plan["terms"].items()}
-    labels = pending.result_labels(result)
-    for arc, label in zip(result.arcs, labels):
-        if label not in tables:
-            raise InputError(f"committed unfiltered library of {result.cell.name}: no timing group {label}")
-        for table_name, (output_edge, kind) in taylor.TABLES.items():
-            model_name = f"ocv_sigma_{table_name}"
-            committed = tables[label].get(model_name)
-            if committed is None:
-                raise InputError(f"committed unfiltered library: {result.cell.name} {label} has no {model_name}")
-            index_1, index_2, values = committed
-            for slew in plan["sigma_slews"]:
-                for load in plan["sigma_loads"]:
-                    row = int(np.flatnonzero(arc.index_1 == slew)[0])
-                    column = int(np.flatnonzero(arc.index_2 == load)[0])
-                    member = int(arc.side_states[table_name][row, column])
-                    point = index_of[nominal.point_of(header, slew, load)]
-                    fresh = sigma[kind][member, nominal.edge_of(plan["segments"][member], output_edge), point] / seconds
-                    try:
-                        before = values[index_1.index(float(slew))][index_2.index(float(load))]
-                    except ValueError:
-                        raise InputError(f"committed unfiltered library: {result.cell.name} {label} {model_name} has no "
-                                         f"entry at input transition {slew:g}, load {load:g}") from None
-                    if abs(fresh - before) > tolerance * abs(before):
-                        raise CharacterisationError(
-                            f"{result.cell.name} {label} {model_name} at input transition {slew:g}, load {load:g}: "
-                            f"the sensitivity route gives {fresh:.9g}, the committed library {before:.9g}; run make lib")
-            arc.sigma[table_name] = np.array(values, float)
-        arc.sigma_index_1, arc.sigma_index_2 = np.array(index_1, float), np.array(index_2, float)
-    return result
+from .project import ROOT, built_cells, chunked, full_name, load_config, netlist, output_name  # noqa: F401
 
 
 def check_plans(config, check, libraries, cells, corner, folder):
@@ -506,8 +122,10 @@ def point_check(arguments, section, check):
 
     # figures from every sample, or from the committed ones once the reruns agree
     figures = []
+    tables_run = judged_tables_run(folder, libraries, corner_name)
     made = (f"Generated by make lib (python3 -m clover_sigma {section} --stage main) from run {run}: {samples} Monte "
-            f"Carlo samples a point, seed {config['seeds'][section]}; do not edit")
+            f"Carlo samples a point, seed {config['seeds'][section]}; judged the sigma tables of run {tables_run}; "
+            f"do not edit")
     if full:
         for plan in plans:
             seconds, farads = nominal.units(plan["header"])
@@ -535,11 +153,20 @@ def point_check(arguments, section, check):
                                                   floor_ps)
 
     result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"][section],
-              "floor_ps": floor_ps, "tables": str(folder), "seconds": round(time.time() - started, 1)}
+              "floor_ps": floor_ps, "tables": str(folder), "tables_run": tables_run,
+              "seconds": round(time.time() - started, 1)}
     problems = judge(figures, check, plans, result, section)
     for problem in problems:
         print(problem)
     return 1 if problems else 0
+
+
+def judged_tables_run(folder, libraries, corner):
+    """The one run whose sigma tables a check judges, read from the first line of each library in the folder."""
+    runs = {release.sigma_run(Path(folder) / output_name(library, corner)) for library in libraries}
+    if len(runs) != 1:
+        raise InputError(f"{folder}: the libraries hold sigma tables of runs {', '.join(sorted(runs))}, not of one run")
+    return runs.pop()
 
 
 def config_points(config, check, library, cell):
@@ -782,8 +409,15 @@ def validation(arguments):
 
     chance = validate.family_chance(validate.miss_chance(figure.entry, figure.samples, figure.seconds) for figure in figures)
     result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"]["validation"],
+              "tables_run": judged_tables_run(folder, arguments.library or list(config["library"]), corner_name),
               "chance": chance, "ratio": max(ratios), "several": max(several), "seconds": round(time.time() - started, 1)}
     problems = judge(figures, "validation", plans, result, "validation")
+    if arguments.committed:
+        validate.write_figures(Path(arguments.committed) / "figures.csv", figures,
+                               f"Generated by make lib (python3 -m clover_sigma validate --stage {arguments.stage}) from run "
+                               f"{run}: {samples} Monte Carlo samples a point (mux2_1 more), seed "
+                               f"{config['seeds']['validation']}; judged the sigma tables of run {result['tables_run']}; "
+                               f"do not edit")
     counts = sorted({figure.samples for figure in figures})
     print(f"family-wise chance that an exact library misses on this list: {100 * chance:.2g}% "
           f"({len(figures)} entries, {' or '.join(map(str, counts))} samples each)")
@@ -879,11 +513,20 @@ def twins(arguments):
 
 
 def print_pending(_arguments):
-    path = ROOT / "signoff/pending"
-    rows = [line for line in path.read_text().split("\n") if line.strip() and not line.startswith("#")]
+    """Print signoff/pending, and fail on a row that waives a built gate or on an expected failure that no row names."""
+    rows = pending.read(ROOT / "signoff/pending")
     print(f"signoff/pending: {len(rows)} open rows")
     for row in rows:
-        print(f"  {row}")
+        print(f"  {row.key}  {row.reason}")
+    problems = [f"signoff/pending:{row.line}: {row.key} waives a built gate ({reason})"
+                for row, reason in pending.waivers(rows, pending.GATES)]
+    unlisted, stale = pending.unlisted_expected_failures(pending.expected_failures(ROOT), rows)
+    problems += [f"{failure[0]}::{failure[1]} is marked as an expected failure, but no row "
+                 f"clover-sigma:expected-failure:{failure[0]}::{failure[1]} lists it" for failure in unlisted]
+    problems += [f"signoff/pending:{row.line}: {row.key} names no test marked as an expected failure" for row in stale]
+    for problem in problems:
+        print(problem)
+    return 1 if problems else 0
 
 
 def main(argv=None):
@@ -934,12 +577,22 @@ def main(argv=None):
     gate = commands.add_parser("validate", help="validation Monte Carlo against the sensitivity route and the written tables")
     gate.add_argument("--stage", choices=("main", "ci"), default="main")
     gate.add_argument("--tables", required=True, help="folder of the unfiltered libraries of this run")
+    gate.add_argument("--committed", help="folder to write the figures in, for the main job to commit")
     gate.add_argument("--corner", default="tt_025C_1v80")
     gate.add_argument("--library", action="append")
     gate.add_argument("--cells", nargs="+")
     gate.add_argument("--workers", type=int)
     gate.add_argument("--run")
     gate.set_defaults(handler=validation)
+    released = commands.add_parser("release", help="write the released libraries from the unfiltered ones, less the "
+                                                   "listed misses and the covered cells whose gates did not judge them")
+    released.add_argument("--stage", choices=("main", "ci"), default="main")
+    released.add_argument("--tables", required=True, help="folder of the unfiltered libraries")
+    released.add_argument("--figures", required=True, help="folder of the off-grid and mid-table figures")
+    released.add_argument("--out", required=True, help="folder of the released libraries")
+    released.add_argument("--corner", default="tt_025C_1v80")
+    released.add_argument("--library", action="append")
+    released.set_defaults(handler=release.release)
     listing = commands.add_parser("pending", help="print signoff/pending")
     listing.set_defaults(handler=print_pending)
     arguments = parser.parse_args(argv)

@@ -53,11 +53,14 @@ def supply_nodes(cell):
 
 
 def _source_points(pin):
-    """PWL points of one input: it holds level_PIN and, where it is the related pin, rises and falls."""
+    """PWL points of one input: it holds level_PIN and, where it is the related pin, makes one edge.
+
+    The related pin starts low and rises while falling = 0, and starts high and falls while falling = 1, so that
+    each edge runs from the operating point of the input vector before it."""
     level, related = f"level_{pin.lower()}", f"related_{pin.lower()}"
-    high = f"{level}+{related}*(1-{level})"
-    points = [("0", level), ("tstart", level), ("tstart+rrise", high), ("tstart+thalf", high),
-              ("tstart+thalf+rfall", level)]
+    before = f"{level}+{related}*(falling-{level})"
+    after = f"{level}+{related}*(1-falling-{level})"
+    points = [("0", before), ("tstart", before), ("tstart+rrise*(1-falling)+rfall*falling", after)]
     return " ".join(f"{{{time}}} {{vdd*({value})}}" for time, value in points)
 
 

@@ -1,7 +1,9 @@
+import ast
 import copy
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 from .errors import InputError
 from .model import TIMING_TABLES
@@ -80,7 +82,7 @@ def table_misses(rows, check=None, source="signoff/pending"):
     found = []
     for row in rows:
         parts = row.parts
-        if parts[0] != PROJECT or len(parts) < 3 or "/" not in parts[2]:
+        if parts[0] != PROJECT or len(parts) < 3 or "/" not in parts[2] or parts[1] == EXPECTED_FAILURE:
             continue
         if check is not None and parts[1] != check:
             continue
@@ -123,3 +125,206 @@ def leave_out(results, misses, known_cells, source="signoff/pending"):
         result.arcs = arcs
         kept.append(result)
     return kept, sorted(dropped)
+
+
+# WAIVERS OF BUILT GATES
+GATES = {
+    "held-out": ("held-out", "heldout", "held_out"),
+    "validation": ("validation",),
+    "off-grid": ("off-grid", "offgrid", "off_grid"),
+    "mid-table": ("mid-table", "midtable", "mid_table"),
+    "spot-check": ("spot-check", "spot", "spot_check", "spotcheck"),
+    "sigma-refinement": ("sigma-refinement",),
+}
+_MEASURED = re.compile(r"(?:high|low) by (?:\d+(?:\.\d+)?|inf)% of the entry\b")   # inf: a zero entry that missed
+_PICOSECONDS = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)? ps\b")
+
+
+def _gate_of(check, gates):
+    """(gate, exact) for a check spelled as a built gate or as one of its spellings with a suffix, else None."""
+    check = check.lower()
+    spellings = [(gate, spelling.lower()) for gate, names in gates.items() for spelling in (gate, *names)]
+    for gate, spelling in spellings:
+        if check == spelling:
+            return gate, True
+
+    # longest spelling first, so spot-check-hd is read as spot-check and not as spot
+    for gate, spelling in sorted(spellings, key=lambda pair: -len(pair[1])):
+        if check.startswith((spelling + "-", spelling + "_")):
+            return gate, False
+    return None
+
+
+def _unmeasured(parts, reason, gate):
+    """Why a row under a gate's own check is not a listed miss of one timing table, or None when it is one."""
+    if len(parts) < 3:
+        return f"waives the built gate {gate} as a whole"
+    item = parts[2].split("/")
+    if len(item) != 3 or not all(item):
+        return f"names {parts[2]}, not one CELL/ARC/TABLE that misses the built gate {gate}"
+    if item[2] not in TIMING_TABLES:
+        return f"names table {item[2]}, which is none of {', '.join(TIMING_TABLES)}"
+    if not _MEASURED.match(reason):
+        return f"a miss of the built gate {gate} whose reason does not begin with high or low by N% of the entry"
+    if len(_PICOSECONDS.findall(reason)) < 2:
+        return f"a miss of the built gate {gate} whose reason lacks the written and reference values in ps"
+    return None
+
+
+def waivers(rows, gates):
+    """(row, why) for every row of ours that excuses a built gate instead of listing one measured miss.
+
+    gates maps a gate's name to the spellings a row may use for it. A check that is a spelling followed by
+    - or _ (offgrid-new-cells) counts as the gate. Rows of parts not built yet and library rows are left alone.
+    """
+    found = []
+    for row in rows:
+        parts = row.parts
+        if parts[0] != PROJECT:
+            continue
+        named = _gate_of(parts[1], gates)
+        if named is None:
+            continue
+        gate, exact = named
+        why = _unmeasured(parts, row.reason, gate) if exact else f"check {parts[1]} stands for the built gate {gate}"
+        if why:
+            found.append((row, why))
+    return found
+
+
+# EXPECTED FAILURES
+EXPECTED_FAILURE = "expected-failure"
+
+
+class ExpectedFailure(NamedTuple):
+    file: str               # tests/test_pool_progress.py
+    test: str               # function name, Class::method inside a test class
+    reason: str
+
+
+def _keyword(call, name):
+    for keyword in call.keywords:
+        if keyword.arg == name:
+            return keyword.value
+    return None
+
+
+def _text(node):
+    try:
+        return str(ast.literal_eval(node))
+    except (ValueError, TypeError):
+        return ast.unparse(node)
+
+
+def _is_xfail(node):
+    return (isinstance(node, ast.Attribute) and node.attr == "xfail"
+            and (isinstance(node.value, ast.Attribute) and node.value.attr == "mark"
+                 or isinstance(node.value, ast.Name) and node.value.id == "mark"))
+
+
+def _mark_reasons(node, names, seen=()):
+    """The reason of every xfail mark in a mark, a list of marks, or a module-level name bound to either."""
+    if isinstance(node, (ast.List, ast.Tuple)):
+        return [reason for item in node.elts for reason in _mark_reasons(item, names, seen)]
+
+    call = node if isinstance(node, ast.Call) else None
+    target = call.func if call else node
+    if isinstance(target, ast.Name) and target.id in names:
+        if target.id in seen:
+            return []
+        inner = _mark_reasons(names[target.id], names, (*seen, target.id))
+        own = _keyword(call, "reason") if call else None
+        return [_text(own) for _ in inner] if own is not None else inner
+    if not _is_xfail(target):
+        return []
+    reason = _keyword(call, "reason") if call else None
+    return [_text(reason) if reason is not None else ""]
+
+
+def _param_reasons(node, names, seen=()):
+    """The reasons of xfail marks given to pytest.param entries anywhere in a decorator, names followed."""
+    found = []
+    for item in ast.walk(node):
+        if isinstance(item, ast.Name) and item.id in names and item.id not in seen:
+            found += _param_reasons(names[item.id], names, (*seen, item.id))
+        elif isinstance(item, ast.Call):
+            function = item.func
+            if (isinstance(function, ast.Attribute) and function.attr == "param"
+                    or isinstance(function, ast.Name) and function.id == "param"):
+                marks = _keyword(item, "marks")
+                if marks is not None:
+                    found += _mark_reasons(marks, names)
+    return found
+
+
+def _decorator_reasons(node, names):
+    return [reason for decorator in node.decorator_list
+            for reason in _mark_reasons(decorator, names) + _param_reasons(decorator, names)]
+
+
+def _assigned(body):
+    """Name to value of the simple assignments in a body, the last one winning."""
+    names = {}
+    for statement in body:
+        if isinstance(statement, ast.Assign):
+            for target in statement.targets:
+                if isinstance(target, ast.Name):
+                    names[target.id] = statement.value
+        elif isinstance(statement, ast.AnnAssign) and isinstance(statement.target, ast.Name) and statement.value:
+            names[statement.target.id] = statement.value
+    return names
+
+
+def _scope_failures(body, prefix, inherited, names, file):
+    found = []
+    for statement in body:
+        if isinstance(statement, (ast.FunctionDef, ast.AsyncFunctionDef)) and statement.name.startswith("test"):
+            for reason in dict.fromkeys(inherited + _decorator_reasons(statement, names)):
+                found.append(ExpectedFailure(file, prefix + statement.name, reason))
+        elif isinstance(statement, ast.ClassDef) and statement.name.startswith("Test"):
+            own = _assigned(statement.body).get("pytestmark")
+            marks = inherited + _decorator_reasons(statement, names) + (_mark_reasons(own, names) if own else [])
+            found += _scope_failures(statement.body, f"{prefix}{statement.name}::", marks, names, file)
+    return found
+
+
+def expected_failures(folder):
+    """ExpectedFailure for every test in folder/tests/*.py that carries an xfail mark, read with ast.
+
+    Marks are found as decorators of a test or a test class, in pytestmark of the module or a class, and as
+    marks of pytest.param entries. A mark added at run time (pytest.xfail, add_marker) is not seen.
+    """
+    tests = Path(folder) / "tests"
+    if not tests.is_dir():
+        raise InputError(f"{tests}: no tests folder")
+    found = []
+    for path in sorted(tests.glob("*.py")):
+        try:
+            tree = ast.parse(path.read_bytes(), filename=str(path))
+        except OSError as error:
+            raise InputError(f"{path}: {error.strerror}") from error
+        except SyntaxError as error:
+            where = f"{path}:{error.lineno}" if error.lineno else str(path)
+            raise InputError(f"{where}: {error.msg}") from error
+        names = _assigned(tree.body)
+        module = _mark_reasons(names["pytestmark"], names) if "pytestmark" in names else []
+        found += _scope_failures(tree.body, "", module, names, f"tests/{path.name}")
+    return found
+
+
+def expected_failure_key(failure):
+    """The key of the row that lists an expected failure: clover-sigma:expected-failure:FILE::TEST."""
+    key = f"{PROJECT}:{EXPECTED_FAILURE}:{failure.file}::{failure.test}"
+    if not _KEY.match(key):
+        raise InputError(f"{failure.file}::{failure.test} cannot be named by a row of signoff/pending ('{key}')")
+    return key
+
+
+def unlisted_expected_failures(failures, rows):
+    """(failures that no row lists, expected-failure rows that name no xfail mark)."""
+    keys = {expected_failure_key(failure) for failure in failures}
+    listed = [row for row in rows if row.parts[:2] == [PROJECT, EXPECTED_FAILURE]]
+    named = {row.key for row in listed}
+    unlisted = [failure for failure in failures if expected_failure_key(failure) not in named]
+    stale = [row for row in listed if row.key not in keys]
+    return unlisted, stale

@@ -91,71 +91,74 @@ def _where(job, copy=None, point=None, segment=None):
     return text
 
 
-def _measure_segment(engine, job, point, number, thalf):
-    """(delay, transition, charge) of every copy, each [copy, edge], for one segment run at one point."""
+EDGES = ("rise", "fall")
+
+
+def _measure_edge(engine, job, point, number, edge, thalf):
+    """(delay, transition, charge) of every copy, each [copy], for one edge of one segment run at one point."""
     segment = job.segments[number]
-    time = engine.vector("time", _where(job, point=point, segment=segment))
+    where_segment = _where(job, point=point, segment=segment)
+    time = engine.vector("time", where_segment)
     vdd, start = job.vdd, job.lead
-    shape = (job.copies, 2)
-    delay, transition, charge = np.zeros(shape), np.zeros(shape), np.zeros(shape)
-    rise_out = segment.output_on_rise
-    fall_out = "fall" if rise_out == "rise" else "rise"
-    before = 0.0 if rise_out == "rise" else vdd
+    input_edge = EDGES[edge]
+    output_edge = segment.output_on_rise if edge == 0 else ("fall" if segment.output_on_rise == "rise" else "rise")
+    before = 0.0 if output_edge == "rise" else vdd
+    delay, transition, charge = np.zeros(job.copies), np.zeros(job.copies), np.zeros(job.copies)
     for copy in range(job.copies):
         where = _where(job, copy, point, segment)
         source = engine.vector(f"{segment.related_pin.lower()}_{copy}", where)
         output = engine.vector(f"{segment.pin.lower()}_{copy}", where)
         measure.settled(time, output, start, before, vdd, where)
         measure.settled(time, output, start + thalf, vdd - before, vdd, where)
-        measure.settled(time, output, start + 2 * thalf, before, vdd, where)
-        for edge, (input_edge, output_edge, begin) in enumerate((("rise", rise_out, start), ("fall", fall_out, start + thalf))):
-            delay[copy, edge], transition[copy, edge] = measure.edge(
-                time, source, output, input_edge, output_edge, begin, begin + thalf, vdd, job.thresholds,
-                f"{where}, input {input_edge}")
-            if job.currents:
-                current = engine.vector(f"v{segment.related_pin.lower()}_{copy}#branch", where)
-                charge[copy, edge] = measure.charge(time, current, begin, begin + thalf)
+        delay[copy], transition[copy] = measure.edge(time, source, output, input_edge, output_edge, start,
+                                                     start + thalf, vdd, job.thresholds, f"{where}, input {input_edge}")
+        if job.currents:
+            current = engine.vector(f"v{segment.related_pin.lower()}_{copy}#branch", where)
+            charge[copy] = measure.charge(time, current, start, start + thalf)
     return delay, transition, charge
 
 
 def run_job(job):
-    """Every point and segment of one deck in this worker's ngspice; the circuit is freed whatever happens.
+    """Every point, segment and edge of one deck in this worker's ngspice; the circuit is freed whatever happens.
 
-    Each segment runs as a transient of its own from the operating point of its side state, so the inner
-    nodes of a stack start where a static input vector leaves them.
+    Each edge of each segment runs as a transient of its own from the operating point of the input vector before
+    it, so every inner node of a stack starts fully settled. A node left by the opposite edge can still be
+    charging through an off device, and then the edge runs faster than from rest (doc/design.rst).
     """
     engine = _ENGINE
     (engine.folder / f"{job.name}.sp").write_text(job.text)
     engine.load(job.text, _where(job))
     shape = (job.copies, len(job.segments), 2, len(job.points))
     delay, transition, charge = np.zeros(shape), np.zeros(shape), np.zeros(shape)
-    halves = np.zeros((len(job.segments), len(job.points)))
+    halves = np.zeros((len(job.segments), 2, len(job.points)))
     try:
         for point, (slew, load) in enumerate(job.points):
             rise = job.thresholds.ramp(slew, "rise")
             fall = job.thresholds.ramp(slew, "fall")
             for number, segment in enumerate(job.segments):
-                thalf = max(rise, fall) + job.settle[0] + job.settle[1] * load
-                for attempt in range(job.retries + 1):
-                    values = {"thalf": thalf, "rrise": rise, "rfall": fall, "cload": load, "tstart": job.lead}
-                    values |= deck.segment_parameters(segment)
-                    for name, value in values.items():
-                        engine.command(f"alterparam {name}={value:.9g}")
-                    engine.command("reset")
-                    for alter in job.alters:
-                        engine.command(alter)
-                    engine.run(f"tran {thalf / job.steps_per_half:.6g} {job.lead + 2 * thalf:.6g}",
-                               _where(job, point=point, segment=segment))
-                    try:
-                        found = _measure_segment(engine, job, point, number, thalf)
-                        break
-                    except measure.Unsettled:
-                        if attempt == job.retries:
-                            raise
-                        thalf *= 2
-                for array, values in zip((delay, transition, charge), found):
-                    array[:, number, :, point] = values
-                halves[number, point] = thalf
+                for edge in range(2):
+                    thalf = max(rise, fall) + job.settle[0] + job.settle[1] * load
+                    for attempt in range(job.retries + 1):
+                        values = {"thalf": thalf, "rrise": rise, "rfall": fall, "cload": load, "tstart": job.lead,
+                                  "falling": edge}
+                        values |= deck.segment_parameters(segment)
+                        for name, value in values.items():
+                            engine.command(f"alterparam {name}={value:.9g}")
+                        engine.command("reset")
+                        for alter in job.alters:
+                            engine.command(alter)
+                        engine.run(f"tran {thalf / job.steps_per_half:.6g} {job.lead + thalf:.6g}",
+                                   _where(job, point=point, segment=segment))
+                        try:
+                            found = _measure_edge(engine, job, point, number, edge, thalf)
+                            break
+                        except measure.Unsettled:
+                            if attempt == job.retries:
+                                raise
+                            thalf *= 2
+                    for array, values in zip((delay, transition, charge), found):
+                        array[:, number, edge, point] = values
+                    halves[number, edge, point] = thalf
     finally:
         engine.free()
     return {"delay": delay, "transition": transition, "charge": charge, "thalf": halves,

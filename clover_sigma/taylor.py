@@ -83,31 +83,6 @@ def combine(terms):
     return np.sqrt(np.sum(terms ** 2, axis=0))
 
 
-def assemble(result, header, segments, points, terms):
-    """Fill each arc's ocv_sigma tables on its whole grid from the side state written at each point.
-
-    terms holds delay and transition as [device, side state, edge, point], points the (s, F) of the last axis.
-    """
-    seconds, _ = nominal.units(header)
-    index_of = {point: number for number, point in enumerate(points)}
-    sigma = {name: combine(values) for name, values in terms.items()}
-    for arc in result.arcs:
-        arc.sigma_index_1, arc.sigma_index_2 = np.array(arc.index_1, float), np.array(arc.index_2, float)
-        for table_name, (output_edge, kind) in TABLES.items():
-            values = np.zeros((len(arc.index_1), len(arc.index_2)))
-            for row, slew in enumerate(arc.index_1):
-                for column, load in enumerate(arc.index_2):
-                    point = nominal.point_of(header, slew, load)
-                    if point not in index_of:
-                        raise CharacterisationError(f"{result.cell.name}: no sensitivity run at input transition "
-                                                    f"{slew:g}, load {load:g}")
-                    member = int(arc.side_states[table_name][row, column])
-                    edge = nominal.edge_of(segments[member], output_edge)
-                    values[row, column] = sigma[kind][member, edge, index_of[point]] / seconds
-            arc.sigma[table_name] = values
-    return result
-
-
 def terms_in_order(parts, groups_of_moves):
     """The terms of every device in netlist order, joined from the decks of each group."""
     joined = {name: np.concatenate([part[name] for part in parts], axis=0) for name in ("delay", "transition")}

@@ -4,7 +4,7 @@
 {% endfor -%}
 .option seed={{ seed }}{% if options %} {{ options }}{% endif %}
 .temp {{ temp }}
-.param vdd={{ vdd }} thalf={{ thalf }} rrise={{ rrise }} rfall={{ rfall }} tstart={{ tstart }} cload={{ cload }}
+.param vdd={{ vdd }} thalf={{ thalf }} rrise={{ rrise }} rfall={{ rfall }} tstart={{ tstart }} cload={{ cload }} falling=0
 .param{% for name, value in selectors.items() %} {{ name }}={{ value }}{% endfor %}
 
 * CELL

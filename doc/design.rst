@@ -10,21 +10,32 @@ locks for its life. A worker runs one deck at a time and is replaced after ``dec
 ``remcirc``. Decks save only the input and output nodes of each copy and, for the nominal deck, the input
 sources' currents.
 
-A deck holds one cell in one or more copies, each with its own input sources and load capacitor. Every side
-state of every timing group (a segment) runs as a transient of its own: ``alterparam`` sets the grid point (input
-ramp, load, ``thalf``) and the segment's input levels, ``reset`` applies them, and the transient starts from the
-operating point of that input vector. The related pin then rises and falls, and each edge is given ``thalf``:
-its ramp plus a settling time that grows with the load. Starting each segment from its operating point leaves
-the inner nodes of a stack where a static vector leaves them. When one long transient ran through every segment (run
-main-20261219), hd nand3_2 B to Y fell 4.1% faster than signoff's run at one grid point. After the change the
-worst arc error of any cell is 1.5% (run main-20261219-2249, reports/first-cells.md).
+A deck holds one cell in one or more copies, each with its own input sources and load capacitor. Every edge of
+every side state of every timing group (a segment) runs as a transient of its own: ``alterparam`` sets the grid
+point (input ramp, load, ``thalf``), the segment's input levels and the sense of the edge (``falling``), ``reset``
+applies them, and the transient starts from the operating point of the input vector before the edge. The related
+pin then makes one edge and is given ``thalf``: its ramp plus a settling time that grows with the load.
 
-The step limit is ``thalf / steps_per_half`` (500, a thousandth of the two edges' window) with
-``.option reltol=1e-4``, which holds delays within 0.2% of a 1/5000 reference (reports/benchmark.md). A point whose output has not reached its
-rail within 2% of the supply before the next edge runs again with twice the time, at most ``settle_retries``
-times. Any other failure raises an error that names the deck, cell, copy, arc and point, and every finished deck
-is cached under build/cache, keyed by its text, its points and the engine's own code, so nothing already
-computed is lost.
+Every table therefore holds edges from rest: each inner node of a stack starts where the static input vector
+leaves it. This is the slowest history that the cells carry, because an inner node that charges only through
+the subthreshold current of an off device reaches its highest level at rest. A node that an earlier edge left
+behind is still charging, so the edge after it runs faster. In hdll mux2_1 with A0 = 1 and A1 = 0, node
+smdna0 (between the A0 and sb NMOS of the pull-down of xb) sits at 1.37 V at rest and at 0.91 V 0.35 ns after a
+rising S, and the falling S edge that follows takes 197.2 ps from rest against 165.3 ps after that history, at
+0.0230506 ns and 0.0006861 pF. Before this change the falling edge ran 0.4 ns or more after the rising one in one
+transient, and run main-20261220-1650 wrote 179.6 ps there. tests/test_history.py holds the engine to a separate
+ngspice run from rest within 1%, and shows the node and the faster edge after the history.
+
+Starting each segment from its operating point also leaves the inner nodes where a static vector leaves them.
+When one long transient ran through every segment (run main-20261219), hd nand3_2 B to Y fell 4.1% faster than
+signoff's run at one grid point.
+
+The step limit is ``thalf / steps_per_half`` (500) with ``.option reltol=1e-4``, which holds delays within 0.2%
+of a 1/5000 reference (reports/benchmark.md). A point whose output has not reached its rail within 2% of the
+supply at the start of its edge or at its end runs again with twice the time, at most ``settle_retries`` times.
+Any other failure raises an error that names the deck, cell, copy, arc and point, and every finished deck is
+cached under build/cache, keyed by its text, its points and the engine's own code, so nothing already computed
+is lost.
 
 The models are the kit's section, inlined as its ``.param`` and ``.include`` lines, with
 continuous/models_fet.spice replaced by a run-time copy under build/models that keeps only the size bins the
@@ -51,17 +62,49 @@ are that side state's.
 
 The new points of a round are split into decks of ``nominal_points_per_deck`` points (64), so that a large round
 spreads over the workers. Each point runs from its own ``reset``, so the split does not change a measured value.
-Before the split, a round ran as one deck on one worker: hd mux2_1 grew to 27 x 17 points, and its third round (974
-points of six side states) had run for over 2 h in run main-20261220-1346 when it was stopped. A built cell whose
-run has not finished waits in ``[built.waiting]`` of config/project.toml and stands in signoff/pending by name. hd
-mux2_1 waits there: with the split, its third round ran in 204 s on 8 workers (16 decks, run main-20261220-1911),
-but its sensitivity decks, 29 chunks of 25 copies, took about 20 min each with ten runs sharing the 8 cores, and
-that run had not finished when this landed.
+
+The sigma tables carry their own index: the kit's grid of the cell, plus the midpoints that sigma refinement
+adds. Nominal refinement follows the curvature of the delay, and sigma curves elsewhere. In hdll clkinv_4 the
+fall_transition sigma ran from 0.38 to 2.72 ps across one grid cell, and its bilinear value came out 18% high at
+the mid-table point in run midtable-main-20261220-1650. A separate index also keeps the route off the extra
+points of the nominal grid, which reached 27 x 17 for hd mux2_1.
+
+- Round 0 runs the sensitivity route on every point of the kit's grid and on every midpoint of it (the middle of
+  each edge and the centre of each grid cell).
+- Each midpoint is compared with the bilinear interpolation of each sigma table. Where one misses by more than
+  5% of the interpolated entry or 0.2 ps (``[sigma]`` in config/project.toml), that midpoint is added to its axis,
+  to both axes for a centre.
+- Each later round runs the route at the midpoints of the new grid cells that lie inside a grid cell which held
+  a miss. A grid cell whose midpoints all passed is not looked into again once a new index line splits it.
+- After ``refine_rounds`` rounds (one), every known midpoint of the final grid is judged once more. A midpoint
+  still past the gates' bound (15% of the entry or 1 ps) is a miss. It stands in signoff/pending as
+  ``clover-sigma:sigma-refinement:CELL/ARC/TABLE`` with its measured error, and the writer leaves out that arc's
+  sigma. ``make lib`` fails on such a miss that no row lists, and on a row that misses nowhere. Smaller leftovers
+  are printed and written to liberty/tt_025C_1v80/refinement/leftovers.csv.
+
+The bound sits at a third of the gates' 15%, so that a refined table passes them with room for the 2.2%
+sampling error of a 1000-sample reference. Its 0.2 ps floor is a fifth of the gates' 1 ps floor. The mid-table
+gate has no floor, so an entry under 1.33 ps can be refined only to the floor and still miss it. Below about
+0.3 ps the route's transition sigma also moves by tenths of a ps from one point to the next (hd clkinv_4 reads
+0.016 ps at 0.038 ns and 0.0017 pF, between neighbours of 0.2 to 0.3 ps), and a lower floor would chase that.
+The floor and the single round were chosen for cost, on the round-0 figures of hd clkinv_4 in run smoke-clkinv.
+There, 105 of the 480 midpoint figures were past 5% or 0.02 ps, and round 1 would have run 350 more points. At
+0.2 ps, round 1 runs 176 points, about as many as round 0 (169), because the route costs 2 n + 1 copies a point
+for n devices.
+
+At a point of the sigma index that is also on the nominal index, each sigma table takes the side state whose
+delay is written there. Elsewhere it takes the side state whose nominal copy in the route's deck is slowest.
+
+Each timing group's sigma tables carry the sigma index in their own ``index_1`` and ``index_2``, on templates
+``lvf_sigma_NxM`` of their own size. tests/test_pocv.py writes clkinv_4 with a sigma index that differs from the
+delay index in both axes, requires OpenSTA to read it with no warning, and requires the POCV arrival at quantile 1
+less that at quantile 0 to equal our bilinear lookup of the sigma table on its own index, off both grids and in
+the last interval of the sigma index.
 
 Sigma routes
 ------------
 
-The written ``ocv_sigma`` tables come from the sensitivity route, on the same index as the nominal tables. Each
+The written ``ocv_sigma`` tables come from the sensitivity route, on the sigma index described above. Each
 device of the cell is moved by +sigma and -sigma of its own law with an ``alter`` of its delvto, put on top of its
 nominal delvto, which is read from a deck of the ``tt`` section before the moves are written. A deck holds the
 cell in 2 n + 1 copies for n devices: copy 0 is nominal, and copies 2 i + 1 and 2 i + 2 carry device i up and
@@ -69,7 +112,7 @@ down. ``reset`` undoes ``alter``, so the moves are given again after every ``res
 pass 500 FET instances is split over several decks, and the grid points of a deck over chunks of
 ``sensitivity_points_per_deck``, so that one cell spreads over the workers. A device's term is half the
 difference of its two copies, and sigma is the root of the sum of the squared terms, since the covariance term is
-zero. Each table takes the side state whose delay is written at that point. The terms are kept under
+zero. The terms are kept under
 build/results/sensitivity by cell, with their points and devices.
 
 Monte Carlo runs beside it as a cross-check, on the ``tt_mm`` section with the seed set in the deck, so that every
@@ -94,12 +137,12 @@ where fall and rise sigma differ by two times and one where two or more devices 
 variance, so that a swapped rise and fall and a linear sum fail on a value. The two off-grid points of each cell
 are gated on their 1000 samples by the off-grid check below, not again here.
 
-The sensitivity route on every grid point of every cell costs hours of CPU, which CI on 2 cores cannot carry.
-``make lib`` runs it on the whole grid. CI rebuilds a sample (``[ci] cells``, clkinv_4 and nand3_2 of each
+The sensitivity route on the sigma index of every cell costs hours of CPU, which CI on 2 cores cannot carry.
+``make lib`` runs it with its refinement. CI rebuilds a sample (``[ci] cells``, clkinv_4 and nand3_2 of each
 library). For the sample it runs the route on the 3 x 3 subgrid, requires every committed entry there within a
-relative 1e-6, and then writes the committed tables into its own library, so that its library equals the
-release. The validation gate in CI recomputes the route at its own grid points, so a change to the route fails
-there too.
+relative 1e-6, and then writes the committed tables, on their own index, into its own library, so that its
+library equals the release. The validation gate in CI recomputes the route at its own grid points, so a change
+to the route fails there too.
 
 The other built cells are taken whole from the committed unfiltered library: nominal tables, sigma tables and pin
 capacitance, written again unchanged. For each of them CI computes the route again at one interior grid point,
@@ -147,14 +190,12 @@ on the pair data at every size.
 Off-grid sigma check
 --------------------
 
-Sigma curves across the table more than the nominal delay does. A 3 x 3 index that spans 0.01 to 1.5 ns and up
-to 0.78 pF could not follow it everywhere, and the tables now carry every point of the nominal grid. We run Monte
-Carlo with the engine at fixed points off the grid of clkinv_4 and nand3_2 (``[offgrid] cells``) and compare the
-result with the bilinear interpolation of the written table, as OpenSTA reads it. The points are in
-config/project.toml under ``[offgrid]``. Each cell has one point inside the first interval and one inside the last
-interval of both axes of the 3 x 3 subgrid, and tests/test_budget.py holds that. The same check of a21oi_1, mux2_1
-and xor2_1 would cost 60,000 copy-transients, about 5 CPU-h, and is not run yet (clover-sigma:offgrid-new-cells).
-Those cells are judged by the validation gate and the mid-table gate.
+Sigma curves across the table more than the nominal delay does. We run Monte Carlo with the engine at fixed
+points off the grid of every built cell and compare the result with the bilinear interpolation of the written
+table, as OpenSTA reads it. The points are in config/project.toml under ``[offgrid]``. Each cell has one point
+inside the first interval and one inside the last interval of both axes of the kit's grid (0.016 ns and 1.0 ns,
+with loads in the middle of the first and last load interval), and tests/test_budget.py holds that. Sigma
+refinement can add an index point beside them, never on them.
 
 - 1000 samples a point, with the check's own seed (``seeds.offgrid``), so the reference sigma carries a sampling
   error of about 2.2%.
@@ -164,14 +205,13 @@ Those cells are judged by the validation gate and the mid-table gate.
 
 ``make lib`` runs every sample against the unfiltered libraries that it has just built, and writes the reference
 sigma of every point to liberty/tt_025C_1v80/offgrid/figures.csv, with the samples of the first deck of each cell
-in reruns.csv. That run (offgrid-main-20261220-0430) took 648 s on 8 workers, about 86 CPU-min, because each
-1000-sample point costs about 0.3 CPU-s a copy-transient, nearly all of it in the BSIM4 model evaluation. On CI's
-2 cores that is about 43 minutes, which with the rest of CI passes the 60-minute limit. CI therefore follows the
-pattern of the ring gates. It reruns the first deck of each cell of the CI sample (692 copy-transients), requires
-every committed sample of that deck again within a relative 1e-6, and then judges the committed figures against
-the committed unfiltered libraries under the same bound and the same pending list. A change to the netlists, the
-models, the seeds or the deck writer therefore fails CI until ``make lib`` is run again, and a stale or edited
-table fails the gate.
+of the CI sample in reruns.csv. The 76,000 copy-transients of every built cell cost about 0.3 CPU-s each, nearly
+all of it in the BSIM4 model evaluation, so CI on 2 cores cannot carry them. CI therefore follows the pattern of
+the ring gates. It reruns the first deck of each cell of the CI sample (692 copy-transients), requires every
+committed sample of that deck again within a relative 1e-6, and then judges the committed figures of every built
+cell against the committed unfiltered libraries under the same bound and the same pending list. A change to the
+netlists, the models, the seeds or the deck writer therefore fails CI until ``make lib`` is run again, and a stale
+or edited table fails the gate.
 
 The tables that CI writes are the committed ones, held at the 3 x 3 subgrid to the sensitivity route, so the
 committed figures are judged against what CI would release.
@@ -221,10 +261,36 @@ xor2_1 and mux2_1 have, add it (``A-X[positive_unate]``). The writer reads the c
 on one edge only would give zero sigma on the other edge in a POCV run. The arc keeps its nominal tables. A row
 naming an arc that the cell lacks, or a cell that no library of the release has, stops the build.
 
-Each run writes two copies of each library. build/lib/CORNER holds the release, with the listed arcs' sigma left
-out. build/lib/CORNER/unfiltered holds every table as built, marked as not for release on its first line, and is
-what the off-grid check judges. ``make lib`` commits both under liberty/, and a unit test holds that the
-released copy equals the unfiltered one except for exactly the listed arcs' sigma groups.
+Each run writes two copies of each library. ``lib`` writes build/lib/CORNER/unfiltered, every table as built,
+marked as not for release on its first line. That copy is what the gates judge. Once they have run, ``release``
+writes build/lib/CORNER, the copy that signoff judges and that ships, from the unfiltered one. ``make lib``
+commits both under liberty/, and a unit test holds that the released copy equals the unfiltered one except for
+exactly the listed arcs' sigma groups.
+
+Coverage
+--------
+
+A gate can only keep a bad table out of the release if it has judged that table. config/project.toml names, in
+``[coverage]``, the cells and sigma tables that each gate covers: the off-grid check and the mid-table gate cover
+every built cell, and the validation gate the cells of its point list. The first line of each written library
+names the run whose sensitivity route made its sigma tables. A library that CI writes takes its sigma tables from
+the committed one and names that run. Each gate's figures name the run of the tables that they judged, in the
+first line of the committed figures.csv (off-grid, mid-table) or in build/results/validation-STAGE.json.
+
+``release`` leaves out a covered cell whose gate wrote no figure of one of its arcs and tables, or whose figures
+judged the tables of another run, and prints its name with the reason. The cell is then missing from the
+written library, so signoff's liberty check fails until the gate runs on the cell's present tables. A cell that
+has not been judged is never written, and stale figures cannot pass for fresh ones.
+
+signoff's own rebuilt check compares the committed release with the one that the run has just built (``[[rebuilt]]``
+in both signoff configurations), so a stale committed table fails there. Our own comparison of the committed sigma
+tables with the sensitivity route stays, because signoff does not simulate sigma.
+
+The list itself is checked when ``make check`` prints it. ``python3 -m clover_sigma pending`` fails on a row that
+waives a built gate (held-out, validation, off-grid, mid-table, spot check, sigma refinement): a row of our own
+whose check is such a gate and that is not a miss row ``CELL/ARC/TABLE`` with its measured error. A row of a part
+not built yet stays allowed. It also fails on a test marked as an expected failure that no row
+``clover-sigma:expected-failure:FILE::TEST`` names, and on such a row that names no mark.
 
 Rules for parts not built yet
 -----------------------------

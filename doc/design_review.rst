@@ -19,7 +19,7 @@ of the revised pair measurement.
      - The sensitivity route on all 12 cells does not fit CI's 60 minutes on 2 cores.
      - high
      - CI rebuilds a named sample (clkinv_4 and nand3_2 of each library). Stage counts are held in config/budget.toml.
-     - tests/test_budget.py computes the counts of the built stages from config and the kit headers. CPU time per stage is in reports/benchmark.md. Taking other cells from the committed library is not built yet (clover-sigma:ci-committed-cells).
+     - tests/test_budget.py computes the counts of the built stages from config and the kit headers. CPU time per stage is in reports/benchmark.md. The cells outside the sample are taken from the committed library and held at one grid point (row 13).
    * - 2
      - Validation at three points of every table fails an exact library by chance, and fixed seeds make the miss permanent.
      - high
@@ -127,7 +127,30 @@ Review of the revised pair measurement
      - An ``alter`` of delvto to the bare move shifts pfet_01v8_hvt at 1.0/0.15 by its nominal -14 mV as well.
      - medium
      - The move is added to the instance's own nominal delvto (``pelgrom.delvto_alter``).
-     - tests/test_readout.py reads the nominal delvto of every cell size, holds pfet_01v8_hvt at 1.0/0.15 to -14 mV, and moves from it. That the sensitivity route's nominal copy equals the nominal deck waits for that route (clover-sigma:sensitivity-route).
+     - tests/test_readout.py reads the nominal delvto of every cell size, holds pfet_01v8_hvt at 1.0/0.15 to -14 mV, and moves from it. tests/test_sensitivity_route.py holds the route's nominal copy to the nominal deck within 0.1%, and each device's up and down copies to straddle it, which an alter to the bare move would not.
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 28 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - V1
+     - Nothing said which cells a check covers nor which tables its figures judged, so a check that had not run could keep a cell out for good, or stale figures could pass.
+     - high
+     - ``[coverage]`` in config/project.toml names each gate's cells and tables, every gate's figures name the run of the tables that they judged, and ``release`` leaves out a covered cell without matching figures and names it. ``pending`` fails on a row that waives a built gate.
+     - tests/test_release.py: a covered cell without figures, and one whose figures judged another run's tables, are left out of the written library and named, and a cell with matching figures is written. tests/test_pending_rules.py: a waiver row of a built gate fails, a miss row with its measured error passes, a row of a part not built yet passes.
+   * - V4
+     - Sigma refinement stops after a fixed number of rounds, and nothing judges sigma between grid points afterwards.
+     - medium
+     - After the last round every known midpoint is judged again, and one still past the gates' 15% of the entry or 1 ps is a miss of its own, listed in signoff/pending with its measured error (``clover-sigma:sigma-refinement``), its arc's sigma left out. ``make lib`` fails on such a miss that no row lists.
+     - tests/test_sigma_refine.py: a table that is bilinear but in one grid cell gets exactly that cell's midpoints, an entry just past the bound adds a point and one just inside adds none, and a table that still misses after the last round is listed by the gate, not written silently.
 
 Case 12 in one short run
 ------------------------

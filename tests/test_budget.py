@@ -60,14 +60,13 @@ def test_test_points_lie_between_the_grid():
     assert (0.5, 0.0, 1.5, 10.0) in points and (1.5, 0.5, 3.0, 15.0) in points
 
 
-def test_offgrid_points_lie_inside_the_first_and_the_last_sigma_interval(root):
+def test_offgrid_points_lie_inside_the_first_and_the_last_kit_interval(root):
     config = cli.load_config()
-    subgrid = [position - 1 for position in config["sigma"]["subgrid"]]
     for library in config["library"]:
-        names = [cli.full_name(library, cell) for cell in config["offgrid"]["cells"]]
+        names = [cli.full_name(library, cell) for cell in cli.built_cells(config, library)]
         read = header.read_header(kit.shipped_liberty(library, "tt_025C_1v80"), names)
         for name in names:
-            slews, loads = (axis[subgrid] for axis in nominal.axes(read.cells[name], read))
+            slews, loads = nominal.axes(read.cells[name], read)
             points = config["offgrid"]["points"][library][name.split("__", 1)[1]]
             assert any(slews[0] < slew < slews[1] and loads[0] < load < loads[1] for slew, load in points), name
             assert any(slews[-2] < slew < slews[-1] and loads[-2] < load < loads[-1] for slew, load in points), name

@@ -43,3 +43,44 @@ def test_axes_are_not_swapped():
 def test_garbled_table_fails(index, values):
     with pytest.raises(CharacterisationError, match="cell_rise"):
         bilinear(index, LOADS, values, 0.2, 0.005, "cell_rise")
+
+
+# SIGMA ON ITS OWN INDEX
+SIGMA_SLEWS = np.array([0.01, 0.05, 0.3, 1.0])
+SIGMA_LOADS = np.array([0.002, 0.02, 0.05])
+SIGMA = np.array([[0.2, 0.5, 1.1], [0.3, 0.8, 1.6], [0.6, 1.3, 2.9], [1.4, 2.7, 5.0]])
+
+
+def test_sigma_table_is_off_any_plane():
+    cells = SIGMA[1:, 1:] - SIGMA[1:, :-1] - SIGMA[:-1, 1:] + SIGMA[:-1, :-1]
+    assert np.all(cells != 0)
+    assert len(set(SIGMA.ravel())) == SIGMA.size
+
+
+def test_sigma_off_the_grid_on_its_own_index():
+    # 0.2 is 0.6 of the way from 0.05 to 0.3, 0.008 a third of the way from 0.002 to 0.02
+    u, v = 0.6, 1 / 3
+    hand = (1 - u) * (1 - v) * 0.3 + u * (1 - v) * 0.6 + (1 - u) * v * 0.8 + u * v * 1.3
+    assert hand == pytest.approx(103 / 150)
+    assert bilinear(SIGMA_SLEWS, SIGMA_LOADS, SIGMA, 0.2, 0.008) == pytest.approx(hand)
+
+    # the delay index puts 0.2 a quarter of the way from 0.1 to 0.5, 0.008 seven ninths from 0.001 to 0.01
+    u, v = 0.25, 7 / 9
+    other = (1 - u) * (1 - v) * 0.3 + u * (1 - v) * 0.6 + (1 - u) * v * 0.8 + u * v * 1.3
+    assert other == pytest.approx(289 / 360)
+    assert bilinear(SLEWS, LOADS, SIGMA, 0.2, 0.008) == pytest.approx(other)
+    assert abs(other - hand) > 0.1
+
+
+def test_sigma_in_the_last_interval_of_its_own_index():
+    # 0.825 is three quarters of the way from 0.3 to 1.0, 0.044 four fifths from 0.02 to 0.05
+    u, v = 0.75, 0.8
+    hand = (1 - u) * (1 - v) * 1.3 + u * (1 - v) * 2.7 + (1 - u) * v * 2.9 + u * v * 5.0
+    assert hand == pytest.approx(4.05)
+    assert bilinear(SIGMA_SLEWS, SIGMA_LOADS, SIGMA, 0.825, 0.044) == pytest.approx(hand)
+
+    # on the delay index the same point sits 0.325 from 0.5 to 1.5 and 17/45 from 0.01 to 0.1
+    u, v = 0.325, 17 / 45
+    other = (1 - u) * (1 - v) * 1.3 + u * (1 - v) * 2.7 + (1 - u) * v * 2.9 + u * v * 5.0
+    assert bilinear(SLEWS, LOADS, SIGMA, 0.825, 0.044) == pytest.approx(other)
+    assert abs(other - hand) > 1.0

@@ -3,7 +3,8 @@ import dataclasses
 import numpy as np
 import pytest
 
-from clover_sigma import arcs, kit, nominal, taylor
+from clover_sigma import arcs, kit, nominal, pending, refine, taylor
+from clover_sigma.characterise import assemble_sigma, route_entries
 from clover_sigma.errors import InputError
 from clover_sigma.header import read_header, read_tables
 from clover_sigma.liberty import write_library
@@ -228,8 +229,17 @@ def test_written_tables_follow_the_slower_state(tmp_path, swapped):
     measured = {point: (delay[:, :, number], transition[:, :, number], charge[:, :, number])
                 for number, point in enumerate(points)}
     result = nominal.tables(cell, header, segments, SLEWS, LOADS, measured)
-    taylor.assemble(result, header, segments, points, terms)
     assert [arc.members for arc in result.arcs] == [[0], [1], B1_MEMBERS]
+
+    # sigma on the kit's grid alone, which is also the nominal index
+    plan = {"header": header, "result": result, "segments": segments,
+            "slews": np.array(SLEWS), "loads": np.array(LOADS)}
+    keys = [(label, table) for label in pending.result_labels(result) for table in taylor.TABLES]
+    grid = refine.SigmaGrid(SLEWS, LOADS, keys, 0, 5.0, 0.02, NS, cell.name)
+    wanted = [(slew, load) for slew in SLEWS for load in LOADS]
+    sigma_found = {name: taylor.combine(values) for name, values in terms.items()}
+    grid.add(route_entries(plan, wanted, sigma_found, delay))
+    assemble_sigma(result, grid)
 
     # every entry of every table differs, so a value names the state it came from
     sigma = {name: np.sqrt(np.sum(values ** 2, axis=0)) for name, values in terms.items()}

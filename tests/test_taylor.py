@@ -3,10 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from clover_sigma import arcs, measure, nominal, pending, taylor
-from clover_sigma.cli import spot_check
+from clover_sigma import arcs, measure, nominal, pending, refine, taylor
+from clover_sigma.characterise import assemble_sigma, route_entries, spot_check
 from clover_sigma.errors import CharacterisationError, InputError
-from clover_sigma.model import ArcResult, CellResult
 from clover_sigma.pelgrom import Law, Size
 from conftest import made_cell, made_header
 
@@ -25,25 +24,69 @@ X2 n0 B Y VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
 LAWS = {"nfet_01v8": Law("nfet_01v8", 0.005, length=0.02), "pfet_01v8_hvt": Law("pfet_01v8_hvt", 0.006)}
 DELVTO = {NFET: 0.003, HVT: -0.014}
 
-# sigma of [side state, edge, point] in seconds, the larger state changing from point to point
+# sigma of [side state, edge, point] in seconds, the larger state of each arc changing from point to point
 DELAY_SIGMA = np.array([[[12, 31, 17, 44], [25, 9, 38, 15]],
-                        [[20, 14, 41, 11], [8, 36, 19, 27]]]) * 1e-12
+                        [[20, 14, 41, 11], [8, 36, 19, 27]],
+                        [[33, 16, 23, 52], [47, 28, 13, 35]],
+                        [[39, 21, 29, 18], [26, 43, 34, 22]]]) * 1e-12
 TRANSITION_SIGMA = np.array([[[5, 22, 13, 30], [18, 7, 26, 10]],
-                             [[16, 11, 29, 6], [4, 24, 14, 21]]]) * 1e-12
+                             [[16, 11, 29, 6], [4, 24, 14, 21]],
+                             [[9, 27, 12, 33], [23, 3, 31, 17]],
+                             [[28, 8, 20, 15], [2, 19, 35, 25]]]) * 1e-12
+
+# side state within each arc, both orders of state 0 and 1 along each axis
+SIDE_STATES = {"cell_rise": [[0, 1], [1, 0]], "cell_fall": [[1, 0], [0, 1]],
+               "rise_transition": [[0, 1], [1, 0]], "fall_transition": [[1, 0], [0, 1]]}
+
+# In xor2 the side state 0 of either arc gives the output rise on its pin rising (edge 0), state 1 on its pin
+# falling (edge 1). Arc A holds side states 0 and 1, arc B 2 and 3.
+EDGES = {"rise": {0: 0, 1: 1}, "fall": {0: 1, 1: 0}}
+GRID = [(slew, load) for slew in SLEWS for load in LOADS]
+TABLE_SIGMA = (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
+               ("rise_transition", "transition", "rise"), ("fall_transition", "transition", "fall"))
 
 
 def made_moves(count):
     return [taylor.Move(f"X{number}", NFET, 0.01, 0.0) for number in range(count)]
 
 
-def xor_result(side_states):
-    """The non-unate xor2 arc from A: state B=0 gives the output rise on A rising, B=1 the fall."""
-    cell = made_cell("nokit__xor2_1", ["A", "B"], "(A&!B) | (!A&B)", [("A", "non_unate", "")], SLEWS, LOADS)
-    group = cell.pin("Y").timing[0]
-    arc = ArcResult("Y", group, np.array(SLEWS), np.array(LOADS),
-                    tables={name: np.ones((2, 2)) for name in side_states},
-                    side_states={name: np.array(states) for name, states in side_states.items()}, members=[0, 1])
-    return CellResult(cell, arcs=[arc]), arcs.segments(cell)
+def written_state(table, number):
+    return SIDE_STATES[table][number // len(LOADS)][number % len(LOADS)]
+
+
+def copy_zero_delays(slower, count):
+    """Delays [side state, edge, point] in which slower(arc, output edge, point) names the slower state of each
+    arc. The rise and fall margins differ, so that a comparison across edges would pick another state."""
+    delay = 100e-12 + 1e-12 * np.arange(8.0).reshape(4, 2, 1) * np.ones(count)
+    for number in range(count):
+        for arc_number in (0, 1):
+            for output_edge, margin in (("rise", 20e-12), ("fall", 45e-12)):
+                state = slower(arc_number, output_edge, number)
+                delay[2 * arc_number + state, EDGES[output_edge][state], number] += margin
+    return delay
+
+
+def xor_result(header):
+    """The non-unate xor2 arcs from A and B on SLEWS x LOADS, the nominal delays set so that SIDE_STATES names the
+    slower state of each."""
+    cell = made_cell("nokit__xor2_1", ["A", "B"], "(A&!B) | (!A&B)", [("A", "non_unate", ""), ("B", "non_unate", "")],
+                     SLEWS, LOADS)
+    segments = arcs.segments(cell)
+    delay = copy_zero_delays(lambda _, output_edge, number: written_state(f"cell_{output_edge}", number), len(GRID))
+    measured = {nominal.point_of(header, slew, load): (delay[..., number], 0.8 * delay[..., number],
+                                                      np.full((4, 2), 3e-15))
+                for number, (slew, load) in enumerate(GRID)}
+    result = nominal.tables(cell, header, segments, SLEWS, LOADS, measured)
+    assert [arc.members for arc in result.arcs] == [[0, 1], [2, 3]]
+    for arc_number, arc in enumerate(result.arcs):
+        for table, states in SIDE_STATES.items():
+            np.testing.assert_array_equal(arc.side_states[table], 2 * arc_number + np.array(states))
+    return result, segments
+
+
+def opposite_delays():
+    """Copy-0 delays on GRID in which the state that the tables did not take is the slower."""
+    return copy_zero_delays(lambda _, output_edge, number: 1 - written_state(f"cell_{output_edge}", number), len(GRID))
 
 
 def two_device_terms():
@@ -52,9 +95,25 @@ def two_device_terms():
             "transition": np.stack([0.6 * TRANSITION_SIGMA, -0.8 * TRANSITION_SIGMA])}
 
 
-# both orders of state 0 and 1 along each axis
-SIDE_STATES = {"cell_rise": [[0, 1], [1, 0]], "cell_fall": [[1, 0], [0, 1]],
-               "rise_transition": [[0, 1], [1, 0]], "fall_transition": [[1, 0], [0, 1]]}
+def grid_sigma():
+    return {name: taylor.combine(values) for name, values in two_device_terms().items()}
+
+
+def sigma_grid(header, result):
+    seconds, _ = nominal.units(header)
+    keys = [(label, table) for label in pending.result_labels(result) for table in taylor.TABLES]
+    return refine.SigmaGrid(SLEWS, LOADS, keys, 0, 5.0, 0.02, seconds, result.cell.name)
+
+
+def routed(header, result, segments, wanted, sigma, nominal_delay):
+    """The route's entries at the wanted points, the result's sigma tables assembled from them."""
+    plan = {"header": header, "result": result, "segments": segments,
+            "slews": np.array(SLEWS), "loads": np.array(LOADS)}
+    entries = route_entries(plan, wanted, sigma, nominal_delay)
+    grid = sigma_grid(header, result)
+    grid.add(entries)
+    assemble_sigma(result, grid)
+    return entries
 
 
 # SUM OF TERMS
@@ -190,49 +249,123 @@ def test_groups_reject_a_cell_too_large_for_one_move():
         taylor.groups(made_moves(12), 35)
 
 
-# ASSEMBLY
-def test_assemble_writes_the_sigma_of_the_named_side_state():
+# ROUTE ON THE SIGMA INDEX
+def test_route_takes_the_side_state_written_at_each_index_point():
     header = made_header()
-    result, segments = xor_result(SIDE_STATES)
-    points = [nominal.point_of(header, slew, load) for slew in SLEWS for load in LOADS]
-    taylor.assemble(result, header, segments, points, two_device_terms())
-    arc = result.arcs[0]
+    result, segments = xor_result(header)
 
-    # state 0 rises on A rising (edge 0), state 1 rises on A falling (edge 1)
-    edges = {"rise": {0: 0, 1: 1}, "fall": {0: 1, 1: 0}}
-    for table, sigma, output_edge in (("cell_rise", DELAY_SIGMA, "rise"), ("cell_fall", DELAY_SIGMA, "fall"),
-                                      ("rise_transition", TRANSITION_SIGMA, "rise"),
-                                      ("fall_transition", TRANSITION_SIGMA, "fall")):
-        expected = np.zeros((2, 2))
-        for row in range(2):
-            for column in range(2):
-                state = SIDE_STATES[table][row][column]
-                expected[row, column] = sigma[state, edges[output_edge][state], 2 * row + column] / 1e-9
-        np.testing.assert_allclose(arc.sigma[table], expected, rtol=1e-9)
+    # copy 0 of the sensitivity decks names the other state as slower, which the index points must not follow
+    entries = routed(header, result, segments, GRID, grid_sigma(), opposite_delays())
+    sigma = {"delay": DELAY_SIGMA, "transition": TRANSITION_SIGMA}
+    labels = pending.result_labels(result)
+    assert len(labels) == 2
+    for arc_number, (arc, label) in enumerate(zip(result.arcs, labels)):
+        for table, kind, output_edge in TABLE_SIGMA:
+            expected = np.zeros((2, 2))
+            for number, (row, column) in enumerate(np.ndindex(2, 2)):
+                state = written_state(table, number)
+                expected[row, column] = sigma[kind][2 * arc_number + state, EDGES[output_edge][state], number] / 1e-9
+                assert entries[GRID[number]][(label, table)] == pytest.approx(expected[row, column], rel=1e-9)
+            np.testing.assert_allclose(arc.sigma[table], expected, rtol=1e-9, err_msg=f"{label} {table}")
+        np.testing.assert_array_equal(arc.sigma_index_1, SLEWS)
+        np.testing.assert_array_equal(arc.sigma_index_2, LOADS)
 
     # the named state is written whether it is the larger (36 ps over 31 ps) or the smaller (20 ps under 25 ps)
-    assert arc.sigma["cell_rise"][0, 1] == pytest.approx(0.036, rel=1e-9)
-    assert arc.sigma["cell_fall"][0, 0] == pytest.approx(0.020, rel=1e-9)
-    np.testing.assert_array_equal(arc.sigma_index_1, SLEWS)
-    np.testing.assert_array_equal(arc.sigma_index_2, LOADS)
+    assert result.arcs[0].sigma["cell_rise"][0, 1] == pytest.approx(0.036, rel=1e-9)
+    assert result.arcs[0].sigma["cell_fall"][0, 0] == pytest.approx(0.020, rel=1e-9)
 
 
-def test_assemble_reads_the_library_time_unit():
+def test_route_reads_the_library_time_unit():
     header = made_header()
     header.time_unit = "1ps"
-    result, segments = xor_result(SIDE_STATES)
-    points = [nominal.point_of(header, slew, load) for slew in SLEWS for load in LOADS]
-    taylor.assemble(result, header, segments, points, two_device_terms())
+    result, segments = xor_result(header)
+    routed(header, result, segments, GRID, grid_sigma(), opposite_delays())
     assert result.arcs[0].sigma["cell_rise"][0, 1] == pytest.approx(36.0, rel=1e-9)
 
 
-def test_assemble_rejects_a_point_without_a_sensitivity_run():
+@pytest.mark.parametrize("first", [0, 1])
+def test_route_off_the_index_takes_the_slowest_copy_zero(first):
     header = made_header()
-    result, segments = xor_result(SIDE_STATES)
-    points = [nominal.point_of(header, slew, load) for slew in SLEWS for load in LOADS]
-    terms = {name: values[..., :3] for name, values in two_device_terms().items()}
-    with pytest.raises(CharacterisationError, match="no sensitivity run at input transition 0.1, load 0.01"):
-        taylor.assemble(result, header, segments, points[:3], terms)
+    result, segments = xor_result(header)
+    wanted = sigma_grid(header, result).wanted()
+    count = len(GRID)
+    assert wanted[:count] == GRID and len(wanted) == count + 5
+    assert any(slew in SLEWS for slew, _ in wanted[count:]) and any(load in LOADS for _, load in wanted[count:])
+
+    # Off the index one state of each arc is slower on the rise and the other on the fall, in the opposite
+    # order for arc B. On the index copy 0 names the state that the tables did not take.
+    def slower(arc_number, output_edge, number):
+        if number < count:
+            return 1 - written_state(f"cell_{output_edge}", number)
+        return (first + arc_number + (output_edge == "fall")) % 2
+
+    delay = copy_zero_delays(slower, len(wanted))
+
+    # the slower state has the smaller sigma at alternate midpoints, so that a pick by sigma would show
+    sigma = {name: np.zeros((4, 2, len(wanted))) for name in ("delay", "transition")}
+    sigma["delay"][..., :count], sigma["transition"][..., :count] = DELAY_SIGMA, TRANSITION_SIGMA
+    for number in range(count, len(wanted)):
+        for arc_number in (0, 1):
+            for output_edge in ("rise", "fall"):
+                state = slower(arc_number, output_edge, number)
+                for kind, (small, large) in (("delay", (10e-12, 40e-12)), ("transition", (6e-12, 25e-12))):
+                    chosen, other = (small, large) if number % 2 else (large, small)
+                    shift = (number + 7 * arc_number) * 1e-13
+                    sigma[kind][2 * arc_number + state, EDGES[output_edge][state], number] = chosen + shift
+                    sigma[kind][2 * arc_number + 1 - state, EDGES[output_edge][1 - state], number] = other + shift
+
+    entries = routed(header, result, segments, wanted, sigma, delay)
+    for arc_number, label in enumerate(pending.result_labels(result)):
+        for table, kind, output_edge in TABLE_SIGMA:
+            for number, point in enumerate(wanted):
+                if number < count:
+                    state = written_state(table, number)
+                else:
+                    state = slower(arc_number, output_edge, number)
+                expected = sigma[kind][2 * arc_number + state, EDGES[output_edge][state], number] / 1e-9
+                where = f"{label} {table} at {point}"
+                assert entries[point][(label, table)] == pytest.approx(expected, rel=1e-12), where
+
+    # the tables hold the index points alone
+    assert result.arcs[0].sigma["cell_rise"].shape == (2, 2)
+    assert result.arcs[0].sigma["cell_rise"][0, 1] == pytest.approx(0.036, rel=1e-9)
+
+
+def test_assembly_rejects_a_point_the_route_did_not_give():
+    header = made_header()
+    result, segments = xor_result(header)
+    sigma = {name: values[..., :3] for name, values in grid_sigma().items()}
+    with pytest.raises(CharacterisationError, match="no sigma at input transition 0.1, load 0.01"):
+        routed(header, result, segments, GRID[:3], sigma, opposite_delays()[..., :3])
+
+
+@pytest.mark.parametrize("kind, number", [("delay", 0), ("transition", 3)])
+def test_route_rejects_a_sigma_that_is_not_finite(kind, number):
+    header = made_header()
+    result, segments = xor_result(header)
+    sigma = grid_sigma()
+    sigma[kind][:, :, number] = np.nan
+    with pytest.raises(CharacterisationError, match="as nan"):
+        routed(header, result, segments, GRID, sigma, opposite_delays())
+
+
+def test_route_rejects_a_copy_zero_delay_that_is_not_finite_off_the_index():
+    header = made_header()
+    result, segments = xor_result(header)
+    sigma = {name: np.concatenate([values, values[..., :1]], axis=2) for name, values in grid_sigma().items()}
+    delay = np.concatenate([opposite_delays(), np.full((4, 2, 1), np.nan)], axis=2)
+    with pytest.raises(CharacterisationError, match="not a finite number"):
+        routed(header, result, segments, GRID + [(0.055, 0.0055)], sigma, delay)
+
+
+@pytest.mark.parametrize("count", [3, 5])
+def test_route_rejects_sigma_of_another_point_count(count):
+    header = made_header()
+    result, segments = xor_result(header)
+    sigma = {name: np.resize(values, (4, 2, count)) for name, values in grid_sigma().items()}
+    delay = np.resize(opposite_delays(), (4, 2, count))
+    with pytest.raises(CharacterisationError):
+        routed(header, result, segments, GRID, sigma, delay)
 
 
 # JOINED TERMS
@@ -260,22 +393,22 @@ def test_terms_reject_a_transition_count_unlike_the_delay():
 
 # SPOT CHECK
 def spot_inputs(change=None):
-    """A result, its plan at the sigma subgrid (every slew, load 0.01) and the committed tables that assemble gives."""
+    """A result, its plan at the sigma subgrid (every slew, load 0.01) and the committed tables that the route gives."""
     header = made_header()
-    result, segments = xor_result(SIDE_STATES)
-    points = [nominal.point_of(header, slew, load) for slew in SLEWS for load in LOADS]
+    result, segments = xor_result(header)
+    points = [nominal.point_of(header, slew, load) for slew, load in GRID]
     terms = two_device_terms()
-    written, _ = xor_result(SIDE_STATES)
-    taylor.assemble(written, header, segments, points, terms)
-    label = pending.result_labels(result)[0]
-    committed = {f"ocv_sigma_{table}": (list(SLEWS), list(LOADS), values.tolist())
-                 for table, values in written.arcs[0].sigma.items()}
+    written, _ = xor_result(header)
+    routed(header, written, segments, GRID, grid_sigma(), opposite_delays())
+    committed = {label: {f"ocv_sigma_{table}": (list(SLEWS), list(LOADS), values.tolist())
+                         for table, values in arc.sigma.items()}
+                 for arc, label in zip(written.arcs, pending.result_labels(written))}
     if change:
         table, row, column, factor = change
-        committed[f"ocv_sigma_{table}"][2][row][column] *= factor
+        committed[pending.result_labels(result)[0]][f"ocv_sigma_{table}"][2][row][column] *= factor
     plan = {"sensitivity_points": points, "terms": terms, "sigma_slews": np.array(SLEWS),
             "sigma_loads": np.array([0.01]), "segments": segments}
-    return result, header, plan, {label: committed}
+    return result, header, plan, committed
 
 
 # the last case is off the sigma subgrid, so it is taken over unchecked
@@ -284,12 +417,11 @@ def spot_inputs(change=None):
 def test_spot_check_takes_over_a_table_that_agrees(change):
     result, header, plan, tables = spot_inputs(change)
     spot_check(result, header, plan, tables)
-    arc = result.arcs[0]
-    label = pending.result_labels(result)[0]
-    for table in SIDE_STATES:
-        np.testing.assert_array_equal(arc.sigma[table], tables[label][f"ocv_sigma_{table}"][2])
-    np.testing.assert_array_equal(arc.sigma_index_1, SLEWS)
-    np.testing.assert_array_equal(arc.sigma_index_2, LOADS)
+    for arc, label in zip(result.arcs, pending.result_labels(result)):
+        for table in SIDE_STATES:
+            np.testing.assert_array_equal(arc.sigma[table], tables[label][f"ocv_sigma_{table}"][2])
+        np.testing.assert_array_equal(arc.sigma_index_1, SLEWS)
+        np.testing.assert_array_equal(arc.sigma_index_2, LOADS)
 
 
 @pytest.mark.parametrize("change", [("cell_fall", 1, 1, 1 + 1.1e-6), ("rise_transition", 0, 1, 1 - 1.1e-6),

@@ -10,7 +10,7 @@ Both commands set up what they need (`pip install -e ".[test]"`) and run on a fr
 
 | command | does |
 |---|---|
-| `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 into build/lib with sigma by the sensitivity route on every grid point and 200 Monte Carlo samples beside it, the validation gate, the off-grid sigma check and the mid-table gate (1000 samples each), copies under liberty/, `signoff run` on both, and the reports |
+| `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 into build/lib with sigma by the sensitivity route on each cell's sigma index (the kit's grid and the midpoints that sigma refinement adds) and 200 Monte Carlo samples beside it, the validation gate, the off-grid sigma check and the mid-table gate (1000 samples each), copies under liberty/, `signoff run` on both, and the reports |
 | `make check` | unit tests, the pair decks with the held-out gate, the CI sample (the sensitivity route on the 3 x 3 subgrid held to the committed tables, 50 Monte Carlo samples), the other cells taken from the committed library with their sigma computed again at one grid point, the validation gate, the off-grid check and the mid-table gate of the committed figures, `signoff run` on both libraries with the planted faults, then the open items of signoff/pending; .ci/run calls it |
 
 `make bench` runs the benchmark behind reports/benchmark.md. `WORKERS=N` sets the worker count (default: every core).
@@ -23,15 +23,15 @@ The project needs `signoff`, the sign-off command of this machine, and ngspice 4
 
 | path | contents |
 |---|---|
-| clover_sigma/ | the package: kit, ngspice, pool, header, arcs, deck, measure, nominal, pelgrom, taylor, montecarlo, interpolate, validate, pending, liberty, report, cli |
+| clover_sigma/ | the package: kit, ngspice, pool, header, arcs, deck, measure, nominal, characterise, refine, pelgrom, taylor, montecarlo, interpolate, validate, pending, liberty, report, project, cli |
 | decks/ | SPICE deck templates (arc, pair) |
 | config/ | libraries, cells, the CI sample, seeds, sample counts, engine limits, the CI budget table |
 | signoff/ | signoff configurations, the locked limits, and pending |
-| liberty/ | what the last `make lib` wrote: the libraries, the same with every sigma table as built in liberty/CORNER/unfiltered (not for release), the fitted mismatch law, and the figures of the off-grid check and the mid-table gate with the samples that CI reruns |
+| liberty/ | what the last `make lib` wrote: the libraries, the same with every sigma table as built in liberty/CORNER/unfiltered (not for release), the fitted mismatch law, the figures of the off-grid check and the mid-table gate with the samples that CI reruns, and the sigma refinement's leftovers |
 | reports/ | short reports, each naming its run |
 | doc/ | design notes and the design review table |
 | tests/ | unit tests; tests/cases holds our own inputs, tests/fixtures files taken from elsewhere, tests/faults planted patches, tests/bench the benchmark |
 
 ## Status
 
-The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. nand3_2, a21oi_1, xor2_1 and clkinv_4 of both libraries and mux2_1 of sky130_fd_sc_hdll are characterised at tt_025C_1v80, with LVF on every grid point from the sensitivity route, held by the validation gate, the off-grid check (clkinv_4 and nand3_2) and the mid-table gate. mux2_1 of sky130_fd_sc_hd, dfrtp_1 and every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses a gate, and the written library leaves out that arc's sigma groups.
+The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. nand3_2, a21oi_1, mux2_1, xor2_1 and clkinv_4 of both libraries are characterised at tt_025C_1v80, every edge from rest, with LVF from the sensitivity route on each cell's own sigma index, held by the validation gate, the off-grid check and the mid-table gate on every one of them. dfrtp_1 and every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses a gate, and the written library leaves out that arc's sigma groups.
