@@ -139,8 +139,6 @@ def test_earlier_edge_leaves_smdna0_low_and_the_edge_fast(case, from_rest):
 
 
 # WRITTEN LIBRARY
-@pytest.mark.xfail(strict=True, reason="the committed library predates the history change: its S-X cell_rise was "
-                                       "measured with the falling S edge run straight after the rising one")
 def test_written_library_holds_the_delay_from_rest(from_rest):
     written = header.read_header(WRITTEN, [NAME])
     seconds, _ = nominal.units(written)

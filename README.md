@@ -10,8 +10,8 @@ Both commands set up what they need (`pip install -e ".[test]"`) and run on a fr
 
 | command | does |
 |---|---|
-| `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 into build/lib with sigma by the sensitivity route on each cell's sigma index (the kit's grid and the midpoints that sigma refinement adds) and 200 Monte Carlo samples beside it, the validation gate, the off-grid sigma check and the mid-table gate (1000 samples each), copies under liberty/, `signoff run` on both, and the reports |
-| `make check` | unit tests, the pair decks with the held-out gate, the CI sample (the sensitivity route on the 3 x 3 subgrid held to the committed tables, 50 Monte Carlo samples), the other cells taken from the committed library with their sigma computed again at one grid point, the validation gate, the off-grid check and the mid-table gate of the committed figures, `signoff run` on both libraries with the planted faults, then the open items of signoff/pending; .ci/run calls it |
+| `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 into build/lib with sigma by the sensitivity route on each cell's sigma index (the kit's grid and the midpoints that sigma refinement adds) and 200 Monte Carlo samples beside it, the validation gate, the off-grid sigma check and the mid-table gate (1000 samples each), the release, copies under liberty/, `signoff run` on both, and the reports |
+| `make check` | unit tests, the pair decks with the held-out gate, the CI sample (the sensitivity route on the 3 x 3 subgrid held to the committed tables, 50 Monte Carlo samples), the other cells taken from the committed library with their sigma computed again at one grid point, the validation gate, the off-grid check and the mid-table gate of the committed figures, the release (a covered cell whose gates did not judge its present tables is left out), `signoff run` on both libraries with the planted faults and the rebuilt check, then the open items of signoff/pending, which fail on a row that waives a built gate or on an expected failure that no row names; .ci/run calls it |
 
 `make bench` runs the benchmark behind reports/benchmark.md. `WORKERS=N` sets the worker count (default: every core).
 

@@ -1,11 +1,11 @@
-<!-- Written by python3 -m clover_sigma routes-report from runs main-20261220-1650 and validation-main-20261220-1650; do not edit -->
+<!-- Written by python3 -m clover_sigma routes-report from runs main-20261221-0601 and validation-main-20261221-0601; do not edit -->
 # Sigma routes
 
 The written sigma tables come from the first-order sensitivity route, after the method of moments of Mismatch Modeling of MOS Transistors for Deep Sub-micron Technologies (Consideration of Correlations Between Parameters) and the propagation of uncorrelated uncertainties of Random Offset in CMOS IC Design (Statistics Math). Every device's delvto is moved by +sigma and -sigma of its own law on top of its nominal delvto, one copy of the cell for each move and one nominal copy, in the tt section. A device's term is half the difference of its two copies, and sigma is the root of the sum of the squared terms, because every device draws its own AGAUSS and the covariance term is zero. The route fills every point of every table, at the side state whose delay is written.
 
 ## Against Monte Carlo on the subgrid
 
-Run main-20261220-1650 also ran 200 Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A 200-sample sigma carries a sampling error of about 5.0%. Over 1080 table entries the median of |sensitivity / Monte Carlo - 1| is 3.6% and the greatest 39.0%.
+Run main-20261221-0601 also ran 200 Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A 200-sample sigma carries a sampling error of about 5.0%. Over 1224 table entries the median of |sensitivity / Monte Carlo - 1| is 3.4% and the greatest 40.2%.
 
 ![sensitivity against Monte Carlo](sigma-routes.png)
 
@@ -13,23 +13,23 @@ The entries below differ by more than 20%, four or more standard errors of the M
 
 | cell | arc | table | input transition | load | sensitivity (ps) | Monte Carlo (ps) | difference |
 |---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | fall_transition | 1.5 | 0.0005 | 0.120 | 0.200 | -40.2% |
 | sky130_fd_sc_hd__clkinv_4 | A-Y | fall_transition | 0.122474 | 0.0005 | 0.120 | 0.197 | -39.0% |
 | sky130_fd_sc_hd__nand3_2 | C-Y | fall_transition | 1.5 | 0.0114022 | 1.123 | 1.751 | -35.9% |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | fall_transition | 1.5 | 0.0005 | 0.169 | 0.263 | -35.8% |
 | sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | fall_transition | 1.5 | 0.0098398 | 1.461 | 2.264 | -35.5% |
 | sky130_fd_sc_hd__clkinv_4 | A-Y | rise_transition | 0.122474 | 0.0005 | 0.035 | 0.052 | -31.6% |
 | sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | fall_transition | 1.5 | 0.0005 | 1.733 | 2.470 | -29.8% |
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | fall_transition | 1.5 | 0.0098398 | 1.072 | 1.526 | -29.7% |
 | sky130_fd_sc_hd__nand3_2 | C-Y | fall_transition | 1.5 | 0.0005 | 1.716 | 2.375 | -27.7% |
+| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | rise_transition | 1.5 | 0.0005 | 0.400 | 0.531 | -24.7% |
 | sky130_fd_sc_hd__nand3_2 | B-Y | fall_transition | 1.5 | 0.0114022 | 1.727 | 2.248 | -23.2% |
 | sky130_fd_sc_hd__nand3_2 | B-Y | fall_transition | 1.5 | 0.0005 | 1.607 | 2.028 | -20.7% |
 | sky130_fd_sc_hd__clkinv_4 | A-Y | fall_transition | 1.5 | 0.0005 | 1.968 | 2.470 | -20.3% |
 | sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | rise_transition | 1.5 | 0.0005 | 0.627 | 0.508 | +23.5% |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | rise_transition | 1.5 | 0.0005 | 0.976 | 0.789 | +23.7% |
 
 ## Validation
 
-Run validation-main-20261220-1650 ran 200 Monte Carlo samples (seed 40961) at the validation points, and the sensitivity route at the four grid points around each, interpolated as OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, sigma / sqrt(2 (n - 1)).
+Run validation-main-20261221-0601 ran 200 Monte Carlo samples (seed 40961) at the validation points, and the sensitivity route at the four grid points around each, interpolated as OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, sigma / sqrt(2 (n - 1)).
 
 | cell | arc | table | input transition | load | route (ps) | Monte Carlo (ps) | standard error (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -37,69 +37,85 @@ Run validation-main-20261220-1650 ran 200 Monte Carlo samples (seed 40961) at th
 | sky130_fd_sc_hd__clkinv_4 | A-Y | cell_fall | 0.1 | 0.01 | 2.882 | 3.055 | 0.153 | pass |
 | sky130_fd_sc_hd__clkinv_4 | A-Y | rise_transition | 0.1 | 0.01 | 0.076 | 0.057 | 0.003 | pass |
 | sky130_fd_sc_hd__clkinv_4 | A-Y | fall_transition | 0.1 | 0.01 | 0.185 | 0.201 | 0.010 | pass |
-| sky130_fd_sc_hd__nand3_2 | A-Y | cell_rise | 0.1 | 0.006 | 0.985 | 0.959 | 0.048 | pass |
-| sky130_fd_sc_hd__nand3_2 | A-Y | cell_fall | 0.1 | 0.006 | 2.315 | 2.102 | 0.105 | pass |
+| sky130_fd_sc_hd__nand3_2 | A-Y | cell_rise | 0.1 | 0.006 | 1.014 | 0.959 | 0.048 | pass |
+| sky130_fd_sc_hd__nand3_2 | A-Y | cell_fall | 0.1 | 0.006 | 2.393 | 2.102 | 0.105 | pass |
 | sky130_fd_sc_hd__nand3_2 | A-Y | rise_transition | 0.1 | 0.006 | 0.544 | 0.543 | 0.027 | pass |
-| sky130_fd_sc_hd__nand3_2 | A-Y | fall_transition | 0.1 | 0.006 | 0.652 | 0.638 | 0.032 | pass |
-| sky130_fd_sc_hd__nand3_2 | B-Y | cell_rise | 0.1 | 0.006 | 1.187 | 1.173 | 0.059 | pass |
-| sky130_fd_sc_hd__nand3_2 | B-Y | cell_fall | 0.1 | 0.006 | 2.457 | 2.468 | 0.124 | pass |
-| sky130_fd_sc_hd__nand3_2 | B-Y | rise_transition | 0.1 | 0.006 | 0.818 | 0.772 | 0.039 | pass |
-| sky130_fd_sc_hd__nand3_2 | B-Y | fall_transition | 0.1 | 0.006 | 0.803 | 0.787 | 0.039 | pass |
-| sky130_fd_sc_hd__nand3_2 | C-Y | cell_rise | 0.1 | 0.006 | 1.378 | 1.411 | 0.071 | pass |
-| sky130_fd_sc_hd__nand3_2 | C-Y | cell_fall | 0.1 | 0.006 | 2.559 | 2.556 | 0.128 | pass |
-| sky130_fd_sc_hd__nand3_2 | C-Y | rise_transition | 0.1 | 0.006 | 1.041 | 1.036 | 0.052 | pass |
-| sky130_fd_sc_hd__nand3_2 | C-Y | fall_transition | 0.1 | 0.006 | 0.908 | 0.917 | 0.046 | pass |
-| sky130_fd_sc_hd__a21oi_1 | A1-Y | cell_rise | 0.1 | 0.004 | 2.352 | 2.277 | 0.114 | pass |
+| sky130_fd_sc_hd__nand3_2 | A-Y | fall_transition | 0.1 | 0.006 | 0.694 | 0.638 | 0.032 | pass |
+| sky130_fd_sc_hd__nand3_2 | B-Y | cell_rise | 0.1 | 0.006 | 1.188 | 1.173 | 0.059 | pass |
+| sky130_fd_sc_hd__nand3_2 | B-Y | cell_fall | 0.1 | 0.006 | 2.529 | 2.468 | 0.124 | pass |
+| sky130_fd_sc_hd__nand3_2 | B-Y | rise_transition | 0.1 | 0.006 | 0.808 | 0.772 | 0.039 | pass |
+| sky130_fd_sc_hd__nand3_2 | B-Y | fall_transition | 0.1 | 0.006 | 0.802 | 0.787 | 0.039 | pass |
+| sky130_fd_sc_hd__nand3_2 | C-Y | cell_rise | 0.1 | 0.006 | 1.377 | 1.411 | 0.071 | pass |
+| sky130_fd_sc_hd__nand3_2 | C-Y | cell_fall | 0.1 | 0.006 | 2.611 | 2.556 | 0.128 | pass |
+| sky130_fd_sc_hd__nand3_2 | C-Y | rise_transition | 0.1 | 0.006 | 1.016 | 1.036 | 0.052 | pass |
+| sky130_fd_sc_hd__nand3_2 | C-Y | fall_transition | 0.1 | 0.006 | 0.907 | 0.917 | 0.046 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A1-Y | cell_rise | 0.1 | 0.004 | 2.433 | 2.356 | 0.118 | pass |
 | sky130_fd_sc_hd__a21oi_1 | A1-Y | cell_fall | 0.1 | 0.004 | 3.424 | 3.327 | 0.167 | pass |
-| sky130_fd_sc_hd__a21oi_1 | A1-Y | rise_transition | 0.1 | 0.004 | 1.914 | 1.841 | 0.092 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A1-Y | rise_transition | 0.1 | 0.004 | 1.923 | 1.846 | 0.093 | pass |
 | sky130_fd_sc_hd__a21oi_1 | A1-Y | fall_transition | 0.1 | 0.004 | 0.994 | 0.938 | 0.047 | pass |
-| sky130_fd_sc_hd__a21oi_1 | A2-Y | cell_rise | 0.1 | 0.004 | 2.726 | 2.506 | 0.126 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A2-Y | cell_rise | 0.1 | 0.004 | 2.807 | 2.581 | 0.129 | pass |
 | sky130_fd_sc_hd__a21oi_1 | A2-Y | cell_fall | 0.1 | 0.004 | 3.587 | 3.379 | 0.169 | pass |
-| sky130_fd_sc_hd__a21oi_1 | A2-Y | rise_transition | 0.1 | 0.004 | 2.337 | 2.164 | 0.108 | pass |
+| sky130_fd_sc_hd__a21oi_1 | A2-Y | rise_transition | 0.1 | 0.004 | 2.340 | 2.166 | 0.109 | pass |
 | sky130_fd_sc_hd__a21oi_1 | A2-Y | fall_transition | 0.1 | 0.004 | 1.407 | 1.416 | 0.071 | pass |
 | sky130_fd_sc_hd__a21oi_1 | B1-Y | cell_rise | 0.1 | 0.004 | 2.669 | 2.513 | 0.126 | pass |
 | sky130_fd_sc_hd__a21oi_1 | B1-Y | cell_fall | 0.1 | 0.004 | 3.214 | 3.248 | 0.163 | pass |
 | sky130_fd_sc_hd__a21oi_1 | B1-Y | rise_transition | 0.1 | 0.004 | 2.358 | 2.189 | 0.110 | pass |
 | sky130_fd_sc_hd__a21oi_1 | B1-Y | fall_transition | 0.1 | 0.004 | 0.281 | 0.275 | 0.014 | pass |
-| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | cell_rise | 0.1 | 0.004 | 4.045 | 3.975 | 0.199 | pass |
-| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | cell_fall | 0.1 | 0.004 | 3.905 | 3.803 | 0.191 | pass |
+| sky130_fd_sc_hd__mux2_1 | A0-X | cell_rise | 0.1 | 0.005 | 7.399 | 7.528 | 0.168 | pass |
+| sky130_fd_sc_hd__mux2_1 | A0-X | cell_fall | 0.1 | 0.005 | 9.887 | 9.873 | 0.221 | pass |
+| sky130_fd_sc_hd__mux2_1 | A0-X | rise_transition | 0.1 | 0.005 | 1.484 | 1.589 | 0.036 | pass |
+| sky130_fd_sc_hd__mux2_1 | A0-X | fall_transition | 0.1 | 0.005 | 1.352 | 1.348 | 0.030 | pass |
+| sky130_fd_sc_hd__mux2_1 | A1-X | cell_rise | 0.1 | 0.005 | 7.498 | 7.637 | 0.171 | pass |
+| sky130_fd_sc_hd__mux2_1 | A1-X | cell_fall | 0.1 | 0.005 | 10.061 | 9.941 | 0.222 | pass |
+| sky130_fd_sc_hd__mux2_1 | A1-X | rise_transition | 0.1 | 0.005 | 1.483 | 1.583 | 0.035 | pass |
+| sky130_fd_sc_hd__mux2_1 | A1-X | fall_transition | 0.1 | 0.005 | 1.353 | 1.333 | 0.030 | pass |
+| sky130_fd_sc_hd__mux2_1 | S-X[positive_unate] | cell_rise | 0.1 | 0.005 | 7.971 | 7.974 | 0.178 | pass |
+| sky130_fd_sc_hd__mux2_1 | S-X[positive_unate] | cell_fall | 0.1 | 0.005 | 10.167 | 10.162 | 0.227 | pass |
+| sky130_fd_sc_hd__mux2_1 | S-X[positive_unate] | rise_transition | 0.1 | 0.005 | 1.468 | 1.562 | 0.035 | pass |
+| sky130_fd_sc_hd__mux2_1 | S-X[positive_unate] | fall_transition | 0.1 | 0.005 | 1.352 | 1.348 | 0.030 | pass |
+| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | cell_rise | 0.1 | 0.005 | 7.176 | 7.184 | 0.161 | pass |
+| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | cell_fall | 0.1 | 0.005 | 11.590 | 11.754 | 0.263 | pass |
+| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | rise_transition | 0.1 | 0.005 | 1.468 | 1.563 | 0.035 | pass |
+| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | fall_transition | 0.1 | 0.005 | 1.354 | 1.333 | 0.030 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | cell_rise | 0.1 | 0.004 | 3.975 | 3.975 | 0.199 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | cell_fall | 0.1 | 0.004 | 3.923 | 3.822 | 0.192 | pass |
 | sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | rise_transition | 0.1 | 0.004 | 2.108 | 2.102 | 0.105 | pass |
-| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | fall_transition | 0.1 | 0.004 | 1.107 | 1.093 | 0.055 | pass |
-| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | cell_rise | 0.1 | 0.004 | 2.865 | 2.801 | 0.140 | pass |
-| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | cell_fall | 0.1 | 0.004 | 3.721 | 4.015 | 0.201 | pass |
-| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | rise_transition | 0.1 | 0.004 | 2.499 | 2.419 | 0.121 | pass |
-| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | fall_transition | 0.1 | 0.004 | 1.524 | 1.596 | 0.080 | pass |
-| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | cell_rise | 0.1 | 0.004 | 4.630 | 4.379 | 0.219 | pass |
-| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | cell_fall | 0.1 | 0.004 | 3.848 | 3.752 | 0.188 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | fall_transition | 0.1 | 0.004 | 1.107 | 1.094 | 0.055 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | cell_rise | 0.1 | 0.004 | 2.946 | 2.888 | 0.145 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | cell_fall | 0.1 | 0.004 | 3.628 | 4.015 | 0.201 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | rise_transition | 0.1 | 0.004 | 2.504 | 2.420 | 0.121 | pass |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | fall_transition | 0.1 | 0.004 | 1.544 | 1.596 | 0.080 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | cell_rise | 0.1 | 0.004 | 4.586 | 4.379 | 0.219 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | cell_fall | 0.1 | 0.004 | 3.847 | 3.751 | 0.188 | pass |
 | sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | rise_transition | 0.1 | 0.004 | 2.510 | 2.425 | 0.122 | pass |
-| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | fall_transition | 0.1 | 0.004 | 1.106 | 1.091 | 0.055 | pass |
-| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | cell_rise | 0.1 | 0.004 | 2.493 | 2.519 | 0.126 | pass |
-| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | cell_fall | 0.1 | 0.004 | 3.587 | 3.358 | 0.168 | pass |
-| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | rise_transition | 0.1 | 0.004 | 2.084 | 2.090 | 0.105 | pass |
-| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | fall_transition | 0.1 | 0.004 | 1.164 | 1.208 | 0.061 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | fall_transition | 0.1 | 0.004 | 1.107 | 1.091 | 0.055 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | cell_rise | 0.1 | 0.004 | 2.570 | 2.606 | 0.131 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | cell_fall | 0.1 | 0.004 | 3.466 | 3.358 | 0.168 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | rise_transition | 0.1 | 0.004 | 2.097 | 2.094 | 0.105 | pass |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | fall_transition | 0.1 | 0.004 | 1.128 | 1.208 | 0.061 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_rise | 0.1 | 0.01 | 0.392 | 0.358 | 0.018 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_fall | 0.1 | 0.01 | 2.231 | 2.224 | 0.111 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | rise_transition | 0.1 | 0.01 | 0.180 | 0.166 | 0.008 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | fall_transition | 0.1 | 0.01 | 0.368 | 0.270 | 0.014 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | cell_rise | 0.1 | 0.006 | 0.995 | 1.038 | 0.052 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | cell_fall | 0.1 | 0.006 | 1.917 | 1.969 | 0.099 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | rise_transition | 0.1 | 0.006 | 1.060 | 1.096 | 0.055 | pass |
-| sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | fall_transition | 0.1 | 0.006 | 1.086 | 1.189 | 0.060 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | cell_rise | 0.1 | 0.006 | 1.264 | 1.240 | 0.062 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | cell_fall | 0.1 | 0.006 | 2.037 | 2.166 | 0.109 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | rise_transition | 0.1 | 0.006 | 1.421 | 1.426 | 0.071 | pass |
-| sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | fall_transition | 0.1 | 0.006 | 1.245 | 1.357 | 0.068 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | cell_rise | 0.1 | 0.006 | 0.996 | 1.038 | 0.052 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | cell_fall | 0.1 | 0.006 | 1.931 | 1.969 | 0.099 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | rise_transition | 0.1 | 0.006 | 1.009 | 1.096 | 0.055 | pass |
+| sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | fall_transition | 0.1 | 0.006 | 1.096 | 1.189 | 0.060 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | cell_rise | 0.1 | 0.006 | 1.265 | 1.240 | 0.062 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | cell_fall | 0.1 | 0.006 | 2.068 | 2.166 | 0.109 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | rise_transition | 0.1 | 0.006 | 1.392 | 1.426 | 0.071 | pass |
+| sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | fall_transition | 0.1 | 0.006 | 1.237 | 1.357 | 0.068 | pass |
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | cell_rise | 0.1 | 0.006 | 1.478 | 1.410 | 0.071 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | cell_fall | 0.1 | 0.006 | 2.134 | 2.300 | 0.115 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | rise_transition | 0.1 | 0.006 | 1.697 | 1.626 | 0.081 | pass |
-| sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | fall_transition | 0.1 | 0.006 | 1.332 | 1.446 | 0.072 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | cell_rise | 0.1 | 0.003 | 2.164 | 2.120 | 0.106 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | cell_fall | 0.1 | 0.006 | 2.155 | 2.300 | 0.115 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | rise_transition | 0.1 | 0.006 | 1.696 | 1.626 | 0.081 | pass |
+| sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | fall_transition | 0.1 | 0.006 | 1.316 | 1.446 | 0.072 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | cell_rise | 0.1 | 0.003 | 2.256 | 2.206 | 0.111 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | cell_fall | 0.1 | 0.003 | 2.788 | 2.485 | 0.125 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | rise_transition | 0.1 | 0.003 | 2.297 | 2.268 | 0.114 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | rise_transition | 0.1 | 0.003 | 2.298 | 2.269 | 0.114 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | fall_transition | 0.1 | 0.003 | 1.395 | 1.295 | 0.065 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | cell_rise | 0.1 | 0.003 | 2.603 | 2.603 | 0.130 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | cell_rise | 0.1 | 0.003 | 2.693 | 2.699 | 0.135 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | cell_fall | 0.1 | 0.003 | 2.894 | 2.808 | 0.141 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | rise_transition | 0.1 | 0.003 | 2.945 | 2.838 | 0.142 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | rise_transition | 0.1 | 0.003 | 2.946 | 2.838 | 0.142 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | fall_transition | 0.1 | 0.003 | 1.775 | 1.626 | 0.082 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | cell_rise | 0.1 | 0.003 | 1.724 | 1.674 | 0.084 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | cell_fall | 0.1 | 0.003 | 2.436 | 2.353 | 0.118 | pass |
@@ -113,48 +129,48 @@ Run validation-main-20261220-1650 ran 200 Monte Carlo samples (seed 40961) at th
 | sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | cell_fall | 0.1 | 0.003 | 2.436 | 2.353 | 0.118 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | rise_transition | 0.1 | 0.003 | 2.958 | 2.848 | 0.143 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | fall_transition | 0.1 | 0.003 | 0.464 | 0.352 | 0.018 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | cell_rise | 0.1 | 0.004 | 7.107 | 7.896 | 0.177 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | cell_fall | 0.1 | 0.004 | 10.031 | 10.560 | 0.236 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | rise_transition | 0.1 | 0.004 | 1.811 | 1.815 | 0.041 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | fall_transition | 0.1 | 0.004 | 2.555 | 2.765 | 0.062 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | cell_rise | 0.1 | 0.004 | 7.058 | 7.848 | 0.176 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | cell_fall | 0.1 | 0.004 | 10.907 | 11.348 | 0.254 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | rise_transition | 0.1 | 0.004 | 1.859 | 1.879 | 0.042 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | fall_transition | 0.1 | 0.004 | 1.826 | 1.785 | 0.040 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | cell_rise | 0.1 | 0.004 | 7.296 | 7.224 | 0.162 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | cell_fall | 0.1 | 0.004 | 10.201 | 10.231 | 0.229 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | rise_transition | 0.1 | 0.004 | 1.806 | 1.737 | 0.039 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | fall_transition | 0.1 | 0.004 | 2.570 | 2.672 | 0.060 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | cell_rise | 0.1 | 0.004 | 7.354 | 7.282 | 0.163 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | cell_fall | 0.1 | 0.004 | 11.479 | 11.454 | 0.256 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | rise_transition | 0.1 | 0.004 | 1.873 | 1.798 | 0.040 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | fall_transition | 0.1 | 0.004 | 1.904 | 1.909 | 0.043 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | cell_rise | 0.1 | 0.004 | 7.536 | 7.497 | 0.168 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | cell_fall | 0.1 | 0.004 | 11.168 | 11.568 | 0.259 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | rise_transition | 0.1 | 0.004 | 1.806 | 1.737 | 0.039 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | fall_transition | 0.1 | 0.004 | 1.826 | 1.785 | 0.040 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | cell_rise | 0.1 | 0.004 | 7.469 | 7.926 | 0.177 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | cell_fall | 0.1 | 0.004 | 12.192 | 12.344 | 0.276 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | rise_transition | 0.1 | 0.004 | 1.796 | 1.799 | 0.040 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | fall_transition | 0.1 | 0.004 | 1.904 | 1.909 | 0.043 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | cell_rise | 0.1 | 0.004 | 7.104 | 7.896 | 0.177 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | cell_fall | 0.1 | 0.004 | 10.139 | 10.662 | 0.239 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | rise_transition | 0.1 | 0.004 | 1.799 | 1.815 | 0.041 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | fall_transition | 0.1 | 0.004 | 2.889 | 3.111 | 0.070 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | cell_rise | 0.1 | 0.004 | 7.053 | 7.848 | 0.176 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | cell_fall | 0.1 | 0.004 | 10.908 | 11.348 | 0.254 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | rise_transition | 0.1 | 0.004 | 1.844 | 1.879 | 0.042 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | fall_transition | 0.1 | 0.004 | 1.795 | 1.785 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | cell_rise | 0.1 | 0.004 | 7.293 | 7.224 | 0.162 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | cell_fall | 0.1 | 0.004 | 10.314 | 10.336 | 0.231 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | rise_transition | 0.1 | 0.004 | 1.793 | 1.737 | 0.039 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | fall_transition | 0.1 | 0.004 | 2.925 | 3.022 | 0.068 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | cell_rise | 0.1 | 0.004 | 7.351 | 7.282 | 0.163 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | cell_fall | 0.1 | 0.004 | 11.481 | 11.454 | 0.256 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | rise_transition | 0.1 | 0.004 | 1.856 | 1.798 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | fall_transition | 0.1 | 0.004 | 1.870 | 1.909 | 0.043 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | cell_rise | 0.1 | 0.004 | 7.499 | 7.497 | 0.168 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | cell_fall | 0.1 | 0.004 | 11.237 | 11.636 | 0.260 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | rise_transition | 0.1 | 0.004 | 1.793 | 1.737 | 0.039 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | fall_transition | 0.1 | 0.004 | 1.794 | 1.785 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | cell_rise | 0.1 | 0.004 | 7.684 | 8.175 | 0.183 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | cell_fall | 0.1 | 0.004 | 12.114 | 12.344 | 0.276 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | rise_transition | 0.1 | 0.004 | 1.787 | 1.802 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | fall_transition | 0.1 | 0.004 | 1.869 | 1.909 | 0.043 | pass |
 | sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | cell_rise | 0.1 | 0.003 | 3.476 | 3.493 | 0.175 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | cell_fall | 0.1 | 0.003 | 4.148 | 4.060 | 0.204 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | cell_fall | 0.1 | 0.003 | 4.178 | 4.089 | 0.205 | pass |
 | sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | rise_transition | 0.1 | 0.003 | 2.637 | 2.865 | 0.144 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | fall_transition | 0.1 | 0.003 | 1.321 | 1.343 | 0.067 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | cell_rise | 0.1 | 0.003 | 2.823 | 2.952 | 0.148 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | fall_transition | 0.1 | 0.003 | 1.320 | 1.343 | 0.067 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | cell_rise | 0.1 | 0.003 | 2.922 | 3.050 | 0.153 | pass |
 | sky130_fd_sc_hdll__xor2_1 | A-X@(B) | cell_fall | 0.1 | 0.003 | 2.978 | 3.005 | 0.151 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | rise_transition | 0.1 | 0.003 | 3.273 | 3.429 | 0.172 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | rise_transition | 0.1 | 0.003 | 3.273 | 3.430 | 0.172 | pass |
 | sky130_fd_sc_hdll__xor2_1 | A-X@(B) | fall_transition | 0.1 | 0.003 | 2.018 | 2.118 | 0.106 | pass |
 | sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | cell_rise | 0.1 | 0.003 | 4.174 | 4.237 | 0.212 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | cell_fall | 0.1 | 0.003 | 4.163 | 4.005 | 0.201 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | cell_fall | 0.1 | 0.003 | 4.165 | 4.007 | 0.201 | pass |
 | sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | rise_transition | 0.1 | 0.003 | 3.277 | 3.433 | 0.172 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | fall_transition | 0.1 | 0.003 | 1.314 | 1.340 | 0.067 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | cell_rise | 0.1 | 0.003 | 2.366 | 2.558 | 0.128 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | fall_transition | 0.1 | 0.003 | 1.318 | 1.340 | 0.067 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | cell_rise | 0.1 | 0.003 | 2.466 | 2.661 | 0.133 | pass |
 | sky130_fd_sc_hdll__xor2_1 | B-X@(A) | cell_fall | 0.1 | 0.003 | 2.897 | 2.973 | 0.149 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | rise_transition | 0.1 | 0.003 | 2.627 | 2.857 | 0.143 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | rise_transition | 0.1 | 0.003 | 2.631 | 2.859 | 0.143 | pass |
 | sky130_fd_sc_hdll__xor2_1 | B-X@(A) | fall_transition | 0.1 | 0.003 | 1.661 | 1.733 | 0.087 | pass |
 
-The chance that an exact library misses somewhere on this list, from the chi distribution with 199 degrees of freedom, is 0.0025%. The list holds a point where fall sigma is 5.8 times rise sigma, and one where 6 devices each carry a tenth or more of a delay variance, so a swapped rise and fall and a linear sum each fail on a value. The off-grid check judges two more points of each cell on 1000 samples (reports/first-cells.md).
+The chance that an exact library misses somewhere on this list, from the chi distribution with 199 degrees of freedom, is 0.0022%. The list holds a point where fall sigma is 5.8 times rise sigma, and one where 6 devices each carry a tenth or more of a delay variance, so a swapped rise and fall and a linear sum each fail on a value. The off-grid check judges two more points of each cell on 1000 samples (reports/first-cells.md).
 
 ## Delay and transition sigma
 
@@ -170,55 +186,63 @@ The correlation between an arc's delay sigma and its transition sigma, from the 
 | sky130_fd_sc_hd__nand3_2 | B-Y | input fall | -0.221 | +1.000 |
 | sky130_fd_sc_hd__nand3_2 | C-Y | input rise | -0.050 | +1.000 |
 | sky130_fd_sc_hd__nand3_2 | C-Y | input fall | -0.092 | +1.000 |
-| sky130_fd_sc_hd__a21oi_1 | A1-Y | input rise | -0.141 | +0.999 |
-| sky130_fd_sc_hd__a21oi_1 | A1-Y | input fall | -0.190 | +1.000 |
+| sky130_fd_sc_hd__a21oi_1 | A1-Y | input rise | -0.053 | +0.999 |
+| sky130_fd_sc_hd__a21oi_1 | A1-Y | input fall | -0.132 | +1.000 |
 | sky130_fd_sc_hd__a21oi_1 | A2-Y | input rise | +0.330 | +1.000 |
-| sky130_fd_sc_hd__a21oi_1 | A2-Y | input fall | -0.025 | +1.000 |
-| sky130_fd_sc_hd__a21oi_1 | B1-Y | input rise | +0.146 | +1.000 |
+| sky130_fd_sc_hd__a21oi_1 | A2-Y | input fall | +0.042 | +1.000 |
+| sky130_fd_sc_hd__a21oi_1 | B1-Y | input rise | -0.860 | +1.000 |
 | sky130_fd_sc_hd__a21oi_1 | B1-Y | input fall | -0.526 | +1.000 |
+| sky130_fd_sc_hd__mux2_1 | A0-X | input rise | +0.101 | +0.987 |
+| sky130_fd_sc_hd__mux2_1 | A0-X | input fall | -0.150 | +0.984 |
+| sky130_fd_sc_hd__mux2_1 | A1-X | input rise | +0.102 | +0.986 |
+| sky130_fd_sc_hd__mux2_1 | A1-X | input fall | -0.143 | +0.985 |
+| sky130_fd_sc_hd__mux2_1 | S-X[positive_unate] | input rise | +0.095 | +0.985 |
+| sky130_fd_sc_hd__mux2_1 | S-X[positive_unate] | input fall | +0.006 | +0.982 |
+| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | input rise | +0.062 | +0.958 |
+| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | input fall | +0.075 | +0.976 |
 | sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | input rise | +0.105 | +0.998 |
-| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | input fall | -0.084 | +0.994 |
-| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | input rise | +0.415 | +1.000 |
-| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | input fall | +0.004 | +1.000 |
-| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | input rise | +0.152 | +0.998 |
+| sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | input fall | -0.050 | +0.993 |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | input rise | +0.403 | +1.000 |
+| sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | input fall | +0.073 | +1.000 |
+| sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | input rise | +0.151 | +0.998 |
 | sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | input fall | -0.356 | +0.988 |
-| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | input rise | +0.235 | +0.999 |
-| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | input fall | -0.128 | +1.000 |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | input rise | -0.066 | +0.999 |
+| sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | input fall | -0.099 | +1.000 |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | input rise | -0.999 | +1.000 |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | input fall | -0.767 | +1.000 |
-| sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | input rise | -0.305 | +0.998 |
+| sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | input rise | -0.357 | +0.998 |
 | sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | input fall | -0.209 | +1.000 |
 | sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | input rise | -0.270 | +0.999 |
 | sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | input fall | +0.018 | +1.000 |
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | input rise | +0.065 | +1.000 |
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | input fall | +0.153 | +1.000 |
-| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | input rise | -0.117 | +0.999 |
-| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | input fall | -0.217 | +1.000 |
-| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | input rise | +0.297 | +1.000 |
-| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | input fall | +0.073 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | input rise | -0.165 | +0.999 |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | input fall | -0.249 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | input rise | +0.287 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | input fall | +0.021 | +1.000 |
 | sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | input rise | -0.276 | +1.000 |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | input fall | -0.643 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | input fall | -0.796 | +1.000 |
 | sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | input rise | +0.019 | +1.000 |
 | sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | input fall | -0.615 | +0.999 |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | input rise | +0.296 | +1.000 |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | input fall | -0.027 | +0.999 |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | input rise | +0.137 | +1.000 |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | input fall | -0.085 | +0.999 |
 | sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | input rise | +0.117 | +0.975 |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | input fall | +0.151 | +0.982 |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | input rise | +0.139 | +0.974 |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | input fall | +0.159 | +0.983 |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | input rise | +0.136 | +0.974 |
 | sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | input fall | -0.155 | +0.979 |
 | sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | input rise | +0.087 | +0.973 |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | input fall | +0.167 | +0.984 |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | input rise | +0.145 | +0.971 |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | input fall | -0.133 | +0.975 |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | input fall | +0.148 | +0.985 |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | input rise | +0.140 | +0.971 |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | input fall | -0.134 | +0.975 |
 | sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | input rise | +0.112 | +0.972 |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | input fall | +0.034 | +0.981 |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | input rise | +0.100 | +0.957 |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | input fall | +0.186 | +0.955 |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | input fall | +0.019 | +0.981 |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | input rise | +0.098 | +0.957 |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | input fall | +0.182 | +0.954 |
 | sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | input rise | +0.108 | +0.995 |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | input fall | +0.135 | +0.993 |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | input fall | +0.288 | +0.992 |
 | sky130_fd_sc_hdll__xor2_1 | A-X@(B) | input rise | +0.394 | +1.000 |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | input fall | +0.112 | +1.000 |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | input fall | +0.038 | +1.000 |
 | sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | input rise | +0.211 | +0.994 |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | input fall | -0.361 | +0.987 |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | input fall | -0.371 | +0.986 |
 | sky130_fd_sc_hdll__xor2_1 | B-X@(A) | input rise | -0.073 | +0.999 |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | input fall | -0.143 | +1.000 |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | input fall | -0.412 | +1.000 |
