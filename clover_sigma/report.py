@@ -94,7 +94,7 @@ def first_cells(summary_path, signoff_folder, libraries, corner, offgrid_path, m
             lines.append(f"| {cell} | {medians[cell]:.2f}% | {error:.2f}% ({picoseconds:.2f} ps) | {item.split('/', 1)[1]} | {size} |")
         lines.append(f"| {library} (signoff's figure) | {report['figures'].get(f'kit_median_error_{corner}_extracted_pct', float('nan')):.2f}% | | | |")
     lines += ["", "## Sigma", "",
-              "The written sigma tables come from the sensitivity route on every grid point. Each entry is the root of "
+              "The written sigma tables come from the sensitivity route on every point of each cell's sigma index. Each entry is the root of "
               f"the sum of the devices' squared terms, each device moved by its own threshold sigma. The Monte Carlo route "
               f"({summary['samples']} samples, section tt_mm, the sample standard deviation with n - 1) runs beside it on "
               "the 3 x 3 subgrid as a cross-check. The table gives both at the centre (index 4, 4) and the far corner "

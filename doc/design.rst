@@ -92,6 +92,15 @@ There, 105 of the 480 midpoint figures were past 5% or 0.02 ps, and round 1 woul
 0.2 ps, round 1 runs 176 points, about as many as round 0 (169), because the route costs 2 n + 1 copies a point
 for n devices.
 
+In run main-20261221-0601 one round added 5 to 11 index points a cell. hd mux2_1's sigma index is 9 x 10
+where its nominal index is 27 x 17. 358 midpoint figures stayed past our bound after the round, and 12 of them,
+in seven tables, past the gates' bound. Every one of the seven is a transition table at a slow input, mostly
+fall_transition at 0.56 to 1.5 ns, where the route's sigma dips between index points (hd clkinv_4 reads 1.46 ps at
+0.559 ns and 0.108 pF where the table gives 2.83 ps). They stand in signoff/pending as sigma-refinement rows and
+their arcs' sigma is left out of the release: clkinv_4 A-Y of both libraries, a21oi_1 B1-Y of both libraries (three
+groups in hdll), and hd xor2_1 B-X (negative_unate). A second round would add the midpoints around them. It was not
+run, because round 1 cost about as much as round 0.
+
 At a point of the sigma index that is also on the nominal index, each sigma table takes the side state whose
 delay is written there. Elsewhere it takes the side state whose nominal copy in the route's deck is slowest.
 
@@ -118,11 +127,11 @@ build/results/sensitivity by cell, with their points and devices.
 Monte Carlo runs beside it as a cross-check, on the ``tt_mm`` section with the seed set in the deck, so that every
 measurement of one sample comes from one draw. Sample k is copy k mod B of batch k div B, where B keeps a deck
 under 500 FET instances. Its sigma is the sample standard deviation (n - 1) on the 3 x 3 subgrid of the kit index
-positions 1, 4 and 7. reports/sigma-routes.md compares the two routes there. In run main-20261220-0539 the
-median difference was 3.5%, but the route read ten entries 20 to 39% low, most of them fall_transition of
-nand3_2 at a 1.5 ns input and a light load (about 1 to 2.5 ps). Those entries lie below 6.7 ps, where the 1 ps
-floor of the gates governs, so no gate fails on them. The mid-table gate of the second review, with no floor,
-is the check that would (clover-sigma:mid-table-gate).
+positions 1, 4 and 7. reports/sigma-routes.md compares the two routes there. In run main-20261221-0601 the
+median difference over 1224 entries was 3.4%, but the route read twelve entries 20 to 40% low, most of them
+fall_transition of nand3_2 at a 1.5 ns input and a light load (about 1 to 2.5 ps). Those entries lie below
+6.7 ps, where the 1 ps floor of the gates governs, so no gate fails on them. The mid-table gate, with no floor,
+sits at 0.2 ns, away from them.
 
 The validation gate runs 200 Monte Carlo samples with seed B at the points of ``[validation]`` in
 config/project.toml, and the sensitivity route at the four grid points around each. The route's entries are
@@ -213,6 +222,10 @@ cell against the committed unfiltered libraries under the same bound and the sam
 netlists, the models, the seeds or the deck writer therefore fails CI until ``make lib`` is run again, and a stale
 or edited table fails the gate.
 
+In run offgrid-main-20261221-0601 all 272 figures of the ten cells passed. They lie between -26.2% and +8.0% of
+their entries, and the largest margin is 0.42 of the bound (hdll xor2_1 B-X@(A) fall_transition), where the
+1 ps floor governs.
+
 The tables that CI writes are the committed ones, held at the 3 x 3 subgrid to the sensitivity route, so the
 committed figures are judged against what CI would release.
 
@@ -236,11 +249,14 @@ are committed under liberty/tt_025C_1v80/midtable. CI reruns the first deck of e
 copy-transients), requires the committed samples again within a relative 1e-6, and judges the committed figures
 of every built cell against the committed unfiltered tables.
 
-In run midtable-main-20261220-1650 one table missed: hdll clkinv_4 fall_transition at (0.2 ns, 0.03 pF) is 18.0%
-high. The point lies in a grid cell whose corners, at 0.122 and 0.202 ns and 0.0165 and 0.0347 pF, hold 0.647,
-2.718, 0.381 and 1.470 ps (run main-20261220-1650), so that sigma is far from bilinear there. The grid is refined
-where the nominal tables miss between their points, not where the sigma tables do. A refinement driven by the
-sigma tables is not built yet.
+In run midtable-main-20261221-0601 one table missed, as before: hdll clkinv_4 fall_transition at (0.2 ns,
+0.03 pF) is 18.0% high (1.216 against 0.997 ps). Sigma refinement added 0.2023925 ns and 0.0347404 pF, the very
+index points of the nominal grid that held the point before, so the grid cell and its corners (0.647, 2.718, 0.381
+and 1.470 ps) are the same. Its quarter points missed in round 1, and a second round would have split the cell.
+The sensitivity route run at the point itself gives 0.973 ps (tests/test_refined_midtable.py), within 2.4% of the
+Monte Carlo figure, so the table and not the route is off. The row stays in signoff/pending with the new run, and
+the arc's sigma is left out in any case by its sigma-refinement row. The other 135 figures lie between -6.5% and
++14.1% of their entries.
 
 Twin report
 -----------

@@ -84,7 +84,7 @@ of the revised pair measurement.
      - The 1 ps floor lets large relative sigma errors pass wherever sigma is below 6.7 ps, and an entry of zero passes below 1 ps.
      - high
      - One mid-table point per cell is also gated at 15% with no floor, on 1000 samples.
-     - The mid-table gate (doc/design.rst) runs 1000 samples at one point inside the fourth interval of both axes of every built cell in ``make lib``, and CI reruns the first deck of each cell of its sample and judges the committed figures. tests/test_midtable.py holds the bound at 14.9% and 15.1%, a zero entry and garbled samples. Run midtable-main-20261220-1650 judged 120 tables and found one miss, hdll clkinv_4 fall_transition at (0.2 ns, 0.03 pF), 18.0% high (1.216 against 0.997 ps). That arc's sigma is left out of the release and stands in signoff/pending. The other figures lie between -6.5% and +14.1% of their entries.
+     - The mid-table gate (doc/design.rst) runs 1000 samples at one point inside the fourth interval of both axes of every built cell in ``make lib``, and CI reruns the first deck of each cell of its sample and judges the committed figures. tests/test_midtable.py holds the bound at 14.9% and 15.1%, a zero entry and garbled samples. Run midtable-main-20261221-0601 judged 136 tables of every built cell and found one miss, hdll clkinv_4 fall_transition at (0.2 ns, 0.03 pF), 18.0% high (1.216 against 0.997 ps). That arc's sigma is left out of the release and stands in signoff/pending. The other figures lie between -6.5% and +14.1% of their entries.
    * - 15
      - Once a ring cell is left out for a miss, CI has no complete library to run the ring gates on.
      - medium

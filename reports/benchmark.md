@@ -161,8 +161,47 @@ A smoke run of the sensitivity route on sky130_fd_sc_hd__clkinv_4 alone (21 copi
 73 s for its 9 decks. Each of the planted faults is judged by `signoff run` on a copy of the project, and the
 four of one configuration took 251 to 261 s in the main work tree.
 
+## The main job on the sigma index
+
+The release of this landing comes from run main-20261221-0601, `make lib` with 8 workers (exit 0 in 1.5 min wall),
+which found every deck in build/cache. The decks were run before it, on the same 8-core machine and with the
+same code, by these runs, which filled that cache and shared the cores with development and with each other:
+
+- prewarm runs of the lib stage's nominal round 0 and Monte Carlo 200 (02:22 to 03:55), of sigma round 0
+  (02:36 to 03:57), of the off-grid decks (02:22 to 05:40) and of the mid-table decks (03:55 to 05:47);
+- one `lib --stage main` a cell (runs pre-CELL, 03:41 to 05:47), which ran the nominal refinement, the rest of
+  round 0 and sigma round 1, and four helpers that ran round 1 of the last cells from the other end;
+- `make lib` run main-20261221-0547 (05:47 to 06:00, 13.0 min wall, 1.59 CPU-h), which ran the 92 validation
+  decks, the last 58 mid-table decks and both signoff runs, and failed only because the seven sigma-refinement
+  misses were not yet listed.
+
+CPU time is the sum over each run's workers, sampled every 10 s from /proc (utime and stime of the live workers
+and of the reaped ones). The stages of one run cannot be split further, so the table gives them by run.
+
+| Stage | Runs | CPU-h |
+|---|---|---|
+| pair decks of the law | pairs-main-20261221-0222 | under 0.1 |
+| nominal round 0 and Monte Carlo 200 on the 3 x 3 subgrid | the lib prewarm | 4.9 |
+| sensitivity route, round 0 (169 points a cell) | the sigma round-0 prewarms | 3.7 |
+| nominal refinement, the rest of round 0, round 1 of sigma refinement | the pre-CELL runs and their helpers | about 13.1 |
+| off-grid check, 76,000 copy-transients | the off-grid prewarm | 4.0 |
+| mid-table gate, 38,000 copy-transients | mid-table prewarm and main-20261221-0547 | 1.8 |
+| validation gate | main-20261221-0547 | 0.8 |
+| all | | about 28 |
+
+The design's budget is 2 h on 8 cores, 16 CPU-h. The main job took about 28 CPU-h, so it is over by about
+12 CPU-h, three quarters of its budget. The sensitivity route with its refinement is almost all of the excess:
+about 16 CPU-h against the 2 to 3 CPU-h that the budget gives it. The budget assumed the route on a 7 x 7 grid
+with a few added points. Refinement runs it at 169 points a cell in round 0 and about as many in round 1, in
+2 n + 1 copies for n devices, and mux2_1 (12 FETs, six side states) alone took about 2 CPU-h a library a round.
+The pre-CELL figure also holds work that ran twice: two per-cell runs started on cells that another run was
+already building and were stopped after 3 and 6 min, and each per-cell run ran its nominal refinement again where
+the lib prewarm had begun it. Two of the four helpers ended before the sampler watched them, so their CPU is
+estimated at 0.5 CPU-h each. Wall time from the first deck to the written libraries was 3 h 39 min, shared with
+development, so it is no measure of the job alone.
+
 ## Not measured
 
-- CPU time per phase of the main job. The wall times above were taken with other work on the machine.
+- CPU time of each stage of the main job alone, where one run held several stages (the table above gives them by run).
 - The step-limit error of transitions and of the tt_mm Monte Carlo decks, and of sigma.
 - Cost against batch size for any cell other than sky130_fd_sc_hd clkinv_4.

@@ -24,7 +24,7 @@ The kit median error is the median of |ours / kit - 1| over every delay and slew
 
 ## Sigma
 
-The written sigma tables come from the sensitivity route on every grid point. Each entry is the root of the sum of the devices' squared terms, each device moved by its own threshold sigma. The Monte Carlo route (200 samples, section tt_mm, the sample standard deviation with n - 1) runs beside it on the 3 x 3 subgrid as a cross-check. The table gives both at the centre (index 4, 4) and the far corner (index 7, 7) of the kit's grid, in ps, with the nominal value there, for the side state whose delay is written.
+The written sigma tables come from the sensitivity route on every point of each cell's sigma index. Each entry is the root of the sum of the devices' squared terms, each device moved by its own threshold sigma. The Monte Carlo route (200 samples, section tt_mm, the sample standard deviation with n - 1) runs beside it on the 3 x 3 subgrid as a cross-check. The table gives both at the centre (index 4, 4) and the far corner (index 7, 7) of the kit's grid, in ps, with the nominal value there, for the side state whose delay is written.
 
 | cell | arc | table | centre: nominal | centre: sensitivity | centre: Monte Carlo | far: nominal | far: sensitivity | far: Monte Carlo |
 |---|---|---|---|---|---|---|---|---|
