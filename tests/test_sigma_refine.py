@@ -14,7 +14,7 @@ PERCENT, PICOSECONDS = 5.0, 0.02    # tighter floor than config/project.toml [si
 KIT_SLEWS = [0.01, 0.0230505800, 0.0531329300, 0.1224745000, 0.2823108000, 0.6507428000, 1.5]
 KIT_LOADS = [0.0005, 0.0013351650, 0.0035653330, 0.0095206180, 0.0254232000, 0.0678883500, 0.1812843000]
 
-# one grid cell, worked by hand
+# one grid cell, with its centre values beside it
 SLEWS, LOADS = [0.1, 0.3], [0.01, 0.03]
 CENTRE, SLEW_EDGE, LOAD_EDGE = (0.2, 0.02), (0.2, 0.01), (0.1, 0.02)
 SMALL = {KEYS[0]: ((0.0030, 0.0036), (0.0042, 0.0052)),     # 4 ps at the centre
