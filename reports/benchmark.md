@@ -124,14 +124,22 @@ Round 0 in all: 579 CPU s, so at least 289 s wall on 2 workers.
 
 ## A whole CI run
 
-A clean clone of main at commit ef5bddd ran `bash .ci/run` with an empty HOME and `WORKERS=2` on the same
-8-core machine at 23:20 UTC. It took 11 min 55 s wall and 19.5 CPU-min in all.
+A clean clone of main at commit 394cb48 ran `bash .ci/run` with CI=true, an empty HOME and `WORKERS=2` on the same
+8-core machine from 06:02 to 06:24 UTC on 2026-12-21, with nothing else of ours running. It passed in about 22 min
+wall, against the 60-minute limit on 2 cores.
 
 | Stage | Wall |
 |---|---|
-| unit tests (121 passed) | 133 s |
-| CI sample, run ci-20261219-2322 (every refinement round included) | 566 s |
-| `signoff run` on both libraries | about 10 s |
+| unit tests (716 passed, 2 listed expected failures) | 295 s |
+| pair decks and the held-out gate (run pairs-ci-20261221-0607) | under 1 min |
+| CI sample with the spot check of the six committed cells (run ci-20261221-0608) | 604 s |
+| validation gate (run validation-ci-20261221-0618) | 110 s |
+| off-grid reruns and figures (run offgrid-ci-20261221-0620) | 41 s |
+| mid-table reruns and figures (run midtable-ci-20261221-0621) | 24 s |
+| release, `signoff run` on both libraries, pending | about 1 min |
+
+signoff reported each of its checks in seconds in this run. We did not find out whether it served them from results
+of its own earlier runs on this machine, so the CI budget's signoff share is not measured here.
 
 ## Off-grid sigma check
 
