@@ -9,8 +9,8 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
 # main job: the mismatch law, the libraries with sigma by the sensitivity route on the sigma index, the validation
-# gate, the off-grid check and the mid-table gate, copies kept under liberty/. A gate that misses still lets the
-# rest run, so that its figures are written, and fails the job at the end.
+# gate, the off-grid check, the mid-table gate and the ring gates, copies kept under liberty/. A gate that misses
+# still lets the rest run, so that its figures are written, and fails the job at the end.
 lib: setup
 	$(PYTHON) -m clover_sigma law --stage main --workers $(WORKERS)
 	rm -rf build/lib/$(CORNER)
@@ -23,10 +23,12 @@ lib: setup
 	    --committed build/lib/$(CORNER)/offgrid --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma midtable --stage main --tables build/lib/$(CORNER)/unfiltered \
 	    --committed build/lib/$(CORNER)/midtable --workers $(WORKERS) || status=1; \
+	$(PYTHON) -m clover_sigma ring-check --stage main --tables build/lib/$(CORNER)/unfiltered \
+	    --committed build/lib/$(CORNER)/ring --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma release --stage main --tables build/lib/$(CORNER)/unfiltered \
 	    --figures build/lib/$(CORNER) --out build/lib/$(CORNER) || exit 1; \
 	mkdir -p liberty/$(CORNER)/unfiltered liberty/$(CORNER)/offgrid liberty/$(CORNER)/midtable \
-	    liberty/$(CORNER)/validation liberty/$(CORNER)/refinement; \
+	    liberty/$(CORNER)/validation liberty/$(CORNER)/refinement liberty/$(CORNER)/ring; \
 	for name in $(LIBRARIES); do \
 	    cp build/lib/$(CORNER)/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/; \
 	    cp build/lib/$(CORNER)/unfiltered/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/unfiltered/; \
@@ -35,19 +37,22 @@ lib: setup
 	cp build/lib/$(CORNER)/midtable/*.csv liberty/$(CORNER)/midtable/; \
 	cp build/lib/$(CORNER)/refinement/*.csv liberty/$(CORNER)/refinement/; \
 	cp build/lib/$(CORNER)/validation/*.csv liberty/$(CORNER)/validation/; \
+	cp build/lib/$(CORNER)/ring/*.csv liberty/$(CORNER)/ring/; \
 	cp build/law/mismatch-law.$(CORNER).toml liberty/$(CORNER)/; \
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \
 	$(PYTHON) -m clover_sigma report; \
 	$(PYTHON) -m clover_sigma law-report; \
 	$(PYTHON) -m clover_sigma routes-report; \
 	$(PYTHON) -m clover_sigma twins; \
+	$(PYTHON) -m clover_sigma ring-report; \
 	exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # CI: unit tests, the held-out gate, the CI sample with the spot check of the committed cells, the validation
-# gate, the off-grid check and the mid-table gate of the committed figures, then signoff with the planted faults
+# gate, the off-grid check, the mid-table gate and the ring gates of the committed figures, then signoff with the
+# planted faults
 check: setup
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) -m clover_sigma law --stage ci --workers $(WORKERS)
@@ -58,6 +63,8 @@ check: setup
 	    --committed liberty/$(CORNER)/offgrid --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma midtable --stage ci --tables liberty/$(CORNER)/unfiltered \
 	    --committed liberty/$(CORNER)/midtable --workers $(WORKERS) || status=1; \
+	$(PYTHON) -m clover_sigma ring-check --stage ci --tables liberty/$(CORNER)/unfiltered \
+	    --committed liberty/$(CORNER)/ring --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma release --stage ci --tables build/lib/$(CORNER)/unfiltered \
 	    --figures liberty/$(CORNER) --out build/lib/$(CORNER) || exit 1; \
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import header as header_reader
-from . import interpolate, kit, montecarlo, nominal, pelgrom, pending, release, report, taylor, validate
+from . import interpolate, kit, montecarlo, nominal, pelgrom, pending, release, report, ring, ring_report, taylor, validate
 from .characterise import characterise, nominal_delvto
 from .errors import CharacterisationError, InputError
 from .pool import Pool
@@ -593,6 +593,30 @@ def main(argv=None):
     released.add_argument("--corner", default="tt_025C_1v80")
     released.add_argument("--library", action="append")
     released.set_defaults(handler=release.release)
+    rings = commands.add_parser("ring-check", help="the ring gates on the configured rings: the period against OpenSTA, "
+                                                   "the device-level sum against Monte Carlo, and the paired check")
+    rings.add_argument("--stage", choices=("main", "ci"), default="main")
+    rings.add_argument("--tables", required=True, help="folder of the unfiltered libraries")
+    rings.add_argument("--committed", required=True, help="folder of the committed ring files, written by main")
+    rings.add_argument("--corner", default="tt_025C_1v80")
+    rings.add_argument("--library", action="append")
+    rings.add_argument("--samples", type=int, help="main only: fewer Monte Carlo rings, for a trial")
+    rings.add_argument("--workers", type=int)
+    rings.add_argument("--run")
+    rings.set_defaults(handler=ring.ring_check)
+    own = commands.add_parser("ring", help="predict a ring of built cells from a stage file, and on request run its "
+                                           "transistor-level Monte Carlo")
+    own.add_argument("--library", required=True)
+    own.add_argument("--stages", required=True, help="one stage a line: CELL RING_PIN TIED=0|1 ...")
+    own.add_argument("--tables", help="folder of the unfiltered libraries (default: the committed ones)")
+    own.add_argument("--corner", default="tt_025C_1v80")
+    own.add_argument("--monte-carlo", type=int, help="rings of a transistor-level Monte Carlo")
+    own.add_argument("--seed", type=int)
+    own.add_argument("--workers", type=int)
+    own.set_defaults(handler=ring.ring_command)
+    ring_written = commands.add_parser("ring-report", help="write reports/ring.md and its plot from the committed ring files")
+    ring_written.add_argument("--folder", help="folder of the committed ring files (default: liberty/tt_025C_1v80/ring)")
+    ring_written.set_defaults(handler=ring_report.write)
     listing = commands.add_parser("pending", help="print signoff/pending")
     listing.set_defaults(handler=print_pending)
     arguments = parser.parse_args(argv)

@@ -135,7 +135,10 @@ GATES = {
     "mid-table": ("mid-table", "midtable", "mid_table"),
     "spot-check": ("spot-check", "spot", "spot_check", "spotcheck"),
     "sigma-refinement": ("sigma-refinement",),
+    "ring": ("ring", "ring-period", "ring-sigma", "ring-slope", "paired-slope", "chain-test", "ring-signed-sum",
+             "ring-unfiltered-tables"),
 }
+NEVER_LISTED = ("ring",)    # gates that take no miss row either: a ring that misses fails CI
 _MEASURED = re.compile(r"(?:high|low) by (?:\d+(?:\.\d+)?|inf)% of the entry\b")   # inf: a zero entry that missed
 _PICOSECONDS = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)? ps\b")
 
@@ -186,7 +189,12 @@ def waivers(rows, gates):
         if named is None:
             continue
         gate, exact = named
-        why = _unmeasured(parts, row.reason, gate) if exact else f"check {parts[1]} stands for the built gate {gate}"
+        if gate in NEVER_LISTED:
+            why = f"check {parts[1]} is the built gate {gate}, which never stands in the list"
+        elif exact:
+            why = _unmeasured(parts, row.reason, gate)
+        else:
+            why = f"check {parts[1]} stands for the built gate {gate}"
         if why:
             found.append((row, why))
     return found

@@ -44,8 +44,9 @@ def judged_run(path):
 def covered_cells(config, check, library):
     """The built cells of one library that a gate covers, as config/project.toml's [coverage] names them."""
     entry = config.get("coverage", {}).get(check)
-    if not isinstance(entry, dict) or entry.get("cells") not in ("built", "points"):
-        raise InputError(f"config/project.toml: [coverage] {check} must name its cells as \"built\" or \"points\"")
+    if not isinstance(entry, dict) or entry.get("cells") not in ("built", "points", "rings"):
+        raise InputError(f"config/project.toml: [coverage] {check} must name its cells as \"built\", \"points\" or "
+                         f"\"rings\"")
     tables = entry.get("tables")
     if not isinstance(tables, list) or not tables or any(table not in TIMING_TABLES for table in tables):
         raise InputError(f"config/project.toml: [coverage] {check} tables must be sigma tables of {', '.join(TIMING_TABLES)}")
@@ -56,15 +57,45 @@ def covered_cells(config, check, library):
             raise InputError(f"config/project.toml: [coverage] {check} covers the cells of [{check}.points.{library}], "
                              f"which names none")
         cells = [cell for cell in cells if cell in points]
+    elif entry["cells"] == "rings":
+        used = ring_stages(config, library)
+        cells = [cell for cell in cells if cell in {stage.cell for stage in used}]
     return cells, tables
 
 
-def gaps(covered, figures, labels, run):
+def ring_stages(config, library):
+    """The stages of every ring of a library, as config/project.toml's [ring] gives them."""
+    from .ringdeck import parse_stage
+
+    settings = config.get("ring", {})
+    if library not in settings.get("libraries", []):
+        return []
+    return [parse_stage(text, f"config/project.toml [ring.rings.{name}], stage {number}")
+            for name, entry in settings.get("rings", {}).items() for number, text in enumerate(entry["stages"])]
+
+
+def ring_arcs(config, library, header):
+    """{full cell name: [arc label]} of the arcs that the library's rings use."""
+    from .ringdeck import stage_arc
+
+    found = {}
+    for stage in ring_stages(config, library):
+        name = full_name(library, stage.cell)
+        if name in header.cells:
+            _, label = stage_arc(stage, header.cells[name], f"config/project.toml ring stage {stage.text}")
+            found.setdefault(name, [])
+            if label not in found[name]:
+                found[name].append(label)
+    return found
+
+
+def gaps(covered, figures, labels, run, arcs=None):
     """[(cell, reason)] of the covered cells whose figures are missing or judged other tables.
 
     covered maps a check to {cell: tables}; figures maps a check to a list of sources, each (run judged,
     {(cell, arc, table)}), or None where there is none; labels maps a cell to its arcs; run is the sigma tables'
-    own run. A cell passes a check when one source of that run holds a figure of every arc and covered table."""
+    own run. A cell passes a check when one source of that run holds a figure of every arc and covered table.
+    arcs maps a check that covers only some arcs of a cell (the ring gates) to {cell: its arcs}."""
     found = []
     for check, cells in covered.items():
         sources = [source for source in figures.get(check) or [] if source is not None]
@@ -77,7 +108,7 @@ def gaps(covered, figures, labels, run):
                 runs = ", ".join(sorted({judged for judged, _ in sources}))
                 found.append((cell, f"its {check} figures judged the tables of run {runs}, not {run}"))
                 continue
-            wanted = [(arc, table) for arc in labels[cell] for table in tables]
+            wanted = [(arc, table) for arc in (arcs or {}).get(check, labels)[cell] for table in tables]
             missing = min(([key for key in wanted if (cell, *key) not in keys] for keys in matching), key=len)
             if missing:
                 arc, table = missing[0]
@@ -92,6 +123,26 @@ def committed_figures(path):
         return None
     from .validate import read_figures
     return judged_run(path), {(row["cell"], row["arc"], row["table"]) for _, row in read_figures(path)}
+
+
+def ring_figures(folder):
+    """(run judged, {(cell, arc, table)}) of the ring gates' committed files, every table of each arc that a ring
+    uses, or None where the figures are missing."""
+    figures = Path(folder) / "figures.csv"
+    edges = sorted(Path(folder).glob("*__edges.csv"))
+    if not figures.exists() or not edges:
+        return None
+    from .ring import EDGE_COLUMNS
+    from .validate import _read_csv
+
+    run = judged_run(figures)
+    keys = set()
+    for path in edges:
+        if judged_run(path) != run:
+            return judged_run(path), set()
+        for _, row in _read_csv(path, EDGE_COLUMNS):
+            keys |= {(row["cell"], row["arc"], table) for table in TIMING_TABLES}
+    return run, keys
 
 
 def validation_figures(path):
@@ -117,7 +168,8 @@ def release(arguments):
     figures = {"offgrid": [committed_figures(figures_folder / "offgrid" / "figures.csv")],
                "midtable": [committed_figures(figures_folder / "midtable" / "figures.csv")],
                "validation": [committed_figures(figures_folder / "validation" / "figures.csv"),
-                              validation_figures(ROOT / "build" / "results" / f"validation-{arguments.stage}.json")]}
+                              validation_figures(ROOT / "build" / "results" / f"validation-{arguments.stage}.json")],
+               "ring": [ring_figures(figures_folder / "ring")]}
     misses = pending.table_misses(pending.read(ROOT / "signoff/pending"))
     known = {full_name(library, cell) for library, entry in config["library"].items() for cell in entry["cells"]}
     left_out = []
@@ -135,7 +187,7 @@ def release(arguments):
         for check in figures:
             cells, checked_tables = covered_cells(config, check, library)
             covered[check] = {full_name(library, cell): checked_tables for cell in cells}
-        missing = gaps(covered, figures, labels, run)
+        missing = gaps(covered, figures, labels, run, {"ring": ring_arcs(config, library, header)})
         for name, reason in missing:
             print(f"{name}: left out of the written library, because {reason}")
             left_out.append(name)

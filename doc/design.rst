@@ -288,10 +288,11 @@ Coverage
 
 A gate can only keep a bad table out of the release if it has judged that table. config/project.toml names, in
 ``[coverage]``, the cells and sigma tables that each gate covers: the off-grid check and the mid-table gate cover
-every built cell, and the validation gate the cells of its point list. The first line of each written library
+every built cell, the validation gate the cells of its point list, and the ring gates the arcs that their rings
+use. The first line of each written library
 names the run whose sensitivity route made its sigma tables. A library that CI writes takes its sigma tables from
 the committed one and names that run. Each gate's figures name the run of the tables that they judged, in the
-first line of the committed figures.csv (off-grid, mid-table) or in build/results/validation-STAGE.json.
+first line of the committed figures.csv (off-grid, mid-table, rings) or in build/results/validation-STAGE.json.
 
 ``release`` leaves out a covered cell whose gate wrote no figure of one of its arcs and tables, or whose figures
 judged the tables of another run, and prints its name with the reason. The cell is then missing from the
@@ -304,17 +305,154 @@ tables with the sensitivity route stays, because signoff does not simulate sigma
 
 The list itself is checked when ``make check`` prints it. ``python3 -m clover_sigma pending`` fails on a row that
 waives a built gate (held-out, validation, off-grid, mid-table, spot check, sigma refinement): a row of our own
-whose check is such a gate and that is not a miss row ``CELL/ARC/TABLE`` with its measured error. A row of a part
+whose check is such a gate and that is not a miss row ``CELL/ARC/TABLE`` with its measured error. A row under the
+ring gates fails in any form. A row of a part
 not built yet stays allowed. It also fails on a test marked as an expected failure that no row
 ``clover-sigma:expected-failure:FILE::TEST`` names, and on such a row that names no mark.
 
-Rules for parts not built yet
------------------------------
 
-These rules come from the second design review. Each part stands in signoff/pending until it is built.
+Ring oscillator
+---------------
 
-- The ring's path sum adds each device's signed rise and fall sensitivities, with their slew terms, before
-  squaring, and sums the variances over devices. It is tested on a ring as well as on the six-stage chain,
-  because one edge passes each stage of a chain only once.
-- The main job also commits the unfiltered tables of the ring cells, in a file marked as not for release, so
-  that CI's ring gates still run when a ring cell is left out of the written library for a miss.
+Two rings per library run at transistor level from the extracted netlists. Each stage drives only the next
+stage's ring pin, and every other input of a stage is tied to a rail. The compositions stand in
+config/project.toml under ``[ring.rings]`` and were fixed there before any Monte Carlo ring ran.
+
+.. list-table:: Inverter ring, both libraries
+   :header-rows: 1
+
+   * - Stage
+     - Cell
+     - Ring pin
+     - Tied pins
+   * - 0 to 12
+     - clkinv_4
+     - A
+     - none
+
+.. list-table:: Mixed ring, both libraries (11 of 13 stages invert)
+   :header-rows: 1
+
+   * - Stage
+     - Cell
+     - Ring pin
+     - Tied pins
+   * - 0
+     - nand3_2
+     - A
+     - B = 1, C = 1
+   * - 1
+     - a21oi_1
+     - A1
+     - A2 = 1, B1 = 0
+   * - 2
+     - xor2_1
+     - A
+     - B = 1
+   * - 3
+     - mux2_1
+     - A0
+     - A1 = 0, S = 0
+   * - 4
+     - clkinv_4
+     - A
+     - none
+   * - 5
+     - nand3_2
+     - C
+     - A = 1, B = 1
+   * - 6
+     - a21oi_1
+     - B1
+     - A1 = 0, A2 = 0
+   * - 7
+     - xor2_1
+     - B
+     - A = 1
+   * - 8
+     - mux2_1
+     - A1
+     - A0 = 0, S = 1
+   * - 9
+     - clkinv_4
+     - A
+     - none
+   * - 10
+     - nand3_2
+     - B
+     - A = 1, C = 1
+   * - 11
+     - a21oi_1
+     - A2
+     - A1 = 1, B1 = 0
+   * - 12
+     - xor2_1
+     - A
+     - B = 1
+
+The tied pins select one side state of one timing group from the ring pin (``ringdeck.stage_arc``), and that
+arc gives the stage its sense. A stage list with an untied input, a tie that selects no arc, or an even number
+of inverting stages is refused before anything runs.
+
+The deck (decks/ring.sp) starts every node at the level that its stage gives the node before it, except the
+last node, which is held low against its input. The transient runs with a fixed step limit, and the measures
+are taken over a window after the start-up: the period is the mean over the whole periods at node r0, and each
+stage-edge's delay and transition are the means over its edges in the window. The step limit is 5 ps for the
+inverter rings and 10 ps for the mixed rings, which keeps every nominal period within 0.11% of a 1 ps run
+(reports/benchmark.md). A window that holds fewer whole periods than the ring's ``whole_periods`` fails with the
+deck and its seed named, as does a stage-edge with too few measures.
+
+We time each ring in OpenSTA opened at the last node (sta/ring.tcl): a port drives stage 0, and a copy of stage 0
+loads the last stage as stage 0 does in the closed ring. The input slews are set to the slews that arrive at that
+copy until neither moves by more than 2 fs, which takes two passes. The rising and the falling start together
+pass every stage-edge once, so their arrivals add up to the period. Before the figures are used, every
+stage-edge delay that OpenSTA reports is held to our own bilinear reading of the selected arc at OpenSTA's slew
+and load. OpenSTA's transitions may come out larger: it keeps at each pin the slowest slew of every arc into it,
+also of arcs that the ties leave unused, such as the positive-unate group of hd xor2_1, which carries no
+``when``. We take the slews as OpenSTA propagates them, as a user's run would, and print each such stage-edge.
+
+The gated sigma is the device-level first-order sum. The sensitivity route runs each stage's cell in its ring
+side state at OpenSTA's slew and load of each of its two input edges, with every device moved by its law sigma
+up and down in turn. Device i of stage k then has a delay term a and a transition term b on each of the stage's
+input edges e, and its signed effect on the period is ::
+
+    t_i = sum over e of ( a_i,e + S_k+1,e * b_i,e )
+
+where S_k+1,e is the slope of the next stage's NLDM delay with its input transition, at the edge that stage k
+hands on and at OpenSTA's point. The ring sigma is the root of the sum of t_i squared over devices. Adding a
+device's terms before squaring keeps the correlation that one device gives its own rise and fall and the next
+stage, and nothing else. The root-sum-square of a stage-edge's own delay terms is the route's sigma of that
+edge at OpenSTA's point, which the LVF table interpolates, and tests/test_ring_chain.py holds the terms to a transistor-level chain of six clkinv_4 with one device moved at a
+time (within 5%, 2.3% at most).
+
+Each ring runs under Monte Carlo in the tt_mm section, 500 rings a ring, one ring a deck, each with its own seed
+from seed C. After its transient a deck reads every device's delvto, and the shift that these draws predict is
+the sum over devices of t_i / sigma_i times the draw less the nominal delvto. ``make lib`` commits, per ring, each
+Monte Carlo ring's seed, period and predicted shift (liberty/tt_025C_1v80/ring), with a file of per stage-edge
+figures and one of the ring's sums. The gates:
+
+- OpenSTA's period within 10% of the transistor-level period.
+- The device-level sum within 10% of the Monte Carlo sigma of the committed periods. With 500 rings the sample
+  sigma carries about 3.2% of sampling error.
+- The paired check: the least-squares slope of the simulated period shifts (against the nominal ring) over the
+  predicted ones lies within 0.95 to 1.05. The predicted shifts use each ring's own draws, so the slope carries
+  almost no sampling error, and it tells a model error from a low or high draw that moves the sample sigma.
+
+CI reruns the decks of a fixed list of 20 Monte Carlo rings of each ring, with the route at OpenSTA's points and
+the nominal rings, requires each rerun's committed period and prediction within a relative 1e-6, and then gates
+its own fresh sum and period against the committed figures. The gates read the committed unfiltered tables, so
+a listed miss on a ring arc leaves the gates running. Each listed miss that a ring uses is printed by name. The
+ring gates never stand in signoff/pending, and ``pending`` fails on a row that names one.
+
+Beside the gates, reports/ring.md gives the plain root-sum-square of the 2N stage-edge LVF delay sigmas at
+OpenSTA's slews (POCV's own figure, which tests/test_ring_sta.py holds equal to our lookup), the same sum at the
+slews measured in the nominal ring, the coupled sum (each stage-edge's delay sigma plus the next slope times its
+transition sigma, fully correlated), and the coupled sum with each stage's rise and fall added before squaring.
+
+``python3 -m clover_sigma ring --library NAME --stages FILE`` does the same for a user's ring of built cells. FILE
+holds one stage a line (``nand3_2 A B=1 C=1``). The command prints OpenSTA's period, the device-level sigma and
+POCV's sigma, and with ``--monte-carlo N --seed S`` runs the nominal ring and N Monte Carlo rings at transistor
+level and prints their sigma with its 95% interval and the paired slope. Its window is taken from OpenSTA's
+period: a step of a two-hundredth of the period and at most 10 ps, two and a half periods skipped, four in the
+window. It reads the unfiltered tables and names each listed miss on the ring. Where the release leaves out the
+sigma of a stage's arc it prints no POCV figure, because POCV on the released library would have no sigma there.

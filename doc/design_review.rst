@@ -33,8 +33,8 @@ of the revised pair measurement.
    * - 4
      - A root-sum-square of stage sigmas misses the ring by about 25% because a slower edge slows the next stage.
      - high
-     - Own path sum with the next stage's slope and full delay-transition correlation.
-     - Not built yet (clover-sigma:ring-sigma, clover-sigma:chain-test).
+     - Own path sum with the next stage's slope and full delay-transition correlation. The ring review (R1) replaced it by the device-level sum, which keeps only the correlations that devices share.
+     - tests/test_ring_chain.py moves each device of the third stage of a transistor-level chain of six clkinv_4 by its sigma, up and down, and holds the chain's change to the device-level term within 5% (2.3% at most). The ring gates on four rings (rows V0 and R1).
    * - 5
      - Yosys cannot map onto the six cells with ``abc -liberty``.
      - high
@@ -49,7 +49,7 @@ of the revised pair measurement.
      - A dropped ring arc stops both ring gates.
      - medium
      - Ring gates run on the library as built, before anything is left out.
-     - Not built yet (clover-sigma:ring-period).
+     - The ring gates read the committed unfiltered libraries and print each listed miss that a ring uses. The mixed rings run through several listed arcs (V3).
    * - 8
      - A law fitted without the cells' own sizes biases the LVF at exactly those devices.
      - medium
@@ -64,7 +64,7 @@ of the revised pair measurement.
      - OpenSTA's POCV delay column includes the quantile, and switching modes in one process crashes OpenSTA 3.1.0.
      - low
      - Nominal timing in a plain sta process, POCV in its own process, only its sigma column read.
-     - tests/test_pocv.py runs one POCV sta process at quantile 0 and one at quantile 1 for each edge of sky130_fd_sc_hd__clkinv_4, off the grid in both axes, and requires the difference of the arrivals to equal our bilinear lookup of the written sigma, and the quantile-0 arrival our nominal lookup. In these runs OpenSTA 3.1 did not abort, with ``sta::set_pocv_mode normal`` given right after ``link_design``. While the Liberty writer's tests were written, ``sta::set_pocv_mode normal`` followed by ``report_checks`` had aborted on the shipped hd library cut down to two cells. The ring's own POCV comparison waits for the ring (clover-sigma:ring-sigma).
+     - tests/test_pocv.py runs one POCV sta process at quantile 0 and one at quantile 1 for each edge of sky130_fd_sc_hd__clkinv_4, off the grid in both axes, and requires the difference of the arrivals to equal our bilinear lookup of the written sigma, and the quantile-0 arrival our nominal lookup. In these runs OpenSTA 3.1 did not abort, with ``sta::set_pocv_mode normal`` given right after ``link_design``. While the Liberty writer's tests were written, ``sta::set_pocv_mode normal`` followed by ``report_checks`` had aborted on the shipped hd library cut down to two cells. tests/test_ring_sta.py holds POCV's path sigma of each start of both hd rings to the root-sum-square of our lookups at OpenSTA's slews (R4).
    * - 11
      - The special nfet's effective threshold law depends on the pair bias.
      - low
@@ -74,7 +74,7 @@ of the revised pair measurement.
      - Ring sigma sum treats a cell's rise and fall delays as independent, though the same threshold shifts set both. A device with sensitivities 1.0 and -0.1 contributes 0.9 sigma to the period, not 1.005.
      - high
      - The ring's path sum adds each device's signed rise and fall sensitivities, slew terms included, before squaring, and sums the variances over devices. It is tested on a ring as well as on the chain.
-     - Not built yet (clover-sigma:ring-signed-sum). The rule stands in doc/design.rst. Run threshold-shift-20261219 shows the case (see below).
+     - The device-level sum adds each device's terms over every stage-edge it touches before squaring (doc/design.rst). tests/test_ring_units.py works a case by hand in which one device speeds one stage-edge and slows the next, and holds the sum below the unsigned one. Run threshold-shift-20261219 shows the case (see below).
    * - 13
      - CI compares the sigma tables of cells outside its sample with themselves, so stale LVF passes.
      - high
@@ -89,7 +89,7 @@ of the revised pair measurement.
      - Once a ring cell is left out for a miss, CI has no complete library to run the ring gates on.
      - medium
      - The main job also commits the unfiltered tables of the ring cells in a file marked as not for release, which CI's ring gates read.
-     - Not built yet (clover-sigma:ring-unfiltered-tables).
+     - ``make lib`` commits liberty/tt_025C_1v80/unfiltered, marked as not for release on its first line, and ``ring-check`` in ``make check`` reads it. tests/test_ring_command.py runs a ring through a planted listed miss and finds the miss named.
 
 Review of the revised pair measurement
 --------------------------------------
@@ -141,16 +141,69 @@ Review of the third revision
      - Severity
      - Fix, or reason for none
      - Test or run that covers it
+   * - V0
+     - The plain sum of stage-edge LVF sigmas (POCV's figure) gave 24.9% low on a held-back hd ring of 13 clkinv_4, and a held-back hdll mixed ring drew 11% below the law's sum by chance.
+     - high
+     - The device-level sum is gated on an inverter ring and a mixed ring per library, with the paired slope within 0.95 to 1.05, and POCV's error is reported.
+     - Run ring-main-20261221-0736: all four rings pass. The device-level sum lies between -3.4% and +8.4% of the Monte Carlo sigma of 500 rings and the paired slopes between 0.972 and 1.026 (reports/ring.md). CI reruns 20 committed decks of each ring.
    * - V1
      - Nothing said which cells a check covers nor which tables its figures judged, so a check that had not run could keep a cell out for good, or stale figures could pass.
      - high
      - ``[coverage]`` in config/project.toml names each gate's cells and tables, every gate's figures name the run of the tables that they judged, and ``release`` leaves out a covered cell without matching figures and names it. ``pending`` fails on a row that waives a built gate.
      - tests/test_release.py: a covered cell without figures, and one whose figures judged another run's tables, are left out of the written library and named, and a cell with matching figures is written. tests/test_pending_rules.py: a waiver row of a built gate fails, a miss row with its measured error passes, a row of a part not built yet passes.
+   * - V3
+     - A left-out arc would make the ring command print a POCV sigma of zero through that stage.
+     - medium
+     - The ring command and the ring gates read the unfiltered tables, name each listed miss, and print no POCV figure through a stage without sigma.
+     - tests/test_ring_command.py plants a listed miss on clkinv_4 A-Y and finds it named with no POCV figure printed, and a ring without misses printing all three figures. The ring gates name the listed misses of run main-20261221-0601 that their rings use.
    * - V4
      - Sigma refinement stops after a fixed number of rounds, and nothing judges sigma between grid points afterwards.
      - medium
      - After the last round every known midpoint is judged again, and one still past the gates' 15% of the entry or 1 ps is a miss of its own, listed in signoff/pending with its measured error (``clover-sigma:sigma-refinement``), its arc's sigma left out. ``make lib`` fails on such a miss that no row lists.
      - tests/test_sigma_refine.py: a table that is bilinear but in one grid cell gets exactly that cell's midpoints, an entry just past the bound adds a point and one just inside adds none, and a table that still misses after the last round is listed by the gate, not written silently.
+   * - V5
+     - The ring command would print a period for a ring that cannot start.
+     - medium
+     - Every input other than the ring pin tied, the sense taken from the arc that the ties select, an even count of inverting stages refused, and a Monte Carlo ring with too few periods in its window failing with its seed.
+     - tests/test_ring_command.py: an even count (four clkinv_4, and a buffer xor2_1 between two clkinv_4), an untied pin, a cell that the library lacks and a tie of a pin that the cell lacks each fail with the file and stage named. tests/test_ring_units.py: a ring that does not oscillate and a window short of whole periods fail with the deck and seed named.
+
+Review of the ring path sum
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 28 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The slew-coupled sum with full delay-transition correlation gave 20% high on a held-back ring, and adding each stage's rise and fall first 28 to 51% high.
+     - high
+     - The device-level sum is gated, and the coupled and rise-plus-fall sums are reported with their error.
+     - Run ring-main-20261221-0736 gates the device-level sum on four rings. reports/ring.md gives the coupled sum (-8.3% to +9.6% of the Monte Carlo sigma) and the rise-plus-fall sum (+8.6% to +51.0%) beside it. On these rings the coupled sum happens to land inside 10% as well, but it carries a correlation that the devices do not share, and the rise-plus-fall sum misses the mixed rings by 37% and 51%.
+   * - R2
+     - The plain root-sum-square came close on one ring only because two errors cancelled.
+     - high
+     - The plain sum is POCV's figure, reported with its error, not gated.
+     - reports/ring.md puts the plain sum, POCV's own figure, the plain sum at measured slews, the device-level sum and the Monte Carlo sigma side by side, with the measured stage-edge variances and the covariance handed on.
+   * - R3
+     - 1000 Monte Carlo rings in CI do not fit its budget.
+     - high
+     - ``make lib`` runs 500 rings of each ring and commits them; CI reruns a fixed list of 20 decks of each ring and gates its fresh sum against the committed figures.
+     - tests/test_budget.py computes the ring decks (84 in CI, 2004 in ``make lib``) and the route's copy-transients at the rings' points (2168) from config and holds them to config/budget.toml, and holds the rerun list to 20 fixed decks inside the committed rings.
+   * - R4
+     - OpenSTA propagates its own slews, so a lookup at measured slews cannot equal POCV's figure.
+     - medium
+     - The gated sum and the equality with OpenSTA both use OpenSTA's slews; the sum at measured slews is reported.
+     - tests/test_ring_sta.py holds POCV's sigma of each start to our lookup at OpenSTA's slews within 3 fs, on both hd rings, and each OpenSTA stage-edge delay to our bilinear reading of the selected arc.
+   * - R5
+     - A law that missed nfet_01v8's size factor would halve the fall terms, and a chain test with a fixed step would still pass.
+     - medium
+     - The law is held at the cells' sizes by its held-out gate and readout test, and the ring gate compares with the kit's own Monte Carlo draws.
+     - The held-out gate of the law and the ring gates both stand. The chain test moves each device by the law's own sigma, and the ring gate compares with rings drawn by the kit's tt_mm section.
 
 Case 12 in one short run
 ------------------------

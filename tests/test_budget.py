@@ -1,6 +1,6 @@
 import tomllib
 
-from clover_sigma import arcs, cli, header, kit, montecarlo, nominal
+from clover_sigma import arcs, cli, header, kit, montecarlo, nominal, ringdeck
 
 
 def counts(root):
@@ -51,7 +51,7 @@ def copies_of_route(text, name, config):
 
 def test_ci_stage_counts_match_the_budget_table(root):
     found, table = counts(root)
-    assert found == table
+    assert found == {name: count for name, count in table.items() if not name.startswith("ring_")}
 
 
 def test_test_points_lie_between_the_grid():
@@ -87,3 +87,35 @@ def test_main_offgrid_and_midtable_counts(root):
                 points = config[section]["points"][library][name.split("__", 1)[1]]
                 found += len(arcs.segments(read.cells[name])) * len(points) * config[section]["samples"]
         assert found == table[section], section
+
+
+def ring_counts(root, reruns):
+    """Ring decks (the nominal ring and the Monte Carlo rings of each ring) and the copy-transients of the route at
+    the rings' points: 2 n + 1 copies of each stage's cell, its one side state, both edges, at two points."""
+    config = cli.load_config()
+    settings = config["ring"]
+    decks = route = 0
+    for library in settings["libraries"]:
+        for entry in settings["rings"].values():
+            decks += 1 + reruns(settings)
+            for text in entry["stages"]:
+                stage = ringdeck.parse_stage(text, "config")
+                name = cli.full_name(library, stage.cell)
+                route += 2 * copies_of_route(cli.netlist(library, stage.cell, root / "build/extracted").read_text(),
+                                             name, config)
+    return decks, route
+
+
+def test_ring_counts_match_the_budget_table(root):
+    with open(root / "config/budget.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    assert ring_counts(root, lambda settings: len(settings["rerun"])) == (table["ci"]["ring_decks"],
+                                                                          table["ci"]["ring_route"])
+    assert ring_counts(root, lambda settings: settings["samples"]) == (table["main"]["ring_decks"],
+                                                                       table["main"]["ring_route"])
+
+
+def test_ring_reruns_are_a_fixed_list_inside_the_committed_rings():
+    settings = cli.load_config()["ring"]
+    assert len(settings["rerun"]) == 20 and len(set(settings["rerun"])) == 20
+    assert all(0 <= number < settings["samples"] for number in settings["rerun"])

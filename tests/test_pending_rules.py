@@ -40,9 +40,20 @@ def write_tests(tmp_path, name, text):
     "clover-sigma:Off-Grid  later",
     "clover-sigma:off-grid:nokit__inv_1  waits",
     "clover-sigma:offgrid-new-cells:nokit__inv_1/A-Y/cell_rise  " + MEASURED,
+    "clover-sigma:ring-period  the ring oscillator decks are not built yet",
+    "clover-sigma:ring-sigma  later",
+    "clover-sigma:chain-test  later",
+    "clover-sigma:ring:nokit__inv_1/A-Y/cell_fall  " + MEASURED,
+    "clover-sigma:ring-sigma:nokit__inv_1/A-Y/cell_fall  " + MEASURED,
 ])
 def test_waiver_of_a_built_gate_fails(tmp_path, row):
     assert waived(tmp_path, row) == [(row.split()[0], 2)]
+
+
+def test_a_ring_gate_never_stands_in_the_list(tmp_path):
+    path = write_pending(tmp_path, f"clover-sigma:ring:nokit__inv_1/A-Y/cell_fall  {MEASURED}")
+    (found,) = pending.waivers(pending.read(path), pending.GATES)
+    assert found[1] == "check ring is the built gate ring, which never stands in the list"
 
 
 def test_each_waiver_says_why(tmp_path):
@@ -99,7 +110,7 @@ def test_miss_row_naming_no_timing_table_fails(tmp_path, item):
 
 
 @pytest.mark.parametrize("row", [
-    "clover-sigma:ring-period  the ring oscillator decks are not built yet",
+    "clover-sigma:yosys-mapping  the small design mapped onto each written library is not built yet",
     "clover-sigma:dfrtp_1-arcs  CLK to Q and RESET_B to Q arcs are not built yet",
     "clover-sigma:corner:ss_n40C_1v44  corner ss_n40C_1v44 is not characterised yet",
     "clover-sigma:deep-validation  not built yet",
@@ -127,7 +138,7 @@ def test_only_the_given_gates_are_waived(tmp_path):
 
 
 def test_waivers_come_in_file_order(tmp_path):
-    rows = ("clover-sigma:validation  skipped", f"{MISS_KEY}  {MEASURED}", "clover-sigma:ring-period  not built yet",
+    rows = ("clover-sigma:validation  skipped", f"{MISS_KEY}  {MEASURED}", "clover-sigma:yosys-mapping  not built yet",
             "clover-sigma:offgrid-new-cells  not run yet")
     assert waived(tmp_path, *rows) == [("clover-sigma:validation", 2), ("clover-sigma:offgrid-new-cells", 5)]
     assert waived(tmp_path, *reversed(rows)) == [("clover-sigma:offgrid-new-cells", 2), ("clover-sigma:validation", 5)]

@@ -1,0 +1,778 @@
+import csv
+import datetime
+import json
+import math
+import os
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import header as header_reader
+from . import deck, interpolate, kit, measure, montecarlo, pelgrom, pending, ringdeck, ringsta, taylor
+from .errors import CharacterisationError, InputError
+from .pool import Job, Pool
+from .project import ROOT, full_name, load_config, netlist, output_name
+
+EDGES = ("rise", "fall")
+SAMPLE_COLUMNS = ("ring", "seed", "period_ps", "predicted_shift_ps")
+EDGE_COLUMNS = ("stage", "cell", "ring_pin", "tied", "arc", "input_edge", "output_edge", "sta_slew", "sta_load",
+                "sta_delay_ps", "lvf_sigma_ps", "device_sigma_ps", "transistor_delay_ps", "transistor_slew",
+                "mc_sigma_ps", "covariance_next_ps2")
+FIGURE_COLUMNS = ("library", "ring", "figure", "value")
+
+
+# STATISTICS AND SUMS
+def period_terms(delay, transition, slope):
+    """Each device's signed effect on the period: sum over its stage's two input edges e of
+    delay[i, e] + slope[i, e] * transition[i, e], where delay and transition are the device's terms on its own
+    stage-edge and slope is the next stage's NLDM slope at the edge that this stage-edge hands on. All [device, 2]."""
+    delay, transition, slope = (np.asarray(values, float) for values in (delay, transition, slope))
+    if not (delay.shape == transition.shape == slope.shape) or delay.ndim != 2 or delay.shape[1] != 2:
+        raise CharacterisationError(f"device terms of shapes {delay.shape}, {transition.shape} and {slope.shape}; "
+                                    f"each must be [device, 2]")
+    if not (np.all(np.isfinite(delay)) and np.all(np.isfinite(transition)) and np.all(np.isfinite(slope))):
+        raise CharacterisationError("a device term or slope is not a finite number")
+    return np.sum(delay + slope * transition, axis=1)
+
+
+def device_sigma(terms):
+    """The device-level sum: the root of the sum over devices of each device's squared period term."""
+    terms = np.asarray(terms, float)
+    if terms.ndim != 1 or not len(terms) or not np.all(np.isfinite(terms)):
+        raise CharacterisationError("the device-level sum needs one finite term a device")
+    return float(np.sqrt(np.sum(terms ** 2)))
+
+
+def root_sum_square(values):
+    values = np.asarray(values, float)
+    if not len(values) or not np.all(np.isfinite(values)):
+        raise CharacterisationError("a root-sum-square needs finite values")
+    return float(np.sqrt(np.sum(values ** 2)))
+
+
+def sigma_interval(sigma, samples, share=0.95):
+    """The two-sided confidence interval of a normal sample's sigma, from the chi-square law of (n - 1) s^2 / sigma^2."""
+    from .validate import chi_square_cdf
+
+    if samples < 3:
+        raise CharacterisationError(f"a sigma interval needs three or more samples, not {samples}")
+    freedom = samples - 1
+
+    def quantile(probability):
+        low, high = 0.0, freedom * 10.0 + 100.0
+        for _ in range(200):
+            middle = (low + high) / 2
+            if chi_square_cdf(middle, freedom) < probability:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+    tail = (1 - share) / 2
+    return (sigma * math.sqrt(freedom / quantile(1 - tail)), sigma * math.sqrt(freedom / quantile(tail)))
+
+
+def paired(simulated, predicted, where="paired check"):
+    """(slope, correlation) of the simulated period shifts against the predicted ones, by least squares with an
+    intercept, so that a shift common to every ring does not move the slope."""
+    simulated, predicted = np.asarray(simulated, float), np.asarray(predicted, float)
+    if simulated.shape != predicted.shape or simulated.ndim != 1 or len(simulated) < 3:
+        raise CharacterisationError(f"{where}: needs three or more rings with both shifts, not {simulated.shape} "
+                                    f"and {predicted.shape}")
+    if not (np.all(np.isfinite(simulated)) and np.all(np.isfinite(predicted))):
+        raise CharacterisationError(f"{where}: a shift is not a finite number")
+    spread = np.var(predicted)
+    if np.ptp(predicted) <= 1e-9 * np.max(np.abs(predicted)) or spread <= 0:
+        raise CharacterisationError(f"{where}: every predicted shift is the same, so there is no slope")
+    covariance = np.mean((simulated - simulated.mean()) * (predicted - predicted.mean()))
+    slope = covariance / spread
+    correlation = covariance / math.sqrt(spread * np.var(simulated)) if np.var(simulated) > 0 else 0.0
+    return float(slope), float(correlation)
+
+
+# GATES
+def sigma_gate(device_sum, monte_carlo, percent):
+    """(error in percent of the Monte Carlo sigma, passes): the device-level sum within percent of it."""
+    if not (monte_carlo > 0 and math.isfinite(device_sum)):
+        raise CharacterisationError(f"the sigma gate needs a positive Monte Carlo sigma and a finite sum, not "
+                                    f"{monte_carlo} and {device_sum}")
+    error = 100.0 * (device_sum - monte_carlo) / monte_carlo
+    return error, abs(error) <= percent
+
+
+def slope_gate(slope, bounds):
+    low, high = bounds
+    return low <= slope <= high
+
+
+def period_gate(sta_period, transistor_period, percent):
+    """(error in percent of the transistor-level period, passes): OpenSTA's path within percent of it."""
+    if not (transistor_period > 0 and math.isfinite(sta_period)):
+        raise CharacterisationError(f"the period gate needs a positive transistor-level period, not {transistor_period}")
+    error = 100.0 * (sta_period - transistor_period) / transistor_period
+    return error, abs(error) <= percent
+
+
+# TABLES
+def slope_at(index_1, index_2, values, slew, load, where):
+    """d(table)/d(input transition) at a point, as OpenSTA's bilinear reading of the table changes with it."""
+    values = np.asarray(values, float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise CharacterisationError(f"{where}: values of shape {values.shape} do not fit a {len(index_1)} x "
+                                    f"{len(index_2)} index")
+    row, column = interpolate.interval(index_1, slew, where), interpolate.interval(index_2, load, where)
+    y0, y1 = index_2[column], index_2[column + 1]
+    v = (load - y0) / (y1 - y0)
+    lower = (1 - v) * values[row, column] + v * values[row, column + 1]
+    upper = (1 - v) * values[row + 1, column] + v * values[row + 1, column + 1]
+    return float((upper - lower) / (index_1[row + 1] - index_1[row]))
+
+
+def lookup(tables, stage, table, slew, load, where):
+    """A table of a stage's arc, read by bilinear interpolation at (slew, load) in library units."""
+    arc = tables.get(stage.name, {}).get(stage.label)
+    if arc is None or table not in arc:
+        raise InputError(f"{where}: the library has no {table} of {stage.name} {stage.label}")
+    return interpolate.bilinear(*arc[table], slew, load, f"{where} {table}")
+
+
+def next_edge(stages, number, input_edge):
+    """(next stage, its input edge) that a stage-edge hands on."""
+    following = (number + 1) % len(stages)
+    return following, 0 if stages[number].output_edge(input_edge) == "rise" else 1
+
+
+# ONE RING
+@dataclass
+class Ring:
+    """A ring of one library resolved against its tables."""
+    library: str
+    name: str
+    stages: list             # ringdeck.RingStage
+    header: object
+    netlists: dict           # full cell name -> extracted netlist text
+    paths: dict              # full cell name -> netlist path
+    tables: dict             # full cell name -> {arc: {table: (index_1, index_2, values)}}, unfiltered
+    source: Path             # the unfiltered Liberty file
+    step: float = 0.0        # s
+    skip: float = 0.0
+    stop: float = 0.0
+    periods: int = 2
+    misses: list = field(default_factory=list)   # pending.TableMiss on the ring's arcs
+
+    @property
+    def label(self):
+        return f"{self.library} {self.name}"
+
+
+def build_ring(library, name, stage_texts, where, tables_folder, corner_name, build, rows=None):
+    """A Ring from its stage lines, the kit's header of its cells, their extracted netlists and the unfiltered tables."""
+    stages = [ringdeck.parse_stage(text, f"{where}, stage {number}") for number, text in enumerate(stage_texts)]
+    return build_ring_from(library, name, stages, where, tables_folder, corner_name, build, rows)
+
+
+def build_ring_from(library, name, stages, where, tables_folder, corner_name, build, rows=None, closed=True):
+    short = sorted({stage.cell for stage in stages})
+    full = [full_name(library, cell) for cell in short]
+    try:
+        header = header_reader.read_header(kit.shipped_liberty(library, corner_name), full)
+    except InputError as error:
+        lacking = [number for number, stage in enumerate(stages) if f"{full_name(library, stage.cell)} " in f"{error} "]
+        if not lacking:
+            raise
+        stage = stages[lacking[0]]
+        raise ringdeck.RingError(f"{where}, stage {lacking[0]} ({stage.text}): {library} has no cell {stage.cell}") from None
+    source = Path(tables_folder) / output_name(library, corner_name)
+    tables = header_reader.read_tables(source, full)
+    absent = [cell for cell in full if cell not in tables]
+    if absent:
+        raise InputError(f"{source}: no cell {absent[0]}, which ring {name} uses; the ring needs a built cell")
+    netlists, paths = {}, {}
+    for cell, name_full in zip(short, full):
+        path = netlist(library, cell, build / "extracted")
+        netlists[name_full], paths[name_full] = path.read_text(), str(path)
+    resolved = ringdeck.resolve(stages, library, header, netlists, where, closed)
+    ring = Ring(library, name, resolved, header, netlists, paths, tables, source)
+    listed = pending.table_misses(rows if rows is not None else pending.read(ROOT / "signoff/pending"))
+    used = {(stage.name, stage.label) for stage in resolved}
+    ring.misses = [miss for miss in listed if (miss.cell, miss.arc) in used]
+    return ring
+
+
+def check_lookup(ring, timing, tolerance=2e-6):
+    """OpenSTA's delay of every stage-edge equals our own reading of the arc that the ties select, at OpenSTA's slew
+    and load; otherwise OpenSTA timed the stage through another arc. OpenSTA's transition may exceed that arc's,
+    because OpenSTA keeps at a pin the slowest slew of every arc into it, also of an arc that the ties leave
+    unused (xor2_1 of sky130_fd_sc_hd, whose groups carry no when); never less. Returns those stage-edges as
+    notes."""
+    notes = []
+    for (number, input_edge), edge in sorted(timing.edges.items()):
+        stage = ring.stages[number]
+        output = stage.output_edge(input_edge)
+        where = f"{ring.label} stage {number} ({stage.stage.text}), input {EDGES[input_edge]}"
+        ours = lookup(ring.tables, stage, f"cell_{output}", edge.slew, edge.load, where)
+        if abs(ours - edge.delay) > tolerance + 1e-5 * abs(ours):
+            raise ringsta.StaError(f"{where}: OpenSTA's cell_{output} {edge.delay:.7g} is not the {ours:.7g} of "
+                                   f"{stage.label} at its slew {edge.slew:g} and load {edge.load:g}")
+        ours = lookup(ring.tables, stage, f"{output}_transition", edge.slew, edge.load, where)
+        if edge.transition < ours - tolerance - 1e-5 * abs(ours):
+            raise ringsta.StaError(f"{where}: OpenSTA's {output}_transition {edge.transition:.7g} is below the "
+                                   f"{ours:.7g} of {stage.label} at its slew {edge.slew:g} and load {edge.load:g}")
+        if edge.transition > ours + tolerance + 1e-5 * abs(ours):
+            notes.append(f"{where}: OpenSTA's {output}_transition {edge.transition:.7g} ns exceeds the {ours:.7g} ns of "
+                         f"{stage.label}, a slower slew of another arc into the pin")
+    if len(timing.edges) != 2 * len(ring.stages):
+        raise ringsta.StaError(f"{ring.label}: OpenSTA timed {len(timing.edges)} stage-edges, not {2 * len(ring.stages)}")
+    return notes
+
+
+def library_sums(ring, timing, slews=None):
+    """Sums over the 2N stage-edges from the LVF tables, each in library time units: the plain root-sum-square of
+    the delay sigmas (POCV's figure), the coupled sum (each stage-edge's delay sigma plus the next stage's slope
+    times its transition sigma, fully correlated), and that coupled sum with each stage's rise and fall added
+    before squaring. slews, when given, maps (stage, input edge) to the slew to read at instead of OpenSTA's."""
+    plain, coupled = {}, {}
+    for (number, input_edge), edge in timing.edges.items():
+        stage = ring.stages[number]
+        output = stage.output_edge(input_edge)
+        where = f"{ring.label} stage {number}, input {EDGES[input_edge]}"
+        slew = edge.slew if slews is None else slews[(number, input_edge)]
+        sigma_delay = lookup(ring.tables, stage, f"ocv_sigma_cell_{output}", slew, edge.load, where)
+        sigma_transition = lookup(ring.tables, stage, f"ocv_sigma_{output}_transition", slew, edge.load, where)
+        following, their_edge = next_edge(ring.stages, number, input_edge)
+        theirs = timing.edges[(following, their_edge)]
+        their_stage = ring.stages[following]
+        table = f"cell_{their_stage.output_edge(their_edge)}"
+        arc = ring.tables[their_stage.name][their_stage.label][table]
+        slope = slope_at(*arc, theirs.slew if slews is None else slews[(following, their_edge)], theirs.load, where)
+        plain[(number, input_edge)] = sigma_delay
+        coupled[(number, input_edge)] = sigma_delay + slope * sigma_transition
+    per_stage = [coupled[(number, 0)] + coupled[(number, 1)] for number in range(len(ring.stages))]
+    return {"plain": root_sum_square(list(plain.values())), "coupled": root_sum_square(list(coupled.values())),
+            "rise_plus_fall": root_sum_square(per_stage), "edges": plain}
+
+
+# SENSITIVITY ROUTE AT THE RING'S POINTS
+def sensitivity_jobs(ring, timing, laws, delvto, engine, corner, models):
+    """[(stage, moves, groups, [Job])]: 2 n + 1 copies of each stage's cell in its ring side state, run at the
+    slew and load of each of its two input edges."""
+    seconds, farads = ringsta_units(ring)
+    found = []
+    for number, stage in enumerate(ring.stages):
+        moves = taylor.moves(ring.netlists[stage.name], ring.paths[stage.name], laws, delvto)
+        groups = taylor.groups(moves, engine["max_fets_per_deck"])
+        points = [(timing.edges[(number, edge)].slew * seconds, timing.edges[(number, edge)].load * farads)
+                  for edge in (0, 1)]
+        jobs = []
+        for part, group in enumerate(groups):
+            name = f"{stage.name}__ring_{ring.name}_{number:02d}_{part:02d}"
+            jobs.append(stage_job(name, stage, ring.header, ring.netlists[stage.name], ring.paths[stage.name],
+                                  models[stage.name], corner, engine, 2 * len(group) + 1, points, taylor.alters(group)))
+        found.append((stage, moves, groups, jobs))
+    return found
+
+
+def stage_job(name, stage, header, text, path, models, corner, engine, copies, points, alters):
+    """An arc deck of one stage's cell that runs only the side state that the ring's ties select."""
+    thresholds = measure.Thresholds.from_header(header)
+    arc_deck = deck.ArcDeck(name, stage.name, header.name, corner["nominal_section"], 1, copies, [stage.segment],
+                            vdd=corner["vdd"], temp=corner["temp"], thresholds=thresholds)
+    start = {"thalf": "1n", "rrise": "0.1n", "rfall": "0.1n", "tstart": f"{engine['lead_ns']}n", "cload": "1f",
+             "options": engine.get("spice_options", "")}
+    deck.render(arc_deck, text, models, stage.cell, path, start)
+    return Job(name=name, cell=stage.name, text=arc_deck.text, copies=copies, segments=[stage.segment], points=points,
+               thresholds=thresholds, vdd=corner["vdd"],
+               settle=(engine["settle_ns"] * 1e-9, engine["settle_ns_per_pf"] * 1e-9 / 1e-12),
+               lead=engine["lead_ns"] * 1e-9, steps_per_half=engine["steps_per_half"],
+               retries=engine["settle_retries"], alters=tuple(alters))
+
+
+def ringsta_units(ring):
+    from .nominal import units
+    return units(ring.header)
+
+
+@dataclass
+class Terms:
+    """Every device of the ring in netlist order, stage by stage."""
+    stage: np.ndarray        # [device] stage number
+    sigma: np.ndarray        # [device] V, the law's threshold sigma
+    nominal: np.ndarray      # [device] V, the nominal delvto
+    delay: np.ndarray        # [device, input edge] s, the term on its own stage-edge
+    transition: np.ndarray   # [device, input edge] s, the term on its stage's output transition
+    slope: np.ndarray        # [device, input edge] the next stage's NLDM slope at the edge handed on
+    nominal_delay: np.ndarray   # [stage, input edge] s, copy 0 of the route's decks
+
+    @property
+    def period(self):
+        return period_terms(self.delay, self.transition, self.slope)
+
+
+def take_terms(ring, timing, plans, found):
+    """Terms of every device from the route's decks."""
+    stages, sigmas, nominals, delays, transitions, slopes = [], [], [], [], [], []
+    nominal_delay = np.zeros((len(ring.stages), 2))
+    for number, (stage, moves, groups, jobs) in enumerate(plans):
+        parts = []
+        for job, group in zip(jobs, groups):
+            terms, copy_zero = taylor.contributions(found[job.name], group, job.name)
+            parts.append(terms)
+            nominal_delay[number] = [copy_zero["delay"][0, edge, edge] for edge in (0, 1)]
+        joined = taylor.terms_in_order(parts, groups)
+        # [device, side state 0, input edge, point]: the edge is run at its own point
+        delay = np.stack([joined["delay"][:, 0, edge, edge] for edge in (0, 1)], axis=1)
+        transition = np.stack([joined["transition"][:, 0, edge, edge] for edge in (0, 1)], axis=1)
+        slope = np.zeros(2)
+        for edge in (0, 1):
+            following, their_edge = next_edge(ring.stages, number, edge)
+            theirs = timing.edges[(following, their_edge)]
+            their_stage = ring.stages[following]
+            table = f"cell_{their_stage.output_edge(their_edge)}"
+            arc = ring.tables[their_stage.name][their_stage.label][table]
+            slope[edge] = slope_at(*arc, theirs.slew, theirs.load, f"{ring.label} stage {following}")
+        stages += [number] * len(moves)
+        sigmas += [move.sigma for move in moves]
+        nominals += [move.nominal for move in moves]
+        delays.append(delay)
+        transitions.append(transition)
+        slopes.append(np.tile(slope, (len(moves), 1)))
+    return Terms(np.array(stages), np.array(sigmas), np.array(nominals), np.concatenate(delays),
+                 np.concatenate(transitions), np.concatenate(slopes), nominal_delay)
+
+
+def predicted_shifts(terms, draws):
+    """Each Monte Carlo ring's period shift that its drawn thresholds predict: sum over devices of the period term
+    per volt times the draw's delvto less the nominal one. draws: [ring, device] V."""
+    draws = np.asarray(draws, float)
+    if draws.ndim != 2 or draws.shape[1] != len(terms.sigma):
+        raise CharacterisationError(f"draws of shape {draws.shape} for a ring of {len(terms.sigma)} devices")
+    return (draws - terms.nominal[None, :]) @ (terms.period / terms.sigma)
+
+
+# DECKS OF A RING
+def window(ring, entry=None, sta_period=None):
+    """Step limit, start-up skipped, end and whole periods: from config for a configured ring, else from OpenSTA's
+    period, with the step a two-hundredth of it and at most 10 ps, two and a half periods skipped and a window of
+    four."""
+    if entry is not None:
+        ring.step, ring.skip = entry["step_ps"] * 1e-12, entry["skip_ns"] * 1e-9
+        ring.stop, ring.periods = entry["stop_ns"] * 1e-9, int(entry["whole_periods"])
+    else:
+        ring.step = min(10e-12, sta_period / 200)
+        ring.skip, ring.stop, ring.periods = 2.5 * sta_period, 6.5 * sta_period, 2
+    if not (0 < ring.step < ring.skip < ring.stop) or ring.periods < 1:
+        raise InputError(f"{ring.label}: step {ring.step}, skip {ring.skip} and stop {ring.stop} s with "
+                         f"{ring.periods} whole periods do not make a window")
+    return ring
+
+
+def ring_job(ring, name, section_models, section, seed, corner, engine, thresholds):
+    text = ringdeck.render(name, ring.label, ring.stages, ring.netlists, section_models, section, seed, corner,
+                           engine.get("spice_options", ""))
+    devices = tuple(path for _, _, path in ringdeck.device_paths(ring.stages, ring.netlists))
+    return ringdeck.RingJob(name, ring.label, text, len(ring.stages),
+                            tuple(stage.segment.output_on_rise for stage in ring.stages), devices, thresholds,
+                            corner["vdd"], ring.step, ring.skip, ring.stop, ring.periods, seed)
+
+
+def ring_models(ring, section, build):
+    return kit.pruned_section(section, [(text, name) for name, text in ring.netlists.items()], build / "models")
+
+
+def cell_models(ring, section, build):
+    return {name: kit.pruned_section(section, [(text, ring.paths[name])], build / "models")
+            for name, text in ring.netlists.items()}
+
+
+def mc_seed(base, ring, number):
+    return montecarlo.seed(base, ring.library, f"ring-{ring.name}", number)
+
+
+# COMMITTED FILES
+def write_csv(path, first_line, columns, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {first_line}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
+def read_samples(path, ring_label):
+    """{ring number: (line, seed, period s, predicted shift s)} of a committed samples file; a missing or garbled
+    file or row fails with the file, line and ring named."""
+    from .validate import _read_csv
+
+    found = {}
+    try:
+        rows = _read_csv(path, SAMPLE_COLUMNS)
+    except InputError as error:
+        lines = Path(path).read_text().split("\n") if Path(path).is_file() else []
+        header = next((number for number, line in enumerate(lines, 1) if line and not line.startswith("#")), None)
+        text = str(error)
+        if header is not None and "the first row must name the columns" in text:
+            text = text.replace(f"{path}:", f"{path}:{header}:", 1)
+        raise InputError(f"{text} (ring {ring_label})") from None
+    for line, row in rows:
+        try:
+            number, seed = int(row["ring"]), int(row["seed"])
+            period, shift = float(row["period_ps"]) * 1e-12, float(row["predicted_shift_ps"]) * 1e-12
+        except ValueError:
+            raise InputError(f"{path}:{line}: ring {ring_label}: a field is not a number: {','.join(row.values())}") from None
+        if not (math.isfinite(period) and math.isfinite(shift)) or period <= 0:
+            raise InputError(f"{path}:{line}: ring {ring_label}: period {row['period_ps']} ps and shift "
+                             f"{row['predicted_shift_ps']} ps are not a finite positive period and a finite shift")
+        if number in found:
+            raise InputError(f"{path}:{line}: ring {ring_label}: Monte Carlo ring {number} is there twice")
+        found[number] = (line, seed, period, shift)
+    return found
+
+
+def sample_rows(numbers, seeds, periods, shifts):
+    return [(number, seed, f"{period * 1e12:.9g}", f"{shift * 1e12:.9g}")
+            for number, seed, period, shift in zip(numbers, seeds, periods, shifts)]
+
+
+def check_samples(committed, expected, reruns, tolerance, ring_label, path):
+    """Problems with the committed samples: every expected ring is there, and each rerun gives its committed seed,
+    period and prediction again within a relative tolerance. reruns: {number: (seed, period, shift)}."""
+    problems = []
+    lacking = [number for number in range(expected) if number not in committed]
+    if lacking:
+        seed = f" (seed {reruns[lacking[0]][0]})" if lacking[0] in reruns else ""
+        problems.append(f"{path}: ring {ring_label}: Monte Carlo ring {lacking[0]}{seed} is missing"
+                        + (f", and {len(lacking) - 1} more" if len(lacking) > 1 else ""))
+    extra = [number for number in committed if not 0 <= number < expected]
+    if extra:
+        problems.append(f"{path}: ring {ring_label}: Monte Carlo ring {extra[0]} is not one of the {expected} rings")
+    for number, (seed, period, shift) in sorted(reruns.items()):
+        if number not in committed:
+            continue
+        line, committed_seed, committed_period, committed_shift = committed[number]
+        if committed_seed != seed:
+            problems.append(f"{path}:{line}: ring {ring_label} deck {number}: seed {committed_seed}, the deck's is {seed}")
+        for what, value, before in (("period", period, committed_period), ("predicted shift", shift, committed_shift)):
+            scale = committed_period if what == "predicted shift" else abs(before)
+            if abs(value - before) > tolerance * scale:
+                problems.append(f"{path}:{line}: ring {ring_label} deck {number} (seed {seed}): {what} "
+                                f"{value * 1e12:.9g} ps, committed {before * 1e12:.9g} ps")
+    return problems
+
+
+# THE STAGE
+def ring_check(arguments):
+    """The ring gates on every configured ring: the main stage runs every Monte Carlo ring and writes the committed
+    files; the CI stage reruns the fixed decks, requires their committed periods and predictions, and gates its own
+    fresh sums against the committed Monte Carlo figures."""
+    config = load_config()
+    settings = config["ring"]
+    corner_name = arguments.corner
+    corner = config["corner"][corner_name]
+    engine = config["engine"]
+    full = arguments.stage == "main"
+    run = arguments.run or f"ring-{arguments.stage}-{datetime.datetime.now(datetime.timezone.utc):%Y%m%d-%H%M}"
+    build = ROOT / "build"
+    tables_folder, committed = Path(arguments.tables), Path(arguments.committed)
+    libraries = arguments.library or settings["libraries"]
+    started = time.time()
+    from .release import sigma_run
+    rows = pending.read(ROOT / "signoff/pending")
+
+    rings = []
+    for library in libraries:
+        for name, entry in settings["rings"].items():
+            ring = build_ring(library, name, entry["stages"], f"config/project.toml [ring.rings.{name}]",
+                              tables_folder, corner_name, build, rows)
+            rings.append(window(ring, entry))
+    tables_run = {sigma_run(ring.source) for ring in rings}
+    if len(tables_run) != 1:
+        raise InputError(f"{tables_folder}: the libraries hold sigma tables of runs {', '.join(sorted(tables_run))}")
+    tables_run = tables_run.pop()
+
+    outcome = measure_rings(rings, config, arguments, run, build, full)
+    problems, figures = [], []
+    for ring in rings:
+        found = outcome[ring.label]
+        path = committed / f"{ring.library}__{ring.name}.csv"
+        if full:
+            samples = found["samples"]
+        else:
+            samples = read_samples(path, ring.label)
+            reruns = {number: (seed, period, shift) for number, seed, period, shift in
+                      zip(found["numbers"], found["seeds"], found["periods"], found["shifts"])}
+            mismatched = check_samples(samples, settings["samples"], reruns, settings["tolerance"], ring.label, path)
+            if mismatched:
+                for problem in mismatched[:20]:
+                    print(problem)
+                problems.append(f"{ring.label}: {len(mismatched)} problems with the committed Monte Carlo rings; "
+                                f"run make lib")
+                continue
+            print(f"{ring.label}: {len(reruns)} rerun decks gave their committed periods and predictions again")
+        periods = np.array([value[2] for _, value in sorted(samples.items())] if not full else found["periods"])
+        shifts = np.array([value[3] for _, value in sorted(samples.items())] if not full else found["shifts"])
+        summary = judge_ring(ring, found, periods, shifts, settings)
+        figures.append(summary)
+        problems += summary["problems"]
+        if full:
+            made = (f"Generated by make lib (python3 -m clover_sigma ring-check --stage main) from run {run}: "
+                    f"{len(found['numbers'])} Monte Carlo rings, seed {config['seeds']['ring']}; judged the sigma tables "
+                    f"of run {tables_run}; do not edit")
+            write_csv(path, made, SAMPLE_COLUMNS, sample_rows(found["numbers"], found["seeds"], found["periods"],
+                                                               found["shifts"]))
+            write_csv(committed / f"{ring.library}__{ring.name}__edges.csv", made, EDGE_COLUMNS, found["edge_rows"])
+    if full:
+        made = (f"Generated by make lib (python3 -m clover_sigma ring-check --stage main) from run {run}: the figures "
+                f"of every ring; judged the sigma tables of run {tables_run}; do not edit")
+        write_csv(committed / "figures.csv", made, FIGURE_COLUMNS,
+                  [(summary["library"], summary["ring"], name, repr(value) if isinstance(value, float) else value)
+                   for summary in figures for name, value in summary.items()
+                   if name not in ("library", "ring", "problems", "misses")])
+    result = {"run": run, "stage": arguments.stage, "tables_run": tables_run,
+              "rings": [{name: value for name, value in summary.items() if name != "misses"} for summary in figures],
+              "seconds": round(time.time() - started, 1)}
+    (build / "results").mkdir(parents=True, exist_ok=True)
+    (build / "results" / f"ring-{arguments.stage}.json").write_text(json.dumps(result, indent=1, default=float))
+    print(f"run {run}: {len(rings)} rings, {len(problems)} problems, {result['seconds']} s")
+    for problem in problems:
+        print(problem)
+    return 1 if problems else 0
+
+
+def measure_rings(rings, config, arguments, run, build, full):
+    """Run OpenSTA, the route at the rings' points, the nominal ring decks and the Monte Carlo rings of each ring.
+
+    Returns {ring label: everything measured}."""
+    settings, corner, engine = config["ring"], config["corner"][arguments.corner], config["engine"]
+    laws = pelgrom.read_law(law_path(build, arguments.corner))
+    from .characterise import nominal_delvto
+    delvto = nominal_delvto([{"text": text, "path": ring.paths[name]} for ring in rings
+                             for name, text in ring.netlists.items()], corner, build)
+    if any(not 0 <= number < settings["samples"] for number in settings["rerun"]):
+        raise InputError(f"config/project.toml: [ring] rerun names a deck outside 0 to {settings['samples'] - 1}")
+    numbers = list(range(arguments.samples or settings["samples"])) if full else list(settings["rerun"])
+    outcome, route_jobs, ring_jobs = {}, [], []
+    for ring in rings:
+        folder = build / "ring" / f"{ring.library}__{ring.name}"
+        plain = ringsta.run(ring.stages, ring.source, folder)
+        notes = check_lookup(ring, plain)
+        for note in notes:
+            print(note)
+        pocv = ringsta.run(ring.stages, ring.source, folder, pocv=True)
+        thresholds = measure.Thresholds.from_header(ring.header)
+        plans = sensitivity_jobs(ring, plain, laws, delvto, engine, corner,
+                                 cell_models(ring, corner["nominal_section"], build))
+        route_jobs += [job for _, _, _, jobs in plans for job in jobs]
+        nominal = ring_job(ring, f"{ring.library}__ring_{ring.name}__nominal", ring_models(
+            ring, corner["nominal_section"], build), corner["nominal_section"], 1, corner, engine, thresholds)
+        mismatch_models = ring_models(ring, corner["mismatch_section"], build)
+        seeds = [mc_seed(config["seeds"]["ring"], ring, number) for number in numbers]
+        monte_carlo = [ring_job(ring, f"{ring.library}__ring_{ring.name}__mc{number:03d}", mismatch_models,
+                                corner["mismatch_section"], seed, corner, engine, thresholds)
+                       for number, seed in zip(numbers, seeds)]
+        ring_jobs += [nominal] + monte_carlo
+        outcome[ring.label] = {"notes": notes, "plain": plain, "pocv": pocv, "plans": plans, "nominal_job": nominal,
+                               "mc_jobs": monte_carlo, "numbers": numbers, "seeds": seeds}
+    pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
+    try:
+        print(f"route at the rings' points: {len(route_jobs)} decks")
+        route = pool.run(route_jobs)
+        print(f"ring decks: {len(ring_jobs)}")
+        decks = pool.run(ring_jobs, function=ringdeck.run_ring)
+    finally:
+        pool.close()
+    for ring in rings:
+        found = outcome[ring.label]
+        terms = take_terms(ring, found["plain"], found["plans"], route)
+        nominal = ringdeck.measure_check(decks[found["nominal_job"].name], found["nominal_job"].name)
+        results = [ringdeck.measure_check(decks[job.name], job.name) for job in found["mc_jobs"]]
+        draws = np.array([result["delvto"] for result in results])
+        found.update(terms=terms, nominal=nominal, results=results,
+                     periods=np.array([float(result["period"]) for result in results]),
+                     shifts=predicted_shifts(terms, draws),
+                     nominal_draw=np.asarray(nominal["delvto"], float))
+        if full:
+            found["samples"] = None
+            found["edge_rows"] = edge_rows(ring, found)
+    return outcome
+
+
+def law_path(build, corner):
+    """This run's law under build/law, or the committed one where no law was fitted here."""
+    path = build / "law" / f"mismatch-law.{corner}.toml"
+    return path if path.exists() else ROOT / "liberty" / corner / path.name
+
+
+def measured_slews(ring, nominal):
+    """(stage, input edge) -> the transition that arrives at the stage's ring pin in the nominal ring, in library
+    units: the output transition of the stage before it at the edge it hands on."""
+    seconds, _ = ringsta_units(ring)
+    found = {}
+    count = len(ring.stages)
+    for number in range(count):
+        before = (number - 1) % count
+        for edge in (0, 1):
+            following, handed = next_edge(ring.stages, before, edge)
+            found[(following, handed)] = float(nominal["transition"][before, edge]) / seconds
+    return found
+
+
+def edge_rows(ring, found):
+    """One row a stage-edge: OpenSTA's point, the LVF sigma there, the route's own sigma, the nominal ring's
+    delay and slew, and the Monte Carlo rings' sigma of the edge with the covariance it shares with the next."""
+    seconds, _ = ringsta_units(ring)
+    terms, plain = found["terms"], found["plain"]
+    delays = np.array([result["delay"] for result in found["results"]])     # [ring, stage, edge]
+    slews = measured_slews(ring, found["nominal"])
+    rows = []
+    for number, stage in enumerate(ring.stages):
+        mine = terms.stage == number
+        for edge in (0, 1):
+            point = plain.edges[(number, edge)]
+            output = stage.output_edge(edge)
+            following, handed = next_edge(ring.stages, number, edge)
+            lvf = lookup(ring.tables, stage, f"ocv_sigma_cell_{output}", point.slew, point.load, ring.label)
+            route = math.sqrt(float(np.sum(terms.delay[mine, edge] ** 2)))
+            covariance = float(np.cov(delays[:, number, edge], delays[:, following, handed])[0, 1])
+            rows.append((number, stage.name, stage.stage.pin, " ".join(f"{pin}={level}" for pin, level in
+                                                                          stage.stage.tied),
+                         stage.label, EDGES[edge], output, f"{point.slew:.7g}", f"{point.load:.7g}",
+                         f"{point.delay * seconds * 1e12:.6g}", f"{lvf * seconds * 1e12:.6g}", f"{route * 1e12:.6g}",
+                         f"{found['nominal']['delay'][number, edge] * 1e12:.6g}", f"{slews[(number, edge)]:.7g}",
+                         f"{np.std(delays[:, number, edge], ddof=1) * 1e12:.6g}", f"{covariance * 1e24:.6g}"))
+    return rows
+
+
+def judge_ring(ring, found, periods, shifts, settings):
+    """The ring's figures and its three gates; problems name the ring and the figure that missed."""
+    seconds, _ = ringsta_units(ring)
+    plain, pocv, terms, nominal = found["plain"], found["pocv"], found["terms"], found["nominal"]
+    problems = []
+    transistor_period = float(nominal["period"])
+    sta_period = plain.period * seconds
+    period_error, period_passes = period_gate(sta_period, transistor_period, settings["percent"])
+    device_sum = device_sigma(terms.period)
+    mc_sigma = measure.sigma(periods, f"{ring.label} Monte Carlo periods")
+    low, high = sigma_interval(mc_sigma, len(periods))
+    sigma_error, sigma_passes = sigma_gate(device_sum, mc_sigma, settings["percent"])
+    slope, correlation = paired(periods - transistor_period, shifts, f"{ring.label} paired check")
+    slope_passes = slope_gate(slope, settings["slope"])
+    sums = library_sums(ring, plain)
+    measured = library_sums(ring, plain, measured_slews(ring, nominal))
+    pocv_sigma = math.sqrt(sum((q - p) ** 2 for q, p in zip(pocv.arrivals, plain.arrivals))) * seconds
+    for miss in ring.misses:
+        print(f"{ring.label}: uses the listed miss {miss.key} (signoff/pending line {miss.line}); the ring gates read "
+              f"the unfiltered tables")
+    if not period_passes:
+        problems.append(f"{ring.label}: OpenSTA's period {sta_period * 1e12:.2f} ps is {period_error:+.2f}% from the "
+                        f"transistor-level {transistor_period * 1e12:.2f} ps, past {settings['percent']:g}%")
+    if not sigma_passes:
+        problems.append(f"{ring.label}: the device-level sum {device_sum * 1e12:.3f} ps is {sigma_error:+.2f}% from the "
+                        f"Monte Carlo sigma {mc_sigma * 1e12:.3f} ps of {len(periods)} rings, past {settings['percent']:g}%")
+    if not slope_passes:
+        problems.append(f"{ring.label}: the paired slope {slope:.4f} lies outside {settings['slope'][0]} to "
+                        f"{settings['slope'][1]}")
+    summary = {"library": ring.library, "ring": ring.name, "stages": len(ring.stages),
+               "composition": " / ".join(stage.stage.text for stage in ring.stages),
+               "transistor_period_ps": transistor_period * 1e12, "sta_period_ps": sta_period * 1e12,
+               "sta_error_percent": period_error, "device_sigma_ps": device_sum * 1e12,
+               "mc_sigma_ps": mc_sigma * 1e12, "mc_low_ps": low * 1e12, "mc_high_ps": high * 1e12,
+               "mc_rings": len(periods), "mc_mean_period_ps": float(np.mean(periods)) * 1e12,
+               "device_error_percent": sigma_error, "slope": slope, "correlation": correlation,
+               "plain_sigma_ps": sums["plain"] * seconds * 1e12, "pocv_sigma_ps": pocv_sigma * 1e12,
+               "plain_error_percent": 100 * (sums["plain"] * seconds - mc_sigma) / mc_sigma,
+               "plain_measured_slews_ps": measured["plain"] * seconds * 1e12,
+               "plain_measured_error_percent": 100 * (measured["plain"] * seconds - mc_sigma) / mc_sigma,
+               "coupled_sigma_ps": sums["coupled"] * seconds * 1e12,
+               "coupled_error_percent": 100 * (sums["coupled"] * seconds - mc_sigma) / mc_sigma,
+               "rise_plus_fall_sigma_ps": sums["rise_plus_fall"] * seconds * 1e12,
+               "rise_plus_fall_error_percent": 100 * (sums["rise_plus_fall"] * seconds - mc_sigma) / mc_sigma,
+               "devices": len(terms.sigma), "listed_misses": " ".join(miss.key for miss in ring.misses) or "none",
+               "problems": problems, "misses": ring.misses}
+    print(f"{ring.label}: period {transistor_period * 1e12:.2f} ps, OpenSTA {sta_period * 1e12:.2f} ps "
+          f"({period_error:+.2f}%); Monte Carlo sigma {mc_sigma * 1e12:.3f} ps ({low * 1e12:.3f} to {high * 1e12:.3f}) "
+          f"of {len(periods)} rings; device-level sum {device_sum * 1e12:.3f} ps ({sigma_error:+.2f}%); paired slope "
+          f"{slope:.4f}, correlation {correlation:.4f}; POCV {pocv_sigma * 1e12:.3f} ps "
+          f"({summary['plain_error_percent']:+.1f}%)")
+    return summary
+
+
+# THE SHUTTLE TEAM'S OWN RINGS
+def shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def ring_command(arguments):
+    """Predict a ring of built cells from a stage file: OpenSTA's period, the device-level sigma and POCV's sigma,
+    and with --monte-carlo the transistor-level check of that ring."""
+    config = load_config()
+    corner_name = arguments.corner
+    corner, engine = config["corner"][corner_name], config["engine"]
+    build = ROOT / "build"
+    stem = Path(arguments.stages).stem
+    stages = ringdeck.read_stages(arguments.stages)
+    tables = Path(arguments.tables or ROOT / "liberty" / corner_name / "unfiltered")
+    ring = build_ring_from(arguments.library, stem, stages, str(arguments.stages), tables, corner_name, build)
+    seconds, _ = ringsta_units(ring)
+    folder = build / "ring" / f"command__{ring.library}__{stem}"
+    plain = ringsta.run(ring.stages, ring.source, folder)
+    for note in check_lookup(ring, plain):
+        print(f"  note: {note}")
+    laws = pelgrom.read_law(law_path(build, corner_name))
+    from .characterise import nominal_delvto
+    delvto = nominal_delvto([{"text": text, "path": ring.paths[name]} for name, text in ring.netlists.items()],
+                            corner, build)
+    plans = sensitivity_jobs(ring, plain, laws, delvto, engine, corner, cell_models(ring, corner["nominal_section"], build))
+    jobs = [job for _, _, _, deck_jobs in plans for job in deck_jobs]
+    thresholds = measure.Thresholds.from_header(ring.header)
+    ring_jobs, numbers = [], []
+    if arguments.monte_carlo:
+        if arguments.seed is None:
+            raise InputError("--monte-carlo needs --seed")
+        if arguments.monte_carlo < 3:
+            raise InputError(f"--monte-carlo {arguments.monte_carlo}: a sigma and a slope need three or more rings")
+        window(ring, None, plain.period * seconds)
+        numbers = list(range(arguments.monte_carlo))
+        mismatch_models = ring_models(ring, corner["mismatch_section"], build)
+        ring_jobs = [ring_job(ring, f"{ring.library}__ring_{stem}__nominal", ring_models(ring, corner["nominal_section"], build),
+                              corner["nominal_section"], 1, corner, engine, thresholds)]
+        ring_jobs += [ring_job(ring, f"{ring.library}__ring_{stem}__mc{number:04d}", mismatch_models,
+                               corner["mismatch_section"], montecarlo.seed(arguments.seed, ring.library, stem, number),
+                               corner, engine, thresholds) for number in numbers]
+    run = f"ring-{datetime.datetime.now(datetime.timezone.utc):%Y%m%d-%H%M%S}"
+    pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
+    try:
+        route = pool.run(jobs)
+        decks = pool.run(ring_jobs, function=ringdeck.run_ring) if ring_jobs else {}
+    finally:
+        pool.close()
+    terms = take_terms(ring, plain, plans, route)
+    print(f"ring {stem} of {ring.library}: {len(ring.stages)} stages, "
+          f"{sum(stage.inverting for stage in ring.stages)} inverting, tables {shown(ring.source)}")
+    for miss in ring.misses:
+        print(f"  listed miss on the ring: {miss.key} (signoff/pending line {miss.line})")
+    print(f"  period (OpenSTA, opened ring):  {plain.period * seconds * 1e12:.2f} ps")
+    print(f"  sigma, device-level sum:        {device_sigma(terms.period) * 1e12:.3f} ps")
+    left_out = sorted({f"{miss.cell} {miss.arc}" for miss in ring.misses})
+    if left_out:
+        print(f"  sigma, POCV: none; the release leaves out the sigma of {', '.join(left_out)}, so POCV on the "
+              f"released library has no sigma through those stages")
+    else:
+        pocv = ringsta.run(ring.stages, ring.source, folder, pocv=True)
+        pocv_sigma = math.sqrt(sum((q - p) ** 2 for q, p in zip(pocv.arrivals, plain.arrivals))) * seconds
+        print(f"  sigma, POCV (OpenSTA):          {pocv_sigma * 1e12:.3f} ps")
+    if ring_jobs:
+        nominal = ringdeck.measure_check(decks[ring_jobs[0].name], ring_jobs[0].name)
+        results = [ringdeck.measure_check(decks[job.name], job.name) for job in ring_jobs[1:]]
+        periods = np.array([float(result["period"]) for result in results])
+        shifts = predicted_shifts(terms, np.array([result["delvto"] for result in results]))
+        mc_sigma = measure.sigma(periods, f"ring {stem}")
+        low, high = sigma_interval(mc_sigma, len(periods))
+        slope, correlation = paired(periods - float(nominal["period"]), shifts, f"ring {stem}")
+        print(f"  period at transistor level:     {float(nominal['period']) * 1e12:.2f} ps")
+        print(f"  Monte Carlo, {len(periods)} rings, seed {arguments.seed}: sigma {mc_sigma * 1e12:.3f} ps "
+              f"(95% interval {low * 1e12:.3f} to {high * 1e12:.3f} ps), paired slope {slope:.4f}, correlation "
+              f"{correlation:.4f}")
+    return 0

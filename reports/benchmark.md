@@ -208,8 +208,26 @@ the lib prewarm had begun it. Two of the four helpers ended before the sampler w
 estimated at 0.5 CPU-h each. Wall time from the first deck to the written libraries was 3 h 39 min, shared with
 development, so it is no measure of the job alone.
 
+## Rings
+
+Run ring-step-20261221-0737 (`python3 tests/bench/ring_step.py`, 2 worker processes, no result cache, while 8
+workers of a Monte Carlo ring run shared the machine) ran each configured ring's nominal deck at its step limit
+and at a 1 ps step. Every period lies within 0.11% of the 1 ps run, inside the 0.3% that the design allows. The
+inverter rings need the finer step because their period is a third of the mixed rings'.
+
+| library | ring | step limit (ps) | period (ps) | period at 1 ps (ps) | error | deck CPU (s) | CPU at 1 ps (s) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | inverter | 5 | 1013.01 | 1011.91 | +0.108% | 2.15 | 6.85 |
+| sky130_fd_sc_hd | mixed | 10 | 2893.98 | 2891.01 | +0.103% | 2.87 | 19.52 |
+| sky130_fd_sc_hdll | inverter | 5 | 1168.88 | 1167.98 | +0.078% | 1.94 | 6.25 |
+| sky130_fd_sc_hdll | mixed | 10 | 3343.19 | 3340.64 | +0.076% | 2.16 | 17.35 |
+
+The main job's ring stage, run ring-main-20261221-0726 on 8 workers, ran 2004 ring decks and 52 route decks at
+the rings' points in 547 s of wall time, about 1.2 CPU-h. CI runs 84 ring decks and the same 52 route decks.
+
 ## Not measured
 
 - CPU time of each stage of the main job alone, where one run held several stages (the table above gives them by run).
 - The step-limit error of transitions and of the tt_mm Monte Carlo decks, and of sigma.
 - Cost against batch size for any cell other than sky130_fd_sc_hd clkinv_4.
+- The step-limit error of the rings' stage-edge delays, and of their Monte Carlo periods.
