@@ -45,6 +45,7 @@ lib: setup
 	$(PYTHON) -m clover_sigma routes-report; \
 	$(PYTHON) -m clover_sigma twins; \
 	$(PYTHON) -m clover_sigma ring-report; \
+	$(PYTHON) -m clover_sigma flop-report; \
 	exit $$status
 
 test: setup

@@ -7,7 +7,7 @@ import time
 import numpy as np
 
 from . import header as header_reader
-from . import arcs, kit, liberty, montecarlo, nominal, pelgrom, pending, refine, release, taylor, validate
+from . import arcs, flop, kit, liberty, montecarlo, nominal, pelgrom, pending, refine, release, taylor, validate
 from .errors import CharacterisationError, InputError
 from .pool import Pool
 from .project import ROOT, built_cells, chunked, full_name, load_config, netlist, output_name
@@ -29,13 +29,22 @@ def characterise(arguments):
     started = time.time()
 
     # in CI the built cells outside the sample come from the committed library, held to the route at one point
-    plans, taken = [], []
+    plans, taken, flops = [], [], []
     for library in libraries:
         built = built_cells(config, library)
         library_cells = [cell for cell in cells if cell in built]
         committed_cells = [] if arguments.stage == "main" else [cell for cell in built if cell not in cells]
         shipped = kit.shipped_liberty(library, corner_name)
-        header = header_reader.read_header(shipped, [full_name(library, cell) for cell in library_cells + committed_cells])
+        flop_cells = [cell for cell in config["built"].get("flops", []) if arguments.cells is None or cell in cells]
+        header = header_reader.read_header(shipped, [full_name(library, cell) for cell in
+                                                     library_cells + committed_cells + flop_cells])
+        for cell_name in flop_cells:
+            name = full_name(library, cell_name)
+            path = netlist(library, cell_name, build / "extracted")
+            text = path.read_text()
+            flops.append({"library": library, "header": header, "cell": header.cells[name], "name": name, "text": text,
+                          "path": str(path), "models": kit.pruned_section(corner["nominal_section"], [(text, str(path))],
+                                                                          build / "models")})
         for cell_name in library_cells:
             name = full_name(library, cell_name)
             cell = header.cells[name]
@@ -161,6 +170,23 @@ def characterise(arguments):
     finally:
         pool.close()
 
+    # flops: their clocked, clear and constraint tables, in the main job only; CI takes the committed ones, which
+    # signoff simulates again
+    if flops:
+        pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
+        try:
+            for plan in flops:
+                if arguments.stage == "main":
+                    plan["result"], plan["summary"] = flop.characterise(plan, pool, engine, corner, config["flop"])
+                else:
+                    source = ROOT / "liberty" / corner_name / "unfiltered" / output_name(plan["library"], corner_name)
+                    tables = header_reader.read_tables(source, [plan["name"]])[plan["name"]]
+                    capacitance = header_reader.read_capacitance(source, [plan["name"]])[plan["name"]]
+                    plan["result"] = flop.result_from_tables(plan["cell"], tables, capacitance, str(source))
+                    plan["summary"] = {"taken_from": str(source)}
+        finally:
+            pool.close()
+
     # committed cells: the sigma of every arc at the spot point, computed again
     summary = {"run": run, "stage": arguments.stage, "samples": samples, "corner": corner_name, "cells": {},
                "spot_check": []}
@@ -208,7 +234,10 @@ def characterise(arguments):
 
     for plan in taken:
         written.setdefault(plan["library"], (plan["header"], []))[1].append(plan["result"])
-    order = config["built"]["cells"]
+    for plan in flops:
+        written.setdefault(plan["library"], (plan["header"], []))[1].append(plan["result"])
+        summary.setdefault("flops", {})[plan["name"]] = plan["summary"]
+    order = config["built"]["cells"] + config["built"].get("flops", [])
     for library, (_, results) in written.items():
         results.sort(key=lambda result: order.index(result.cell.name.split("__", 1)[1]))
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import header as header_reader
-from . import interpolate, kit, montecarlo, nominal, pelgrom, pending, release, report, ring, ring_report, taylor, validate
+from . import flop_report, interpolate, kit, montecarlo, nominal, pelgrom, pending, release, report, ring, ring_report, taylor, validate
 from .characterise import characterise, nominal_delvto
 from .errors import CharacterisationError, InputError
 from .pool import Pool
@@ -617,6 +617,8 @@ def main(argv=None):
     ring_written = commands.add_parser("ring-report", help="write reports/ring.md and its plot from the committed ring files")
     ring_written.add_argument("--folder", help="folder of the committed ring files (default: liberty/tt_025C_1v80/ring)")
     ring_written.set_defaults(handler=ring_report.write)
+    flop_written = commands.add_parser("flop-report", help="write reports/flop.md: the flops' tables against the kit's")
+    flop_written.set_defaults(handler=flop_report.write)
     listing = commands.add_parser("pending", help="print signoff/pending")
     listing.set_defaults(handler=print_pending)
     arguments = parser.parse_args(argv)

@@ -251,6 +251,7 @@ def _timing(group, templates, source):
         timing_sense=_attribute(group, "timing_sense", source, ""),
         timing_type=_attribute(group, "timing_type", source, ""),
         when=_attribute(group, "when", source, ""),
+        degrade=_float(group, "violation_delay_degrade_pct", source, required=False),
     )
     for table in group.groups:
         name = table.args[0] if table.args else ""
@@ -485,7 +486,8 @@ def read_tables(path, cells=None):
         timings = [(pin, timing) for pin in group.children("pin") for timing in pin.children("timing")]
         try:
             labels = arc_labels([(pin.args[0], _attribute(timing, "related_pin", source, ""),
-                                  _attribute(timing, "when", source, ""), _attribute(timing, "timing_sense", source, ""))
+                                  _attribute(timing, "when", source, ""), _attribute(timing, "timing_sense", source, ""),
+                                  _attribute(timing, "timing_type", source, ""))
                                  for pin, timing in timings])
         except InputError as error:
             raise InputError(f"{source}:{group.line}: cell {group.args[0]}: {error}") from None
@@ -497,6 +499,10 @@ def read_tables(path, cells=None):
                     raise InputError(f"{source}:{table.line}: {table.kind} uses a template that the library lacks")
                 index = [_index(table, number, source) or template.indices[number - 1]
                          for number in range(1, len(template.indices) + 1)]
+                if len(index) == 1:
+                    # a pulse width's table runs along one index
+                    tables[table.kind] = (index[0], [], _values(table, (1, len(index[0])), source))
+                    continue
                 if len(index) != 2:
                     continue
                 tables[table.kind] = (index[0], index[1],

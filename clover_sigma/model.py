@@ -25,6 +25,7 @@ class TimingGroup:
     when: str = ""           # Liberty boolean, "" when the group has none
     grids: dict = field(default_factory=dict)      # table name -> (index_1, index_2), floats in library units
     templates: dict = field(default_factory=dict)  # table name -> template name
+    degrade: float = None    # violation_delay_degrade_pct of a constraint group, where the header gives one
 
 
 @dataclass

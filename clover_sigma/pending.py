@@ -37,17 +37,21 @@ class TableMiss:
         return f"{PROJECT}:{self.check}:{self.cell}/{self.arc}/{self.table}"
 
 
-def arc_label(pin, related_pin, when="", sense=""):
+def arc_label(pin, related_pin, when="", sense="", timing_type=""):
     """An arc's name in rows and reports: A-Y, A-Y@(B&C) for a group with a when, and A-X[positive_unate] where
-    sense is given to tell apart two groups of one pin that differ only in it (xor2_1, mux2_1)."""
-    return f"{related_pin}-{pin}" + (f"@{when}" if when else "") + (f"[{sense}]" if sense else "")
+    sense is given to tell apart two groups of one pin that differ only in it (xor2_1, mux2_1). A group that is
+    not combinational carries its type: CLK-Q<rising_edge>, CLK-D<setup_rising>."""
+    kind = f"<{timing_type}>" if timing_type and timing_type != "combinational" else ""
+    return f"{related_pin}-{pin}{kind}" + (f"@{when}" if when else "") + (f"[{sense}]" if sense else "")
 
 
 def arc_labels(groups):
-    """The labels of one cell's groups, given as (pin, related pin, when, timing sense), in their order."""
-    plain = [(pin, related, when) for pin, related, when, _ in groups]
-    labels = [arc_label(pin, related, when, sense if plain.count((pin, related, when)) > 1 else "")
-              for pin, related, when, sense in groups]
+    """The labels of one cell's groups, given as (pin, related pin, when, timing sense[, timing type]), in their
+    order."""
+    groups = [tuple(group) + ("",) * (5 - len(group)) for group in groups]
+    plain = [(pin, related, when, kind) for pin, related, when, _, kind in groups]
+    labels = [arc_label(pin, related, when, sense if plain.count((pin, related, when, kind)) > 1 else "", kind)
+              for pin, related, when, sense, kind in groups]
     repeated = sorted({label for label in labels if labels.count(label) > 1})
     if repeated:
         raise InputError(f"two timing groups share the name {', '.join(repeated)}")
@@ -56,7 +60,8 @@ def arc_labels(groups):
 
 def result_labels(result):
     """The label of every arc of a CellResult."""
-    return arc_labels([(arc.pin, arc.group.related_pin, arc.group.when, arc.group.timing_sense) for arc in result.arcs])
+    return arc_labels([(arc.pin, arc.group.related_pin, arc.group.when, arc.group.timing_sense, arc.group.timing_type)
+                       for arc in result.arcs])
 
 
 def read(path):

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from . import header as header_reader
-from . import kit, liberty, pending
+from . import flop, kit, liberty, pending
 from .errors import InputError
 from .model import TIMING_TABLES
 from .project import ROOT, built_cells, full_name, load_config, output_name
@@ -177,11 +177,14 @@ def release(arguments):
         source = folder / output_name(library, corner)
         run = sigma_run(source)
         names = [full_name(library, cell) for cell in built_cells(config, library)]
-        header = header_reader.read_header(kit.shipped_liberty(library, corner), names)
-        tables = header_reader.read_tables(source, names)
-        capacitance = header_reader.read_capacitance(source, names)
+        flops = [full_name(library, cell) for cell in config["built"].get("flops", [])]
+        header = header_reader.read_header(kit.shipped_liberty(library, corner), names + flops)
+        tables = header_reader.read_tables(source, names + flops)
+        capacitance = header_reader.read_capacitance(source, names + flops)
         results = [liberty.result_from_tables(header.cells[name], tables[name], capacitance[name], str(source))
                    for name in names]
+        results += [flop.result_from_tables(header.cells[name], tables[name], capacitance[name], str(source))
+                    for name in flops]
         labels = {result.cell.name: pending.result_labels(result) for result in results}
         covered = {}
         for check in figures:

@@ -311,6 +311,66 @@ not built yet stays allowed. It also fails on a test marked as an expected failu
 ``clover-sigma:expected-failure:FILE::TEST`` names, and on such a row that names no mark.
 
 
+Flops
+-----
+
+dfrtp_1 runs in its own deck (decks/flop.sp). The copies of the flop share one source for each input, and each
+input's waveform is a program of up to six ramps, set by ``alterparam`` before each transient and placed by
+their half-swing points. Every program starts with RESET_B low, so the operating point at time zero holds Q low
+whatever the latch would otherwise settle to. The ramps that set the state are 20 ps long and 0.5 ns apart, and
+the one that captures a one waits twice the settling time of the load before the next. Q must sit within 10% of
+the supply of its old rail just before the measured edge, or the run fails and names the program: the state was
+not set.
+
+The clocked and clear tables are measured like the combinational ones, from the measured edge's input to Q, on
+the kit's index and the points that the between-points rounds add. Each timing group takes every side state that
+its ``when`` allows and writes the slowest: CLK to Q with D at the new value and RESET_B high, and RESET_B to Q with
+CLK and D at either level after a one has been captured. Pin capacitance is the charge that each input's source
+delivers over one edge, with Q held, over the supply.
+
+Each constraint point is found by bisection of its own variable x between half-swing points over a fixed window
+(``[flop] search_ns``, -2 to 3 ns) in 14 steps, so to 0.31 ps. The low end must fail and the high end pass, or the
+point fails with the cell, group and point named. A trial is judged against a reference run at the pass end of
+the window, with Q loaded by the first load of the kit's index.
+
+.. list-table:: Constraint criteria
+   :header-rows: 1
+
+   * - Group
+     - x
+     - A trial passes when
+   * - setup_rising
+     - CLK's half-swing time less D's
+     - Q takes the new D with a CLK to Q delay within ``violation_delay_degrade_pct`` (10%) of the reference
+   * - hold_rising
+     - D's half-swing time less CLK's
+     - Q takes the old D, which must survive, within the same push-out, and stays there
+   * - recovery_rising
+     - CLK's half-swing time less RESET_B's rise
+     - Q takes a one within the same push-out
+   * - removal_rising
+     - RESET_B's rise less CLK's half-swing time
+     - the old Q, held low by the clear, survives to the end of the trial (never leaves 10% of its rail)
+   * - min_pulse_width, CLK high and low
+     - the pulse's width between its half-swing points
+     - Q takes a one at the pulse's rising edge within the same push-out
+   * - min_pulse_width, RESET_B low
+     - the pulse's width between its half-swing points
+     - Q falls within the same push-out and stays low
+
+A pulse whose two ramps meet (its width equal to one ramp) and still works gives the width its floor, which is
+where the kit's own widths at 0.5 and 1.5 ns lie. A pulse width is bisected in each side state of the pulse (D
+for the clock's pulses, CLK and D for the clear's) and the widest is written: in hd dfrtp_1 a 10 ps RESET_B pulse
+needs 180 ps with CLK low and 301 ps with CLK high (run main-20261221-0856), and signoff's own check of that width
+starts from CLK high.
+
+The release writes dfrtp_1 without sigma tables. The sigma gates cover sigma tables, so they have nothing of the
+flop to judge until its sigma is built (``clover-sigma:dfrtp_1-sigma``). In CI the flop is taken from the committed
+unfiltered library, and signoff simulates its arcs and constraints again. The constraints carry no sigma in this release
+(``clover-sigma:constraint-sigma``). tests/test_flop.py holds a setup, a hold and a recovery point of hd dfrtp_1 to a
+sweep of the constrained edge in half steps, whose push-out crossing lies within one bisection step of the
+bisected value, and shows that a program that does not set the state fails.
+
 Ring oscillator
 ---------------
 

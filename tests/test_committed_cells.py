@@ -3,7 +3,7 @@ import copy
 import numpy as np
 import pytest
 
-from clover_sigma import cli, kit, validate
+from clover_sigma import cli, flop, kit, validate
 from clover_sigma.errors import CharacterisationError, InputError
 from clover_sigma.header import read_capacitance, read_header, read_tables
 from clover_sigma.liberty import result_from_tables, write_library
@@ -116,11 +116,15 @@ def committed():
 
 
 def test_committed_cells_are_written_again_unchanged(tmp_path):
-    names = [cli.full_name(LIBRARY, cell) for cell in cli.built_cells(cli.load_config(), LIBRARY)]
-    header = read_header(kit.shipped_liberty(LIBRARY, "tt_025C_1v80"), names)
-    tables, capacitance = read_tables(COMMITTED, names), read_capacitance(COMMITTED, names)
+    config = cli.load_config()
+    names = [cli.full_name(LIBRARY, cell) for cell in cli.built_cells(config, LIBRARY)]
+    flops = [cli.full_name(LIBRARY, cell) for cell in config["built"]["flops"]]
+    header = read_header(kit.shipped_liberty(LIBRARY, "tt_025C_1v80"), names + flops)
+    tables, capacitance = read_tables(COMMITTED, names + flops), read_capacitance(COMMITTED, names + flops)
     results = [result_from_tables(header.cells[name], tables[name], capacitance[name], str(COMMITTED))
                for name in names]
+    results += [flop.result_from_tables(header.cells[name], tables[name], capacitance[name], str(COMMITTED))
+                for name in flops]
     assert [len(result.arcs) for result in results][:2] == [1, 3]
     path = write_library(header, results, tmp_path / "nokit.lib", "/* test */", library_name=LIBRARY_NAME)
     written = path.read_text().split("\n")

@@ -1,0 +1,539 @@
+import itertools
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import arcs, flopdeck, interpolate, measure, nominal
+from .errors import CharacterisationError, InputError
+from .flopdeck import Event, FlopJob, Program
+from .model import ArcResult, CellResult
+
+PREPARE_RAMP = 20e-12       # s, the ramps that set the state before a measured edge
+PREPARE_GAP = 0.5e-9        # s, between the ramps that set the state
+ARC_TYPES = ("rising_edge", "clear")
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+
+
+@dataclass(frozen=True)
+class State:
+    """One side state of a clocked or clear timing group, and the output edge it gives."""
+    pin: str                 # Q
+    group_index: int
+    related_pin: str
+    output_edge: str         # rise or fall
+    side: tuple              # ((pin, level), ...) of the other inputs at the measured edge
+
+    @property
+    def label(self):
+        side = " ".join(f"{pin}={level}" for pin, level in self.side)
+        return f"{self.related_pin}->{self.pin} {self.output_edge} [{side}]"
+
+
+def flop_pins(cell):
+    """(clock, data, clear) pin names from the cell's ff group."""
+    ff = cell.ff or {}
+    if ff.get("group") != "ff" or not ff.get("clocked_on") or not ff.get("next_state"):
+        raise InputError(f"{cell.source}:{cell.line} {cell.name}: no ff group with clocked_on and next_state")
+    clock, data = ff["clocked_on"].strip(), ff["next_state"].strip()
+    clear = ff.get("clear", "").strip()
+    if not clear.startswith("!") or clock not in cell.inputs or data not in cell.inputs:
+        raise InputError(f"{cell.source}:{cell.line} {cell.name}: the ff group's clocked_on {clock!r}, next_state "
+                         f"{data!r} and clear {clear!r} are not one clock, one data and one active-low clear input")
+    return clock, data, clear[1:]
+
+
+def groups(cell, types):
+    return [(pin, index, group) for pin in cell.pins for index, group in enumerate(pin.timing)
+            if group.timing_type in types]
+
+
+def states(cell):
+    """Every side state of the clocked and clear groups, in a fixed order."""
+    clock, data, clear = flop_pins(cell)
+    found = []
+    for pin, index, group in groups(cell, ARC_TYPES):
+        where = f"{cell.source}:{pin.line} {cell.name}/{pin.name} from {group.related_pin}"
+        when = arcs.Expression(group.when or "1", f"{where} when")
+        edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in group.grids]
+        if group.timing_type == "rising_edge":
+            if group.related_pin != clock:
+                raise InputError(f"{where}: a rising_edge group from a pin other than the clock {clock}")
+            for edge in edges:
+                side = {data: 1 if edge == "rise" else 0, clear: 1}
+                if when(side | {clock: 0}):
+                    found.append(State(pin.name, index, clock, edge, tuple(sorted(side.items()))))
+        else:
+            if group.related_pin != clear or edges != ["fall"]:
+                raise InputError(f"{where}: a clear group must run from {clear} and make Q fall")
+            for levels in itertools.product((0, 1), repeat=2):
+                side = {clock: levels[0], data: levels[1]}
+                if when(side | {clear: 0}):
+                    found.append(State(pin.name, index, clear, "fall", tuple(sorted(side.items()))))
+        if not any(state.group_index == index and state.pin == pin.name for state in found):
+            raise InputError(f"{where}: no side state sensitises this timing group")
+    return found
+
+
+# PROGRAMS
+def arc_program(cell, state, ramp, settle):
+    """The program of one side state: reset, capture a one where the measured edge needs Q high, set the side
+    inputs, then the measured edge with the given ramp."""
+    clock, data, clear = flop_pins(cell)
+    side = dict(state.side)
+    events = [Event(clear, 0.2e-9, 1, PREPARE_RAMP)]
+    time = 0.2e-9
+    needs_one = state.related_pin == clear or state.output_edge == "fall"
+    levels = {clock: 0, data: 1, clear: 1}
+    if needs_one:
+        # Q rises into the load here, so the next ramp waits for it
+        time += PREPARE_GAP
+        events.append(Event(clock, time, 1, PREPARE_RAMP))
+        levels[clock] = 1
+        time += 2 * settle
+    for pin in (clock, data):
+        want = side.get(pin, levels[pin]) if pin != clock or state.related_pin == clear else 0
+        if levels[pin] != want:
+            time += PREPARE_GAP
+            events.append(Event(pin, time, want, PREPARE_RAMP))
+            levels[pin] = want
+    time += PREPARE_GAP
+    if state.related_pin == clock:
+        measured = Event(clock, time + ramp / 2, 1, ramp)
+    else:
+        measured = Event(clear, time + ramp / 2, 0, ramp)
+    events.append(measured)
+    return Program(f"{state.label}", ((clock, 0), (data, 1), (clear, 0)), tuple(events), len(events) - 1,
+                   1 if needs_one else 0, 1 if state.output_edge == "rise" else 0, settle)
+
+
+def capacitance_programs(cell, ramp, settle):
+    """Programs that make one edge of each input with Q held, for the charge each input source delivers."""
+    clock, data, clear = flop_pins(cell)
+    found = []
+    for pin in cell.inputs:
+        for level in (1, 0):
+            initial = {clock: 0, data: 0, clear: 0}
+            events = [Event(clear, 0.2e-9, 1, PREPARE_RAMP)]
+            start = 1 - level
+            if pin == clear:
+                # RESET_B itself: fall from high, then rise again, with D low so that Q stays low
+                events = [Event(clear, 0.2e-9, 1, PREPARE_RAMP), Event(clear, 0.7e-9 + ramp / 2, 0, ramp)]
+                if level:
+                    events.append(Event(clear, 1.2e-9 + ramp * 1.5, 1, ramp))
+            else:
+                if start:
+                    events.append(Event(pin, 0.7e-9, 1, PREPARE_RAMP))
+                events.append(Event(pin, 1.2e-9 + ramp / 2, level, ramp))
+            found.append(Program(f"{pin} {'rise' if level else 'fall'} charge", tuple(initial.items()), tuple(events),
+                                 len(events) - 1, 0, None, settle))
+    return found
+
+
+def settle_time(engine, load):
+    return engine["settle_ns"] * 1e-9 + engine["settle_ns_per_pf"] * 1e-9 / 1e-12 * load
+
+
+def arc_runs(cell, header, cell_states, points, engine):
+    """(load, programs) of each point: one program a side state, its measured ramp from the point's transition."""
+    thresholds = measure.Thresholds.from_header(header)
+    runs = []
+    for slew, load in points:
+        programs = []
+        for state in cell_states:
+            edge = "rise" if state.related_pin == flop_pins(cell)[0] else "fall"
+            programs.append(arc_program(cell, state, thresholds.ramp(slew, edge), settle_time(engine, load)))
+        runs.append((load, tuple(programs)))
+    return tuple(runs)
+
+
+def job(name, cell, header, text, path, models, section, seed, copies, runs, engine, corner, alters=(), currents=False):
+    deck_text = flopdeck.render(name, cell, text, path, models, section, seed, copies, corner,
+                                engine.get("spice_options", ""), currents)
+    return FlopJob(name, cell.name, deck_text, copies, tuple(cell.inputs), cell.outputs[0], runs,
+                   measure.Thresholds.from_header(header), corner["vdd"], engine["steps_per_half"],
+                   engine["settle_retries"], tuple(alters), currents)
+
+
+# NOMINAL TABLES
+def by_point(found, points):
+    """{point: (delay, transition)}, each [side state], of copy 0."""
+    return {point: (found["delay"][0, :, number], found["transition"][0, :, number])
+            for number, point in enumerate(points)}
+
+
+def slowest(cell_states, members, measured, point):
+    delay, transition = measured[point]
+    values = np.array([[delay[member]] for member in members])
+    chosen = int(nominal.slowest(values)[0])
+    return delay[members[chosen]], transition[members[chosen]], members[chosen]
+
+
+def tables(cell, header, cell_states, slews, loads, measured):
+    """CellResult of the clocked and clear groups on the given axes, each table of the slowest side state."""
+    seconds, _ = nominal.units(header)
+    result = CellResult(cell)
+    for pin, index, group in groups(cell, ARC_TYPES):
+        arc = ArcResult(pin.name, group, np.array(slews, float), np.array(loads, float))
+        arc.members = [number for number, state in enumerate(cell_states)
+                       if state.pin == pin.name and state.group_index == index]
+        for edge in ("rise", "fall"):
+            members = [member for member in arc.members if cell_states[member].output_edge == edge]
+            if not members:
+                continue
+            shape = (len(slews), len(loads))
+            delays, transitions, chosen = np.zeros(shape), np.zeros(shape), np.zeros(shape, int)
+            for row, slew in enumerate(slews):
+                for column, load in enumerate(loads):
+                    point = nominal.point_of(header, slew, load)
+                    if point not in measured:
+                        raise CharacterisationError(f"{cell.name}: no run at input transition {slew:g}, load {load:g}")
+                    delay, transition, member = slowest(cell_states, members, measured, point)
+                    delays[row, column], transitions[row, column] = delay / seconds, transition / seconds
+                    chosen[row, column] = member
+            arc.tables[f"cell_{edge}"], arc.tables[f"{edge}_transition"] = delays, transitions
+            arc.side_states[f"cell_{edge}"] = arc.side_states[f"{edge}_transition"] = chosen
+        result.arcs.append(arc)
+    return result
+
+
+def misses(result, header, cell_states, measured, tests, percent, picoseconds):
+    """[(table, row, column, interpolated, measured)] where a table between its points is past the bound."""
+    seconds, _ = nominal.units(header)
+    found = []
+    for arc in result.arcs:
+        for row, column, slew, load in tests:
+            point = nominal.point_of(header, slew, load)
+            for edge in ("rise", "fall"):
+                members = [member for member in arc.members if cell_states[member].output_edge == edge]
+                if not members:
+                    continue
+                delay, transition, _ = slowest(cell_states, members, measured, point)
+                for name, value in ((f"cell_{edge}", delay / seconds), (f"{edge}_transition", transition / seconds)):
+                    table = interpolate.bilinear(arc.index_1, arc.index_2, arc.tables[name], slew, load,
+                                                         f"{result.cell.name} {name}")
+                    if abs(table - value) > max(percent / 100 * abs(value), picoseconds * 1e-12 / seconds):
+                        found.append((name, row, column, table, value))
+    return found
+
+
+def capacitance(cell, header, found, programs, vdd):
+    """{pin: {rise, fall}} in library units: each input's charge over its edge, over the supply."""
+    _, farads = nominal.units(header)
+    values = {}
+    for number, program in enumerate(programs):
+        pin, edge = program.name.split()[:2]
+        charge = found["charge"][0, number, 0]
+        if not np.isfinite(charge):
+            raise CharacterisationError(f"{cell.name}: no charge of {pin} {edge}")
+        values.setdefault(pin, {})[edge] = abs(charge) / vdd / farads
+    return values
+
+
+# CONSTRAINTS
+@dataclass(frozen=True)
+class Constraint:
+    """One constraint table of the cell: its group, the table, and how a trial is judged."""
+    pin: str                 # the constrained pin
+    group_index: int
+    timing_type: str
+    table: str               # rise_constraint or fall_constraint
+    related_pin: str
+    criterion: str           # delay or survive
+
+    @property
+    def label(self):
+        return f"{self.timing_type} {self.pin} {self.table}"
+
+
+def constraints(cell):
+    """Every constraint table of the cell's setup, hold, recovery, removal and pulse-width groups."""
+    clock, data, clear = flop_pins(cell)
+    found = []
+    for pin, index, group in groups(cell, CONSTRAINT_TYPES):
+        where = f"{cell.source}:{pin.line} {cell.name}/{pin.name} {group.timing_type}"
+        for table in ("rise_constraint", "fall_constraint"):
+            if table not in group.grids:
+                continue
+            kind = group.timing_type
+            if kind in ("setup_rising", "hold_rising") and (pin.name, group.related_pin) != (data, clock):
+                raise InputError(f"{where}: {kind} is read only from {data} against {clock}")
+            if kind in ("recovery_rising", "removal_rising") and ((pin.name, group.related_pin) != (clear, clock)
+                                                                  or table != "rise_constraint"):
+                raise InputError(f"{where}: {kind} is read only as the rise of {clear} against {clock}")
+            if kind == "min_pulse_width" and (pin.name != group.related_pin or pin.name == data
+                                              or (pin.name == clear and table != "fall_constraint")):
+                raise InputError(f"{where}: min_pulse_width is read only of {clock} high and low and of {clear} low")
+            criterion = "survive" if kind == "removal_rising" else "delay"
+            found.append(Constraint(pin.name, index, kind, table, group.related_pin, criterion))
+    return found
+
+
+def constraint_program(cell, constraint, related_ramp, constrained_ramp, settle, low, high, side=None):
+    """The program of one constraint point: its variable x is the constraint itself, between half-swing points,
+    so that a setup or recovery x is the clock's midpoint less the constrained edge's, a hold or removal x the
+    constrained edge's less the clock's, and a pulse width x the time between the pulse's two midpoints."""
+    clock, data, clear = flop_pins(cell)
+    kind, rising = constraint.timing_type, constraint.table == "rise_constraint"
+    events = [Event(clear, 0.2e-9, 1, PREPARE_RAMP)]
+    time = 0.2e-9
+    initial = {clock: 0, data: 0, clear: 0}
+
+    def capture_one():
+        nonlocal time
+        events.append(Event(data, time + PREPARE_GAP, 1, PREPARE_RAMP))
+        events.append(Event(clock, time + 2 * PREPARE_GAP, 1, PREPARE_RAMP))
+        events.append(Event(clock, time + 3 * PREPARE_GAP + 2 * settle, 0, PREPARE_RAMP))
+        time += 3 * PREPARE_GAP + 2 * settle
+
+    reach = max(high, -low) + related_ramp + constrained_ramp
+    if kind in ("setup_rising", "hold_rising"):
+        # setup: the new value must arrive; hold: the old value, captured, must survive the change after the clock
+        new_level = 1 if rising else 0
+        old_level = 1 - new_level
+        captured = new_level if kind == "setup_rising" else old_level
+        if captured == 0:
+            # Q must fall, so a one is captured first
+            capture_one()
+            before = 1
+        else:
+            before = 0
+        if old_level == 0 and captured == 0:
+            events.append(Event(data, time + PREPARE_GAP, 0, PREPARE_RAMP))
+            time += PREPARE_GAP
+        if old_level == 1 and captured == 1:
+            events.append(Event(data, time + PREPARE_GAP, 1, PREPARE_RAMP))
+            time += PREPARE_GAP
+        edge_time = time + PREPARE_GAP + reach
+        sign = -1 if kind == "setup_rising" else 1
+        measured = Event(clock, edge_time, 1, related_ramp)
+        moving = Event(data, edge_time, new_level, constrained_ramp, sign)
+        after = captured
+    elif kind in ("recovery_rising", "removal_rising"):
+        # the clock captures a one only where the clear has let go before it
+        events = []
+        initial = {clock: 0, data: 1, clear: 0}
+        edge_time = time + PREPARE_GAP + reach
+        measured = Event(clock, edge_time, 1, related_ramp)
+        moving = Event(clear, edge_time, 1, constrained_ramp, -1 if kind == "recovery_rising" else 1)
+        before, after = 0, (1 if kind == "recovery_rising" else 0)
+    else:
+        # a pulse's side state: the data (and for the clear's pulse, the clock) at the pulse, its worst is written
+        ramp = related_ramp
+        side = dict(side or {})
+        if constraint.pin == clear:
+            capture_one()
+            for pin, now in ((clock, 0), (data, 1)):
+                if side.get(pin, now) != now:
+                    events.append(Event(pin, time + PREPARE_GAP, side[pin], PREPARE_RAMP))
+                    time += PREPARE_GAP
+            edge_time = time + PREPARE_GAP + reach
+            measured = Event(clear, edge_time, 0, ramp)
+            moving = Event(clear, edge_time, 1, ramp, 1)
+            before, after = 1, 0
+        elif rising:
+            if side.get(data, 1):
+                events.append(Event(data, time + PREPARE_GAP, 1, PREPARE_RAMP))
+                time += PREPARE_GAP
+                before, after = 0, 1
+            else:
+                capture_one()
+                events.append(Event(data, time + PREPARE_GAP, 0, PREPARE_RAMP))
+                time += PREPARE_GAP
+                before, after = 1, 0
+            edge_time = time + PREPARE_GAP + reach
+            measured = Event(clock, edge_time, 1, ramp)
+            moving = Event(clock, edge_time, 0, ramp, 1)
+        else:
+            initial = {clock: 1, data: 1, clear: 0}
+            if side.get(data, 1):
+                before, after = 0, 1
+            else:
+                # a one is captured by a low pulse of its own, then D falls
+                events.append(Event(clock, time + PREPARE_GAP, 0, PREPARE_RAMP))
+                events.append(Event(clock, time + 2 * PREPARE_GAP, 1, PREPARE_RAMP))
+                events.append(Event(data, time + 3 * PREPARE_GAP + 2 * settle, 0, PREPARE_RAMP))
+                time += 3 * PREPARE_GAP + 2 * settle
+                before, after = 1, 0
+            edge_time = time + PREPARE_GAP + reach
+            moving = Event(clock, edge_time, 0, ramp, -1)
+            measured = Event(clock, edge_time, 1, ramp)
+    ordered = sorted(events + [moving, measured], key=lambda event: event.time)
+    label = constraint.label + (" " + " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) if side else "")
+    return Program(label, tuple(initial.items()), tuple(ordered), ordered.index(measured), before, after, settle)
+
+
+def constraint_jobs(name, cell, header, text, path, models, engine, corner, settings):
+    """[(Constraint, row, column, FlopJob)]: one bisection a point of each constraint table on the kit's index."""
+    thresholds = measure.Thresholds.from_header(header)
+    seconds, farads = nominal.units(header)
+    load = float(arc_axes(cell)[1][0]) * farads
+    # a trial near its limit pushes Q out, and the end of the trial must still see where Q went
+    settle = 3 * settle_time(engine, load)
+    found = []
+    for constraint in constraints(cell):
+        group = [group for pin, index, group in groups(cell, CONSTRAINT_TYPES)
+                 if pin.name == constraint.pin and index == constraint.group_index][0]
+        index_1, index_2 = group.grids[constraint.table]
+        degrade = group.degrade if group.degrade is not None else settings["degrade_percent"]
+        for row, related in enumerate(index_1):
+            for column, constrained in enumerate(index_2 if len(index_2) else [None]):
+                related_ramp = thresholds.ramp(related * seconds, "rise")
+                constrained_ramp = thresholds.ramp((constrained if constrained is not None else related) * seconds,
+                                                   "rise")
+                if constraint.timing_type == "min_pulse_width":
+                    low, high = related_ramp + 1e-12, related_ramp + settings["search_ns"][1] * 1e-9
+                else:
+                    low, high = (value * 1e-9 for value in settings["search_ns"])
+                for side in pulse_sides(cell, constraint):
+                    program = constraint_program(cell, constraint, related_ramp, constrained_ramp, settle, low, high,
+                                                 side)
+                    label = (f"{constraint.timing_type}_{constraint.pin}_{constraint.table.split('_')[0]}_{row}{column}"
+                             + "".join(f"_{pin}{level}" for pin, level in sorted((side or {}).items())))
+                    flop_job = job(f"{name}__{label}", cell, header, text, path, models, corner["nominal_section"], 1,
+                                   1, ((load, (program,)),), engine, corner)
+                    flop_job.bisect = {"low": low, "high": high, "steps": settings["bisect_steps"],
+                                       "criterion": constraint.criterion, "degrade": degrade,
+                                       "floor": constraint.timing_type == "min_pulse_width"}
+                    found.append((constraint, row, column, flop_job))
+    return found
+
+
+def pulse_sides(cell, constraint):
+    """The side states of a pulse width, each bisected and the widest written: the data for the clock's pulses,
+    the clock and the data for the clear's; one state for the other constraints."""
+    if constraint.timing_type != "min_pulse_width":
+        return [None]
+    clock, data, clear = flop_pins(cell)
+    if constraint.pin == clear:
+        return [{clock: level_clock, data: level_data} for level_clock in (0, 1) for level_data in (0, 1)]
+    return [{data: 1}, {data: 0}]
+
+
+def arc_axes(cell):
+    """The kit's index of the clocked and clear groups, which they must share."""
+    found = None
+    for pin, _, group in groups(cell, ARC_TYPES):
+        for table, (index_1, index_2) in group.grids.items():
+            axes = (np.array(index_1, float), np.array(index_2, float))
+            if found is None:
+                found = axes
+            elif not (np.array_equal(found[0], axes[0]) and np.array_equal(found[1], axes[1])):
+                raise InputError(f"{cell.source}:{pin.line} {cell.name}: clocked and clear tables on different indices")
+    if found is None:
+        raise InputError(f"{cell.source}:{cell.line} {cell.name}: no rising_edge or clear timing group")
+    return found
+
+
+def constraint_results(cell, header, found, results):
+    """ArcResults of the constraint groups from each point's bisected value, in library units."""
+    seconds, _ = nominal.units(header)
+    arcs_found = {}
+    for constraint, row, column, flop_job in found:
+        group = [group for pin, index, group in groups(cell, CONSTRAINT_TYPES)
+                 if pin.name == constraint.pin and index == constraint.group_index][0]
+        key = (constraint.pin, constraint.group_index)
+        index_1, index_2 = group.grids[constraint.table]
+        if key not in arcs_found:
+            arcs_found[key] = ArcResult(constraint.pin, group, np.array(index_1, float),
+                                        np.array(index_2, float) if len(index_2) else None)
+        arc = arcs_found[key]
+        shape = (len(index_1), len(index_2)) if len(index_2) else (len(index_1),)
+        table = arc.tables.setdefault(constraint.table, np.full(shape, np.nan))
+        value = float(results[flop_job.name]["value"]) / seconds
+        where = (row, column) if len(index_2) else (row,)
+        table[where] = value if np.isnan(table[where]) else max(table[where], value)
+    for arc in arcs_found.values():
+        for name, table in arc.tables.items():
+            if not np.all(np.isfinite(table)):
+                raise CharacterisationError(f"{cell.name} {arc.pin} {arc.group.timing_type} {name}: a point has no value")
+    return list(arcs_found.values())
+
+
+# THE CELL
+def characterise(plan, pool, engine, corner, settings):
+    """A flop's CellResult: its clocked and clear tables on the kit's index with points added where the table
+    between its points misses our bound, its constraint tables by bisection, and its pin capacitance.
+
+    plan holds name, cell, header, text, path and models. Returns the result and a summary."""
+    name, cell, header = plan["name"], plan["cell"], plan["header"]
+    cell_states = states(cell)
+    slews, loads = arc_axes(cell)
+    measured = {}
+    rounds = []
+    capacitance_ramp = measure.Thresholds.from_header(header).ramp(float(slews[0]) * nominal.units(header)[0], "rise")
+    charge_programs = capacitance_programs(cell, capacitance_ramp, settle_time(engine, 0.0))
+    jobs = [job(f"{name}__charge", cell, header, plan["text"], plan["path"], plan["models"], corner["nominal_section"],
+                1, 1, ((float(loads[0]) * nominal.units(header)[1], tuple(charge_programs)),), engine, corner,
+                currents=True)]
+    found_constraints = constraint_jobs(name, cell, header, plan["text"], plan["path"], plan["models"], engine, corner,
+                                        settings)
+    jobs += [flop_job for _, _, _, flop_job in found_constraints]
+    result = missed = None
+    for round_number in range(engine["refine_rounds"] + 1):
+        wanted = [(slew, load) for slew in slews for load in loads]
+        wanted += [(slew, load) for _, _, slew, load in nominal.test_points(slews, loads)]
+        points = list(dict.fromkeys(nominal.point_of(header, slew, load) for slew, load in wanted))
+        points = [point for point in points if point not in measured]
+        round_jobs = [job(f"{name}__flop{round_number}_{part:02d}", cell, header, plan["text"], plan["path"],
+                          plan["models"], corner["nominal_section"], 1, 1, arc_runs(cell, header, cell_states, chunk,
+                                                                                    engine), engine, corner)
+                      for part, chunk in enumerate(_chunks(points, engine["nominal_points_per_deck"]))]
+        found = pool.run(jobs + round_jobs, function=_runner)
+        if round_number == 0:
+            first = found
+        for flop_job, chunk in zip(round_jobs, _chunks(points, engine["nominal_points_per_deck"])):
+            measured.update(by_point(found[flop_job.name], chunk))
+        result = tables(cell, header, cell_states, slews, loads, measured)
+        missed = misses(result, header, cell_states, measured, nominal.test_points(slews, loads),
+                        engine["refine_percent"], engine["refine_ps"])
+        rounds.append(len(points))
+        jobs = []
+        if not missed or round_number == engine["refine_rounds"]:
+            break
+        slews, loads = nominal.refine(slews, loads, missed)
+    result.arcs += constraint_results(cell, header, found_constraints, first)
+    result.capacitance = capacitance(cell, header, first[f"{name}__charge"], charge_programs, nominal.header_vdd(header))
+    summary = {"points_per_round": rounds, "index_points": [len(slews), len(loads)],
+               "misses_between_points": [list(miss) for miss in missed or []],
+               "side_states": [state.label for state in cell_states]}
+    return result, summary
+
+
+def _chunks(points, size):
+    return [points[start:start + size] for start in range(0, len(points), size)]
+
+
+def _runner(flop_job):
+    """run_constraint for a job that bisects, run_flop for the others."""
+    return flopdeck.run_constraint(flop_job) if flop_job.bisect else flopdeck.run_flop(flop_job)
+
+
+def result_from_tables(cell, tables, capacitance, source):
+    """A flop's CellResult as a written library holds it: its clocked, clear and constraint groups."""
+    from .pending import arc_labels
+
+    shipped = groups(cell, ARC_TYPES + CONSTRAINT_TYPES)
+    labels = arc_labels([(pin.name, group.related_pin, group.when, group.timing_sense, group.timing_type)
+                         for pin, _, group in shipped])
+    result = CellResult(cell)
+    for (pin, _, group), label in zip(shipped, labels):
+        where = f"{source}: {cell.name} {label}"
+        found = tables.get(label)
+        if found is None:
+            raise InputError(f"{where}: no such timing group")
+        names = [name for name in group.grids if name in found]
+        if sorted(names) != sorted(group.grids):
+            raise InputError(f"{where}: tables {sorted(set(group.grids) - set(names))} are missing")
+        index_1, index_2, _ = found[names[0]]
+        arc = ArcResult(pin.name, group, np.array(index_1, float), np.array(index_2, float) if index_2 else None)
+        for name in names:
+            if found[name][0] != index_1 or found[name][1] != index_2:
+                raise InputError(f"{where}: {name} has another index than {names[0]}")
+            values = np.array(found[name][2], float)
+            arc.tables[name] = values if index_2 else values[0]
+        result.arcs.append(arc)
+    for pin_name in cell.inputs:
+        if pin_name not in capacitance:
+            raise InputError(f"{source}: {cell.name} pin {pin_name} has no rise_capacitance and fall_capacitance")
+        result.capacitance[pin_name] = dict(capacitance[pin_name])
+    return result

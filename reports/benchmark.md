@@ -225,6 +225,15 @@ inverter rings need the finer step because their period is a third of the mixed 
 The main job's ring stage, run ring-main-20261221-0726 on 8 workers, ran 2004 ring decks and 52 route decks at
 the rings' points in 547 s of wall time, about 1.2 CPU-h. CI runs 84 ring decks and the same 52 route decks.
 
+## Flops
+
+Run flop-try (`python3 -m clover_sigma lib --stage main --cells dfrtp_1`, 8 workers, no result cache for the flop
+decks) took 1024 s of wall time for dfrtp_1 of both libraries: 63 bisected constraint points a library (the
+pulse widths then in one side state), the charge deck, and the nominal rounds on the kit's index and between its
+points (hd 169, 256, 126 and 300 points in four rounds, hdll 169 and 56 in two). The later rounds of hd ran on
+one or two workers at a time. The pulse widths' other side states added 48 bisections a library, about 16 s
+on 6 workers.
+
 ## Not measured
 
 - CPU time of each stage of the main job alone, where one run held several stages (the table above gives them by run).

@@ -1,7 +1,7 @@
-<!-- Written by python3 -m clover_sigma report from runs main-20261221-0601, offgrid-main-20261221-0601 and midtable-main-20261221-0601 and signoff's report; do not edit -->
+<!-- Written by python3 -m clover_sigma report from runs main-20261221-0856, offgrid-main-20261221-0856 and midtable-main-20261221-0856 and signoff's report; do not edit -->
 # First cells
 
-We characterised the first cells at tt_025C_1v80 in run main-20261221-0601 (200 Monte Carlo samples, section tt_mm). The nominal tables were then judged by `signoff run` on each library.
+We characterised the first cells at tt_025C_1v80 in run main-20261221-0856 (200 Monte Carlo samples, section tt_mm). The nominal tables were then judged by `signoff run` on each library.
 
 ## Against the kit and against ngspice
 
@@ -14,13 +14,13 @@ The kit median error is the median of |ours / kit - 1| over every delay and slew
 | sky130_fd_sc_hd__a21oi_1 | 5.60% | 0.81% (0.58 ps) | tt_025C_1v80/slew/A1-Y/rise/between | 12 x 15 |
 | sky130_fd_sc_hd__mux2_1 | 7.63% | 0.70% (0.59 ps) | tt_025C_1v80/slew/S-X~neg/fall/between | 27 x 17 |
 | sky130_fd_sc_hd__xor2_1 | 9.15% | 0.55% (0.60 ps) | tt_025C_1v80/delay/A-X~neg/fall/between | 10 x 13 |
-| sky130_fd_sc_hd (signoff's figure) | 6.58% | | | |
+| sky130_fd_sc_hd (signoff's figure) | 6.46% | | | |
 | sky130_fd_sc_hdll__clkinv_4 | 4.14% | 0.92% (1.21 ps) | tt_025C_1v80/slew/A-Y/rise/between | 11 x 13 |
 | sky130_fd_sc_hdll__nand3_2 | 5.01% | 1.01% (1.34 ps) | tt_025C_1v80/slew/A-Y@(B&C)/fall/between | 11 x 13 |
 | sky130_fd_sc_hdll__a21oi_1 | 5.92% | 1.23% (1.05 ps) | tt_025C_1v80/delay/B1-Y@(!A1&A2)/fall/between | 11 x 13 |
 | sky130_fd_sc_hdll__mux2_1 | 7.80% | 1.24% (1.35 ps) | tt_025C_1v80/slew/A1-X@(!A0&S)/fall/between | 9 x 10 |
 | sky130_fd_sc_hdll__xor2_1 | 9.48% | 0.93% (4.49 ps) | tt_025C_1v80/delay/B-X@(A)/fall/between | 10 x 13 |
-| sky130_fd_sc_hdll (signoff's figure) | 6.67% | | | |
+| sky130_fd_sc_hdll (signoff's figure) | 6.44% | | | |
 
 ## Sigma
 
@@ -167,7 +167,7 @@ The written sigma tables come from the sensitivity route on every point of each 
 
 ## Off the sigma grid
 
-Run offgrid-main-20261221-0601 ran 1000 Monte Carlo samples (seed 90059) at two points of clkinv_4 and nand3_2, one inside the first interval and one inside the last of the 3 x 3 subgrid on both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry or 1 ps, whichever is larger. Percentages are of the entry, and positive where the table is high.
+Run offgrid-main-20261221-0856 ran 1000 Monte Carlo samples (seed 90059) at two points of clkinv_4 and nand3_2, one inside the first interval and one inside the last of the 3 x 3 subgrid on both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry or 1 ps, whichever is larger. Percentages are of the entry, and positive where the table is high.
 
 | cell | arc | table | input transition | load | table (ps) | Monte Carlo (ps) | off by | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -446,7 +446,7 @@ Run offgrid-main-20261221-0601 ran 1000 Monte Carlo samples (seed 90059) at two 
 
 ## Mid-table gate
 
-Run midtable-main-20261221-0601 ran 1000 Monte Carlo samples (seed 61483) at one point of every cell inside the fourth interval of both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry, with no floor. Percentages are of the entry, and positive where the table is high.
+Run midtable-main-20261221-0856 ran 1000 Monte Carlo samples (seed 61483) at one point of every cell inside the fourth interval of both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry, with no floor. Percentages are of the entry, and positive where the table is high.
 
 | cell | arc | table | input transition | load | table (ps) | Monte Carlo (ps) | off by | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|---|

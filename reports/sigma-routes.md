@@ -1,11 +1,11 @@
-<!-- Written by python3 -m clover_sigma routes-report from runs main-20261221-0601 and validation-main-20261221-0601; do not edit -->
+<!-- Written by python3 -m clover_sigma routes-report from runs main-20261221-0856 and validation-main-20261221-0856; do not edit -->
 # Sigma routes
 
 The written sigma tables come from the first-order sensitivity route, after the method of moments of Mismatch Modeling of MOS Transistors for Deep Sub-micron Technologies (Consideration of Correlations Between Parameters) and the propagation of uncorrelated uncertainties of Random Offset in CMOS IC Design (Statistics Math). Every device's delvto is moved by +sigma and -sigma of its own law on top of its nominal delvto, one copy of the cell for each move and one nominal copy, in the tt section. A device's term is half the difference of its two copies, and sigma is the root of the sum of the squared terms, because every device draws its own AGAUSS and the covariance term is zero. The route fills every point of every table, at the side state whose delay is written.
 
 ## Against Monte Carlo on the subgrid
 
-Run main-20261221-0601 also ran 200 Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A 200-sample sigma carries a sampling error of about 5.0%. Over 1224 table entries the median of |sensitivity / Monte Carlo - 1| is 3.4% and the greatest 40.2%.
+Run main-20261221-0856 also ran 200 Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A 200-sample sigma carries a sampling error of about 5.0%. Over 1224 table entries the median of |sensitivity / Monte Carlo - 1| is 3.4% and the greatest 40.2%.
 
 ![sensitivity against Monte Carlo](sigma-routes.png)
 
@@ -29,7 +29,7 @@ The entries below differ by more than 20%, four or more standard errors of the M
 
 ## Validation
 
-Run validation-main-20261221-0601 ran 200 Monte Carlo samples (seed 40961) at the validation points, and the sensitivity route at the four grid points around each, interpolated as OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, sigma / sqrt(2 (n - 1)).
+Run validation-main-20261221-0856 ran 200 Monte Carlo samples (seed 40961) at the validation points, and the sensitivity route at the four grid points around each, interpolated as OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, sigma / sqrt(2 (n - 1)).
 
 | cell | arc | table | input transition | load | route (ps) | Monte Carlo (ps) | standard error (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|

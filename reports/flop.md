@@ -1,0 +1,46 @@
+<!-- Written by python3 -m clover_sigma flop-report from the unfiltered libraries of run main-20261221-0856; do not edit -->
+# Flops against the kit
+
+Our dfrtp_1 tables of run main-20261221-0856 against the kit's own tables at tt_025C_1v80, each of our tables read at the kit's points. A delay or slew error is of the kit's entry. A constraint error is given as a difference, because many constraints lie near zero, and also of the kit's entry where that is 20 ps or more. Constraint rows list the values by related-pin transition (rows) and constrained-pin transition (columns). The kit's tables come from another netlist than our extracted one, so they are no reference for accuracy, and these figures are no gate.
+
+## sky130_fd_sc_hd__dfrtp_1
+
+| tables | entries | median error | largest error |
+|---|---|---|---|
+| delays | 147 | 3.3% | 20.3% |
+| slews | 147 | 6.8% | 24.1% |
+| constraints | 63 | 21.2 ps | 120.1 ps |
+| constraints of 20 ps or more | 61 | 9.9% | 322.7% |
+
+| group | table | ours (ns) | kit (ns) |
+|---|---|---|---|
+| CLK-CLK<min_pulse_width> | rise_constraint | 0.159, 0.834, 2.501 | 0.154, 0.833, 2.500 |
+| CLK-CLK<min_pulse_width> | fall_constraint | 0.237, 0.834, 2.501 | 0.210, 0.833, 2.500 |
+| CLK-D<setup_rising> | rise_constraint | 0.076, 0.190, 0.267; 0.002, 0.106, 0.169; -0.004, 0.095, 0.152 | 0.057, 0.171, 0.246; -0.016, 0.085, 0.148; -0.048, 0.048, 0.105 |
+| CLK-D<setup_rising> | fall_constraint | 0.113, 0.335, 0.669; 0.010, 0.226, 0.552; -0.057, 0.155, 0.477 | 0.107, 0.321, 0.628; -0.005, 0.203, 0.503; -0.091, 0.113, 0.408 |
+| CLK-D<hold_rising> | rise_constraint | -0.037, -0.138, -0.188; 0.021, -0.075, -0.121; 0.025, -0.068, -0.114 | -0.032, -0.135, -0.187; 0.034, -0.063, -0.113; 0.060, -0.033, -0.083 |
+| CLK-D<hold_rising> | fall_constraint | -0.027, -0.224, -0.464; 0.077, -0.125, -0.397; 0.139, -0.060, -0.336 | -0.040, -0.239, -0.496; 0.072, -0.126, -0.391; 0.151, -0.043, -0.309 |
+| CLK-RESET_B<recovery_rising> | rise_constraint | -0.202, -0.065, 0.264; -0.343, -0.223, 0.054; -0.446, -0.335, -0.084 | -0.229, -0.101, 0.169; -0.378, -0.260, -0.024; -0.503, -0.393, -0.176 |
+| CLK-RESET_B<removal_rising> | rise_constraint | 0.277, 0.422, 0.699; 0.403, 0.545, 0.816; 0.499, 0.636, 0.899 | 0.301, 0.436, 0.703; 0.435, 0.568, 0.829; 0.555, 0.684, 0.937 |
+| RESET_B-RESET_B<min_pulse_width> | fall_constraint | 0.301, 0.834, 2.501 | 0.181, 0.833, 2.500 |
+
+## sky130_fd_sc_hdll__dfrtp_1
+
+| tables | entries | median error | largest error |
+|---|---|---|---|
+| delays | 294 | 2.0% | 20.2% |
+| slews | 294 | 2.9% | 23.1% |
+| constraints | 63 | 16.2 ps | 75.2 ps |
+| constraints of 20 ps or more | 62 | 8.1% | 182.4% |
+
+| group | table | ours (ns) | kit (ns) |
+|---|---|---|---|
+| CLK-CLK<min_pulse_width> | rise_constraint | 0.170, 0.626, 1.876 | 0.128, 0.627, 1.877 |
+| CLK-CLK<min_pulse_width> | fall_constraint | 0.265, 0.626, 1.876 | 0.232, 0.627, 1.877 |
+| CLK-D<setup_rising> | rise_constraint | 0.090, 0.186, 0.268; 0.014, 0.106, 0.177; 0.001, 0.088, 0.154 | 0.063, 0.161, 0.243; -0.001, 0.090, 0.158; -0.030, 0.056, 0.119 |
+| CLK-D<setup_rising> | fall_constraint | 0.119, 0.295, 0.598; 0.033, 0.206, 0.501; -0.035, 0.137, 0.425 | 0.116, 0.287, 0.570; 0.024, 0.191, 0.467; -0.054, 0.112, 0.382 |
+| CLK-D<hold_rising> | rise_constraint | -0.041, -0.130, -0.191; 0.012, -0.073, -0.128; 0.024, -0.058, -0.113 | -0.036, -0.125, -0.186; 0.022, -0.064, -0.120; 0.046, -0.036, -0.093 |
+| CLK-D<hold_rising> | fall_constraint | -0.028, -0.192, -0.424; 0.061, -0.105, -0.353; 0.128, -0.038, -0.288 | -0.043, -0.208, -0.451; 0.049, -0.115, -0.358; 0.124, -0.038, -0.281 |
+| CLK-RESET_B<recovery_rising> | rise_constraint | -0.222, -0.125, 0.116; -0.342, -0.253, -0.042; -0.442, -0.358, -0.165 | -0.246, -0.150, 0.041; -0.368, -0.278, -0.102; -0.482, -0.396, -0.232 |
+| CLK-RESET_B<removal_rising> | rise_constraint | 0.307, 0.408, 0.651; 0.412, 0.513, 0.752; 0.504, 0.603, 0.837 | 0.322, 0.417, 0.648; 0.432, 0.527, 0.754; 0.537, 0.631, 0.853 |
+| RESET_B-RESET_B<min_pulse_width> | fall_constraint | 0.335, 0.626, 1.876 | 0.330, 0.627, 1.877 |
