@@ -588,7 +588,8 @@ def main(argv=None):
                                                    "listed misses and the covered cells whose gates did not judge them")
     released.add_argument("--stage", choices=("main", "ci"), default="main")
     released.add_argument("--tables", required=True, help="folder of the unfiltered libraries")
-    released.add_argument("--figures", required=True, help="folder of the off-grid and mid-table figures")
+    released.add_argument("--figures", required=True,
+                          help="folder of the committed figures of the off-grid, mid-table, validation and ring gates")
     released.add_argument("--out", required=True, help="folder of the released libraries")
     released.add_argument("--corner", default="tt_025C_1v80")
     released.add_argument("--library", action="append")

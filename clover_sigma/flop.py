@@ -510,6 +510,7 @@ def _runner(flop_job):
 
 def result_from_tables(cell, tables, capacitance, source):
     """A flop's CellResult as a written library holds it: its clocked, clear and constraint groups."""
+    from .liberty import input_capacitance
     from .pending import arc_labels
 
     shipped = groups(cell, ARC_TYPES + CONSTRAINT_TYPES)
@@ -532,8 +533,5 @@ def result_from_tables(cell, tables, capacitance, source):
             values = np.array(found[name][2], float)
             arc.tables[name] = values if index_2 else values[0]
         result.arcs.append(arc)
-    for pin_name in cell.inputs:
-        if pin_name not in capacitance:
-            raise InputError(f"{source}: {cell.name} pin {pin_name} has no rise_capacitance and fall_capacitance")
-        result.capacitance[pin_name] = dict(capacitance[pin_name])
+    result.capacitance = input_capacitance(cell, capacitance, source)
     return result

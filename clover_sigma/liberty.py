@@ -416,8 +416,15 @@ def result_from_tables(cell, tables, capacitance, source):
             arc.sigma[name] = np.array(values, float)
             arc.sigma_index_1, arc.sigma_index_2 = np.array(sigma_1, float), np.array(sigma_2, float)
         result.arcs.append(arc)
+    result.capacitance = input_capacitance(cell, capacitance, source)
+    return result
+
+
+def input_capacitance(cell, capacitance, source):
+    """Each input's capacitance entry as read from a written library; an input without one fails."""
+    found = {}
     for pin_name in cell.inputs:
         if pin_name not in capacitance:
             raise InputError(f"{source}: {cell.name} pin {pin_name} has no rise_capacitance and fall_capacitance")
-        result.capacitance[pin_name] = dict(capacitance[pin_name])
-    return result
+        found[pin_name] = dict(capacitance[pin_name])
+    return found

@@ -1,4 +1,3 @@
-import csv
 import datetime
 import json
 import math
@@ -391,13 +390,9 @@ def mc_seed(base, ring, number):
 
 # COMMITTED FILES
 def write_csv(path, first_line, columns, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        handle.write(f"# {first_line}\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(columns)
-        writer.writerows(rows)
+    from .validate import _write_csv
+
+    _write_csv(Path(path), first_line, columns, rows)
 
 
 def read_samples(path, ring_label):

@@ -74,7 +74,7 @@ of the revised pair measurement.
      - Ring sigma sum treats a cell's rise and fall delays as independent, though the same threshold shifts set both. A device with sensitivities 1.0 and -0.1 contributes 0.9 sigma to the period, not 1.005.
      - high
      - The ring's path sum adds each device's signed rise and fall sensitivities, slew terms included, before squaring, and sums the variances over devices. It is tested on a ring as well as on the chain.
-     - The device-level sum adds each device's terms over every stage-edge it touches before squaring (doc/design.rst). tests/test_ring_units.py works a case by hand in which one device speeds one stage-edge and slows the next, and holds the sum below the unsigned one. Run threshold-shift-20261219 shows the case (see below).
+     - The device-level sum adds each device's terms over every stage-edge it touches before squaring (doc/design.rst). tests/test_ring_units.py holds a made-up case, whose sum its comment works out, in which one device speeds one stage-edge and slows the next, and holds the sum below the unsigned one. Run threshold-shift-20261219 shows the case (see below).
    * - 13
      - CI compares the sigma tables of cells outside its sample with themselves, so stale LVF passes.
      - high

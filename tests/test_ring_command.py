@@ -64,3 +64,22 @@ def test_ring_gates_read_the_unfiltered_tables_and_name_a_listed_miss(tmp_path):
     (stage,) = [stage for stage in mixed.stages if stage.label == "B-X@(A)"]
     assert ring.lookup(mixed.tables, stage, "ocv_sigma_cell_rise", 0.1, 0.002, "test") > 0
 
+
+
+def test_a_monte_carlo_ring_of_the_command_prints_its_sigma_and_slope(capsys, monkeypatch):
+    """Three Monte Carlo rings of three clkinv_4, enough for a sigma, its interval and a slope."""
+    monkeypatch.setattr(ring.pending, "read", lambda _path: [])
+    status, out, err = run(capsys, "inverters.txt", "--monte-carlo", "3", "--seed", "11")
+    assert status == 0, err
+    found = re.search(r"Monte Carlo, 3 rings, seed 11: sigma (\S+) ps \(95% interval (\S+) to (\S+) ps\), paired slope "
+                      r"(\S+), correlation (\S+)", out)
+    assert found, out
+    sigma, low, high = (float(found[number]) for number in (1, 2, 3))
+    assert 0 < low < sigma < high
+    period = float(re.search(r"period at transistor level:\s+(\S+) ps", out)[1])
+    assert 100 < period < 1000
+
+
+def test_the_monte_carlo_command_needs_a_seed(capsys):
+    status, _, err = run(capsys, "inverters.txt", "--monte-carlo", "3")
+    assert status == 1 and "--monte-carlo needs --seed" in err
