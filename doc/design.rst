@@ -76,7 +76,7 @@ points of the nominal grid, which reached 27 x 17 for hd mux2_1.
   to both axes for a centre.
 - Each later round runs the route at the midpoints of the new grid cells that lie inside a grid cell which held
   a miss. A grid cell whose midpoints all passed is not looked into again once a new index line splits it.
-- After ``refine_rounds`` rounds (one), every known midpoint of the final grid is judged once more. A midpoint
+- After ``refine_rounds`` rounds (two), every known midpoint of the final grid is judged once more. A midpoint
   still past the gates' bound (15% of the entry or 1 ps) is a miss. It stands in signoff/pending as
   ``clover-sigma:sigma-refinement:CELL/ARC/TABLE`` with its measured error, and the writer leaves out that arc's
   sigma. ``make lib`` fails on such a miss that no row lists, and on a row that misses nowhere. Smaller leftovers
@@ -87,19 +87,21 @@ sampling error of a 1000-sample reference. Its 0.2 ps floor is a fifth of the ga
 gate has no floor, so an entry under 1.33 ps can be refined only to the floor and still miss it. Below about
 0.3 ps the route's transition sigma also moves by tenths of a ps from one point to the next (hd clkinv_4 reads
 0.016 ps at 0.038 ns and 0.0017 pF, between neighbours of 0.2 to 0.3 ps), and a lower floor would chase that.
-The floor and the single round were chosen for cost, on the round-0 figures of hd clkinv_4 in run smoke-clkinv.
+The floor was chosen for cost, on the round-0 figures of hd clkinv_4 in run smoke-clkinv.
 There, 105 of the 480 midpoint figures were past 5% or 0.02 ps, and round 1 would have run 350 more points. At
 0.2 ps, round 1 runs 176 points, about as many as round 0 (169), because the route costs 2 n + 1 copies a point
 for n devices.
 
-In run main-20261221-0601 one round added 5 to 11 index points a cell. hd mux2_1's sigma index is 9 x 10
-where its nominal index is 27 x 17. 358 midpoint figures stayed past our bound after the round, and 12 of them,
-in seven tables, past the gates' bound. Every one of the seven is a transition table at a slow input, mostly
-fall_transition at 0.56 to 1.5 ns, where the route's sigma dips between index points (hd clkinv_4 reads 1.46 ps at
-0.559 ns and 0.108 pF where the table gives 2.83 ps). They stand in signoff/pending as sigma-refinement rows and
-their arcs' sigma is left out of the release: clkinv_4 A-Y of both libraries, a21oi_1 B1-Y of both libraries (three
-groups in hdll), and hd xor2_1 B-X (negative_unate). A second round would add the midpoints around them. It was not
-run, because round 1 cost about as much as round 0.
+In run main-20261221-0601 one round added 5 to 11 index points a cell and left seven tables past the gates'
+bound, all of them transition tables at slow inputs, where the route's sigma dips between index points. A second
+round (run main-20261221-0908, reproduced by main-20261221-1011) added the midpoints around them: the two rounds
+added 10 to 24 index points a cell, and hd mux2_1's sigma index is 11 x 13 where its nominal index is 27 x 17. 146
+midpoint figures stayed past our bound, and six of them, in two tables, past the gates' bound: clkinv_4 A-Y
+fall_transition of both libraries at 1.29 to 1.5 ns and the heaviest loads, up to 33.3% of the entry (hd,
+6.215 ps written against 4.148 ps from the route at 1.5 ns and 0.299 pF). They stand in signoff/pending as
+sigma-refinement rows and the arc's sigma is left out of the release. a21oi_1 B1-Y and hd xor2_1 B-X
+(negative_unate), listed after one round, passed after the second. The second round ran 146 route decks in 3500 s
+of wall time on 6 workers (reports/benchmark.md).
 
 At a point of the sigma index that is also on the nominal index, each sigma table takes the side state whose
 delay is written there. Elsewhere it takes the side state whose nominal copy in the route's deck is slowest.
@@ -222,8 +224,8 @@ cell against the committed unfiltered libraries under the same bound and the sam
 netlists, the models, the seeds or the deck writer therefore fails CI until ``make lib`` is run again, and a stale
 or edited table fails the gate.
 
-In run offgrid-main-20261221-0601 all 272 figures of the ten cells passed. They lie between -26.2% and +8.0% of
-their entries, and the largest margin is 0.42 of the bound (hdll xor2_1 B-X@(A) fall_transition), where the
+In run offgrid-main-20261221-1011 all 272 figures of the ten cells passed. They lie between -26.2% and +6.9% of
+their entries, and the largest margin is 0.38 of the bound (hdll xor2_1 B-X@(A) cell_rise), where the
 1 ps floor governs.
 
 The tables that CI writes are the committed ones, held at the 3 x 3 subgrid to the sensitivity route, so the
@@ -249,14 +251,13 @@ are committed under liberty/tt_025C_1v80/midtable. CI reruns the first deck of e
 copy-transients), requires the committed samples again within a relative 1e-6, and judges the committed figures
 of every built cell against the committed unfiltered tables.
 
-In run midtable-main-20261221-0601 one table missed, as before: hdll clkinv_4 fall_transition at (0.2 ns,
-0.03 pF) is 18.0% high (1.216 against 0.997 ps). Sigma refinement added 0.2023925 ns and 0.0347404 pF, the very
-index points of the nominal grid that held the point before, so the grid cell and its corners (0.647, 2.718, 0.381
-and 1.470 ps) are the same. Its quarter points missed in round 1, and a second round would have split the cell.
-The sensitivity route run at the point itself gives 0.973 ps (tests/test_refined_midtable.py), within 2.4% of the
-Monte Carlo figure, so the table and not the route is off. The row stays in signoff/pending with the new run, and
-the arc's sigma is left out in any case by its sigma-refinement row. The other 135 figures lie between -6.5% and
-+14.1% of their entries.
+In run midtable-main-20261221-0601 one table missed: hdll clkinv_4 fall_transition at (0.2 ns, 0.03 pF) was
+18.0% high (1.216 against 0.997 ps), because one round of sigma refinement left the grid cell that holds the point
+whole (corners of 0.647, 2.718, 0.381 and 1.470 ps). The sensitivity route run at the point itself gives 0.973 ps
+(tests/test_refined_midtable.py), within 2.4% of the Monte Carlo figure, so the table and not the route was off.
+The second round of sigma refinement split that cell, and in run midtable-main-20261221-1011 no table missed: the
+entry there reads 0.985 ps, 1.3% below the Monte Carlo figure, and the 136 figures lie between -6.2% and +7.1% of
+their entries.
 
 Twin report
 -----------

@@ -84,7 +84,7 @@ of the revised pair measurement.
      - The 1 ps floor lets large relative sigma errors pass wherever sigma is below 6.7 ps, and an entry of zero passes below 1 ps.
      - high
      - One mid-table point per cell is also gated at 15% with no floor, on 1000 samples.
-     - The mid-table gate (doc/design.rst) runs 1000 samples at one point inside the fourth interval of both axes of every built cell in ``make lib``, and CI reruns the first deck of each cell of its sample and judges the committed figures. tests/test_midtable.py holds the bound at 14.9% and 15.1%, a zero entry and garbled samples. Run midtable-main-20261221-0601 judged 136 tables of every built cell and found one miss, hdll clkinv_4 fall_transition at (0.2 ns, 0.03 pF), 18.0% high (1.216 against 0.997 ps). That arc's sigma is left out of the release and stands in signoff/pending. The other figures lie between -6.5% and +14.1% of their entries.
+     - The mid-table gate (doc/design.rst) runs 1000 samples at one point inside the fourth interval of both axes of every built cell in ``make lib``, and CI reruns the first deck of each cell of its sample and judges the committed figures. tests/test_midtable.py holds the bound at 14.9% and 15.1%, a zero entry and garbled samples. Run midtable-main-20261221-0601 judged 136 tables of every built cell and found one miss, hdll clkinv_4 fall_transition at (0.2 ns, 0.03 pF), 18.0% high (1.216 against 0.997 ps). After the second round of sigma refinement, run midtable-main-20261221-1011 found none, with every figure between -6.2% and +7.1% of its entry.
    * - 15
      - Once a ring cell is left out for a miss, CI has no complete library to run the ring gates on.
      - medium
@@ -183,7 +183,7 @@ Review of the ring path sum
      - The slew-coupled sum with full delay-transition correlation gave 20% high on a held-back ring, and adding each stage's rise and fall first 28 to 51% high.
      - high
      - The device-level sum is gated, and the coupled and rise-plus-fall sums are reported with their error.
-     - Run ring-main-20261221-0736 gates the device-level sum on four rings. reports/ring.md gives the coupled sum (-8.3% to +9.6% of the Monte Carlo sigma) and the rise-plus-fall sum (+8.6% to +51.0%) beside it. On these rings the coupled sum happens to land inside 10% as well, but it carries a correlation that the devices do not share, and the rise-plus-fall sum misses the mixed rings by 37% and 51%.
+     - Run ring-main-20261221-0736 gates the device-level sum on four rings. reports/ring.md gives the coupled sum (-8.3% to +9.6% of the Monte Carlo sigma, run ring-main-20261221-1011) and the rise-plus-fall sum (+8.6% to +50.9%) beside it. On these rings the coupled sum happens to land inside 10% as well, but it carries a correlation that the devices do not share, and the rise-plus-fall sum misses the mixed rings by 37% and 51%.
    * - R2
      - The plain root-sum-square came close on one ring only because two errors cancelled.
      - high

@@ -16,13 +16,6 @@ COMMITTED = cli.ROOT / f"liberty/{CORNER}/unfiltered/{cli.output_name(LIBRARY, C
 LAW = cli.ROOT / f"liberty/{CORNER}/mismatch-law.{CORNER}.toml"
 SECONDS = 1e-9              # the kit's time unit
 
-# A listed miss: one round of sigma refinement adds 0.2023925 ns and 0.0347404 pF around this point, and the
-# quarter points that it then judges still miss, so the grid cell that holds the point keeps corners of 0.65 to 2.72 ps
-ONE_ROUND = pytest.mark.xfail(strict=True, reason="listed miss: one round of sigma refinement leaves hdll clkinv_4 "
-                                                  "fall_transition 1.216 ps at the mid-table point, against 0.973 ps "
-                                                  "from the route there")
-
-
 def settings():
     sigma = cli.load_config()["sigma"]
     return sigma["refine_percent"], sigma["refine_ps"]
@@ -129,7 +122,7 @@ def test_point_is_off_the_sigma_index(committed, table):
     assert off_index(index_2, load), (load, index_2)
 
 
-@pytest.mark.parametrize("table", [pytest.param("fall_transition", marks=ONE_ROUND), "cell_fall"])
+@pytest.mark.parametrize("table", ["fall_transition", "cell_fall"])
 def test_committed_library_against_the_route(route, committed, table):
     slew, load = route["point"]
     interpolated, corners, index_1, index_2 = lookup(committed, table, slew, load)

@@ -17,12 +17,12 @@ Both commands set up what they need (`pip install -e ".[test]"`) and run on a fr
 
 ## Your own ring
 
-`python3 -m clover_sigma ring` predicts a ring of built cells from a file of stages, one a line: the cell, its ring pin, and every other input tied to 0 or 1. On the ring of 13 clkinv_4 of sky130_fd_sc_hd (tests/cases/rings/clkinv_4_13.txt), on the committed tables of run main-20261221-0856, after its progress lines:
+`python3 -m clover_sigma ring` predicts a ring of built cells from a file of stages, one a line: the cell, its ring pin, and every other input tied to 0 or 1. On the ring of 13 clkinv_4 of sky130_fd_sc_hd (tests/cases/rings/clkinv_4_13.txt), on the committed tables of run main-20261221-1011, after its progress lines:
 
 ```
 $ python3 -m clover_sigma ring --library sky130_fd_sc_hd --stages tests/cases/rings/clkinv_4_13.txt
 ring clkinv_4_13 of sky130_fd_sc_hd: 13 stages, 13 inverting, tables liberty/tt_025C_1v80/unfiltered/sky130_fd_sc_hd__tt_025C_1v80__lvf.lib
-  listed miss on the ring: clover-sigma:sigma-refinement:sky130_fd_sc_hd__clkinv_4/A-Y/fall_transition (signoff/pending line 20)
+  listed miss on the ring: clover-sigma:sigma-refinement:sky130_fd_sc_hd__clkinv_4/A-Y/fall_transition (signoff/pending line 16)
   period (OpenSTA, opened ring):  993.00 ps
   sigma, device-level sum:        7.041 ps
   sigma, POCV: none; the release leaves out the sigma of sky130_fd_sc_hd__clkinv_4 A-Y, so POCV on the released library has no sigma through those stages

@@ -234,6 +234,12 @@ points (hd 169, 256, 126 and 300 points in four rounds, hdll 169 and 56 in two).
 one or two workers at a time. The pulse widths' other side states added 48 bisections a library, about 16 s
 on 6 workers.
 
+## The second round of sigma refinement
+
+Run main-20261221-0908 (`make lib WORKERS=6`, every earlier deck taken from the result cache) ran the 146 route
+decks of the second round in 3500 s of wall time, while a CI run took two more cores of the machine. The decks of
+mux2_1 were the last to finish. Its CPU time was not sampled.
+
 ## Not measured
 
 - CPU time of each stage of the main job alone, where one run held several stages (the table above gives them by run).

@@ -1,7 +1,7 @@
-<!-- Written by python3 -m clover_sigma flop-report from the unfiltered libraries of run main-20261221-0856; do not edit -->
+<!-- Written by python3 -m clover_sigma flop-report from the unfiltered libraries of run main-20261221-1011; do not edit -->
 # Flops against the kit
 
-Our dfrtp_1 tables of run main-20261221-0856 against the kit's own tables at tt_025C_1v80, each of our tables read at the kit's points. A delay or slew error is of the kit's entry. A constraint error is given as a difference, because many constraints lie near zero, and also of the kit's entry where that is 20 ps or more. Constraint rows list the values by related-pin transition (rows) and constrained-pin transition (columns). The kit's tables come from another netlist than our extracted one, so they are no reference for accuracy, and these figures are no gate.
+Our dfrtp_1 tables of run main-20261221-1011 against the kit's own tables at tt_025C_1v80, each of our tables read at the kit's points. A delay or slew error is of the kit's entry. A constraint error is given as a difference, because many constraints lie near zero, and also of the kit's entry where that is 20 ps or more. Constraint rows list the values by related-pin transition (rows) and constrained-pin transition (columns). The kit's tables come from another netlist than our extracted one, so they are no reference for accuracy, and these figures are no gate.
 
 ## sky130_fd_sc_hd__dfrtp_1
 

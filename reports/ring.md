@@ -1,7 +1,7 @@
-<!-- Written by python3 -m clover_sigma ring-report from the committed ring files of run ring-main-20261221-0856; do not edit -->
+<!-- Written by python3 -m clover_sigma ring-report from the committed ring files of run ring-main-20261221-1011; do not edit -->
 # Rings
 
-Two rings of each library ran at transistor level from the extracted netlists: 13 clkinv_4, and a ring of 13 stages of the five combinational cells. Each stage drives only the next stage's ring pin. Every figure below comes from run ring-main-20261221-0856, which judged the unfiltered sigma tables of run main-20261221-0856. The Monte Carlo rings ran the kit's tt_mm section, one ring a deck, seed C.
+Two rings of each library ran at transistor level from the extracted netlists: 13 clkinv_4, and a ring of 13 stages of the five combinational cells. Each stage drives only the next stage's ring pin. Every figure below comes from run ring-main-20261221-1011, which judged the unfiltered sigma tables of run main-20261221-1011. The Monte Carlo rings ran the kit's tt_mm section, one ring a deck, seed C.
 
 The gated sum is the device-level one. Each device's signed effect on the period is added over its stage's rise and fall delays and, through its stage's output transition and the next stage's NLDM slope, over the next stage's delays, before squaring. The per-device terms come from the sensitivity route at the slews and loads that OpenSTA propagates around the opened ring. The paired slope is that of each Monte Carlo ring's simulated period shift against the shift that its own drawn delvto values predict through the same terms.
 
@@ -23,9 +23,9 @@ The plain sum is the root-sum-square of the 2N stage-edge LVF delay sigmas at Op
 | library | ring | plain (ps) | POCV, OpenSTA (ps) | error | plain at measured slews (ps) | error | coupled (ps) | error | rise plus fall (ps) | error |
 |---|---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd | 13 clkinv_4 | 5.171 | 5.171 | -26.5% | 5.221 | -25.7% | 6.748 | -4.0% | 7.922 | +12.7% |
-| sky130_fd_sc_hd | 13 mixed stages | 22.807 | 22.807 | +2.0% | 22.478 | +0.6% | 24.505 | +9.6% | 33.743 | +51.0% |
+| sky130_fd_sc_hd | 13 mixed stages | 22.809 | 22.809 | +2.0% | 22.482 | +0.6% | 24.504 | +9.6% | 33.737 | +50.9% |
 | sky130_fd_sc_hdll | 13 clkinv_4 | 5.691 | 5.691 | -30.2% | 5.742 | -29.6% | 7.477 | -8.3% | 8.855 | +8.6% |
-| sky130_fd_sc_hdll | 13 mixed stages | 26.051 | 26.051 | -8.8% | 25.652 | -10.2% | 28.361 | -0.7% | 38.993 | +36.5% |
+| sky130_fd_sc_hdll | 13 mixed stages | 26.080 | 26.080 | -8.7% | 25.683 | -10.1% | 28.391 | -0.6% | 39.031 | +36.6% |
 
 A user who times one of these rings with OpenSTA's POCV mode gets the plain sum. It lies between -30.2% and +2.0% of the Monte Carlo sigma here, and is furthest off on the sky130_fd_sc_hdll 13 clkinv_4 ring. POCV carries no transition sigma, so the spread that an edge hands to the next stage through its slew is missing from it. Every figure here reads the unfiltered tables. The released libraries leave out the sigma of every arc listed in signoff/pending, so POCV on them has no sigma at all through those stages.
 
@@ -36,9 +36,9 @@ The period variance of a ring is the sum of its stage-edge delay variances and o
 | library | ring | period variance (ps²) | stage-edge variances (ps²) | covariance handed on, twice (ps²) | other covariance, twice (ps²) | listed misses on the ring |
 |---|---|---|---|---|---|---|
 | sky130_fd_sc_hd | 13 clkinv_4 | 49.44 | 33.18 | +17.21 | -0.95 | sigma-refinement:sky130_fd_sc_hd__clkinv_4/A-Y/fall_transition |
-| sky130_fd_sc_hd | 13 mixed stages | 499.67 | 528.86 | +60.13 | -89.32 | sigma-refinement:sky130_fd_sc_hd__clkinv_4/A-Y/fall_transition sigma-refinement:sky130_fd_sc_hd__a21oi_1/B1-Y/fall_transition sigma-refinement:sky130_fd_sc_hd__xor2_1/B-X[negative_unate]/fall_transition |
-| sky130_fd_sc_hdll | 13 clkinv_4 | 66.51 | 40.71 | +22.08 | +3.71 | sigma-refinement:sky130_fd_sc_hdll__clkinv_4/A-Y/fall_transition mid-table:sky130_fd_sc_hdll__clkinv_4/A-Y/fall_transition |
-| sky130_fd_sc_hdll | 13 mixed stages | 815.92 | 722.35 | +59.42 | +34.16 | sigma-refinement:sky130_fd_sc_hdll__clkinv_4/A-Y/fall_transition sigma-refinement:sky130_fd_sc_hdll__a21oi_1/B1-Y@(!A1&!A2)/fall_transition mid-table:sky130_fd_sc_hdll__clkinv_4/A-Y/fall_transition |
+| sky130_fd_sc_hd | 13 mixed stages | 499.67 | 528.86 | +60.13 | -89.32 | sigma-refinement:sky130_fd_sc_hd__clkinv_4/A-Y/fall_transition |
+| sky130_fd_sc_hdll | 13 clkinv_4 | 66.51 | 40.71 | +22.08 | +3.71 | sigma-refinement:sky130_fd_sc_hdll__clkinv_4/A-Y/fall_transition |
+| sky130_fd_sc_hdll | 13 mixed stages | 815.92 | 722.35 | +59.42 | +34.16 | sigma-refinement:sky130_fd_sc_hdll__clkinv_4/A-Y/fall_transition |
 
 Each ring's stage-edges, with OpenSTA's point, the LVF sigma there, the route's own sigma, and the nominal and Monte Carlo figures of the ring, are in liberty/tt_025C_1v80/ring/LIBRARY__RING__edges.csv.
 

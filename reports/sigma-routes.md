@@ -1,11 +1,11 @@
-<!-- Written by python3 -m clover_sigma routes-report from runs main-20261221-0856 and validation-main-20261221-0856; do not edit -->
+<!-- Written by python3 -m clover_sigma routes-report from runs main-20261221-1011 and validation-main-20261221-1011; do not edit -->
 # Sigma routes
 
 The written sigma tables come from the first-order sensitivity route, after the method of moments of Mismatch Modeling of MOS Transistors for Deep Sub-micron Technologies (Consideration of Correlations Between Parameters) and the propagation of uncorrelated uncertainties of Random Offset in CMOS IC Design (Statistics Math). Every device's delvto is moved by +sigma and -sigma of its own law on top of its nominal delvto, one copy of the cell for each move and one nominal copy, in the tt section. A device's term is half the difference of its two copies, and sigma is the root of the sum of the squared terms, because every device draws its own AGAUSS and the covariance term is zero. The route fills every point of every table, at the side state whose delay is written.
 
 ## Against Monte Carlo on the subgrid
 
-Run main-20261221-0856 also ran 200 Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A 200-sample sigma carries a sampling error of about 5.0%. Over 1224 table entries the median of |sensitivity / Monte Carlo - 1| is 3.4% and the greatest 40.2%.
+Run main-20261221-1011 also ran 200 Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A 200-sample sigma carries a sampling error of about 5.0%. Over 1224 table entries the median of |sensitivity / Monte Carlo - 1| is 3.4% and the greatest 40.2%.
 
 ![sensitivity against Monte Carlo](sigma-routes.png)
 
@@ -29,26 +29,26 @@ The entries below differ by more than 20%, four or more standard errors of the M
 
 ## Validation
 
-Run validation-main-20261221-0856 ran 200 Monte Carlo samples (seed 40961) at the validation points, and the sensitivity route at the four grid points around each, interpolated as OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, sigma / sqrt(2 (n - 1)).
+Run validation-main-20261221-1011 ran 200 Monte Carlo samples (seed 40961) at the validation points, and the sensitivity route at the four grid points around each, interpolated as OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, sigma / sqrt(2 (n - 1)).
 
 | cell | arc | table | input transition | load | route (ps) | Monte Carlo (ps) | standard error (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_4 | A-Y | cell_rise | 0.1 | 0.01 | 0.500 | 0.499 | 0.025 | pass |
-| sky130_fd_sc_hd__clkinv_4 | A-Y | cell_fall | 0.1 | 0.01 | 2.882 | 3.055 | 0.153 | pass |
-| sky130_fd_sc_hd__clkinv_4 | A-Y | rise_transition | 0.1 | 0.01 | 0.076 | 0.057 | 0.003 | pass |
-| sky130_fd_sc_hd__clkinv_4 | A-Y | fall_transition | 0.1 | 0.01 | 0.185 | 0.201 | 0.010 | pass |
-| sky130_fd_sc_hd__nand3_2 | A-Y | cell_rise | 0.1 | 0.006 | 1.014 | 0.959 | 0.048 | pass |
-| sky130_fd_sc_hd__nand3_2 | A-Y | cell_fall | 0.1 | 0.006 | 2.393 | 2.102 | 0.105 | pass |
+| sky130_fd_sc_hd__clkinv_4 | A-Y | cell_rise | 0.1 | 0.01 | 0.499 | 0.499 | 0.025 | pass |
+| sky130_fd_sc_hd__clkinv_4 | A-Y | cell_fall | 0.1 | 0.01 | 2.884 | 3.055 | 0.153 | pass |
+| sky130_fd_sc_hd__clkinv_4 | A-Y | rise_transition | 0.1 | 0.01 | 0.075 | 0.057 | 0.003 | pass |
+| sky130_fd_sc_hd__clkinv_4 | A-Y | fall_transition | 0.1 | 0.01 | 0.181 | 0.201 | 0.010 | pass |
+| sky130_fd_sc_hd__nand3_2 | A-Y | cell_rise | 0.1 | 0.006 | 0.985 | 0.959 | 0.048 | pass |
+| sky130_fd_sc_hd__nand3_2 | A-Y | cell_fall | 0.1 | 0.006 | 2.315 | 2.102 | 0.105 | pass |
 | sky130_fd_sc_hd__nand3_2 | A-Y | rise_transition | 0.1 | 0.006 | 0.544 | 0.543 | 0.027 | pass |
-| sky130_fd_sc_hd__nand3_2 | A-Y | fall_transition | 0.1 | 0.006 | 0.694 | 0.638 | 0.032 | pass |
-| sky130_fd_sc_hd__nand3_2 | B-Y | cell_rise | 0.1 | 0.006 | 1.188 | 1.173 | 0.059 | pass |
-| sky130_fd_sc_hd__nand3_2 | B-Y | cell_fall | 0.1 | 0.006 | 2.529 | 2.468 | 0.124 | pass |
-| sky130_fd_sc_hd__nand3_2 | B-Y | rise_transition | 0.1 | 0.006 | 0.808 | 0.772 | 0.039 | pass |
-| sky130_fd_sc_hd__nand3_2 | B-Y | fall_transition | 0.1 | 0.006 | 0.802 | 0.787 | 0.039 | pass |
-| sky130_fd_sc_hd__nand3_2 | C-Y | cell_rise | 0.1 | 0.006 | 1.377 | 1.411 | 0.071 | pass |
-| sky130_fd_sc_hd__nand3_2 | C-Y | cell_fall | 0.1 | 0.006 | 2.611 | 2.556 | 0.128 | pass |
-| sky130_fd_sc_hd__nand3_2 | C-Y | rise_transition | 0.1 | 0.006 | 1.016 | 1.036 | 0.052 | pass |
-| sky130_fd_sc_hd__nand3_2 | C-Y | fall_transition | 0.1 | 0.006 | 0.907 | 0.917 | 0.046 | pass |
+| sky130_fd_sc_hd__nand3_2 | A-Y | fall_transition | 0.1 | 0.006 | 0.652 | 0.638 | 0.032 | pass |
+| sky130_fd_sc_hd__nand3_2 | B-Y | cell_rise | 0.1 | 0.006 | 1.187 | 1.173 | 0.059 | pass |
+| sky130_fd_sc_hd__nand3_2 | B-Y | cell_fall | 0.1 | 0.006 | 2.457 | 2.468 | 0.124 | pass |
+| sky130_fd_sc_hd__nand3_2 | B-Y | rise_transition | 0.1 | 0.006 | 0.818 | 0.772 | 0.039 | pass |
+| sky130_fd_sc_hd__nand3_2 | B-Y | fall_transition | 0.1 | 0.006 | 0.803 | 0.787 | 0.039 | pass |
+| sky130_fd_sc_hd__nand3_2 | C-Y | cell_rise | 0.1 | 0.006 | 1.378 | 1.411 | 0.071 | pass |
+| sky130_fd_sc_hd__nand3_2 | C-Y | cell_fall | 0.1 | 0.006 | 2.559 | 2.556 | 0.128 | pass |
+| sky130_fd_sc_hd__nand3_2 | C-Y | rise_transition | 0.1 | 0.006 | 1.041 | 1.036 | 0.052 | pass |
+| sky130_fd_sc_hd__nand3_2 | C-Y | fall_transition | 0.1 | 0.006 | 0.908 | 0.917 | 0.046 | pass |
 | sky130_fd_sc_hd__a21oi_1 | A1-Y | cell_rise | 0.1 | 0.004 | 2.433 | 2.356 | 0.118 | pass |
 | sky130_fd_sc_hd__a21oi_1 | A1-Y | cell_fall | 0.1 | 0.004 | 3.424 | 3.327 | 0.167 | pass |
 | sky130_fd_sc_hd__a21oi_1 | A1-Y | rise_transition | 0.1 | 0.004 | 1.923 | 1.846 | 0.093 | pass |
@@ -110,65 +110,65 @@ Run validation-main-20261221-0856 ran 200 Monte Carlo samples (seed 40961) at th
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | rise_transition | 0.1 | 0.006 | 1.696 | 1.626 | 0.081 | pass |
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | fall_transition | 0.1 | 0.006 | 1.316 | 1.446 | 0.072 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | cell_rise | 0.1 | 0.003 | 2.256 | 2.206 | 0.111 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | cell_fall | 0.1 | 0.003 | 2.788 | 2.485 | 0.125 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | cell_fall | 0.1 | 0.003 | 2.782 | 2.485 | 0.125 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | rise_transition | 0.1 | 0.003 | 2.298 | 2.269 | 0.114 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | fall_transition | 0.1 | 0.003 | 1.395 | 1.295 | 0.065 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | cell_rise | 0.1 | 0.003 | 2.693 | 2.699 | 0.135 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | cell_fall | 0.1 | 0.003 | 2.894 | 2.808 | 0.141 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | rise_transition | 0.1 | 0.003 | 2.946 | 2.838 | 0.142 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | fall_transition | 0.1 | 0.003 | 1.775 | 1.626 | 0.082 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | cell_rise | 0.1 | 0.003 | 1.724 | 1.674 | 0.084 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | cell_fall | 0.1 | 0.003 | 2.436 | 2.353 | 0.118 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | rise_transition | 0.1 | 0.003 | 1.788 | 1.791 | 0.090 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | fall_transition | 0.1 | 0.003 | 0.182 | 0.139 | 0.007 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | cell_rise | 0.1 | 0.003 | 2.692 | 2.699 | 0.135 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | cell_fall | 0.1 | 0.003 | 2.896 | 2.808 | 0.141 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | rise_transition | 0.1 | 0.003 | 2.944 | 2.838 | 0.142 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | A2-Y@(A1&!B1) | fall_transition | 0.1 | 0.003 | 1.776 | 1.626 | 0.082 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | cell_rise | 0.1 | 0.003 | 1.725 | 1.674 | 0.084 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | cell_fall | 0.1 | 0.003 | 2.437 | 2.353 | 0.118 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | rise_transition | 0.1 | 0.003 | 1.798 | 1.791 | 0.090 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&!A2) | fall_transition | 0.1 | 0.003 | 0.123 | 0.139 | 0.007 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | cell_rise | 0.1 | 0.003 | 2.122 | 2.086 | 0.105 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | cell_fall | 0.1 | 0.003 | 2.434 | 2.352 | 0.118 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | rise_transition | 0.1 | 0.003 | 2.335 | 2.300 | 0.115 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | fall_transition | 0.1 | 0.003 | 0.188 | 0.140 | 0.007 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | cell_fall | 0.1 | 0.003 | 2.435 | 2.352 | 0.118 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | rise_transition | 0.1 | 0.003 | 2.332 | 2.300 | 0.115 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(!A1&A2) | fall_transition | 0.1 | 0.003 | 0.125 | 0.140 | 0.007 | pass |
 | sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | cell_rise | 0.1 | 0.003 | 2.638 | 2.558 | 0.128 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | cell_fall | 0.1 | 0.003 | 2.436 | 2.353 | 0.118 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | rise_transition | 0.1 | 0.003 | 2.958 | 2.848 | 0.143 | pass |
-| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | fall_transition | 0.1 | 0.003 | 0.464 | 0.352 | 0.018 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | cell_rise | 0.1 | 0.004 | 7.104 | 7.896 | 0.177 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | cell_fall | 0.1 | 0.004 | 10.139 | 10.662 | 0.239 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | rise_transition | 0.1 | 0.004 | 1.799 | 1.815 | 0.041 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | fall_transition | 0.1 | 0.004 | 2.889 | 3.111 | 0.070 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | cell_rise | 0.1 | 0.004 | 7.053 | 7.848 | 0.176 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | cell_fall | 0.1 | 0.004 | 10.908 | 11.348 | 0.254 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | rise_transition | 0.1 | 0.004 | 1.844 | 1.879 | 0.042 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | fall_transition | 0.1 | 0.004 | 1.795 | 1.785 | 0.040 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | cell_rise | 0.1 | 0.004 | 7.293 | 7.224 | 0.162 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | cell_fall | 0.1 | 0.004 | 10.314 | 10.336 | 0.231 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | rise_transition | 0.1 | 0.004 | 1.793 | 1.737 | 0.039 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | fall_transition | 0.1 | 0.004 | 2.925 | 3.022 | 0.068 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | cell_rise | 0.1 | 0.004 | 7.351 | 7.282 | 0.163 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | cell_fall | 0.1 | 0.004 | 11.481 | 11.454 | 0.256 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | rise_transition | 0.1 | 0.004 | 1.856 | 1.798 | 0.040 | pass |
-| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | fall_transition | 0.1 | 0.004 | 1.870 | 1.909 | 0.043 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | cell_rise | 0.1 | 0.004 | 7.499 | 7.497 | 0.168 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | cell_fall | 0.1 | 0.004 | 11.237 | 11.636 | 0.260 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | rise_transition | 0.1 | 0.004 | 1.793 | 1.737 | 0.039 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | fall_transition | 0.1 | 0.004 | 1.794 | 1.785 | 0.040 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | cell_rise | 0.1 | 0.004 | 7.684 | 8.175 | 0.183 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | cell_fall | 0.1 | 0.004 | 12.114 | 12.344 | 0.276 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | rise_transition | 0.1 | 0.004 | 1.787 | 1.802 | 0.040 | pass |
-| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | fall_transition | 0.1 | 0.004 | 1.869 | 1.909 | 0.043 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | cell_rise | 0.1 | 0.003 | 3.476 | 3.493 | 0.175 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | cell_fall | 0.1 | 0.003 | 4.178 | 4.089 | 0.205 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | rise_transition | 0.1 | 0.003 | 2.637 | 2.865 | 0.144 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | fall_transition | 0.1 | 0.003 | 1.320 | 1.343 | 0.067 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | cell_rise | 0.1 | 0.003 | 2.922 | 3.050 | 0.153 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | cell_fall | 0.1 | 0.003 | 2.978 | 3.005 | 0.151 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | rise_transition | 0.1 | 0.003 | 3.273 | 3.430 | 0.172 | pass |
-| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | fall_transition | 0.1 | 0.003 | 2.018 | 2.118 | 0.106 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | cell_rise | 0.1 | 0.003 | 4.174 | 4.237 | 0.212 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | cell_fall | 0.1 | 0.003 | 4.165 | 4.007 | 0.201 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | rise_transition | 0.1 | 0.003 | 3.277 | 3.433 | 0.172 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | fall_transition | 0.1 | 0.003 | 1.318 | 1.340 | 0.067 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | cell_rise | 0.1 | 0.003 | 2.466 | 2.661 | 0.133 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | cell_fall | 0.1 | 0.003 | 2.897 | 2.973 | 0.149 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | rise_transition | 0.1 | 0.003 | 2.631 | 2.859 | 0.143 | pass |
-| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | fall_transition | 0.1 | 0.003 | 1.661 | 1.733 | 0.087 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | cell_fall | 0.1 | 0.003 | 2.437 | 2.353 | 0.118 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | rise_transition | 0.1 | 0.003 | 2.955 | 2.848 | 0.143 | pass |
+| sky130_fd_sc_hdll__a21oi_1 | B1-Y@(A1&!A2) | fall_transition | 0.1 | 0.003 | 0.458 | 0.352 | 0.018 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | cell_rise | 0.1 | 0.004 | 7.108 | 7.896 | 0.177 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | cell_fall | 0.1 | 0.004 | 10.142 | 10.662 | 0.239 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | rise_transition | 0.1 | 0.004 | 1.789 | 1.815 | 0.041 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(!A1&!S) | fall_transition | 0.1 | 0.004 | 2.947 | 3.111 | 0.070 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | cell_rise | 0.1 | 0.004 | 7.059 | 7.848 | 0.176 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | cell_fall | 0.1 | 0.004 | 10.913 | 11.348 | 0.254 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | rise_transition | 0.1 | 0.004 | 1.832 | 1.879 | 0.042 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A0-X@(A1&!S) | fall_transition | 0.1 | 0.004 | 1.777 | 1.785 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | cell_rise | 0.1 | 0.004 | 7.297 | 7.224 | 0.162 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | cell_fall | 0.1 | 0.004 | 10.316 | 10.336 | 0.231 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | rise_transition | 0.1 | 0.004 | 1.784 | 1.737 | 0.039 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(!A0&S) | fall_transition | 0.1 | 0.004 | 2.964 | 3.022 | 0.068 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | cell_rise | 0.1 | 0.004 | 7.357 | 7.282 | 0.163 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | cell_fall | 0.1 | 0.004 | 11.486 | 11.454 | 0.256 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | rise_transition | 0.1 | 0.004 | 1.845 | 1.798 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | A1-X@(A0&S) | fall_transition | 0.1 | 0.004 | 1.850 | 1.909 | 0.043 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | cell_rise | 0.1 | 0.004 | 7.504 | 7.497 | 0.168 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | cell_fall | 0.1 | 0.004 | 11.241 | 11.636 | 0.260 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | rise_transition | 0.1 | 0.004 | 1.784 | 1.737 | 0.039 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(!A0&A1) | fall_transition | 0.1 | 0.004 | 1.776 | 1.785 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | cell_rise | 0.1 | 0.004 | 7.688 | 8.175 | 0.183 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | cell_fall | 0.1 | 0.004 | 12.118 | 12.344 | 0.276 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | rise_transition | 0.1 | 0.004 | 1.778 | 1.802 | 0.040 | pass |
+| sky130_fd_sc_hdll__mux2_1 | S-X@(A0&!A1) | fall_transition | 0.1 | 0.004 | 1.850 | 1.909 | 0.043 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | cell_rise | 0.1 | 0.003 | 3.472 | 3.493 | 0.175 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | cell_fall | 0.1 | 0.003 | 4.180 | 4.089 | 0.205 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | rise_transition | 0.1 | 0.003 | 2.636 | 2.865 | 0.144 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(!B) | fall_transition | 0.1 | 0.003 | 1.321 | 1.343 | 0.067 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | cell_rise | 0.1 | 0.003 | 2.921 | 3.050 | 0.153 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | cell_fall | 0.1 | 0.003 | 2.970 | 3.005 | 0.151 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | rise_transition | 0.1 | 0.003 | 3.272 | 3.430 | 0.172 | pass |
+| sky130_fd_sc_hdll__xor2_1 | A-X@(B) | fall_transition | 0.1 | 0.003 | 2.024 | 2.118 | 0.106 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | cell_rise | 0.1 | 0.003 | 4.172 | 4.237 | 0.212 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | cell_fall | 0.1 | 0.003 | 4.167 | 4.007 | 0.201 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | rise_transition | 0.1 | 0.003 | 3.276 | 3.433 | 0.172 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(!A) | fall_transition | 0.1 | 0.003 | 1.319 | 1.340 | 0.067 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | cell_rise | 0.1 | 0.003 | 2.465 | 2.661 | 0.133 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | cell_fall | 0.1 | 0.003 | 2.879 | 2.973 | 0.149 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | rise_transition | 0.1 | 0.003 | 2.630 | 2.859 | 0.143 | pass |
+| sky130_fd_sc_hdll__xor2_1 | B-X@(A) | fall_transition | 0.1 | 0.003 | 1.660 | 1.733 | 0.087 | pass |
 
 The chance that an exact library misses somewhere on this list, from the chi distribution with 199 degrees of freedom, is 0.0022%. The list holds a point where fall sigma is 5.8 times rise sigma, and one where 6 devices each carry a tenth or more of a delay variance, so a swapped rise and fall and a linear sum each fail on a value. The off-grid check judges two more points of each cell on 1000 samples (reports/first-cells.md).
 
@@ -188,7 +188,7 @@ The correlation between an arc's delay sigma and its transition sigma, from the 
 | sky130_fd_sc_hd__nand3_2 | C-Y | input fall | -0.092 | +1.000 |
 | sky130_fd_sc_hd__a21oi_1 | A1-Y | input rise | -0.053 | +0.999 |
 | sky130_fd_sc_hd__a21oi_1 | A1-Y | input fall | -0.132 | +1.000 |
-| sky130_fd_sc_hd__a21oi_1 | A2-Y | input rise | +0.330 | +1.000 |
+| sky130_fd_sc_hd__a21oi_1 | A2-Y | input rise | +0.324 | +1.000 |
 | sky130_fd_sc_hd__a21oi_1 | A2-Y | input fall | +0.042 | +1.000 |
 | sky130_fd_sc_hd__a21oi_1 | B1-Y | input rise | -0.860 | +1.000 |
 | sky130_fd_sc_hd__a21oi_1 | B1-Y | input fall | -0.526 | +1.000 |
@@ -198,8 +198,8 @@ The correlation between an arc's delay sigma and its transition sigma, from the 
 | sky130_fd_sc_hd__mux2_1 | A1-X | input fall | -0.143 | +0.985 |
 | sky130_fd_sc_hd__mux2_1 | S-X[positive_unate] | input rise | +0.095 | +0.985 |
 | sky130_fd_sc_hd__mux2_1 | S-X[positive_unate] | input fall | +0.006 | +0.982 |
-| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | input rise | +0.062 | +0.958 |
-| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | input fall | +0.075 | +0.976 |
+| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | input rise | +0.056 | +0.958 |
+| sky130_fd_sc_hd__mux2_1 | S-X[negative_unate] | input fall | +0.013 | +0.976 |
 | sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | input rise | +0.105 | +0.998 |
 | sky130_fd_sc_hd__xor2_1 | A-X[positive_unate] | input fall | -0.050 | +0.993 |
 | sky130_fd_sc_hd__xor2_1 | A-X[negative_unate] | input rise | +0.403 | +1.000 |
@@ -209,12 +209,12 @@ The correlation between an arc's delay sigma and its transition sigma, from the 
 | sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | input rise | -0.066 | +0.999 |
 | sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | input fall | -0.099 | +1.000 |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | input rise | -0.999 | +1.000 |
-| sky130_fd_sc_hdll__clkinv_4 | A-Y | input fall | -0.767 | +1.000 |
+| sky130_fd_sc_hdll__clkinv_4 | A-Y | input fall | -0.995 | +1.000 |
 | sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | input rise | -0.357 | +0.998 |
 | sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | input fall | -0.209 | +1.000 |
 | sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | input rise | -0.270 | +0.999 |
 | sky130_fd_sc_hdll__nand3_2 | B-Y@(A&C) | input fall | +0.018 | +1.000 |
-| sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | input rise | +0.065 | +1.000 |
+| sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | input rise | +0.060 | +1.000 |
 | sky130_fd_sc_hdll__nand3_2 | C-Y@(A&B) | input fall | +0.153 | +1.000 |
 | sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | input rise | -0.165 | +0.999 |
 | sky130_fd_sc_hdll__a21oi_1 | A1-Y@(A2&!B1) | input fall | -0.249 | +1.000 |
