@@ -136,6 +136,17 @@ def lookup(tables, stage, table, slew, load, where):
     return interpolate.bilinear(*arc[table], slew, load, f"{where} {table}")
 
 
+def next_slope(ring, timing, number, input_edge, slews=None):
+    """The NLDM slope of the next stage's delay at the edge that a stage-edge hands on, at OpenSTA's point there or
+    at the slew that slews gives for it."""
+    following, their_edge = next_edge(ring.stages, number, input_edge)
+    theirs = timing.edges[(following, their_edge)]
+    their_stage = ring.stages[following]
+    arc = ring.tables[their_stage.name][their_stage.label][f"cell_{their_stage.output_edge(their_edge)}"]
+    slew = theirs.slew if slews is None else slews[(following, their_edge)]
+    return slope_at(*arc, slew, theirs.load, f"{ring.label} stage {following}")
+
+
 def next_edge(stages, number, input_edge):
     """(next stage, its input edge) that a stage-edge hands on."""
     following = (number + 1) % len(stages)
@@ -239,12 +250,7 @@ def library_sums(ring, timing, slews=None):
         slew = edge.slew if slews is None else slews[(number, input_edge)]
         sigma_delay = lookup(ring.tables, stage, f"ocv_sigma_cell_{output}", slew, edge.load, where)
         sigma_transition = lookup(ring.tables, stage, f"ocv_sigma_{output}_transition", slew, edge.load, where)
-        following, their_edge = next_edge(ring.stages, number, input_edge)
-        theirs = timing.edges[(following, their_edge)]
-        their_stage = ring.stages[following]
-        table = f"cell_{their_stage.output_edge(their_edge)}"
-        arc = ring.tables[their_stage.name][their_stage.label][table]
-        slope = slope_at(*arc, theirs.slew if slews is None else slews[(following, their_edge)], theirs.load, where)
+        slope = next_slope(ring, timing, number, input_edge, slews)
         plain[(number, input_edge)] = sigma_delay
         coupled[(number, input_edge)] = sigma_delay + slope * sigma_transition
     per_stage = [coupled[(number, 0)] + coupled[(number, 1)] for number in range(len(ring.stages))]
@@ -322,14 +328,7 @@ def take_terms(ring, timing, plans, found):
         # [device, side state 0, input edge, point]: the edge is run at its own point
         delay = np.stack([joined["delay"][:, 0, edge, edge] for edge in (0, 1)], axis=1)
         transition = np.stack([joined["transition"][:, 0, edge, edge] for edge in (0, 1)], axis=1)
-        slope = np.zeros(2)
-        for edge in (0, 1):
-            following, their_edge = next_edge(ring.stages, number, edge)
-            theirs = timing.edges[(following, their_edge)]
-            their_stage = ring.stages[following]
-            table = f"cell_{their_stage.output_edge(their_edge)}"
-            arc = ring.tables[their_stage.name][their_stage.label][table]
-            slope[edge] = slope_at(*arc, theirs.slew, theirs.load, f"{ring.label} stage {following}")
+        slope = np.array([next_slope(ring, timing, number, edge) for edge in (0, 1)])
         stages += [number] * len(moves)
         sigmas += [move.sigma for move in moves]
         nominals += [move.nominal for move in moves]
@@ -491,9 +490,7 @@ def ring_check(arguments):
     for ring in rings:
         found = outcome[ring.label]
         path = committed / f"{ring.library}__{ring.name}.csv"
-        if full:
-            samples = found["samples"]
-        else:
+        if not full:
             samples = read_samples(path, ring.label)
             reruns = {number: (seed, period, shift) for number, seed, period, shift in
                       zip(found["numbers"], found["seeds"], found["periods"], found["shifts"])}
@@ -585,10 +582,8 @@ def measure_rings(rings, config, arguments, run, build, full):
         draws = np.array([result["delvto"] for result in results])
         found.update(terms=terms, nominal=nominal, results=results,
                      periods=np.array([float(result["period"]) for result in results]),
-                     shifts=predicted_shifts(terms, draws),
-                     nominal_draw=np.asarray(nominal["delvto"], float))
+                     shifts=predicted_shifts(terms, draws))
         if full:
-            found["samples"] = None
             found["edge_rows"] = edge_rows(ring, found)
     return outcome
 
