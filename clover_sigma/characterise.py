@@ -7,10 +7,10 @@ import time
 import numpy as np
 
 from . import header as header_reader
-from . import arcs, flop, kit, liberty, montecarlo, nominal, pelgrom, pending, refine, release, taylor, validate
+from . import arcs, flop, flopsigma, kit, liberty, montecarlo, nominal, pelgrom, pending, refine, release, taylor, validate
 from .errors import CharacterisationError, InputError
 from .pool import Pool
-from .project import ROOT, built_cells, chunked, full_name, load_config, netlist, output_name
+from .project import ROOT, built_cells, chunked, full_name, load_config, netlist, output_name, sigma_flops
 
 
 def characterise(arguments):
@@ -43,6 +43,7 @@ def characterise(arguments):
             path = netlist(library, cell_name, build / "extracted")
             text = path.read_text()
             flops.append({"library": library, "header": header, "cell": header.cells[name], "name": name, "text": text,
+                          "cell_name": cell_name,
                           "path": str(path), "models": kit.pruned_section(corner["nominal_section"], [(text, str(path))],
                                                                           build / "models")})
         for cell_name in library_cells:
@@ -172,6 +173,7 @@ def characterise(arguments):
 
     # flops: their clocked, clear and constraint tables, in the main job only; CI takes the committed ones, which
     # signoff simulates again
+    flop_spot_rows = []
     if flops:
         pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
         try:
@@ -180,16 +182,32 @@ def characterise(arguments):
                     plan["result"], plan["summary"] = flop.characterise(plan, pool, engine, corner, config["flop"])
                 else:
                     source = ROOT / "liberty" / corner_name / "unfiltered" / output_name(plan["library"], corner_name)
-                    tables = header_reader.read_tables(source, [plan["name"]])[plan["name"]]
+                    plan["tables"] = header_reader.read_tables(source, [plan["name"]])[plan["name"]]
                     capacitance = header_reader.read_capacitance(source, [plan["name"]])[plan["name"]]
-                    plan["result"] = flop.result_from_tables(plan["cell"], tables, capacitance, str(source))
+                    plan["result"] = flop.result_from_tables(plan["cell"], plan["tables"], capacitance, str(source))
                     plan["summary"] = {"taken_from": str(source)}
+                    plan["states"], plan["measured"], plan["source"] = flop.states(plan["cell"]), {}, str(source)
+            with_sigma = [plan for plan in flops if plan["cell_name"] in sigma_flops(config, plan["library"])]
+            if with_sigma:
+                flopsigma.prepare(with_sigma, pelgrom.read_law(build / "law" / f"mismatch-law.{corner_name}.toml"),
+                                  nominal_delvto(with_sigma, corner, build), engine)
+            if arguments.stage == "main" and with_sigma:
+                flop_sigma(with_sigma, pool, config, corner, samples, build)
+            elif with_sigma:
+                flop_problems = flop_spot_check(with_sigma, pool, config, corner, flop_spot_rows)
+                for problem in flop_problems:
+                    print(problem)
+                if flop_problems:
+                    raise CharacterisationError(f"{len(flop_problems)} committed flop sigma entries differ from the "
+                                                f"sensitivity route; run make lib")
+                print(f"spot check of {len(flops)} committed flops at one grid point: {len(flop_spot_rows)} entries "
+                      f"within {validate.SPOT_PERCENT:g}%")
         finally:
             pool.close()
 
     # committed cells: the sigma of every arc at the spot point, computed again
     summary = {"run": run, "stage": arguments.stage, "samples": samples, "corner": corner_name, "cells": {},
-               "spot_check": []}
+               "spot_check": [], "flop_spot_check": flop_spot_rows}
     problems = []
     for plan in taken:
         rows, found_problems = spot_check_committed(plan, found)
@@ -261,7 +279,8 @@ def characterise(arguments):
                               library_name=f"{library}__{corner_name}__lvf")
         summary["left_out"] += [list(entry) for entry in pending.leave_out(results, misses, known)[1]]
         print(f"wrote {out / 'unfiltered' / output_name(library, corner_name)}")
-    problems = [] if arguments.stage == "ci" else judge_refinement(plans, run, out, summary, sigma)
+    problems = [] if arguments.stage == "ci" else judge_refinement(
+        plans + [plan for plan in flops if "sigma_grid" in plan], run, out, summary, sigma)
     summary["seconds"] = round(time.time() - started, 1)
     (build / "results").mkdir(parents=True, exist_ok=True)
     (build / "results" / f"summary-{arguments.stage}.json").write_text(json.dumps(summary, indent=1))
@@ -269,6 +288,59 @@ def characterise(arguments):
     for problem in problems:
         print(problem)
     return 1 if problems else 0
+
+
+def flop_sigma(flops, pool, config, corner, samples, build):
+    """Both sigma routes of the flops' clocked and clear arcs: the sensitivity route on the sigma index with its
+    rounds of added midpoints, which fills the tables, and the Monte Carlo route (seed A) on the 3 x 3 subgrid,
+    kept beside it in the summary."""
+    engine, settings = config["engine"], config["flop"]
+    flopsigma.route(flops, pool, engine, corner, config["sigma"], settings["route_points_per_deck"])
+    jobs = []
+    for plan in flops:
+        plan["subgrid"], plan["subgrid_points"] = flopsigma.subgrid_points(plan, config["sigma"]["subgrid"])
+        models = kit.pruned_section(corner["mismatch_section"], [(plan["text"], plan["path"])], build / "models")
+        plan["mc"] = flopsigma.monte_carlo_jobs(plan, plan["subgrid_points"], "mc", config["seeds"]["monte_carlo"],
+                                                samples, models, engine, corner)
+        jobs += plan["mc"]
+    found = pool.run(jobs, function=flop._runner)
+    for plan in flops:
+        joined = flopsigma.samples_of(found, plan["mc"], len(plan["states"]))
+        grid = plan["sigma_grid"]
+        plan["summary"] |= {"crosscheck": flopsigma.crosscheck(plan, joined, plan["subgrid_points"], samples),
+                            "monte_carlo_samples": samples,
+                            "sigma_index_points": [len(grid.slews), len(grid.loads)],
+                            "sigma_points_added": grid.added,
+                            "route_points": len(plan["sensitivity_points"]),
+                            "devices": [[move.device, move.size.kind, move.sigma] for move in plan["moves"]]}
+
+
+def flop_spot_check(flops, pool, config, corner, rows):
+    """The committed sigma of each flop at the CI spot point, against the sensitivity route run there again.
+    Appends (cell, arc, table, fresh, committed, percent) to rows and returns the problems."""
+    engine, spot = config["engine"], config["ci"]["spot_point"]
+    for plan in flops:
+        slews, loads = flop.arc_axes(plan["cell"])
+        if not all(1 < position < len(axis) for position, axis in zip(spot, (slews, loads))):
+            raise InputError(f"config/project.toml: [ci] spot_point {spot} is not an interior point of {plan['name']}")
+        plan["spot"] = (float(slews[spot[0] - 1]), float(loads[spot[1] - 1]))
+        plan["spot_point"] = nominal.point_of(plan["header"], *plan["spot"])
+    flopsigma.measure_missing(flops, pool, lambda plan: [plan["spot_point"]], "spot_nominal", engine, corner)
+    jobs = []
+    for plan in flops:
+        states = flopsigma.chosen_states(plan["cell"], plan["states"], plan["result"], plan["measured"],
+                                         [plan["spot_point"]], plan["name"])
+        plan["spot_jobs"] = flopsigma.sensitivity_jobs(plan, [plan["spot_point"]], states, "spot", engine, corner, 1)
+        jobs += [flop_job for deck_jobs in plan["spot_jobs"] for flop_job in deck_jobs]
+    found = pool.run(jobs, function=flop._runner)
+    problems = []
+    for plan in flops:
+        fresh = flopsigma.spot_entries(plan, found, plan["spot_jobs"], *plan["spot"])
+        found_rows, found_problems = validate.spot_check(plan["name"], fresh, plan["tables"], *plan["spot"],
+                                                         plan["source"])
+        rows += [[plan["name"], *row] for row in found_rows]
+        problems += found_problems
+    return problems
 
 
 def judge_refinement(plans, run, out, summary, settings):

@@ -6,7 +6,7 @@ import numpy as np
 from . import arcs, flopdeck, interpolate, measure, nominal
 from .errors import CharacterisationError, InputError
 from .flopdeck import Event, FlopJob, Program
-from .model import ArcResult, CellResult
+from .model import SIGMA_PREFIX, ArcResult, CellResult
 
 PREPARE_RAMP = 20e-12       # s, the ramps that set the state before a measured edge
 PREPARE_GAP = 0.5e-9        # s, between the ramps that set the state
@@ -133,13 +133,14 @@ def settle_time(engine, load):
     return engine["settle_ns"] * 1e-9 + engine["settle_ns_per_pf"] * 1e-9 / 1e-12 * load
 
 
-def arc_runs(cell, header, cell_states, points, engine):
-    """(load, programs) of each point: one program a side state, its measured ramp from the point's transition."""
+def arc_runs(cell, header, cell_states, points, engine, chosen=None):
+    """(load, programs) of each point: one program a side state, its measured ramp from the point's transition.
+    chosen gives, for each point, the numbers of the side states to run there; every state runs without it."""
     thresholds = measure.Thresholds.from_header(header)
     runs = []
-    for slew, load in points:
+    for number, (slew, load) in enumerate(points):
         programs = []
-        for state in cell_states:
+        for state in (cell_states if chosen is None else [cell_states[state] for state in chosen[number]]):
             edge = "rise" if state.related_pin == flop_pins(cell)[0] else "fall"
             programs.append(arc_program(cell, state, thresholds.ramp(slew, edge), settle_time(engine, load)))
         runs.append((load, tuple(programs)))
@@ -491,6 +492,7 @@ def characterise(plan, pool, engine, corner, settings):
         if not missed or round_number == engine["refine_rounds"]:
             break
         slews, loads = nominal.refine(slews, loads, missed)
+    plan["states"], plan["measured"], plan["slews"], plan["loads"] = cell_states, measured, slews, loads
     result.arcs += constraint_results(cell, header, found_constraints, first)
     result.capacitance = capacitance(cell, header, first[f"{name}__charge"], charge_programs, nominal.header_vdd(header))
     summary = {"points_per_round": rounds, "index_points": [len(slews), len(loads)],
@@ -532,6 +534,19 @@ def result_from_tables(cell, tables, capacitance, source):
                 raise InputError(f"{where}: {name} has another index than {names[0]}")
             values = np.array(found[name][2], float)
             arc.tables[name] = values if index_2 else values[0]
+        sigma = [name for name in names if SIGMA_PREFIX + name in found]
+        stray = sorted(name for name in found if name.startswith(SIGMA_PREFIX) and name[len(SIGMA_PREFIX):] not in names)
+        if stray:
+            raise InputError(f"{where}: {', '.join(stray)} without its nominal table")
+        if sigma and group.timing_type not in ARC_TYPES:
+            raise InputError(f"{where}: sigma tables on a {group.timing_type} group")
+        for name in sigma:
+            sigma_1, sigma_2, values = found[SIGMA_PREFIX + name]
+            first = found[SIGMA_PREFIX + sigma[0]]
+            if sigma_1 != first[0] or sigma_2 != first[1]:
+                raise InputError(f"{where}: {SIGMA_PREFIX}{name} has another index than the other sigma tables")
+            arc.sigma[name] = np.array(values, float)
+            arc.sigma_index_1, arc.sigma_index_2 = np.array(sigma_1, float), np.array(sigma_2, float)
         result.arcs.append(arc)
     result.capacitance = input_capacitance(cell, capacitance, source)
     return result

@@ -1,9 +1,12 @@
 from pathlib import Path
 
+import json
+
 import numpy as np
 
 from . import header as header_reader
 from . import interpolate, kit
+from .errors import InputError
 from .project import ROOT, full_name, load_config, output_name
 from .release import first_line
 
@@ -67,6 +70,8 @@ def write(_arguments):
                     lines.append(f"| {label} | {table} | {'; '.join(', '.join(f'{v:.3f}' for v in row) for row in values)}"
                                  f" | {'; '.join(', '.join(f'{v:.3f}' for v in row) for row in kits)} |")
             lines.append("")
+    lines += sigma_lines(_read_json(ROOT / "build/results/summary-main.json"),
+                         _read_json(ROOT / "build/results/validation-main.json"))
     runs = sorted({first_line(source).split(" from run ", 1)[1].split(":", 1)[0] for source in sources})
     head = [f"<!-- Written by python3 -m clover_sigma flop-report from the unfiltered libraries of run "
             f"{', '.join(runs)}; do not edit -->", "# Flops against the kit", "",
@@ -80,3 +85,50 @@ def write(_arguments):
     path.write_text("\n".join(head + lines))
     print(f"wrote {path}")
     return 0
+
+
+def _read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    except ValueError as error:
+        raise InputError(f"{path}: garbled results ({error})") from None
+
+
+def sigma_lines(summary, validation):
+    """The sigma section: each flop's sigma index and both routes on the subgrid, and the residual of the
+    validation points of a flop that holds a device kind with an effective threshold law."""
+    flops = {name: entry for name, entry in (summary.get("flops") or {}).items() if "crosscheck" in entry}
+    if not flops:
+        raise InputError(f"summary of run {summary.get('run')}: no sigma routes of the flops")
+    waiting = sorted(set(summary.get("flops") or {}) - set(flops))
+    lines = ["## Sigma", "",
+             f"Run {summary['run']} filled the sigma tables of the clocked and clear groups by the sensitivity route "
+             f"on the sigma index, and ran {next(iter(flops.values()))['monte_carlo_samples']} Monte Carlo samples "
+             f"(seed A) on the 3 x 3 subgrid beside it. Each point runs the side state whose nominal delay is written "
+             f"there. The route is the reference of the refinement, Monte Carlo is reported and not gated here.", "",
+             "| cell | sigma index | route points | sigma (ps) | route against Monte Carlo, median | greatest |",
+             "|---|---|---|---|---|---|"]
+    for name, entry in flops.items():
+        rows = entry["crosscheck"]
+        errors = [abs(row[4] / row[5] - 1) * 100 for row in rows]
+        values = [row[4] * 1e3 for row in rows]
+        lines.append(f"| {name} | {entry['sigma_index_points'][0]} x {entry['sigma_index_points'][1]} | "
+                     f"{entry['route_points']} | {min(values):.2f} to {max(values):.2f} | {np.median(errors):.1f}% | "
+                     f"{max(errors):.1f}% |")
+    if waiting:
+        lines += ["", f"{', '.join(waiting)} carries no sigma yet (signoff/pending)."]
+    special = validation.get("special")
+    if special is None:
+        raise InputError(f"validation results of run {validation.get('run')}: no residual rows")
+    cells = ", ".join(sorted({str(row[0]) for row in special})) or "no cell"
+    lines += ["", f"The special nfet's law is an effective one, because its mismatch also moves voff and toxe. Run "
+              f"{validation['run']} gives the residual of the route against Monte Carlo at the validation points of "
+              f"the flops with sigma that hold that device ({cells}).", "",
+              "| cell | arc | table | input transition | load | route (ps) | Monte Carlo (ps) | residual |",
+              "|---|---|---|---|---|---|---|---|"]
+    for cell, arc, table, slew, load, entry, reference, seconds, _ in special:
+        lines.append(f"| {cell} | {arc} | {table} | {slew:g} | {load:g} | {entry * seconds * 1e12:.3f} | "
+                     f"{reference * seconds * 1e12:.3f} | {100 * (entry / reference - 1):+.1f}% |")
+    return lines + [""]

@@ -17,6 +17,13 @@ def built_cells(config, library):
     return [cell for cell in config["built"]["cells"] if cell not in config["built"].get("waiting", {}).get(library, [])]
 
 
+def sigma_flops(config, library):
+    """The flops of one library whose clocked and clear arcs carry sigma, as [flop] sigma_libraries names them."""
+    if library not in config.get("flop", {}).get("sigma_libraries", []):
+        return []
+    return list(config["built"].get("flops", []))
+
+
 def full_name(library, cell):
     return f"{library}__{cell}"
 

@@ -3,10 +3,10 @@ import re
 from pathlib import Path
 
 from . import header as header_reader
-from . import flop, kit, liberty, pending
+from . import flop, flopsigma, kit, liberty, pending
 from .errors import InputError
 from .model import TIMING_TABLES
-from .project import ROOT, built_cells, full_name, load_config, output_name
+from .project import ROOT, built_cells, full_name, load_config, output_name, sigma_flops
 
 _SIGMA_RUN = re.compile(r"sigma tables of run (\S+?)[,:;]")
 _FROM_RUN = re.compile(r" from run (\S+?)[,:;]")
@@ -50,7 +50,7 @@ def covered_cells(config, check, library):
     tables = entry.get("tables")
     if not isinstance(tables, list) or not tables or any(table not in TIMING_TABLES for table in tables):
         raise InputError(f"config/project.toml: [coverage] {check} tables must be sigma tables of {', '.join(TIMING_TABLES)}")
-    cells = built_cells(config, library)
+    cells = built_cells(config, library) + sigma_flops(config, library)
     if entry["cells"] == "points":
         points = config.get(check, {}).get("points", {}).get(library)
         if not isinstance(points, dict) or not points:
@@ -93,8 +93,9 @@ def gaps(covered, figures, labels, run, arcs=None):
     """[(cell, reason)] of the covered cells whose figures are missing or judged other tables.
 
     covered maps a check to {cell: tables}; figures maps a check to a list of sources, each (run judged,
-    {(cell, arc, table)}), or None where there is none; labels maps a cell to its arcs; run is the sigma tables'
-    own run. A cell passes a check when one source of that run holds a figure of every arc and covered table.
+    {(cell, arc, table)}), or None where there is none; labels maps a cell to its arcs, as a list (every arc
+    has every table) or as {arc: its tables}; run is the sigma tables' own run. A cell passes a check when one
+    source of that run holds a figure of every arc and covered table that the arc has.
     arcs maps a check that covers only some arcs of a cell (the ring gates) to {cell: its arcs}."""
     found = []
     for check, cells in covered.items():
@@ -108,7 +109,9 @@ def gaps(covered, figures, labels, run, arcs=None):
                 runs = ", ".join(sorted({judged for judged, _ in sources}))
                 found.append((cell, f"its {check} figures judged the tables of run {runs}, not {run}"))
                 continue
-            wanted = [(arc, table) for arc in (arcs or {}).get(check, labels)[cell] for table in tables]
+            present = labels[cell] if isinstance(labels[cell], dict) else {arc: tables for arc in labels[cell]}
+            wanted = [(arc, table) for arc in (arcs or {}).get(check, labels)[cell] for table in tables
+                      if table in present.get(arc, tables)]
             missing = min(([key for key in wanted if (cell, *key) not in keys] for keys in matching), key=len)
             if missing:
                 arc, table = missing[0]
@@ -186,6 +189,10 @@ def release(arguments):
         results += [flop.result_from_tables(header.cells[name], tables[name], capacitance[name], str(source))
                     for name in flops]
         labels = {result.cell.name: pending.result_labels(result) for result in results}
+        for result in results[len(names):]:
+            labels[result.cell.name] = {}
+            for label, table in flopsigma.keys(result):
+                labels[result.cell.name].setdefault(label, []).append(table)
         covered = {}
         for check in figures:
             cells, checked_tables = covered_cells(config, check, library)

@@ -365,12 +365,46 @@ for the clock's pulses, CLK and D for the clear's) and the widest is written: in
 needs 180 ps with CLK low and 301 ps with CLK high (run main-20261221-0856), and signoff's own check of that width
 starts from CLK high.
 
-The release writes dfrtp_1 without sigma tables. The sigma gates cover sigma tables, so they have nothing of the
-flop to judge until its sigma is built (``clover-sigma:dfrtp_1-sigma``). In CI the flop is taken from the committed
-unfiltered library, and signoff simulates its arcs and constraints again. The constraints carry no sigma in this release
-(``clover-sigma:constraint-sigma``). tests/test_flop.py holds a setup, a hold and a recovery point of hd dfrtp_1 to a
-sweep of the constrained edge in half steps, whose push-out crossing lies within one bisection step of the
-bisected value, and shows that a program that does not set the state fails.
+In CI the flop's tables are taken from the committed unfiltered library, and signoff simulates its arcs and
+constraints again. tests/test_flop.py holds a setup, a hold and a recovery point of hd dfrtp_1 to a sweep of the
+constrained edge in half steps, whose push-out crossing lies within one bisection step of the bisected value, and
+shows that a program that does not set the state fails.
+
+Flop sigma
+~~~~~~~~~~
+
+The clocked and clear groups carry ``ocv_sigma`` tables from the same two routes as the combinational cells
+(clover_sigma/flopsigma.py). The sensitivity route fills the sigma index, with the same rounds of added midpoints
+and the same bounds, and Monte Carlo (seed A, 200 samples) runs beside it on the 3 x 3 subgrid. Both libraries'
+flops contain special_nfet_01v8, whose moves use that kind's effective law from the pair sweeps.
+
+A flop program is one transient of one side state, and it is long, because a falling Q needs a one captured
+first. A deck therefore runs at each point only the side state that each table takes there: the member of the
+arc and output edge with the greatest nominal delay. That is three programs a point in hd (CLK to Q rise and
+fall, and one of the four clear states) and six in hdll, whose six timing groups each have their own ``when``.
+The flops with sigma are those of the libraries in ``[flop] sigma_libraries``. This release builds the hd flop's
+sigma alone, because the hdll flop's route costs twice as much, and the hdll flop waits in signoff/pending
+(``clover-sigma:dfrtp_1-sigma``).
+The pick comes from the nominal runs of the between-points rounds where they cover the point, and from a nominal
+deck of every side state at the point where they do not. On a point of the nominal index it is the side state
+whose delay is written there. The checks pick the same way at their own points, where a combinational cell takes
+the side state of greatest mean delay over the samples instead.
+
+The validation gate, the off-grid check and the mid-table gate cover the flop like every built cell, with its
+points in config/project.toml. At the validation point the flop's CLK to Q sigma is 10 to 14 ps, where the 15%
+bound governs, so it takes 1000 samples as mux2_1 does. The validation results also give the route's residual
+against Monte Carlo at the flop's point on rows of their own, because the special nfet's law is an effective one
+(design review finding 11). reports/flop.md shows them beside both routes on the subgrid.
+
+Run main-20261221-flop2 built the hd flop's sigma in three rounds of the route, 577 points in all, on an 18 x 18
+sigma index. The rounds took 40, 33 and 38 minutes on 8 workers, and the Monte Carlo route 10 minutes. No midpoint stayed past the gates' bound, and the largest leftover was RESET_B to Q fall_transition at
+(1.5 ns, 0.030 pF), 10.2% of the entry. On the subgrid the route lies a median 5.1% from the 200 Monte Carlo
+samples, and at most 18.4% (CLK to Q fall_transition at 1.5 ns and the lightest load, 0.84 against 0.71 ps,
+where the 1 ps floor governs). Its validation, off-grid and mid-table figures all pass (runs
+validation-main-20261221-1414, offgrid-main-20261221-1419 and midtable-main-20261221-1424).
+
+In CI the flop's committed sigma is held to the route at the spot point (4, 4) within 2%, like the committed
+combinational cells. The constraints carry no sigma in this release (``clover-sigma:constraint-sigma``).
 
 Ring oscillator
 ---------------

@@ -69,7 +69,7 @@ of the revised pair measurement.
      - The special nfet's effective threshold law depends on the pair bias.
      - low
      - Pair bias in strong inversion, residual reported in the hd dfrtp_1 validation.
-     - The pairs are biased 0.2 V above their threshold. reports/mismatch-law.md calls the special nfet's law an effective one. Its residual in the hd dfrtp_1 validation waits for that cell's sigma (clover-sigma:dfrtp_1-sigma).
+     - The pairs are biased 0.2 V above their threshold. reports/mismatch-law.md calls the special nfet's law an effective one. hd dfrtp_1 is on the validation list with 1000 samples, and the validation gate prints its residual on rows of their own, which reports/flop.md shows. In run validation-main-20261221-1414 the route lay -5.0% (CLK to Q cell_rise) to +8.1% (RESET_B to Q fall_transition) from Monte Carlo at (0.1 ns, 0.006 pF), inside the gate. The hdll flop's sigma is not built yet (clover-sigma:dfrtp_1-sigma).
    * - 12
      - Ring sigma sum treats a cell's rise and fall delays as independent, though the same threshold shifts set both. A device with sensitivities 1.0 and -0.1 contributes 0.9 sigma to the period, not 1.005.
      - high

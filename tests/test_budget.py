@@ -1,6 +1,7 @@
 import tomllib
 
-from clover_sigma import arcs, cli, header, kit, montecarlo, nominal, ringdeck
+from clover_sigma import arcs, cli, flop, header, kit, montecarlo, nominal, ringdeck
+from clover_sigma.project import sigma_flops
 
 
 def counts(root):
@@ -51,7 +52,7 @@ def copies_of_route(text, name, config):
 
 def test_ci_stage_counts_match_the_budget_table(root):
     found, table = counts(root)
-    assert found == {name: count for name, count in table.items() if not name.startswith("ring_")}
+    assert found == {name: count for name, count in table.items() if not name.startswith(("ring_", "flop_"))}
 
 
 def test_test_points_lie_between_the_grid():
@@ -119,3 +120,60 @@ def test_ring_reruns_are_a_fixed_list_inside_the_committed_rings():
     settings = cli.load_config()["ring"]
     assert len(settings["rerun"]) == 20 and len(set(settings["rerun"])) == 20
     assert all(0 <= number < settings["samples"] for number in settings["rerun"])
+
+
+# FLOPS
+def flop_counts(root):
+    """Flop programs of CI's spot check and of the main job's flop decks, one copy of one side state each. A
+    point runs one side state of each arc and output edge, picked by a nominal run of all of them."""
+    config = cli.load_config()
+    found = {"flop_spot_check": 0, "flop_route_first_round": 0, "flop_monte_carlo": 0, "flop_validation": 0,
+             "flop_offgrid": 0, "flop_midtable": 0}
+    subgrid = len(config["sigma"]["subgrid"]) ** 2
+    for library in config["library"]:
+        names = [cli.full_name(library, cell) for cell in sigma_flops(config, library)]
+        read = header.read_header(kit.shipped_liberty(library, "tt_025C_1v80"), names)
+        for name in names:
+            cell_name = name.split("__", 1)[1]
+            states = flop.states(read.cells[name])
+            picked = len({(state.pin, state.group_index, state.output_edge) for state in states})
+            text = cli.netlist(library, cell_name, root / "build/extracted").read_text()
+            copies = copies_of_route(text, name, config)
+            slews, loads = flop.arc_axes(read.cells[name])
+            points = len(slews) * len(loads) + len(nominal.test_points(slews, loads))
+            found["flop_spot_check"] += len(states) + copies * picked
+            found["flop_route_first_round"] += points * copies * picked
+            found["flop_monte_carlo"] += config["main"]["samples"] * subgrid * picked
+            validation = config["validation"]["points"][library][cell_name]
+            samples = config["validation"]["cell_samples"].get(cell_name, config["validation"]["samples"])
+            found["flop_validation"] += len(validation) * (samples + 4 * copies) * picked
+            for section in ("offgrid", "midtable"):
+                found[f"flop_{section}"] += (len(config[section]["points"][library][cell_name])
+                                             * config[section]["samples"] * picked)
+    return found
+
+
+def test_flop_counts_match_the_budget_table(root):
+    with open(root / "config/budget.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    found = flop_counts(root)
+    assert found["flop_spot_check"] == table["ci"]["flop_spot_check"]
+    assert {name: count for name, count in found.items() if name != "flop_spot_check"} == \
+        {name: count for name, count in table["main"].items() if name.startswith("flop_")}
+
+
+def test_flop_points_lie_in_their_kit_intervals(root):
+    config = cli.load_config()
+    for library in config["library"]:
+        names = [cli.full_name(library, cell) for cell in config["built"]["flops"]]
+        read = header.read_header(kit.shipped_liberty(library, "tt_025C_1v80"), names)
+        for name in names:
+            cell_name = name.split("__", 1)[1]
+            slews, loads = flop.arc_axes(read.cells[name])
+            offgrid = config["offgrid"]["points"][library][cell_name]
+            assert any(slews[0] < slew < slews[1] and loads[0] < load < loads[1] for slew, load in offgrid), name
+            assert any(slews[-2] < slew < slews[-1] and loads[-2] < load < loads[-1] for slew, load in offgrid), name
+            for slew, load in config["midtable"]["points"][library][cell_name]:
+                assert slews[3] < slew < slews[4] and loads[3] < load < loads[4], name
+            for slew, load in config["validation"]["points"][library][cell_name]:
+                assert slews[0] < slew < slews[-1] and loads[0] < load < loads[-1], name

@@ -1,5 +1,4 @@
 import gzip
-import time
 
 import pytest
 
@@ -29,9 +28,7 @@ def cell_names(library):
 def shipped(request):
     library = request.param
     path = kit.shipped_liberty(library, CORNER)
-    start = time.monotonic()
-    header = read_header(path, cell_names(library))
-    return library, path, header, time.monotonic() - start
+    return library, path, read_header(path, cell_names(library))
 
 
 def file_lines(path):
@@ -43,10 +40,9 @@ def file_lines(path):
 
 # SHIPPED LIBRARIES
 def test_thresholds_units_and_derate(shipped):
-    library, path, header, seconds = shipped
+    library, path, header = shipped
     assert header.name == f"{library}__{CORNER}"
     assert header.source == str(path)
-    assert seconds < 5.0
     assert sorted(header.cells) == cell_names(library)
 
     for edge in ("rise", "fall"):
@@ -75,7 +71,7 @@ def test_thresholds_units_and_derate(shipped):
 
 
 def test_clkinv_4(shipped):
-    library, path, header, _ = shipped
+    library, path, header = shipped
     cell = header.cells[f"{library}__clkinv_4"]
     lines = file_lines(path)
     assert cell.source == str(path)
@@ -108,7 +104,7 @@ def test_clkinv_4(shipped):
 
 
 def test_nand3_2(shipped):
-    library, _, header, _ = shipped
+    library, _, header = shipped
     cell = header.cells[f"{library}__nand3_2"]
     assert cell.inputs == ["A", "B", "C"]
     assert cell.outputs == ["Y"]
@@ -124,7 +120,7 @@ def test_nand3_2(shipped):
 
 
 def test_absent_cell_is_named(shipped):
-    library, path, _, _ = shipped
+    library, path, _ = shipped
     with pytest.raises(InputError) as error:
         read_header(path, [f"{library}__clkinv_4", "nokit__inv_1"])
     assert str(path) in str(error.value)

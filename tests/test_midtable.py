@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from clover_sigma import arcs, cli, header, kit, measure, nominal, pending, validate
+from clover_sigma import arcs, checks, cli, header, kit, measure, nominal, pending, validate
 from clover_sigma.errors import CharacterisationError, InputError
 from conftest import made_cell
 
@@ -251,7 +251,7 @@ def test_non_finite_delay_sample_fails(value):
 # COMMAND AND CONFIGURATION
 def test_midtable_command_runs_the_point_check(monkeypatch):
     called = []
-    monkeypatch.setattr(cli, "point_check", lambda arguments, section, check: called.append((section, check)) or 0)
+    monkeypatch.setattr(checks, "point_check", lambda arguments, section, check: called.append((section, check)) or 0)
     assert cli.main(["midtable", "--tables", "nokit", "--committed", "nokit"]) == 0
     assert called == [("midtable", CHECK)]
 
@@ -282,7 +282,7 @@ def test_midtable_points_lie_inside_the_grid_and_off_it(shipped_headers):
     for library, read in headers.items():
         for cell in cli.built_cells(config, library):
             slews, loads = nominal.axes(read.cells[cli.full_name(library, cell)], read)
-            points = cli.config_points(config, "midtable", library, cell)
+            points = checks.config_points(config, "midtable", library, cell)
             assert points, f"{library} {cell}"
             for point in points:
                 for value, index in zip(point, (slews, loads)):

@@ -8,7 +8,7 @@ import pytest
 from clover_sigma import header, kit, liberty, pending, release, ring, validate
 from clover_sigma.errors import InputError
 from clover_sigma.model import SIGMA_PREFIX, TIMING_TABLES
-from clover_sigma.project import built_cells, full_name, load_config, output_name
+from clover_sigma.project import built_cells, full_name, load_config, output_name, sigma_flops
 from conftest import ROOT
 
 CORNER = "tt_025C_1v80"
@@ -192,11 +192,21 @@ def made_config(points=None):
 @pytest.mark.parametrize("library", LIBRARIES)
 def test_project_coverage(library):
     config = load_config()
+    covered = built_cells(config, library) + sigma_flops(config, library)
     for check in ("offgrid", "midtable"):
-        assert release.covered_cells(config, check, library) == (built_cells(config, library), TABLES)
+        assert release.covered_cells(config, check, library) == (covered, TABLES)
     cells, tables = release.covered_cells(config, "validation", library)
-    assert cells == [cell for cell in built_cells(config, library) if cell in config["validation"]["points"][library]]
+    assert cells == [cell for cell in covered if cell in config["validation"]["points"][library]]
     assert cells and tables == TABLES
+
+
+def test_flops_with_sigma_are_covered_and_the_others_are_not():
+    config = load_config()
+    assert sigma_flops(config, "sky130_fd_sc_hd") == ["dfrtp_1"]
+    assert sigma_flops(config, "sky130_fd_sc_hdll") == []
+    assert "dfrtp_1" in release.covered_cells(config, "offgrid", "sky130_fd_sc_hd")[0]
+    assert "dfrtp_1" not in release.covered_cells(config, "offgrid", "sky130_fd_sc_hdll")[0]
+    assert "dfrtp_1" not in release.covered_cells(config, "ring", "sky130_fd_sc_hd")[0]
 
 
 @pytest.mark.parametrize("library", LIBRARIES)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from clover_sigma import arcs, cli, measure, pending, validate
+from clover_sigma import arcs, checks, cli, measure, pending, validate
 from clover_sigma.errors import CharacterisationError, InputError
 from clover_sigma.header import read_tables
 from conftest import made_cell
@@ -361,7 +361,7 @@ def test_configured_points_are_read():
     for check in ("offgrid", "validation", "midtable"):
         for library in config["library"]:
             for cell in config[check].get("cells") or cli.built_cells(config, library):
-                assert cli.config_points(config, check, library, cell)
+                assert checks.config_points(config, check, library, cell)
 
 
 @pytest.mark.parametrize("points, message", [
@@ -374,5 +374,5 @@ def test_configured_points_are_read():
 def test_missing_or_garbled_points_fail(points, message):
     config = {"validation": {"points": {"nokit": {} if points is None else {"inv_1": points}}}}
     with pytest.raises(InputError, match=message) as error:
-        cli.config_points(config, "validation", "nokit", "inv_1")
+        checks.config_points(config, "validation", "nokit", "inv_1")
     assert "[validation.points.nokit] inv_1" in str(error.value)

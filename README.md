@@ -50,4 +50,4 @@ The project needs `signoff`, the sign-off command of this machine, and ngspice 4
 
 ## Status
 
-The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. nand3_2, a21oi_1, mux2_1, xor2_1 and clkinv_4 of both libraries are characterised at tt_025C_1v80, every edge from rest, with LVF from the sensitivity route on each cell's own sigma index, held by the validation gate, the off-grid check and the mid-table gate on every one of them. Two rings per library, 13 clkinv_4 and a mixed ring of the five cells, are held at transistor level by the ring gates: OpenSTA's period within 10%, the device-level sigma within 10% of 500 Monte Carlo rings, and the paired slope within 0.95 to 1.05 (reports/ring.md). dfrtp_1 of both libraries carries its CLK to Q and RESET_B to Q tables, its setup, hold, recovery, removal and pulse-width constraints by bisection, and its pin capacitance, without sigma for now (reports/flop.md). Its sigma and every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses a gate, and the written library leaves out that arc's sigma groups.
+The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. nand3_2, a21oi_1, mux2_1, xor2_1 and clkinv_4 of both libraries are characterised at tt_025C_1v80, every edge from rest, with LVF from the sensitivity route on each cell's own sigma index, held by the validation gate, the off-grid check and the mid-table gate on every one of them. Two rings per library, 13 clkinv_4 and a mixed ring of the five cells, are held at transistor level by the ring gates: OpenSTA's period within 10%, the device-level sigma within 10% of 500 Monte Carlo rings, and the paired slope within 0.95 to 1.05 (reports/ring.md). dfrtp_1 of both libraries carries its CLK to Q and RESET_B to Q tables, its setup, hold, recovery, removal and pulse-width constraints by bisection, and its pin capacitance (reports/flop.md). In sky130_fd_sc_hd its CLK to Q and RESET_B to Q arcs also carry sigma by the sensitivity route (run main-20261221-flop2), held by the same gates as the combinational cells. The hdll flop's sigma, the constraints' sigma and every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses a gate, and the written library leaves out that arc's sigma groups.

@@ -1,7 +1,7 @@
-<!-- Written by python3 -m clover_sigma report from runs main-20261221-1011, offgrid-main-20261221-1011 and midtable-main-20261221-1011 and signoff's report; do not edit -->
+<!-- Written by python3 -m clover_sigma report from runs main-20261221-flop2, offgrid-main-20261221-1419 and midtable-main-20261221-1424 and signoff's report; do not edit -->
 # First cells
 
-We characterised the first cells at tt_025C_1v80 in run main-20261221-1011 (200 Monte Carlo samples, section tt_mm). The nominal tables were then judged by `signoff run` on each library.
+We characterised the first cells at tt_025C_1v80 in run main-20261221-flop2 (200 Monte Carlo samples, section tt_mm). The nominal tables were then judged by `signoff run` on each library.
 
 ## Against the kit and against ngspice
 
@@ -167,7 +167,7 @@ The written sigma tables come from the sensitivity route on every point of each 
 
 ## Off the sigma grid
 
-Run offgrid-main-20261221-1011 ran 1000 Monte Carlo samples (seed 90059) at two points of clkinv_4 and nand3_2, one inside the first interval and one inside the last of the 3 x 3 subgrid on both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry or 1 ps, whichever is larger. Percentages are of the entry, and positive where the table is high.
+Run offgrid-main-20261221-1419 ran 1000 Monte Carlo samples (seed 90059) at two points of clkinv_4 and nand3_2, one inside the first interval and one inside the last of the 3 x 3 subgrid on both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry or 1 ps, whichever is larger. Percentages are of the entry, and positive where the table is high.
 
 | cell | arc | table | input transition | load | table (ps) | Monte Carlo (ps) | off by | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -291,6 +291,18 @@ Run offgrid-main-20261221-1011 ran 1000 Monte Carlo samples (seed 90059) at two 
 | sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | cell_rise | 1 | 0.055 | 33.429 | 34.432 | -3.0% | 5.014 | pass |
 | sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | fall_transition | 1 | 0.055 | 9.950 | 10.062 | -1.1% | 1.492 | pass |
 | sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | rise_transition | 1 | 0.055 | 20.534 | 20.588 | -0.3% | 3.080 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | cell_fall | 0.016 | 0.0011 | 8.560 | 8.689 | -1.5% | 1.284 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | cell_rise | 0.016 | 0.0011 | 11.666 | 11.548 | +1.0% | 1.750 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | fall_transition | 0.016 | 0.0011 | 0.800 | 0.806 | -0.7% | 1.000 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | rise_transition | 0.016 | 0.0011 | 0.835 | 0.841 | -0.7% | 1.000 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | cell_fall | 1 | 0.13 | 57.334 | 57.834 | -0.9% | 8.600 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | cell_rise | 1 | 0.13 | 59.496 | 58.533 | +1.6% | 8.924 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | fall_transition | 1 | 0.13 | 23.853 | 25.015 | -4.9% | 3.578 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | rise_transition | 1 | 0.13 | 30.812 | 30.541 | +0.9% | 4.622 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | cell_fall | 0.016 | 0.0011 | 6.637 | 6.745 | -1.6% | 1.000 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | fall_transition | 0.016 | 0.0011 | 1.076 | 1.096 | -1.9% | 1.000 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | cell_fall | 1 | 0.13 | 28.391 | 28.260 | +0.5% | 4.259 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | fall_transition | 1 | 0.13 | 23.456 | 24.286 | -3.5% | 3.518 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_fall | 0.016 | 0.0011 | 0.703 | 0.713 | -1.3% | 1.000 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_rise | 0.016 | 0.0011 | 0.162 | 0.159 | +1.6% | 1.000 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | fall_transition | 0.016 | 0.0011 | 0.516 | 0.526 | -1.9% | 1.000 | pass |
@@ -446,7 +458,7 @@ Run offgrid-main-20261221-1011 ran 1000 Monte Carlo samples (seed 90059) at two 
 
 ## Mid-table gate
 
-Run midtable-main-20261221-1011 ran 1000 Monte Carlo samples (seed 61483) at one point of every cell inside the fourth interval of both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry, with no floor. Percentages are of the entry, and positive where the table is high.
+Run midtable-main-20261221-1424 ran 1000 Monte Carlo samples (seed 61483) at one point of every cell inside the fourth interval of both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry, with no floor. Percentages are of the entry, and positive where the table is high.
 
 | cell | arc | table | input transition | load | table (ps) | Monte Carlo (ps) | off by | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -510,6 +522,12 @@ Run midtable-main-20261221-1011 ran 1000 Monte Carlo samples (seed 61483) at one
 | sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | cell_rise | 0.2 | 0.01 | 8.008 | 7.906 | +1.3% | 1.201 | pass |
 | sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | fall_transition | 0.2 | 0.01 | 2.051 | 2.104 | -2.6% | 0.308 | pass |
 | sky130_fd_sc_hd__xor2_1 | B-X[positive_unate] | rise_transition | 0.2 | 0.01 | 4.744 | 4.606 | +2.9% | 0.712 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | cell_fall | 0.2 | 0.015 | 14.603 | 14.909 | -2.1% | 2.190 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | cell_rise | 0.2 | 0.015 | 16.544 | 16.803 | -1.6% | 2.482 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | fall_transition | 0.2 | 0.015 | 2.639 | 2.593 | +1.8% | 0.396 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | rise_transition | 0.2 | 0.015 | 3.737 | 3.636 | +2.7% | 0.561 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | cell_fall | 0.2 | 0.015 | 9.214 | 9.364 | -1.6% | 1.382 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | fall_transition | 0.2 | 0.015 | 2.535 | 2.590 | -2.2% | 0.380 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_fall | 0.2 | 0.03 | 4.439 | 4.479 | -0.9% | 0.666 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_rise | 0.2 | 0.03 | 0.770 | 0.749 | +2.8% | 0.116 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | fall_transition | 0.2 | 0.03 | 0.985 | 0.997 | -1.3% | 0.148 | pass |

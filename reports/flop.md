@@ -1,7 +1,7 @@
-<!-- Written by python3 -m clover_sigma flop-report from the unfiltered libraries of run main-20261221-1011; do not edit -->
+<!-- Written by python3 -m clover_sigma flop-report from the unfiltered libraries of run main-20261221-flop2; do not edit -->
 # Flops against the kit
 
-Our dfrtp_1 tables of run main-20261221-1011 against the kit's own tables at tt_025C_1v80, each of our tables read at the kit's points. A delay or slew error is of the kit's entry. A constraint error is given as a difference, because many constraints lie near zero, and also of the kit's entry where that is 20 ps or more. Constraint rows list the values by related-pin transition (rows) and constrained-pin transition (columns). The kit's tables come from another netlist than our extracted one, so they are no reference for accuracy, and these figures are no gate.
+Our dfrtp_1 tables of run main-20261221-flop2 against the kit's own tables at tt_025C_1v80, each of our tables read at the kit's points. A delay or slew error is of the kit's entry. A constraint error is given as a difference, because many constraints lie near zero, and also of the kit's entry where that is 20 ps or more. Constraint rows list the values by related-pin transition (rows) and constrained-pin transition (columns). The kit's tables come from another netlist than our extracted one, so they are no reference for accuracy, and these figures are no gate.
 
 ## sky130_fd_sc_hd__dfrtp_1
 
@@ -44,3 +44,24 @@ Our dfrtp_1 tables of run main-20261221-1011 against the kit's own tables at tt_
 | CLK-RESET_B<recovery_rising> | rise_constraint | -0.222, -0.125, 0.116; -0.342, -0.253, -0.042; -0.442, -0.358, -0.165 | -0.246, -0.150, 0.041; -0.368, -0.278, -0.102; -0.482, -0.396, -0.232 |
 | CLK-RESET_B<removal_rising> | rise_constraint | 0.307, 0.408, 0.651; 0.412, 0.513, 0.752; 0.504, 0.603, 0.837 | 0.322, 0.417, 0.648; 0.432, 0.527, 0.754; 0.537, 0.631, 0.853 |
 | RESET_B-RESET_B<min_pulse_width> | fall_constraint | 0.335, 0.626, 1.876 | 0.330, 0.627, 1.877 |
+
+## Sigma
+
+Run main-20261221-flop2 filled the sigma tables of the clocked and clear groups by the sensitivity route on the sigma index, and ran 200 Monte Carlo samples (seed A) on the 3 x 3 subgrid beside it. Each point runs the side state whose nominal delay is written there. The route is the reference of the refinement, Monte Carlo is reported and not gated here.
+
+| cell | sigma index | route points | sigma (ps) | route against Monte Carlo, median | greatest |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | 18 x 18 | 577 | 0.75 to 83.57 | 5.1% | 18.4% |
+
+sky130_fd_sc_hdll__dfrtp_1 carries no sigma yet (signoff/pending).
+
+The special nfet's law is an effective one, because its mismatch also moves voff and toxe. Run validation-main-20261221-1414 gives the residual of the route against Monte Carlo at the validation points of the flops with sigma that hold that device (sky130_fd_sc_hd__dfrtp_1).
+
+| cell | arc | table | input transition | load | route (ps) | Monte Carlo (ps) | residual |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | cell_rise | 0.1 | 0.006 | 13.214 | 13.913 | -5.0% |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | cell_fall | 0.1 | 0.006 | 10.525 | 10.638 | -1.1% |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | rise_transition | 0.1 | 0.006 | 1.657 | 1.678 | -1.2% |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | fall_transition | 0.1 | 0.006 | 1.293 | 1.285 | +0.6% |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | cell_fall | 0.1 | 0.006 | 7.868 | 7.466 | +5.4% |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | fall_transition | 0.1 | 0.006 | 1.828 | 1.691 | +8.1% |

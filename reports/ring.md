@@ -1,7 +1,7 @@
-<!-- Written by python3 -m clover_sigma ring-report from the committed ring files of run ring-main-20261221-1011; do not edit -->
+<!-- Written by python3 -m clover_sigma ring-report from the committed ring files of run ring-main-20261221-1425; do not edit -->
 # Rings
 
-Two rings of each library ran at transistor level from the extracted netlists: 13 clkinv_4, and a ring of 13 stages of the five combinational cells. Each stage drives only the next stage's ring pin. Every figure below comes from run ring-main-20261221-1011, which judged the unfiltered sigma tables of run main-20261221-1011. The Monte Carlo rings ran the kit's tt_mm section, one ring a deck, seed C.
+Two rings of each library ran at transistor level from the extracted netlists: 13 clkinv_4, and a ring of 13 stages of the five combinational cells. Each stage drives only the next stage's ring pin. Every figure below comes from run ring-main-20261221-1425, which judged the unfiltered sigma tables of run main-20261221-flop2. The Monte Carlo rings ran the kit's tt_mm section, one ring a deck, seed C.
 
 The gated sum is the device-level one. Each device's signed effect on the period is added over its stage's rise and fall delays and, through its stage's output transition and the next stage's NLDM slope, over the next stage's delays, before squaring. The per-device terms come from the sensitivity route at the slews and loads that OpenSTA propagates around the opened ring. The paired slope is that of each Monte Carlo ring's simulated period shift against the shift that its own drawn delvto values predict through the same terms.
 

@@ -1,11 +1,11 @@
-<!-- Written by python3 -m clover_sigma routes-report from runs main-20261221-1011 and validation-main-20261221-1011; do not edit -->
+<!-- Written by python3 -m clover_sigma routes-report from runs main-20261221-flop2 and validation-main-20261221-1414; do not edit -->
 # Sigma routes
 
 The written sigma tables come from the first-order sensitivity route, after the method of moments of Mismatch Modeling of MOS Transistors for Deep Sub-micron Technologies (Consideration of Correlations Between Parameters) and the propagation of uncorrelated uncertainties of Random Offset in CMOS IC Design (Statistics Math). Every device's delvto is moved by +sigma and -sigma of its own law on top of its nominal delvto, one copy of the cell for each move and one nominal copy, in the tt section. A device's term is half the difference of its two copies, and sigma is the root of the sum of the squared terms, because every device draws its own AGAUSS and the covariance term is zero. The route fills every point of every table, at the side state whose delay is written.
 
 ## Against Monte Carlo on the subgrid
 
-Run main-20261221-1011 also ran 200 Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A 200-sample sigma carries a sampling error of about 5.0%. Over 1224 table entries the median of |sensitivity / Monte Carlo - 1| is 3.4% and the greatest 40.2%.
+Run main-20261221-flop2 also ran 200 Monte Carlo samples (section tt_mm) on the 3 x 3 subgrid. A 200-sample sigma carries a sampling error of about 5.0%. Over 1224 table entries the median of |sensitivity / Monte Carlo - 1| is 3.4% and the greatest 40.2%.
 
 ![sensitivity against Monte Carlo](sigma-routes.png)
 
@@ -29,7 +29,7 @@ The entries below differ by more than 20%, four or more standard errors of the M
 
 ## Validation
 
-Run validation-main-20261221-1011 ran 200 Monte Carlo samples (seed 40961) at the validation points, and the sensitivity route at the four grid points around each, interpolated as OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, sigma / sqrt(2 (n - 1)).
+Run validation-main-20261221-1414 ran 200 Monte Carlo samples (seed 40961) at the validation points, and the sensitivity route at the four grid points around each, interpolated as OpenSTA reads the table. The written table equals the route there. Each entry must agree with Monte Carlo within 15% of the entry or 1 ps. The standard error is that of the Monte Carlo sigma, sigma / sqrt(2 (n - 1)).
 
 | cell | arc | table | input transition | load | route (ps) | Monte Carlo (ps) | standard error (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -93,6 +93,12 @@ Run validation-main-20261221-1011 ran 200 Monte Carlo samples (seed 40961) at th
 | sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | cell_fall | 0.1 | 0.004 | 3.466 | 3.358 | 0.168 | pass |
 | sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | rise_transition | 0.1 | 0.004 | 2.097 | 2.094 | 0.105 | pass |
 | sky130_fd_sc_hd__xor2_1 | B-X[negative_unate] | fall_transition | 0.1 | 0.004 | 1.128 | 1.208 | 0.061 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | cell_rise | 0.1 | 0.006 | 13.214 | 13.913 | 0.311 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | cell_fall | 0.1 | 0.006 | 10.525 | 10.638 | 0.238 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | rise_transition | 0.1 | 0.006 | 1.657 | 1.678 | 0.038 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | fall_transition | 0.1 | 0.006 | 1.293 | 1.285 | 0.029 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | cell_fall | 0.1 | 0.006 | 7.868 | 7.466 | 0.167 | pass |
+| sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | fall_transition | 0.1 | 0.006 | 1.828 | 1.691 | 0.038 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_rise | 0.1 | 0.01 | 0.392 | 0.358 | 0.018 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_fall | 0.1 | 0.01 | 2.231 | 2.224 | 0.111 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | rise_transition | 0.1 | 0.01 | 0.180 | 0.166 | 0.008 | pass |

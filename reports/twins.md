@@ -1,7 +1,7 @@
-<!-- Written by python3 -m clover_sigma twins from the unfiltered libraries of run main-20261221-1011; do not edit -->
+<!-- Written by python3 -m clover_sigma twins from the unfiltered libraries of run main-20261221-flop2; do not edit -->
 # Twin cells
 
-Each cell of sky130_fd_sc_hd is compared with its twin in sky130_fd_sc_hdll, table by table, at every point of the sky130_fd_sc_hd sigma grid that lies inside the sky130_fd_sc_hdll grid. Where a grid point of one is not a point of the other, the sky130_fd_sc_hdll sigma is its bilinear lookup there, as OpenSTA reads it. Where sky130_fd_sc_hdll splits one of our arc classes into groups by when, the sigma at each point is that of its group with the greatest nominal delay, which is what a single group writes. The figures are from the unfiltered libraries of run main-20261221-1011.
+Each cell of sky130_fd_sc_hd is compared with its twin in sky130_fd_sc_hdll, table by table, at every point of the sky130_fd_sc_hd sigma grid that lies inside the sky130_fd_sc_hdll grid. Where a grid point of one is not a point of the other, the sky130_fd_sc_hdll sigma is its bilinear lookup there, as OpenSTA reads it. Where sky130_fd_sc_hdll splits one of our arc classes into groups by when, the sigma at each point is that of its group with the greatest nominal delay, which is what a single group writes. The figures are from the unfiltered libraries of run main-20261221-flop2.
 
 ## Grids
 
