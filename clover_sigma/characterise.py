@@ -200,7 +200,7 @@ def characterise(arguments):
                 if flop_problems:
                     raise CharacterisationError(f"{len(flop_problems)} committed flop sigma entries differ from the "
                                                 f"sensitivity route; run make lib")
-                print(f"spot check of {len(flops)} committed flops at one grid point: {len(flop_spot_rows)} entries "
+                print(f"spot check of {len(with_sigma)} committed flops at one grid point: {len(flop_spot_rows)} entries "
                       f"within {validate.SPOT_PERCENT:g}%")
         finally:
             pool.close()
@@ -307,7 +307,8 @@ def flop_sigma(flops, pool, config, corner, samples, build):
     for plan in flops:
         joined = flopsigma.samples_of(found, plan["mc"], len(plan["states"]))
         grid = plan["sigma_grid"]
-        plan["summary"] |= {"crosscheck": flopsigma.crosscheck(plan, joined, plan["subgrid_points"], samples),
+        plan["summary"] |= {"crosscheck": flopsigma.crosscheck(plan, joined, plan["subgrid"], plan["subgrid_points"],
+                                                                  samples),
                             "monte_carlo_samples": samples,
                             "sigma_index_points": [len(grid.slews), len(grid.loads)],
                             "sigma_points_added": grid.added,

@@ -492,7 +492,7 @@ def characterise(plan, pool, engine, corner, settings):
         if not missed or round_number == engine["refine_rounds"]:
             break
         slews, loads = nominal.refine(slews, loads, missed)
-    plan["states"], plan["measured"], plan["slews"], plan["loads"] = cell_states, measured, slews, loads
+    plan["states"], plan["measured"] = cell_states, measured
     result.arcs += constraint_results(cell, header, found_constraints, first)
     result.capacitance = capacitance(cell, header, first[f"{name}__charge"], charge_programs, nominal.header_vdd(header))
     summary = {"points_per_round": rounds, "index_points": [len(slews), len(loads)],

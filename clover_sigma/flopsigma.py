@@ -256,26 +256,19 @@ def references(plan, found, points, samples, seconds):
     return result
 
 
-def crosscheck(plan, found, points, samples):
-    """[(arc, table, slew, load, sensitivity, Monte Carlo)] in library units at the Monte Carlo route's points."""
-    seconds, farads = nominal.units(plan["header"])
+def crosscheck(plan, found, wanted, points, samples):
+    """[(arc, table, slew, load, sensitivity, Monte Carlo)] in library units at the Monte Carlo route's points,
+    which are points of the kit's grid and so of the sigma index; wanted gives them in library units."""
+    seconds, _ = nominal.units(plan["header"])
     reference = references(plan, found, points, samples, seconds)
     rows = []
     for (label, table, number), (value, _) in sorted(reference.items()):
-        slew, load = points[number][0] / seconds, points[number][1] / farads
-        entry = plan["sigma_grid"].values[(float(slew), float(load))][(label, table)] \
-            if (float(slew), float(load)) in plan["sigma_grid"].values else _on_index(plan, label, table, slew, load)
-        rows.append([label, table, float(slew), float(load), float(entry), float(value)])
+        slew, load = wanted[number]
+        entry = plan["sigma_grid"].values.get((slew, load))
+        if entry is None:
+            raise CharacterisationError(f"{plan['name']}: the route has no sigma at {slew:g}, {load:g}")
+        rows.append([label, table, slew, load, float(entry[(label, table)]), float(value)])
     return rows
-
-
-def _on_index(plan, label, table, slew, load):
-    arc = next(arc for arc, name in timing_arcs(plan["result"]) if name == label)
-    row = np.flatnonzero(np.isclose(arc.sigma_index_1, slew, rtol=1e-9, atol=0))
-    column = np.flatnonzero(np.isclose(arc.sigma_index_2, load, rtol=1e-9, atol=0))
-    if len(row) != 1 or len(column) != 1:
-        raise CharacterisationError(f"{plan['name']} {label} {table}: no sigma index point at {slew:g}, {load:g}")
-    return float(arc.sigma[table][row[0], column[0]])
 
 
 def spot_entries(plan, found, decks, slew, load):
@@ -287,7 +280,7 @@ def spot_entries(plan, found, decks, slew, load):
 
 
 def special_kinds(plan):
-    """The device kinds of the plan whose mismatch law is an effective one (validate's own row)."""
+    """The device kinds of the plan whose law is an effective one, whose residual the validation gate prints."""
     return sorted({move.size.kind for move in plan["moves"] if move.size.kind in SPECIAL})
 
 
@@ -299,15 +292,8 @@ def _chunks(points, size):
 
 
 def subgrid_points(plan, subgrid):
-    """(slew, load) in library units of the kit's index at the subgrid positions, and in seconds and farads."""
+    """(slew, load) in library units of the kit's index at the subgrid positions, and the same points in seconds
+    and farads."""
     slews, loads = flop.arc_axes(plan["cell"])
     wanted = [(float(slews[row - 1]), float(loads[column - 1])) for row in subgrid for column in subgrid]
     return wanted, [nominal.point_of(plan["header"], slew, load) for slew, load in wanted]
-
-
-
-def run_any(job):
-    """A pool worker for a mixed list: a flop deck by the flop's runner, an arc deck by the arc's."""
-    from .pool import run_job
-
-    return flop._runner(job) if isinstance(job, flop.FlopJob) else run_job(job)
