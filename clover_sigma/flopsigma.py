@@ -297,3 +297,10 @@ def subgrid_points(plan, subgrid):
     slews, loads = flop.arc_axes(plan["cell"])
     wanted = [(float(slews[row - 1]), float(loads[column - 1])) for row in subgrid for column in subgrid]
     return wanted, [nominal.point_of(plan["header"], slew, load) for slew, load in wanted]
+
+
+def run_any(job):
+    """A pool worker for a mixed list: a flop deck by the flop's runner, an arc deck by the arc's."""
+    from .pool import run_job
+
+    return flop._runner(job) if isinstance(job, flop.FlopJob) else run_job(job)

@@ -363,3 +363,14 @@ def test_a_route_off_the_written_table_is_listed_and_a_missing_table_fails():
     with pytest.raises(InputError, match="has no ocv_sigma_cell_fall"):
         checks.route_figure(figure_plan(CORNER_VALUES), CLOCKED, "cell_fall", 0.05, 0.004, (0.0125, ""), 1e-9, [],
                             lambda point: 0.02)
+
+
+# MIXED DECK LISTS
+def test_a_mixed_list_sends_each_deck_to_its_own_runner(monkeypatch):
+    from clover_sigma import pool
+
+    monkeypatch.setattr(flop, "_runner", lambda job: "flop")
+    monkeypatch.setattr(pool, "run_job", lambda job: "arc")
+    flop_job = flop.FlopJob("nokit__dfrtp_1__x", "nokit__dfrtp_1", "", 1, ("CLK",), "Q", (), None, 1.8, 500, 0)
+    assert flopsigma.run_any(flop_job) == "flop"
+    assert flopsigma.run_any(object()) == "arc"
