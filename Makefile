@@ -1,5 +1,11 @@
 PYTHON ?= python3
 WORKERS ?= $(shell nproc)
+# make lib CELLS="clkinv_4" builds the sigma of those cells alone and holds the other cells' committed sigma to the
+# route on the 3 x 3 subgrid. The validation, off-grid and mid-table gates draw the samples of those cells alone
+# and judge the committed samples of the others against the new tables; the ring gates run whole.
+CELLS ?=
+LIB_CELLS = $(if $(strip $(CELLS)),--cells $(CELLS) --others held,)
+KEEP = $(if $(strip $(CELLS)),--cells $(CELLS) --keep liberty/$(CORNER)/$(1),)
 CORNER = tt_025C_1v80
 LIBRARIES = sky130_fd_sc_hd sky130_fd_sc_hdll
 
@@ -15,14 +21,14 @@ lib: setup
 	$(PYTHON) -m clover_sigma law --stage main --workers $(WORKERS)
 	rm -rf build/lib/$(CORNER)
 	status=0; \
-	$(PYTHON) -m clover_sigma lib --stage main --workers $(WORKERS) || status=1; \
+	$(PYTHON) -m clover_sigma lib --stage main $(LIB_CELLS) --workers $(WORKERS) || status=1; \
 	test -f build/lib/$(CORNER)/unfiltered/sky130_fd_sc_hd__$(CORNER)__lvf.lib || exit 1; \
 	$(PYTHON) -m clover_sigma validate --stage main --tables build/lib/$(CORNER)/unfiltered \
-	    --committed build/lib/$(CORNER)/validation --workers $(WORKERS) || status=1; \
+	    --committed build/lib/$(CORNER)/validation $(call KEEP,validation) --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma offgrid --stage main --tables build/lib/$(CORNER)/unfiltered \
-	    --committed build/lib/$(CORNER)/offgrid --workers $(WORKERS) || status=1; \
+	    --committed build/lib/$(CORNER)/offgrid $(call KEEP,offgrid) --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma midtable --stage main --tables build/lib/$(CORNER)/unfiltered \
-	    --committed build/lib/$(CORNER)/midtable --workers $(WORKERS) || status=1; \
+	    --committed build/lib/$(CORNER)/midtable $(call KEEP,midtable) --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma ring-check --stage main --tables build/lib/$(CORNER)/unfiltered \
 	    --committed build/lib/$(CORNER)/ring --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma release --stage main --tables build/lib/$(CORNER)/unfiltered \

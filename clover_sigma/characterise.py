@@ -28,25 +28,33 @@ def characterise(arguments):
     cells = arguments.cells or stage.get("cells") or config["built"]["cells"]
     started = time.time()
 
-    # in CI the built cells outside the sample come from the committed library, held to the route at one point
+    # in CI the built cells outside the sample come from the committed library, held to the route at one point.
+    # A main run of named cells with --others held takes the other built cells as CI takes its sample, rebuilt
+    # nominal, their committed sigma held to the route on the 3 x 3 subgrid, and the flops as CI takes them.
+    others_held = arguments.stage == "main" and getattr(arguments, "others", "skip") == "held"
+    if others_held and not arguments.cells:
+        raise InputError("--others held goes with --cells, the cells whose sigma this run builds")
     plans, taken, flops = [], [], []
     for library in libraries:
         built = built_cells(config, library)
         library_cells = [cell for cell in cells if cell in built]
+        held_cells = [cell for cell in built if cell not in cells] if others_held else []
         committed_cells = [] if arguments.stage == "main" else [cell for cell in built if cell not in cells]
         shipped = kit.shipped_liberty(library, corner_name)
-        flop_cells = [cell for cell in config["built"].get("flops", []) if arguments.cells is None or cell in cells]
+        flop_cells = [cell for cell in config["built"].get("flops", [])
+                      if arguments.cells is None or cell in cells or others_held]
         header = header_reader.read_header(shipped, [full_name(library, cell) for cell in
-                                                     library_cells + committed_cells + flop_cells])
+                                                     library_cells + held_cells + committed_cells + flop_cells])
         for cell_name in flop_cells:
             name = full_name(library, cell_name)
             path = netlist(library, cell_name, build / "extracted")
             text = path.read_text()
             flops.append({"library": library, "header": header, "cell": header.cells[name], "name": name, "text": text,
                           "cell_name": cell_name,
+                          "held": arguments.stage == "ci" or (others_held and cell_name not in cells),
                           "path": str(path), "models": kit.pruned_section(corner["nominal_section"], [(text, str(path))],
                                                                           build / "models")})
-        for cell_name in library_cells:
+        for cell_name in library_cells + held_cells:
             name = full_name(library, cell_name)
             cell = header.cells[name]
             path = netlist(library, cell_name, build / "extracted")
@@ -54,7 +62,7 @@ def characterise(arguments):
             models_folder = build / "models"
             plan = {"library": library, "header": header, "cell": cell, "name": name, "text": text, "path": str(path),
                     "models": kit.pruned_section(corner["nominal_section"], [(text, str(path))], models_folder),
-                    "measured": {}, "misses": []}
+                    "measured": {}, "misses": [], "held": arguments.stage == "ci" or cell_name in held_cells}
             plan["slews"], plan["loads"] = nominal.axes(cell, header)
             plan["sigma_slews"] = plan["slews"][[position - 1 for position in subgrid]]
             plan["sigma_loads"] = plan["loads"][[position - 1 for position in subgrid]]
@@ -128,8 +136,13 @@ def characterise(arguments):
             plan["moves"] = taylor.moves(plan["text"], plan["path"], laws, delvto)
             plan["groups"] = taylor.groups(plan["moves"], engine["max_fets_per_deck"])
             plan["terms"] = {"delay": [], "transition": []}
+            plan["curvature"] = {"delay": [], "transition": []}
             plan["sensitivity_points"] = []
-            if arguments.stage == "ci":
+            if arguments.stage == "main":
+                plan["fingers"] = taylor.finger_groups(plan["text"], plan["moves"], plan["path"])
+                plan["finger_jobs"] = finger_jobs(plan, plan["sigma_points"], engine, corner)
+                jobs += plan["finger_jobs"]
+            if plan["held"]:
                 plan["sensitivity"] = sensitivity_jobs(plan, plan["sigma_points"], "sensitivity", engine, corner)
                 jobs += [job for deck_jobs in plan["sensitivity"] for job in deck_jobs]
             else:
@@ -140,12 +153,15 @@ def characterise(arguments):
                 plan["sigma_grid"] = refine.SigmaGrid(kit_slews, kit_loads, keys, sigma["refine_rounds"],
                                                       sigma["refine_percent"], sigma["refine_ps"], seconds, plan["name"])
         found = pool.run(jobs)
-        if arguments.stage == "ci":
-            for plan in plans:
+        for plan in plans:
+            if plan["held"]:
                 take_terms(plan, found, plan["sensitivity"], plan["sigma_points"])
-        else:
+            if "finger_jobs" in plan:
+                plan["finger_differences"] = [taylor.group_differences(found[job.name], plan["fingers"], job.name)
+                                              for job in plan["finger_jobs"]]
+        if arguments.stage == "main":
             # rounds of the route, each adding index points where sigma between its points misses our bound
-            active = list(plans)
+            active = [plan for plan in plans if not plan["held"]]
             for round_number in range(sigma["refine_rounds"] + 1):
                 jobs = []
                 for plan in active:
@@ -163,6 +179,7 @@ def characterise(arguments):
                     break
         for plan in plans:
             plan["terms"] = {name: np.concatenate(parts, axis=3) for name, parts in plan["terms"].items()}
+            plan["curvature"] = {name: np.concatenate(parts, axis=3) for name, parts in plan["curvature"].items()}
             folder = build / "results" / "sensitivity"
             folder.mkdir(parents=True, exist_ok=True)
             np.savez(folder / f"{plan['name']}.npz", delay=plan["terms"]["delay"], transition=plan["terms"]["transition"],
@@ -178,7 +195,7 @@ def characterise(arguments):
         pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
         try:
             for plan in flops:
-                if arguments.stage == "main":
+                if not plan["held"]:
                     plan["result"], plan["summary"] = flop.characterise(plan, pool, engine, corner, config["flop"])
                 else:
                     source = ROOT / "liberty" / corner_name / "unfiltered" / output_name(plan["library"], corner_name)
@@ -191,16 +208,18 @@ def characterise(arguments):
             if with_sigma:
                 flopsigma.prepare(with_sigma, pelgrom.read_law(build / "law" / f"mismatch-law.{corner_name}.toml"),
                                   nominal_delvto(with_sigma, corner, build), engine)
-            if arguments.stage == "main" and with_sigma:
-                flop_sigma(with_sigma, pool, config, corner, samples, build)
-            elif with_sigma:
-                flop_problems = flop_spot_check(with_sigma, pool, config, corner, flop_spot_rows)
+            routed = [plan for plan in with_sigma if not plan["held"]]
+            held = [plan for plan in with_sigma if plan["held"]]
+            if routed:
+                flop_sigma(routed, pool, config, corner, samples, build)
+            if held:
+                flop_problems = flop_spot_check(held, pool, config, corner, flop_spot_rows)
                 for problem in flop_problems:
                     print(problem)
                 if flop_problems:
                     raise CharacterisationError(f"{len(flop_problems)} committed flop sigma entries differ from the "
                                                 f"sensitivity route; run make lib")
-                print(f"spot check of {len(with_sigma)} committed flops at one grid point: {len(flop_spot_rows)} entries "
+                print(f"spot check of {len(held)} committed flops at one grid point: {len(flop_spot_rows)} entries "
                       f"within {validate.SPOT_PERCENT:g}%")
         finally:
             pool.close()
@@ -228,7 +247,7 @@ def characterise(arguments):
         crosscheck = copy.deepcopy(result)
         montecarlo.assemble(crosscheck, header, plan["segments"], plan["sigma_slews"], plan["sigma_loads"],
                             plan["sigma_points"], samples_found)
-        if arguments.stage == "ci":
+        if plan["held"]:
             spot_check(result, header, plan, committed_tables(library, corner_name, [cell.name])[cell.name])
         else:
             assemble_sigma(result, plan["sigma_grid"])
@@ -245,7 +264,12 @@ def characterise(arguments):
             "index_points": [len(plan["slews"]), len(plan["loads"])],
             "sigma_index_points": [len(result.arcs[0].sigma_index_1), len(result.arcs[0].sigma_index_2)],
             "sigma_points_added": plan["sigma_grid"].added if "sigma_grid" in plan else [],
-            "misses_between_points": [list(miss) for miss in plan["misses"]]}
+            "misses_between_points": [list(miss) for miss in plan["misses"]],
+            "held": plan["held"]}
+        if "finger_differences" in plan:
+            summary["cells"][cell.name]["second_order"] = second_order_points(result, plan)
+            summary["cells"][cell.name]["finger_groups"] = [[plan["moves"][index].device for index in indices]
+                                                            for indices in plan["fingers"]]
         for miss in plan["misses"]:
             print(f"{cell.name}: {miss[0]} between points ({miss[1]}, {miss[2]}) interpolates {miss[3]:.5g}, "
                   f"ngspice {miss[4]:.5g}, after {engine['refine_rounds']} rounds of added points")
@@ -266,11 +290,18 @@ def characterise(arguments):
     known = {full_name(library, cell) for library, entry in config["library"].items() for cell in entry["cells"]}
     summary["left_out"] = []
     for library, (header, results) in written.items():
-        if arguments.stage == "main":
+        committed = ROOT / "liberty" / corner_name / "unfiltered" / output_name(library, corner_name)
+        if others_held:
+            routed = [plan["cell"].name.split("__", 1)[1] for plan in plans + flops
+                      if plan["library"] == library and not plan["held"]]
+            made = (f"Generated by python3 -m clover_sigma lib --stage main --cells {' '.join(arguments.cells)} "
+                    f"--others held from run {run}: sigma of {', '.join(routed) or 'no cell'} by the sensitivity route "
+                    f"on every point of its sigma index, the other cells' sigma as in the committed library (run "
+                    f"{release.sigma_run(committed)}) and held at the 3 x 3 subgrid to the sensitivity route")
+        elif arguments.stage == "main":
             made = (f"Generated by make lib (python3 -m clover_sigma lib --stage main) from run {run}: sigma by the "
                     f"sensitivity route on every point of the sigma index")
         else:
-            committed = ROOT / "liberty" / corner_name / "unfiltered" / output_name(library, corner_name)
             made = (f"Generated by make check (python3 -m clover_sigma lib --stage ci) from run {run}: sigma tables of "
                     f"run {release.sigma_run(committed)}, held at the 3 x 3 subgrid to the sensitivity route")
         liberty.write_library(header, results, out / "unfiltered" / output_name(library, corner_name),
@@ -280,7 +311,10 @@ def characterise(arguments):
         summary["left_out"] += [list(entry) for entry in pending.leave_out(results, misses, known)[1]]
         print(f"wrote {out / 'unfiltered' / output_name(library, corner_name)}")
     problems = [] if arguments.stage == "ci" else judge_refinement(
-        plans + [plan for plan in flops if "sigma_grid" in plan], run, out, summary, sigma)
+        [plan for plan in plans + flops if "sigma_grid" in plan], run, out, summary, sigma,
+        [plan["name"] for plan in plans + flops if plan["held"]] if others_held else [],
+        release.sigma_run(ROOT / "liberty" / corner_name / "unfiltered" / output_name(libraries[0], corner_name))
+        if others_held else None)
     summary["seconds"] = round(time.time() - started, 1)
     (build / "results").mkdir(parents=True, exist_ok=True)
     (build / "results" / f"summary-{arguments.stage}.json").write_text(json.dumps(summary, indent=1))
@@ -344,10 +378,16 @@ def flop_spot_check(flops, pool, config, corner, rows):
     return problems
 
 
-def judge_refinement(plans, run, out, summary, settings):
+def judge_refinement(plans, run, out, summary, settings, held=(), held_run=None):
     """Print the midpoints still past our bound after the last round, write them, and gate the ones past the gates'
-    bound against signoff/pending. Returns the problems: misses that no row lists and rows that miss nowhere."""
+    bound against signoff/pending. Returns the problems: misses that no row lists and rows that miss nowhere.
+
+    held names cells whose sigma this run took from the committed library of run held_run; their committed
+    leftovers are written again as they are."""
     leftovers = [figure for plan in plans for figure in plan["sigma_grid"].leftovers()]
+    committed = ROOT / "liberty" / summary["corner"] / "refinement" / "leftovers.csv"
+    kept = [row for _, row in validate._read_csv(committed, refine.LEFTOVER_COLUMNS)] if held else []
+    kept = [row for row in kept if row["cell"] in held]
     print(f"sigma refinement: {len(leftovers)} midpoints still past {settings['refine_percent']:g}% or "
           f"{settings['refine_ps']:g} ps after at most {settings['refine_rounds']} rounds")
     for figure in leftovers:
@@ -356,10 +396,14 @@ def judge_refinement(plans, run, out, summary, settings):
               f"{figure.entry * ps:.3f} ps, the route {figure.reference * ps:.3f} ps ({figure.percent_of_entry:+.1f}%)"
               + (", past the gates' bound" if figure.miss else ""))
     summary["sigma_leftovers"] = [vars(figure) | {"miss": figure.miss} for figure in leftovers]
+    made = "make lib (python3 -m clover_sigma lib --stage main)" if not held else \
+        "python3 -m clover_sigma lib --stage main --others held"
+    taken = (f", and the committed rows of the {len(set(row['cell'] for row in kept))} cells whose sigma it took "
+             f"from run {held_run}" if kept else "")
     refine.write_leftovers(out / "refinement" / "leftovers.csv", leftovers,
-                           f"Generated by make lib (python3 -m clover_sigma lib --stage main) from run {run}: midpoints "
-                           f"of the sigma index still past {settings['refine_percent']:g}% or {settings['refine_ps']:g} ps "
-                           f"after the last round, the route as reference; do not edit")
+                           f"Generated by {made} from run {run}: midpoints of the sigma index still past "
+                           f"{settings['refine_percent']:g}% or {settings['refine_ps']:g} ps after the last round, the "
+                           f"route as reference{taken}; do not edit", [tuple(row.values()) for row in kept])
     listed = pending.table_misses(pending.read(ROOT / "signoff/pending"), "sigma-refinement")
     unlisted, stale = validate.gate([figure for plan in plans for figure in plan["sigma_grid"].figures], listed,
                                     {plan["name"] for plan in plans})
@@ -379,21 +423,61 @@ def sensitivity_jobs(plan, points, stem, engine, corner):
             for number, group in enumerate(plan["groups"])]
 
 
+def finger_jobs(plan, points, engine, corner):
+    """[Job] of one deck that moves each finger group of the cell whole, at these points; none where the cell has
+    no fingers in parallel."""
+    if not plan["fingers"]:
+        return []
+    return [nominal.job(f"{plan['name']}__fingers_{part:02d}", plan["cell"], plan["header"], plan["text"], plan["path"],
+                        plan["models"], corner["nominal_section"], 1, 2 * len(plan["fingers"]) + 1, chunk, engine, corner,
+                        alters=taylor.group_alters(plan["moves"], plan["fingers"]))
+            for part, chunk in enumerate(chunked(points, engine["sensitivity_points_per_deck"]))]
+
+
+def second_order_points(result, plan):
+    """[(arc, table, slew, load, first-order sigma, mean shift, diagonal variance, cross variance)] on the sigma
+    subgrid, for the side state written there, in the library's time unit (variances in its square)."""
+    seconds, _ = nominal.units(plan["header"])
+    index_of = {point: number for number, point in enumerate(plan["sensitivity_points"])}
+    differences = {name: np.concatenate([part[name] for part in plan["finger_differences"]], axis=3)
+                   if plan["finger_differences"] else None for name in ("delay", "transition")}
+    found = []
+    for arc, label in zip(result.arcs, pending.result_labels(result)):
+        for table, (output_edge, kind) in taylor.TABLES.items():
+            for subgrid, (slew, load) in enumerate((slew, load) for slew in plan["sigma_slews"] for load in plan["sigma_loads"]):
+                row = int(np.flatnonzero(arc.index_1 == slew)[0])
+                column = int(np.flatnonzero(arc.index_2 == load)[0])
+                member = int(arc.side_states[table][row, column])
+                edge = nominal.edge_of(plan["segments"][member], output_edge)
+                point = index_of[plan["sigma_points"][subgrid]]
+                terms = plan["terms"][kind][:, member, edge, point]
+                bends = plan["curvature"][kind][:, member, edge, point]
+                whole = [] if differences[kind] is None else differences[kind][:, member, edge, subgrid]
+                figures = taylor.second_order(bends, plan["fingers"], whole)
+                found.append([label, table, float(slew), float(load), float(taylor.combine(terms)) / seconds,
+                              float(figures["mean"]) / seconds, float(figures["diagonal"]) / seconds ** 2,
+                              float(figures["cross"]) / seconds ** 2])
+    return found
+
+
 def take_terms(plan, found, decks, points):
     """Join each group's decks at these points and keep the terms with the plan.
 
     Returns sigma of delay and transition and the nominal delay of copy 0, each [side state, edge, point]."""
-    parts, nominal_delay = [], None
+    parts, bends, nominal_delay = [], [], None
     for deck_jobs, group in zip(decks, plan["groups"]):
         joined = {name: np.concatenate([found[job.name][name] for job in deck_jobs], axis=3)
                   for name in ("delay", "transition")}
         terms, copy_zero = taylor.contributions(joined, group, deck_jobs[0].name)
         parts.append(terms)
+        bends.append(taylor.curvatures(joined, group, deck_jobs[0].name))
         if nominal_delay is None:
             nominal_delay = copy_zero["delay"]
     terms = taylor.terms_in_order(parts, plan["groups"])
     for name, values in terms.items():
         plan["terms"][name].append(values)
+    for name, values in taylor.terms_in_order(bends, plan["groups"]).items():
+        plan["curvature"][name].append(values)
     plan["sensitivity_points"] += list(points)
     return {name: taylor.combine(values) for name, values in terms.items()}, nominal_delay
 

@@ -257,10 +257,14 @@ def main(argv=None):
     build.add_argument("--stage", choices=("main", "ci"), default="main")
     build.add_argument("--corner", default="tt_025C_1v80")
     build.add_argument("--library", action="append")
-    build.add_argument("--cells", nargs="+")
-    build.add_argument("--samples", type=int)
-    build.add_argument("--workers", type=int)
-    build.add_argument("--run")
+    build.add_argument("--cells", nargs="+", help="cells to characterise (default: the stage's own list)")
+    build.add_argument("--others", choices=("skip", "held"), default="skip",
+                       help="main only, with --cells: 'held' takes the other built cells and the flops from the "
+                            "committed library, each held to the sensitivity route as CI holds its sample, so that the "
+                            "written libraries are whole (default: skip, a library of the named cells alone)")
+    build.add_argument("--samples", type=int, help="Monte Carlo samples (default: the stage's own count)")
+    build.add_argument("--workers", type=int, help="worker processes (default: every core)")
+    build.add_argument("--run", help="name of the run (default: the stage and the time)")
     build.set_defaults(handler=characterise)
     written = commands.add_parser("report", help="write reports/first-cells.md from the main run and its signoff reports")
     written.add_argument("--corner", default="tt_025C_1v80")
@@ -280,6 +284,8 @@ def main(argv=None):
         check.add_argument("--stage", choices=("main", "ci"), default="main")
         check.add_argument("--tables", required=True, help="folder of the unfiltered libraries to judge")
         check.add_argument("--committed", required=True, help="folder of the figures and rerun samples, written by main")
+        check.add_argument("--keep", help="main only, with --cells: folder of committed figures, whose samples of the "
+                                          "other cells are judged again against --tables instead of drawn again")
         check.add_argument("--corner", default="tt_025C_1v80")
         check.add_argument("--library", action="append")
         check.add_argument("--cells", nargs="+")
@@ -299,6 +305,8 @@ def main(argv=None):
     gate.add_argument("--stage", choices=("main", "ci"), default="main")
     gate.add_argument("--tables", required=True, help="folder of the unfiltered libraries of this run")
     gate.add_argument("--committed", help="folder to write the figures in, for the main job to commit")
+    gate.add_argument("--keep", help="main only, with --cells: folder of committed figures, whose samples of the other "
+                                     "cells are judged again against --tables instead of drawn again")
     gate.add_argument("--corner", default="tt_025C_1v80")
     gate.add_argument("--library", action="append")
     gate.add_argument("--cells", nargs="+")
@@ -328,13 +336,17 @@ def main(argv=None):
     rings.set_defaults(handler=ring.ring_check)
     own = commands.add_parser("ring", help="predict a ring of built cells from a stage file, and on request run its "
                                            "transistor-level Monte Carlo")
-    own.add_argument("--library", required=True)
-    own.add_argument("--stages", required=True, help="one stage a line: CELL RING_PIN TIED=0|1 ...")
-    own.add_argument("--tables", help="folder of the unfiltered libraries (default: the committed ones)")
-    own.add_argument("--corner", default="tt_025C_1v80")
-    own.add_argument("--monte-carlo", type=int, help="rings of a transistor-level Monte Carlo")
-    own.add_argument("--seed", type=int)
-    own.add_argument("--workers", type=int)
+    own.add_argument("--library", required=True, help="library of the ring's cells, for example sky130_fd_sc_hd "
+                                                      "(required, no default)")
+    own.add_argument("--stages", required=True, help="file of stages, one a line: CELL RING_PIN TIED=0|1 ... "
+                                                     "(required, no default)")
+    own.add_argument("--tables", help="folder of the unfiltered libraries (default: the committed ones, "
+                                      "liberty/CORNER/unfiltered)")
+    own.add_argument("--corner", default="tt_025C_1v80", help="a built corner (default: tt_025C_1v80)")
+    own.add_argument("--monte-carlo", type=int, help="transistor-level Monte Carlo rings, three or more, with the "
+                                                     "nominal ring (default: none, the prediction alone)")
+    own.add_argument("--seed", type=int, help="seed of the Monte Carlo rings, needed with --monte-carlo (default: none)")
+    own.add_argument("--workers", type=int, help="worker processes (default: every core)")
     own.set_defaults(handler=ring.ring_command)
     ring_written = commands.add_parser("ring-report", help="write reports/ring.md and its plot from the committed ring files")
     ring_written.add_argument("--folder", help="folder of the committed ring files (default: liberty/tt_025C_1v80/ring)")

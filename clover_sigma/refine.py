@@ -128,10 +128,11 @@ def row_text(figure, run):
 LEFTOVER_COLUMNS = ("cell", "arc", "table", "slew", "load", "entry_ps", "route_ps", "percent_of_entry", "past_gate_bound")
 
 
-def write_leftovers(path, figures, first_line):
+def write_leftovers(path, figures, first_line, kept=()):
+    """The leftovers file: the figures, then rows kept as they are (of cells that the run did not refine)."""
     ps = [figure.seconds * 1e12 for figure in figures]
     validate._write_csv(Path(path), first_line, LEFTOVER_COLUMNS,
                         [(figure.cell, figure.arc, figure.table, f"{figure.slew:.9g}", f"{figure.load:.9g}",
                           f"{figure.entry * scale:.6g}", f"{figure.reference * scale:.6g}",
                           f"{figure.percent_of_entry:.2f}", "yes" if figure.miss else "no")
-                         for figure, scale in zip(figures, ps)])
+                         for figure, scale in zip(figures, ps)] + [tuple(row) for row in kept])

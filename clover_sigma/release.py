@@ -32,6 +32,14 @@ def sigma_run(path):
     return found[1]
 
 
+def built_run(path):
+    """The run that wrote a file, from its first line."""
+    found = _FROM_RUN.search(first_line(path))
+    if not found:
+        raise InputError(f"{path}:1: the first line names no run")
+    return found[1]
+
+
 def judged_run(path):
     """The run of the sigma tables that a gate's committed figures judged, from the figures' first line."""
     line = first_line(path)

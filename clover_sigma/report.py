@@ -280,6 +280,56 @@ def routes_plot(summary, path):
     pyplot.close(figure)
 
 
+def second_order_rows(summary):
+    """{(cell, arc, table, slew, load): figures} of the route's second-order terms on the subgrid, in library units:
+    first (first-order sigma), mean, diagonal and cross (variances), whole (sigma with both variances added) and
+    share (their sum over the first-order variance)."""
+    found = {}
+    for cell, entry in summary["cells"].items():
+        for label, table, slew, load, first, mean, diagonal, cross in entry.get("second_order", []):
+            whole = (first ** 2 + diagonal + cross) ** 0.5
+            share = (diagonal + cross) / first ** 2 if first > 0 else float("nan")
+            found[(cell, label, table, slew, load)] = {"first": first, "mean": mean, "diagonal": diagonal,
+                                                       "cross": cross, "whole": whole, "share": share}
+    return found
+
+
+def second_order_section(summary, bends):
+    """The section on the route's second-order terms: what they are, and the greatest share of each table."""
+    lines = ["## Second-order terms", "",
+             "The same two moved copies of each device give its second-order term, half of (d+ + d- - 2 d0). For a "
+             "normal draw the variance that these terms add is twice the sum of their squares and the mean shift is "
+             "their sum. Fingers in parallel (one model, the same gate and bulk, the same drain and source nets) "
+             "interact as well, so one more pair of copies moves each group of fingers whole on the 3 x 3 subgrid. "
+             "The group's second difference less its diagonal terms is the sum of its cross terms, which are taken as "
+             "equal because the fingers are alike, and each adds half its square to the variance. Cross terms between "
+             "groups and between single devices are not measured. The written sigma stays first order.", ""]
+    if not bends:
+        return lines + [f"Run {summary['run']} gave no second-order terms.", ""]
+    groups = {cell: entry.get("finger_groups", []) for cell, entry in summary["cells"].items() if "second_order" in entry}
+    lines += [f"Run {summary['run']} gave them for {len(groups)} cells. The table gives, for every table whose "
+              f"second-order variance reaches 2% of the first-order variance somewhere on the subgrid, the point where "
+              f"it is greatest, the share of the diagonal terms in it, and the mean shift there.", "",
+              "| cell | arc | table | input transition | load | first order (ps) | second-order share | of it diagonal | "
+              "mean shift (ps) |", "|---|---|---|---|---|---|---|---|---|"]
+    worst = {}
+    for key, figure in bends.items():
+        table_key = key[:3]
+        if np.isfinite(figure["share"]) and (table_key not in worst or figure["share"] > worst[table_key][1]["share"]):
+            worst[table_key] = (key, figure)
+    for key, figure in sorted(worst.values(), key=lambda item: -item[1]["share"]):
+        if figure["share"] < 0.02:
+            continue
+        added = figure["diagonal"] + figure["cross"]
+        lines.append(f"| {key[0]} | {key[1]} | {key[2]} | {key[3]:g} | {key[4]:g} | {figure['first'] * 1e3:.3f} | "
+                     f"{100 * figure['share']:.1f}% | {100 * figure['diagonal'] / added if added > 0 else 0:.0f}% | "
+                     f"{figure['mean'] * 1e3:+.3f} |")
+    lines += ["", "| cell | finger groups moved whole |", "|---|---|"]
+    for cell, found in groups.items():
+        lines.append(f"| {cell} | {'; '.join(' '.join(group) for group in found) or 'none'} |")
+    return lines + [""]
+
+
 def sigma_routes(summary, validation, plot_name):
     """The Markdown of reports/sigma-routes.md."""
     samples = summary["samples"]
@@ -303,16 +353,24 @@ def sigma_routes(summary, validation, plot_name):
              f"![sensitivity against Monte Carlo]({plot_name})", ""]
     far = sorted(((point[4] / point[5] - 1, cell, point) for cell, entry in summary["cells"].items()
                   for point in entry["crosscheck"] if abs(point[4] / point[5] - 1) > 0.2), key=lambda item: item[0])
+    bends = second_order_rows(summary)
     if far:
-        lines += [f"The entries below differ by more than 20%, four or more standard errors of the Monte Carlo sigma. "
-                  f"The first-order route reads each of them low, which points to an effect beyond first order in the "
-                  f"thresholds on these edges. No gate fails on them, because each lies below 6.7 ps where the 1 ps floor governs.", "",
-                  "| cell | arc | table | input transition | load | sensitivity (ps) | Monte Carlo (ps) | difference |",
-                  "|---|---|---|---|---|---|---|---|"]
+        low = sum(error < 0 for error, _, _ in far)
+        lines += [f"The {len(far)} entries below differ by more than 20%, four or more standard errors of the Monte "
+                  f"Carlo sigma, and the route reads {low} of them low. Beside each stand the route's second-order "
+                  f"figures there (next section): sigma with the second-order variance added, and the mean shift.", "",
+                  "| cell | arc | table | input transition | load | sensitivity (ps) | Monte Carlo (ps) | difference | "
+                  "with second order (ps) | difference | mean shift (ps) |",
+                  "|---|---|---|---|---|---|---|---|---|---|---|"]
         for error, cell, point in far:
+            bend = bends.get((cell, point[0], point[1], point[2], point[3]))
+            extra = ("| | | |" if bend is None else
+                     f"| {bend['whole'] * 1e3:.3f} | {100 * (bend['whole'] / point[5] - 1):+.1f}% | "
+                     f"{bend['mean'] * 1e3:+.3f} |")
             lines.append(f"| {cell} | {point[0]} | {point[1]} | {point[2]:g} | {point[3]:g} | {point[4] * 1e3:.3f} | "
-                         f"{point[5] * 1e3:.3f} | {100 * error:+.1f}% |")
+                         f"{point[5] * 1e3:.3f} | {100 * error:+.1f}% {extra}")
         lines.append("")
+    lines += second_order_section(summary, bends)
     lines += ["## Validation", "",
              f"Run {validation['run']} ran {validation['samples']} Monte Carlo samples (seed {validation['seed']}) at the "
              f"validation points, and the sensitivity route at the four grid points around each, interpolated as "
@@ -335,15 +393,17 @@ def sigma_routes(summary, validation, plot_name):
               f"(reports/first-cells.md).", "",
               "## Delay and transition sigma", "",
               "The correlation between an arc's delay sigma and its transition sigma, from the devices' terms, "
-              "sum d_i t_i / sqrt(sum d_i^2 sum t_i^2), least and greatest over the grid. A path sum that hands each "
-              "stage's transition sigma to the next stage with full correlation takes it as one, which holds at some "
-              "points of each arc and not at others.", "",
-              "| cell | arc | input edge | least | greatest |", "|---|---|---|---|---|"]
+              "sum d_i t_i / sqrt(sum d_i^2 sum t_i^2), least and greatest over the points where the route ran: the "
+              "sigma index of a cell whose sigma the run built, the 3 x 3 subgrid of one whose committed sigma it held "
+              "to the route. A path sum that hands each stage's transition sigma to the next stage with full "
+              "correlation takes it as one, which holds at some points of each arc and not at others.", "",
+              "| cell | arc | input edge | points | least | greatest |", "|---|---|---|---|---|---|"]
     for cell, entry in summary["cells"].items():
+        where = "subgrid" if entry.get("held") else "sigma index"
         for arc, edges in entry["correlation"].items():
             for edge, values in edges.items():
                 if values:
-                    lines.append(f"| {cell} | {arc} | {edge} | {values[0]:+.3f} | {values[1]:+.3f} |")
+                    lines.append(f"| {cell} | {arc} | {edge} | {where} | {values[0]:+.3f} | {values[1]:+.3f} |")
     return "\n".join(lines) + "\n"
 
 

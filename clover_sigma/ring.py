@@ -2,6 +2,7 @@ import datetime
 import json
 import math
 import os
+import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,7 +13,7 @@ from . import header as header_reader
 from . import deck, interpolate, kit, measure, montecarlo, pelgrom, pending, ringdeck, ringsta, taylor
 from .errors import CharacterisationError, InputError
 from .pool import Job, Pool
-from .project import ROOT, full_name, load_config, netlist, output_name
+from .project import ROOT, built_cells, full_name, load_config, netlist, output_name
 
 EDGES = ("rise", "fall")
 SAMPLE_COLUMNS = ("ring", "seed", "period_ps", "predicted_shift_ps")
@@ -72,22 +73,54 @@ def sigma_interval(sigma, samples, share=0.95):
     return (sigma * math.sqrt(freedom / quantile(1 - tail)), sigma * math.sqrt(freedom / quantile(tail)))
 
 
-def paired(simulated, predicted, where="paired check"):
-    """(slope, correlation) of the simulated period shifts against the predicted ones, by least squares with an
-    intercept, so that a shift common to every ring does not move the slope."""
+def shifts(simulated, predicted, where):
+    """The simulated and predicted period shifts as arrays, refused where they cannot give a slope."""
     simulated, predicted = np.asarray(simulated, float), np.asarray(predicted, float)
     if simulated.shape != predicted.shape or simulated.ndim != 1 or len(simulated) < 3:
         raise CharacterisationError(f"{where}: needs three or more rings with both shifts, not {simulated.shape} "
                                     f"and {predicted.shape}")
     if not (np.all(np.isfinite(simulated)) and np.all(np.isfinite(predicted))):
         raise CharacterisationError(f"{where}: a shift is not a finite number")
-    spread = np.var(predicted)
-    if np.ptp(predicted) <= 1e-9 * np.max(np.abs(predicted)) or spread <= 0:
+    if np.ptp(predicted) <= 1e-9 * np.max(np.abs(predicted)) or np.var(predicted) <= 0:
         raise CharacterisationError(f"{where}: every predicted shift is the same, so there is no slope")
+    return simulated, predicted
+
+
+def paired(simulated, predicted, where="paired check"):
+    """(slope, correlation) of the simulated period shifts against the predicted ones, by least squares with an
+    intercept, so that a shift common to every ring does not move the slope."""
+    simulated, predicted = shifts(simulated, predicted, where)
+    spread = np.var(predicted)
     covariance = np.mean((simulated - simulated.mean()) * (predicted - predicted.mean()))
     slope = covariance / spread
     correlation = covariance / math.sqrt(spread * np.var(simulated)) if np.var(simulated) > 0 else 0.0
     return float(slope), float(correlation)
+
+
+def slope_error(simulated, predicted, where="paired check"):
+    """The ordinary least-squares standard error of the paired slope: the root of the residuals' sum of squares
+    over n - 2, divided by the predicted shifts' sum of squared deviations."""
+    simulated, predicted = shifts(simulated, predicted, where)
+    centred = predicted - predicted.mean()
+    spread = float(np.sum(centred ** 2))
+    slope = np.sum(centred * (simulated - simulated.mean())) / spread
+    residuals = simulated - simulated.mean() - slope * centred
+    return float(math.sqrt(np.sum(residuals ** 2) / (len(simulated) - 2) / spread))
+
+
+def slope_verdict(slope, error, bounds):
+    """The paired slope against its bounds, allowing two standard errors, in words."""
+    low, high = bounds
+    told = f"slope {slope:.3f} +- {error:.3f}"
+    if low <= slope <= high:
+        return f"{told}, inside {low:g} to {high:g}"
+    if low - 2 * error <= slope <= high + 2 * error:
+        return f"{told}, consistent with {low:g} to {high:g} within its sampling error"
+    return f"{told}, outside {low:g} to {high:g} by more than its sampling error"
+
+
+def interval_verdict(value, low, high):
+    return "inside" if low <= value <= high else ("below" if value < low else "above")
 
 
 # GATES
@@ -144,7 +177,7 @@ def next_slope(ring, timing, number, input_edge, slews=None):
     their_stage = ring.stages[following]
     arc = ring.tables[their_stage.name][their_stage.label][f"cell_{their_stage.output_edge(their_edge)}"]
     slew = theirs.slew if slews is None else slews[(following, their_edge)]
-    return slope_at(*arc, slew, theirs.load, f"{ring.label} stage {following}")
+    return slope_at(*arc, slew, theirs.load, f"{ring.label} stage {their_stage.line}")
 
 
 def next_edge(stages, number, input_edge):
@@ -178,21 +211,32 @@ class Ring:
 
 def build_ring(library, name, stage_texts, where, tables_folder, corner_name, build, rows=None):
     """A Ring from its stage lines, the kit's header of its cells, their extracted netlists and the unfiltered tables."""
-    stages = [ringdeck.parse_stage(text, f"{where}, stage {number}") for number, text in enumerate(stage_texts)]
+    stages = [ringdeck.parse_stage(text, f"{where}, stage {number}", number)
+              for number, text in enumerate(stage_texts, 1)]
     return build_ring_from(library, name, stages, where, tables_folder, corner_name, build, rows)
 
 
-def build_ring_from(library, name, stages, where, tables_folder, corner_name, build, rows=None, closed=True):
+def build_ring_from(library, name, stages, where, tables_folder, corner_name, build, rows=None, closed=True, built=None):
+    """A Ring from parsed stages. built, when given, lists the cells that a stage may use, and a stage of any other
+    cell is refused against its own line before the tables are read."""
     short = sorted({stage.cell for stage in stages})
     full = [full_name(library, cell) for cell in short]
+    listing = f"; the built cells of {library} are {', '.join(built)}" if built is not None else ""
     try:
         header = header_reader.read_header(kit.shipped_liberty(library, corner_name), full)
     except InputError as error:
-        lacking = [number for number, stage in enumerate(stages) if f"{full_name(library, stage.cell)} " in f"{error} "]
+        lacking = [number for number, stage in enumerate(stages)
+                   if re.search(rf"\b{re.escape(full_name(library, stage.cell))}\b", str(error))]
         if not lacking:
             raise
         stage = stages[lacking[0]]
-        raise ringdeck.RingError(f"{where}, stage {lacking[0]} ({stage.text}): {library} has no cell {stage.cell}") from None
+        raise ringdeck.RingError(f"{where}, stage {ringdeck.place(stage, lacking[0])} ({stage.text}): {library} has no "
+                                 f"cell {stage.cell}{listing}") from None
+    unbuilt = [number for number, stage in enumerate(stages) if built is not None and stage.cell not in built]
+    if unbuilt:
+        stage = stages[unbuilt[0]]
+        raise ringdeck.RingError(f"{where}, stage {ringdeck.place(stage, unbuilt[0])} ({stage.text}): {library} has "
+                                 f"{stage.cell}, but it is not built{listing}")
     source = Path(tables_folder) / output_name(library, corner_name)
     tables = header_reader.read_tables(source, full)
     absent = [cell for cell in full if cell not in tables]
@@ -220,7 +264,7 @@ def check_lookup(ring, timing, tolerance=2e-6):
     for (number, input_edge), edge in sorted(timing.edges.items()):
         stage = ring.stages[number]
         output = stage.output_edge(input_edge)
-        where = f"{ring.label} stage {number} ({stage.stage.text}), input {EDGES[input_edge]}"
+        where = f"{ring.label} stage {stage.line} ({stage.stage.text}), input {EDGES[input_edge]}"
         ours = lookup(ring.tables, stage, f"cell_{output}", edge.slew, edge.load, where)
         if abs(ours - edge.delay) > tolerance + 1e-5 * abs(ours):
             raise ringsta.StaError(f"{where}: OpenSTA's cell_{output} {edge.delay:.7g} is not the {ours:.7g} of "
@@ -246,7 +290,7 @@ def library_sums(ring, timing, slews=None):
     for (number, input_edge), edge in timing.edges.items():
         stage = ring.stages[number]
         output = stage.output_edge(input_edge)
-        where = f"{ring.label} stage {number}, input {EDGES[input_edge]}"
+        where = f"{ring.label} stage {stage.line}, input {EDGES[input_edge]}"
         slew = edge.slew if slews is None else slews[(number, input_edge)]
         sigma_delay = lookup(ring.tables, stage, f"ocv_sigma_cell_{output}", slew, edge.load, where)
         sigma_transition = lookup(ring.tables, stage, f"ocv_sigma_{output}_transition", slew, edge.load, where)
@@ -371,7 +415,8 @@ def ring_job(ring, name, section_models, section, seed, corner, engine, threshol
     devices = tuple(path for _, _, path in ringdeck.device_paths(ring.stages, ring.netlists))
     return ringdeck.RingJob(name, ring.label, text, len(ring.stages),
                             tuple(stage.segment.output_on_rise for stage in ring.stages), devices, thresholds,
-                            corner["vdd"], ring.step, ring.skip, ring.stop, ring.periods, seed)
+                            corner["vdd"], ring.step, ring.skip, ring.stop, ring.periods, seed,
+                            lines=tuple(stage.line for stage in ring.stages))
 
 
 def ring_models(ring, section, build):
@@ -698,13 +743,15 @@ def ring_command(arguments):
     """Predict a ring of built cells from a stage file: OpenSTA's period, the device-level sigma and POCV's sigma,
     and with --monte-carlo the transistor-level check of that ring."""
     config = load_config()
-    corner_name = arguments.corner
-    corner, engine = config["corner"][corner_name], config["engine"]
+    check_options(arguments, config)
+    corner_name, library = arguments.corner, arguments.library
+    corner, engine, settings = config["corner"][corner_name], config["engine"], config["ring"]
     build = ROOT / "build"
     stem = Path(arguments.stages).stem
-    stages = ringdeck.read_stages(arguments.stages)
+    where = str(arguments.stages)
+    stages = ringdeck.short_names(ringdeck.read_stages(arguments.stages), library, where)
     tables = Path(arguments.tables or ROOT / "liberty" / corner_name / "unfiltered")
-    ring = build_ring_from(arguments.library, stem, stages, str(arguments.stages), tables, corner_name, build)
+    ring = build_ring_from(library, stem, stages, where, tables, corner_name, build, built=ring_cells(config, library))
     seconds, _ = ringsta_units(ring)
     folder = build / "ring" / f"command__{ring.library}__{stem}"
     plain = ringsta.run(ring.stages, ring.source, folder)
@@ -717,52 +764,80 @@ def ring_command(arguments):
     plans = sensitivity_jobs(ring, plain, laws, delvto, engine, corner, cell_models(ring, corner["nominal_section"], build))
     jobs = [job for _, _, _, deck_jobs in plans for job in deck_jobs]
     thresholds = measure.Thresholds.from_header(ring.header)
-    ring_jobs, numbers = [], []
-    if arguments.monte_carlo:
-        if arguments.seed is None:
-            raise InputError("--monte-carlo needs --seed")
-        if arguments.monte_carlo < 3:
-            raise InputError(f"--monte-carlo {arguments.monte_carlo}: a sigma and a slope need three or more rings")
-        window(ring, None, plain.period * seconds)
-        numbers = list(range(arguments.monte_carlo))
-        mismatch_models = ring_models(ring, corner["mismatch_section"], build)
-        ring_jobs = [ring_job(ring, f"{ring.library}__ring_{stem}__nominal", ring_models(ring, corner["nominal_section"], build),
-                              corner["nominal_section"], 1, corner, engine, thresholds)]
-        ring_jobs += [ring_job(ring, f"{ring.library}__ring_{stem}__mc{number:04d}", mismatch_models,
-                               corner["mismatch_section"], montecarlo.seed(arguments.seed, ring.library, stem, number),
-                               corner, engine, thresholds) for number in numbers]
     run = f"ring-{datetime.datetime.now(datetime.timezone.utc):%Y%m%d-%H%M%S}"
     pool = Pool(build / "run" / run, arguments.workers or os.cpu_count(), engine["decks_per_worker"], build / "cache")
     try:
-        route = pool.run(jobs)
-        decks = pool.run(ring_jobs, function=ringdeck.run_ring) if ring_jobs else {}
+        # PREDICTION
+        terms = take_terms(ring, plain, plans, pool.run(jobs))
+        device_sum = device_sigma(terms.period)
+        print(f"ring {stem} of {ring.library}: {len(ring.stages)} stages, "
+              f"{sum(stage.inverting for stage in ring.stages)} inverting, tables {shown(ring.source)}")
+        for miss in ring.misses:
+            print(f"  listed miss on the ring: {miss.key} (signoff/pending line {miss.line})")
+        print(f"  period (OpenSTA, opened ring):  {plain.period * seconds * 1e12:.2f} ps")
+        print(f"  sigma, device-level sum:        {device_sum * 1e12:.3f} ps")
+        left_out = sorted({f"{miss.cell} {miss.arc}" for miss in ring.misses})
+        if left_out:
+            print(f"  sigma, POCV: none; the release leaves out the sigma of {', '.join(left_out)}, so POCV on the "
+                  f"released library has no sigma through those stages", flush=True)
+        else:
+            pocv = ringsta.run(ring.stages, ring.source, folder, pocv=True)
+            pocv_sigma = math.sqrt(sum((q - p) ** 2 for q, p in zip(pocv.arrivals, plain.arrivals))) * seconds
+            print(f"  sigma, POCV (OpenSTA):          {pocv_sigma * 1e12:.3f} ps", flush=True)
+        if not arguments.monte_carlo:
+            return 0
+
+        # MONTE CARLO
+        window(ring, None, plain.period * seconds)
+        nominal_job = ring_job(ring, f"{ring.library}__ring_{stem}__nominal",
+                               ring_models(ring, corner["nominal_section"], build), corner["nominal_section"], 1, corner,
+                               engine, thresholds)
+        mismatch_models = ring_models(ring, corner["mismatch_section"], build)
+        mc_jobs = [ring_job(ring, f"{ring.library}__ring_{stem}__mc{number:04d}", mismatch_models,
+                            corner["mismatch_section"], montecarlo.seed(arguments.seed, ring.library, stem, number),
+                            corner, engine, thresholds) for number in range(arguments.monte_carlo)]
+        decks = pool.run([nominal_job] + mc_jobs, function=ringdeck.run_ring)
     finally:
         pool.close()
-    terms = take_terms(ring, plain, plans, route)
-    print(f"ring {stem} of {ring.library}: {len(ring.stages)} stages, "
-          f"{sum(stage.inverting for stage in ring.stages)} inverting, tables {shown(ring.source)}")
-    for miss in ring.misses:
-        print(f"  listed miss on the ring: {miss.key} (signoff/pending line {miss.line})")
-    print(f"  period (OpenSTA, opened ring):  {plain.period * seconds * 1e12:.2f} ps")
-    print(f"  sigma, device-level sum:        {device_sigma(terms.period) * 1e12:.3f} ps")
-    left_out = sorted({f"{miss.cell} {miss.arc}" for miss in ring.misses})
-    if left_out:
-        print(f"  sigma, POCV: none; the release leaves out the sigma of {', '.join(left_out)}, so POCV on the "
-              f"released library has no sigma through those stages")
-    else:
-        pocv = ringsta.run(ring.stages, ring.source, folder, pocv=True)
-        pocv_sigma = math.sqrt(sum((q - p) ** 2 for q, p in zip(pocv.arrivals, plain.arrivals))) * seconds
-        print(f"  sigma, POCV (OpenSTA):          {pocv_sigma * 1e12:.3f} ps")
-    if ring_jobs:
-        nominal = ringdeck.measure_check(decks[ring_jobs[0].name], ring_jobs[0].name)
-        results = [ringdeck.measure_check(decks[job.name], job.name) for job in ring_jobs[1:]]
-        periods = np.array([float(result["period"]) for result in results])
-        shifts = predicted_shifts(terms, np.array([result["delvto"] for result in results]))
-        mc_sigma = measure.sigma(periods, f"ring {stem}")
-        low, high = sigma_interval(mc_sigma, len(periods))
-        slope, correlation = paired(periods - float(nominal["period"]), shifts, f"ring {stem}")
-        print(f"  period at transistor level:     {float(nominal['period']) * 1e12:.2f} ps")
-        print(f"  Monte Carlo, {len(periods)} rings, seed {arguments.seed}: sigma {mc_sigma * 1e12:.3f} ps "
-              f"(95% interval {low * 1e12:.3f} to {high * 1e12:.3f} ps), paired slope {slope:.4f}, correlation "
-              f"{correlation:.4f}")
+    nominal = ringdeck.measure_check(decks[nominal_job.name], nominal_job.name)
+    results = [ringdeck.measure_check(decks[job.name], job.name) for job in mc_jobs]
+    transistor_period = float(nominal["period"])
+    periods = np.array([float(result["period"]) for result in results])
+    shifts = predicted_shifts(terms, np.array([result["delvto"] for result in results]))
+    mc_sigma = measure.sigma(periods, f"ring {stem}")
+    low, high = sigma_interval(mc_sigma, len(periods))
+    slope, correlation = paired(periods - transistor_period, shifts, f"ring {stem}")
+    error = slope_error(periods - transistor_period, shifts, f"ring {stem}")
+    period_error, period_passes = period_gate(plain.period * seconds, transistor_period, settings["percent"])
+    print(f"  period at transistor level:     {transistor_period * 1e12:.2f} ps")
+    print(f"  Monte Carlo, {len(periods)} rings, seed {arguments.seed}: sigma {mc_sigma * 1e12:.3f} ps "
+          f"(95% interval {low * 1e12:.3f} to {high * 1e12:.3f} ps), paired slope {slope:.4f}, correlation "
+          f"{correlation:.4f}")
+    print(f"  verdict, period: OpenSTA's period is {period_error:+.2f}% from the transistor level, "
+          f"{'inside' if period_passes else 'outside'} the {settings['percent']:g}% bound")
+    print(f"  verdict, sigma: the device-level sum {device_sum * 1e12:.3f} ps lies "
+          f"{interval_verdict(device_sum, low, high)} the 95% interval of the Monte Carlo sigma")
+    print(f"  verdict, slope: {slope_verdict(slope, error, settings['slope'])}")
     return 0
+
+
+def check_options(arguments, config):
+    """Refuse a corner, a library or a Monte Carlo request that the ring command cannot serve, before any run."""
+    built = [name for name in config["built"]["corners"] if name in config["corner"]]
+    if arguments.corner not in built:
+        raise InputError(f"--corner {arguments.corner}: the corner is not built; the built corners are "
+                         f"{', '.join(built)} (config/project.toml [built] corners with a [corner.NAME] table)")
+    if arguments.library not in config["library"]:
+        raise InputError(f"--library {arguments.library}: not a library of this project; the libraries are "
+                         f"{', '.join(config['library'])}")
+    if arguments.monte_carlo is not None:
+        if arguments.monte_carlo < 3:
+            raise InputError(f"--monte-carlo {arguments.monte_carlo}: a sigma and a slope need three or more rings")
+        if arguments.seed is None:
+            raise InputError("--monte-carlo needs --seed")
+
+
+def ring_cells(config, library):
+    """The cells that a ring of the library may use: its built cells and the flops, less those still waiting."""
+    waiting = config["built"].get("waiting", {}).get(library, [])
+    return built_cells(config, library) + [cell for cell in config["built"].get("flops", []) if cell not in waiting]

@@ -1,7 +1,7 @@
 import hashlib
 import inspect
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import jinja2
@@ -25,13 +25,14 @@ class Stage:
     cell: str
     pin: str
     tied: tuple              # ((pin, level), ...)
+    line: int = field(default=0, compare=False)   # in the stage file, counted from one; 0 when not from a file
 
     @property
     def text(self):
         return " ".join([self.cell, self.pin] + [f"{pin}={level}" for pin, level in self.tied])
 
 
-def parse_stage(text, where):
+def parse_stage(text, where, line=0):
     """A Stage from 'CELL PIN [TIED=LEVEL ...]', for example 'nand3_2 A B=1 C=1'."""
     words = text.split("#", 1)[0].split()
     if len(words) < 2:
@@ -46,7 +47,7 @@ def parse_stage(text, where):
         if name == pin or name in [tied_pin for tied_pin, _ in tied]:
             raise InputError(f"{where}: pin {name} is named twice")
         tied.append((name, int(level)))
-    return Stage(cell, pin, tuple(sorted(tied)))
+    return Stage(cell, pin, tuple(sorted(tied)), line)
 
 
 def read_stages(path):
@@ -56,11 +57,29 @@ def read_stages(path):
         text = path.read_text()
     except OSError as error:
         raise InputError(f"{path}: {error.strerror}") from None
-    stages = [parse_stage(line, f"{path}:{number}") for number, line in enumerate(text.split("\n"), 1)
+    stages = [parse_stage(line, f"{path}:{number}", number) for number, line in enumerate(text.split("\n"), 1)
               if line.split("#", 1)[0].strip()]
     if not stages:
         raise InputError(f"{path}: no stage")
     return stages
+
+
+def place(stage, index):
+    """The number that messages give a stage: its line in the stage file, else its place in the list from one."""
+    return stage.line or index + 1
+
+
+def short_names(stages, library, where):
+    """The stages with every cell under its short name; a full name of the library is taken as that cell, and a
+    full name of another library is refused."""
+    found = []
+    for index, stage in enumerate(stages):
+        owner, separator, short = stage.cell.partition("__")
+        if separator and owner != library:
+            raise InputError(f"{where}, stage {place(stage, index)} ({stage.text}): {stage.cell} is a cell of {owner}, "
+                             f"not of {library}; name it {short} or run with --library {owner}")
+        found.append(replace(stage, cell=short) if separator else stage)
+    return found
 
 
 @dataclass
@@ -72,6 +91,7 @@ class RingStage:
     segment: arcs.Segment    # the side state: related pin = ring pin, side = the ties
     label: str               # the arc's name in rows and reports
     ports: list              # the subckt's ports in order
+    line: int = 0            # the stage's number in messages, see place
 
     @property
     def inverting(self):
@@ -97,7 +117,7 @@ def resolve(stages, library, header, netlists, where, closed=True):
         raise RingError(f"{where}: a ring needs three or more stages, not {len(stages)}")
     found = []
     for number, stage in enumerate(stages):
-        at = f"{where}, stage {number} ({stage.text})"
+        at = f"{where}, stage {place(stage, number)} ({stage.text})"
         name = f"{library}__{stage.cell}"
         if name not in header.cells:
             raise RingError(f"{at}: {library} has no cell {stage.cell}")
@@ -115,7 +135,7 @@ def resolve(stages, library, header, netlists, where, closed=True):
         if name not in netlists:
             raise RingError(f"{at}: no extracted netlist of {name}")
         ports = deck.subckt_ports(netlists[name], name, f"netlist of {name}")
-        found.append(RingStage(stage, name, cell, segment, label, ports))
+        found.append(RingStage(stage, name, cell, segment, label, ports, place(stage, number)))
     inverting = sum(stage.inverting for stage in found)
     if closed and inverting % 2 == 0:
         raise RingError(f"{where}: {inverting} of {len(found)} stages invert, an even number, so the ring cannot oscillate")
@@ -172,12 +192,28 @@ class RingJob:
     seed: int
     chain: bool = False
     alters: tuple = ()       # for a chain: runs of alter commands, one transient each after the nominal one
+    lines: tuple = ()        # per stage, its number in messages; counted from one when not given
+
+    def __post_init__(self):
+        # The window and the check of the transient's end take the stop as the tran command writes it, because
+        # ngspice ends exactly there and not at the unrounded value.
+        self.stop = float(written_time(self.stop))
+        self.lines = tuple(self.lines) or tuple(range(1, self.stages + 1))
 
     @property
     def key(self):
         text = json.dumps([RING_DIGEST, portable(self.text), self.senses, self.devices, repr(self.thresholds),
                            self.step, self.skip, self.stop, self.periods, self.chain, [list(run) for run in self.alters]])
         return hashlib.sha1(text.encode()).hexdigest()[:20]
+
+
+def written_time(seconds):
+    """A time as the tran command writes it, in twelve significant digits, which a double gives back unchanged."""
+    return f"{seconds:.12g}"
+
+
+def transient(job):
+    return f"tran {job.step:.6g} {written_time(job.stop)} 0 {job.step:.6g}"
 
 
 def device_paths(stages, netlists, prefix="xs"):
@@ -249,7 +285,7 @@ def run_ring(job):
         if job.chain:
             found = _run_chain(engine, job, where)
         else:
-            engine.run(f"tran {job.step:.6g} {job.stop:.6g} 0 {job.step:.6g}", where)
+            engine.run(transient(job), where)
             found = measure_ring(_waves(engine, job, where), job, where)
         found["delvto"] = read_delvto(engine, job.devices, where)
     finally:
@@ -286,7 +322,7 @@ def _run_chain(engine, job, where):
         engine.command("reset")
         for command in commands:
             engine.command(command)
-        engine.run(f"tran {job.step:.6g} {job.stop:.6g} 0 {job.step:.6g}", f"{where}, run {number}")
+        engine.run(transient(job), f"{where}, run {number}")
         waves = _waves(engine, job, where)
         delays[number] = chain_delays(waves, job, f"{where}, run {number}")
     return {"chain": delays}
@@ -327,7 +363,7 @@ def measure_ring(waves, job, where):
         output = waves[f"r{number}"]
         for input_edge, input_name in enumerate(("rise", "fall")):
             output_name = job.senses[number] if input_edge == 0 else ("fall" if job.senses[number] == "rise" else "rise")
-            at = f"{where}, stage {number}, input {input_name}"
+            at = f"{where}, stage {job.lines[number]}, input {input_name}"
             delay[number, input_edge], transition[number, input_edge] = _stage_edge(
                 time, source, output, input_name, output_name, job, at)
     return {"period": np.array(period), "periods": np.array(len(rising) - 1), "delay": delay, "transition": transition}
@@ -384,7 +420,8 @@ def chain_delays(waves, job, where):
 
 
 # cached results follow the text of everything that runs in the worker, not the stage list's handling
-_RUNNERS = (run_ring, _waves, read_delvto, _run_chain, crossings, measure_ring, _stage_edge, chain_delays)
+_RUNNERS = (run_ring, written_time, transient, _waves, read_delvto, _run_chain, crossings, measure_ring, _stage_edge,
+            chain_delays)
 RING_DIGEST = hashlib.sha1(ENGINE_DIGEST.encode() + "".join(map(inspect.getsource, _RUNNERS)).encode()).hexdigest()[:12]
 
 

@@ -116,7 +116,7 @@ def parse(text, stages, where):
         rows = [found for found in map(_ROW.match, report.splitlines()) if found]
         pins = {found["pin"]: found for found in rows}
         for number, stage in enumerate(stages):
-            at = f"{where}, {('rising', 'falling')[start]} start, stage {number} ({stage.stage.text})"
+            at = f"{where}, {('rising', 'falling')[start]} start, stage {stage.line} ({stage.stage.text})"
             into, out = pins.get(f"u{number}/{stage.stage.pin}"), pins.get(f"u{number}/{stage.output}")
             if into is None or out is None or out["cap"] is None:
                 raise StaError(f"{at}: the path does not pass u{number}/{stage.stage.pin} to u{number}/{stage.output}")

@@ -66,15 +66,22 @@ def contributions(found, group, where):
 
     found holds delay and transition as [copy, side state, edge, point] in seconds.
     """
-    terms = {}
+    copies = moved_copies(found, group, where)
+    terms = {name: (values[1::2] - values[2::2]) / 2 for name, values in copies.items()}
+    return terms, {name: values[0] for name, values in copies.items()}
+
+
+def moved_copies(found, group, where):
+    """Delay and transition of a deck of 2 n + 1 copies as arrays, refused where the copies or a value are off."""
+    copies = {}
     for name in ("delay", "transition"):
         values = np.asarray(found[name], float)
         if values.ndim != 4 or values.shape[0] != 2 * len(group) + 1:
             raise InputError(f"{where}: {name} has shape {values.shape}, expected {2 * len(group) + 1} copies")
         if not np.all(np.isfinite(values)):
             raise measure.MeasureError(f"{where}: a {name} is not a finite number")
-        terms[name] = (values[1::2] - values[2::2]) / 2
-    return terms, {name: np.asarray(found[name], float)[0] for name in ("delay", "transition")}
+        copies[name] = values
+    return copies
 
 
 def combine(terms):
@@ -116,3 +123,74 @@ def entry(arc_members, segments, nominal_delay, sigma, table_name, point):
     delays = np.array([[nominal_delay[member, edge, point]] for member, edge in zip(arc_members, edges)])
     chosen = int(nominal.slowest(delays)[0])
     return sigma[kind][arc_members[chosen], edges[chosen], point]
+
+
+# SECOND ORDER
+def curvatures(found, group, where):
+    """Each device's second-order term, half of (d+ + d- - 2 d0), as [device, side state, edge, point].
+
+    For a normal draw this is half its own second derivative times sigma squared: the mean shift that the device
+    adds, and the root of half the variance."""
+    return {name: (values[1::2] + values[2::2] - 2 * values[0]) / 2
+            for name, values in moved_copies(found, group, where).items()}
+
+
+def finger_groups(netlist_text, all_moves, source):
+    """Indices into all_moves of the fingers in parallel, each group two or more devices of one model with the same
+    gate and bulk and the same pair of drain and source nets (the layout swaps drain and source between fingers)."""
+    nets = {}
+    for number, line in enumerate(netlist_text.split("\n"), 1):
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "XxMm":
+            continue
+        model = next((word for word in words if word.startswith("sky130_fd_pr__") and "fet" in word), None)
+        if model is None:
+            continue
+        drain, gate, source_net, bulk = words[1:5]
+        nets[words[0]] = (model, gate, bulk, frozenset((drain, source_net)))
+    found = {}
+    for index, move in enumerate(all_moves):
+        if move.device not in nets:
+            raise InputError(f"{source}: no nets were read for {move.device}")
+        found.setdefault(nets[move.device], []).append(index)
+    return [indices for indices in found.values() if len(indices) > 1]
+
+
+def group_alters(all_moves, fingers):
+    """Copy 0 is nominal; copies 2 g + 1 and 2 g + 2 carry every finger of group g moved up and down by its sigma."""
+    commands = []
+    for number, indices in enumerate(fingers):
+        for copy, sign in ((2 * number + 1, 1), (2 * number + 2, -1)):
+            commands += [delvto_alter(all_moves[index].path(copy), all_moves[index].nominal, sign * all_moves[index].sigma)
+                         for index in indices]
+    return commands
+
+
+def group_differences(found, fingers, where):
+    """Each finger group's whole second difference, D+ + D- - 2 D0, of both measures as [group, side state, edge,
+    point], from the deck of group_alters()."""
+    return {name: 2 * values for name, values in curvatures(found, fingers, where).items()}
+
+
+def second_order(curvature, fingers, differences):
+    """The second-order figures of one measure from its terms, each [side state, edge, point]:
+
+    mean, the mean shift, the sum of the devices' own terms c_i;
+    diagonal, the variance that those terms add for normal draws, 2 sum c_i^2;
+    cross, the variance of the cross terms within each finger group. A group's whole second difference less
+    2 sum c_i over its fingers is the sum of its m (m - 1) cross terms, which are taken as equal because the
+    fingers are alike, so each adds half its square. Cross terms between groups are not measured.
+
+    curvature is [device, ...] of half second differences (curvatures), fingers the groups' device indices and
+    differences [group, ...] of each group's whole second difference."""
+    curvature = np.asarray(curvature, float)
+    mean = np.sum(curvature, axis=0)
+    diagonal = 2 * np.sum(curvature ** 2, axis=0)
+    cross = np.zeros_like(mean)
+    for number, indices in enumerate(fingers):
+        count = len(indices)
+        if count < 2:
+            raise CharacterisationError(f"a finger group of {count} device has no cross terms")
+        off_diagonal = np.asarray(differences[number], float) - 2 * np.sum(curvature[indices], axis=0)
+        cross = cross + off_diagonal ** 2 / (2 * count * (count - 1))
+    return {"mean": mean, "diagonal": diagonal, "cross": cross}

@@ -275,8 +275,9 @@ def committed_figures(rows, tables, seconds, farads, source, floor_ps=FLOOR_PS):
     return figures
 
 
-def write_reruns(path, decks, first_line):
-    """decks: {deck name: (segments, found)}, found holding delay and transition as [copy, side state, edge, point]."""
+def write_reruns(path, decks, first_line, kept=()):
+    """decks: {deck name: (segments, found)}, found holding delay and transition as [copy, side state, edge, point];
+    kept: rows of another reruns file, written after them as they are."""
     rows = []
     for name, (segments, found) in decks.items():
         copies, states, edges, points = np.shape(found["delay"])
@@ -284,7 +285,7 @@ def write_reruns(path, decks, first_line):
             rows.append((name, copy, segments[state].label, ("rise", "fall")[edge], point,
                          f"{found['delay'][copy, state, edge, point] * 1e12:.9g}",
                          f"{found['transition'][copy, state, edge, point] * 1e12:.9g}"))
-    _write_csv(Path(path), first_line, RERUN_COLUMNS, rows)
+    _write_csv(Path(path), first_line, RERUN_COLUMNS, rows + [tuple(row) for row in kept])
 
 
 def check_reruns(path, decks):

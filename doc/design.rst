@@ -76,7 +76,7 @@ points of the nominal grid, which reached 27 x 17 for hd mux2_1.
   to both axes for a centre.
 - Each later round runs the route at the midpoints of the new grid cells that lie inside a grid cell which held
   a miss. A grid cell whose midpoints all passed is not looked into again once a new index line splits it.
-- After ``refine_rounds`` rounds (two), every known midpoint of the final grid is judged once more. A midpoint
+- After ``refine_rounds`` rounds (six), every known midpoint of the final grid is judged once more. A midpoint
   still past the gates' bound (15% of the entry or 1 ps) is a miss. It stands in signoff/pending as
   ``clover-sigma:sigma-refinement:CELL/ARC/TABLE`` with its measured error, and the writer leaves out that arc's
   sigma. ``make lib`` fails on such a miss that no row lists, and on a row that misses nowhere. Smaller leftovers
@@ -126,6 +126,21 @@ difference of its two copies, and sigma is the root of the sum of the squared te
 zero. The terms are kept under
 build/results/sensitivity by cell, with their points and devices.
 
+The route is first order. The same two moved copies of each device also give its second-order term,
+c_i = (d+ + d- - 2 d0) / 2, which is half its own second derivative times its sigma squared. For normal draws these
+terms shift the mean by their sum and add twice the sum of their squares to the variance. Fingers in parallel
+interact as well. hd clkinv_4 falls through four nfet fingers of one size on the same gate, source and drain nets,
+and in a model d = k / sum(exp(-x_i / v)) of such fingers the diagonal terms carry exactly a quarter of the
+second-order variance. The main job therefore runs one more deck on the 3 x 3 subgrid, with two copies for each
+group of fingers in parallel (one model, the same gate and bulk, and the same pair of drain and source nets,
+which the layout swaps between fingers), moving every finger of the group by +sigma and -sigma. The group's
+second difference less 2 sum c_i over its fingers is the sum of its m (m - 1) cross terms. They are taken as
+equal, since the fingers are alike, and each adds half its square to the variance. Cross terms between groups,
+and between devices that are not fingers of one group, are not measured. tests/test_second_order.py holds these
+figures to a quadratic delay and to the four-finger model. The second-order variance and mean shift go in the
+summary of the run and in reports/sigma-routes.md, beside the entries where the route and Monte Carlo differ by
+more than 20%. The written sigma stays first order.
+
 Monte Carlo runs beside it as a cross-check, on the ``tt_mm`` section with the seed set in the deck, so that every
 measurement of one sample comes from one draw. Sample k is copy k mod B of batch k div B, where B keeps a deck
 under 500 FET instances. Its sigma is the sample standard deviation (n - 1) on the 3 x 3 subgrid of the kit index
@@ -161,6 +176,25 @@ the kit index positions (4, 4) (``[ci] spot_point``), and compares every arc's f
 committed ones. An entry more than 2% off the route's value stops the build, so a stale or edited table of a cell
 outside the sample cannot pass. The route's side state at that point is the one with the greatest delay in the
 nominal copy of the spot deck. signoff then simulates every cell's nominal tables again, in or out of the sample.
+
+Rebuilding some cells
+---------------------
+
+``make lib CELLS="clkinv_4"`` rebuilds the sigma of the named cells alone, for when a change touches only them.
+``lib --stage main --cells clkinv_4 --others held`` characterises clkinv_4 as the main job does. Every other built
+cell is taken as CI takes its sample: its nominal tables are simulated again, the route runs on the 3 x 3 subgrid,
+every committed sigma entry there must agree within a relative 1e-6, and the committed sigma tables are then
+written unchanged. Its 200-sample Monte Carlo route runs on the subgrid as in the main job, so the reports cover
+every cell. The flops are taken as CI takes them, with the spot check of the flop that carries sigma.
+
+The written libraries name the new run, so every gate must judge them again. The ring gates run whole. The
+validation gate, the off-grid check and the mid-table gate draw their samples only for the named cells
+(``--keep``) and judge the committed Monte Carlo references of the other cells against the new tables, as CI does
+on every landing. This holds only while those references come from decks that have not changed, which is the
+case when a change touches the named cells alone. The first line of each figures file names the run of the
+references that it kept. The committed rerun samples of the CI sample are kept with them, so CI still reruns its
+decks against them. A kept cell's validation entry is the written table's, which the committed run held to the
+route within a relative 1e-6.
 
 Mismatch law
 ------------

@@ -1,4 +1,7 @@
 import re
+import subprocess
+import sys
+from types import SimpleNamespace
 
 import pytest
 
@@ -9,25 +12,74 @@ CASES = ROOT / "tests" / "cases" / "rings"
 LIBRARY = "sky130_fd_sc_hd"
 
 
-def run(capsys, name, *extra):
-    status = cli.main(["ring", "--library", LIBRARY, "--stages", str(CASES / name), "--workers", "2", *extra])
+def run(capsys, name, *extra, library=LIBRARY):
+    status = cli.main(["ring", "--library", library, "--stages", str(CASES / name), "--workers", "2", *extra])
     captured = capsys.readouterr()
     return status, captured.out, captured.err
+
+
+def built_listing(library=LIBRARY):
+    return re.escape(f"; the built cells of {library} are {', '.join(ring.ring_cells(ring.load_config(), library))}")
 
 
 @pytest.mark.parametrize("name, message", [
     ("even.txt", r"4 of 4 stages invert, an even number"),
     ("xor_buffer_even.txt", r"2 of 3 stages invert, an even number"),
-    ("untied.txt", r"stage 1 \(nand3_2 A B=1\): input C is not tied"),
-    ("no_cell.txt", r"sky130_fd_sc_hd has no cell and9_1"),
-    ("no_pin.txt", r"stage 1 \(clkinv_4 A B=1\): clkinv_4 has no input B to tie"),
+    ("untied.txt", r"stage 2 \(nand3_2 A B=1\): input C is not tied"),
+    ("no_cell.txt", r"stage 2 \(and9_1 A\): sky130_fd_sc_hd has no cell and9_1" + built_listing()),
+    ("no_pin.txt", r"stage 2 \(clkinv_4 A B=1\): clkinv_4 has no input B to tie"),
+    ("not_built.txt", r"stage 4 \(nand2_1 A B=1\): sky130_fd_sc_hd has nand2_1, but it is not built" + built_listing()),
+    ("other_library.txt", r"stage 2 \(sky130_fd_sc_hdll__clkinv_4 A\): sky130_fd_sc_hdll__clkinv_4 is a cell of "
+                          r"sky130_fd_sc_hdll, not of sky130_fd_sc_hd"),
 ])
 def test_a_stage_list_that_cannot_make_a_ring_is_refused(capsys, name, message):
     status, out, err = run(capsys, name)
     assert status == 1
     assert re.search(message, err), err
     assert name in err
+    assert ".lib" not in err
     assert "period" not in out
+
+
+def test_a_full_cell_name_of_the_library_is_that_cell(capsys, monkeypatch):
+    monkeypatch.setattr(ring.pending, "read", lambda _path: [])
+    status, out, err = run(capsys, "full_names.txt")
+    assert status == 0, err
+    assert "ring full_names of sky130_fd_sc_hd: 3 stages, 3 inverting" in out
+    assert re.search(r"sigma, device-level sum:\s+\d+\.\d+ ps", out)
+
+
+@pytest.mark.parametrize("count", ["0", "1", "2", "-3"])
+def test_fewer_than_three_monte_carlo_rings_are_refused(capsys, count):
+    status, out, err = run(capsys, "inverters.txt", "--monte-carlo", count, "--seed", "11")
+    assert status == 1
+    assert f"--monte-carlo {count}: a sigma and a slope need three or more rings" in err
+    assert out == ""
+
+
+def test_three_monte_carlo_rings_are_accepted():
+    options = SimpleNamespace(corner="tt_025C_1v80", library=LIBRARY, monte_carlo=3, seed=11)
+    ring.check_options(options, ring.load_config())
+
+
+def test_a_corner_that_is_not_built_is_named_with_the_built_ones():
+    done = subprocess.run([sys.executable, "-m", "clover_sigma", "ring", "--library", LIBRARY, "--stages",
+                           str(CASES / "inverters.txt"), "--corner", "ss_n40C_1v44"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=120)
+    config = ring.load_config()
+    built = [name for name in config["built"]["corners"] if name in config["corner"]]
+    assert done.returncode == 1
+    assert "Traceback" not in done.stderr
+    assert (f"--corner ss_n40C_1v44: the corner is not built; the built corners are {', '.join(built)}"
+            in done.stderr), done.stderr
+    assert done.stdout == ""
+
+
+def test_a_library_that_is_not_the_project_is_refused(capsys):
+    status, out, err = run(capsys, "inverters.txt", library="nokit")
+    assert status == 1
+    assert "--library nokit: not a library of this project" in err
+    assert out == ""
 
 
 def test_a_ring_through_a_listed_miss_names_it_and_prints_no_pocv_figure(capsys, monkeypatch):
@@ -78,6 +130,39 @@ def test_a_monte_carlo_ring_of_the_command_prints_its_sigma_and_slope(capsys, mo
     assert 0 < low < sigma < high
     period = float(re.search(r"period at transistor level:\s+(\S+) ps", out)[1])
     assert 100 < period < 1000
+
+
+@pytest.mark.parametrize("library", ["sky130_fd_sc_hd", "sky130_fd_sc_hdll"])
+def test_five_nand3_2_stages_run_their_monte_carlo_and_give_verdicts(capsys, library):
+    """A ring whose stop, six and a half of OpenSTA's periods, six digits do not write exactly."""
+    status, out, err = run(capsys, "nand3_2_5.txt", "--monte-carlo", "3", "--seed", "424242", library=library)
+    assert status == 0, err
+    assert f"ring nand3_2_5 of {library}: 5 stages, 5 inverting" in out
+    assert re.search(r"Monte Carlo, 3 rings, seed 424242: sigma \S+ ps \(95% interval \S+ to \S+ ps\)", out), out
+    assert re.search(r"verdict, period: OpenSTA's period is [-+]\d+\.\d+% from the transistor level, "
+                     r"(inside|outside) the 10% bound", out), out
+    assert re.search(r"verdict, sigma: the device-level sum \d+\.\d+ ps lies (inside|below|above) the 95% interval "
+                     r"of the Monte Carlo sigma", out), out
+    assert re.search(r"verdict, slope: slope -?\d+\.\d+ \+- \d+\.\d+, (inside 0.95 to 1.05|consistent with 0.95 to "
+                     r"1.05 within its sampling error|outside 0.95 to 1.05 by more than its sampling error)", out), out
+
+
+def test_the_prediction_is_printed_before_the_monte_carlo_runs(capsys, monkeypatch):
+    """Monte Carlo rings that cannot be measured fail the command, and the prediction is already out."""
+    monkeypatch.setattr(ring.pending, "read", lambda _path: [])
+    window = ring.window
+
+    def too_long(opened, entry=None, sta_period=None):
+        window(opened, entry, sta_period)
+        opened.periods = 500
+        return opened
+    monkeypatch.setattr(ring, "window", too_long)
+    status, out, err = run(capsys, "inverters.txt", "--monte-carlo", "3", "--seed", "11")
+    assert status == 1
+    assert "fewer than the 500 that the deck expects" in err
+    assert re.search(r"period \(OpenSTA, opened ring\):\s+\d+\.\d+ ps", out)
+    assert re.search(r"sigma, device-level sum:\s+\d+\.\d+ ps", out)
+    assert re.search(r"sigma, POCV \(OpenSTA\):\s+\d+\.\d+ ps", out)
 
 
 def test_the_monte_carlo_command_needs_a_seed(capsys):

@@ -129,6 +129,49 @@ def test_paired_refuses(simulated, predicted, message):
 
 
 # SIGMA INTERVAL
+def test_slope_error_by_hand():
+    # the fit of 1 2 3 6 on 1 2 3 4 is 1.6 x - 1: fitted 0.6 2.2 3.8 5.4, residuals 0.4 -0.2 -0.8 0.6, whose
+    # squares sum to 1.2; over n - 2 = 2 that is 0.6, and the predicted shifts' squared deviations sum to 5, so
+    # the standard error is sqrt(0.6 / 5) = sqrt(0.12)
+    error = ring.slope_error([1.0, 2.0, 3.0, 6.0], [1.0, 2.0, 3.0, 4.0])
+    assert error == pytest.approx(math.sqrt(0.12), abs=1e-12)
+
+
+def test_slope_error_of_points_on_a_line_is_zero():
+    predicted = np.array([-2.0, -1.0, 0.5, 3.0]) * PS
+    assert ring.slope_error(1.1 * predicted + 4 * PS, predicted) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("simulated, predicted, message", [
+    ([1.0, 2.0], [1.0, 2.0], "three or more"),
+    ([1.0, 2.0, 3.0], [1.0, 2.0], "three or more"),
+    ([1.0, 2.0, math.inf], [1.0, 2.0, 3.0], "not a finite"),
+    ([1.0, 2.0, 3.0], [0.7, 0.7, 0.7], "the same"),
+])
+def test_slope_error_refuses(simulated, predicted, message):
+    with pytest.raises(CharacterisationError, match=message):
+        ring.slope_error(simulated, predicted)
+
+
+@pytest.mark.parametrize("slope, verdict", [
+    (1.05, "inside 0.95 to 1.05"),
+    (0.95, "inside 0.95 to 1.05"),
+    (1.0501, "consistent with 0.95 to 1.05 within its sampling error"),
+    (1.1299, "consistent with 0.95 to 1.05 within its sampling error"),
+    (1.1301, "outside 0.95 to 1.05 by more than its sampling error"),
+    (0.8701, "consistent with 0.95 to 1.05 within its sampling error"),
+    (0.8699, "outside 0.95 to 1.05 by more than its sampling error"),
+])
+def test_slope_verdict_allows_two_standard_errors(slope, verdict):
+    assert ring.slope_verdict(slope, 0.04, (0.95, 1.05)) == f"slope {slope:.3f} +- 0.040, {verdict}"
+
+
+@pytest.mark.parametrize("value, verdict", [(2.0, "inside"), (1.0, "inside"), (3.0, "inside"), (0.999, "below"),
+                                            (3.001, "above")])
+def test_interval_verdict(value, verdict):
+    assert ring.interval_verdict(value, 1.0, 3.0) == verdict
+
+
 def test_sigma_interval_of_five_hundred_rings():
     # chi-square quantiles of 499 degrees of freedom: 562.79 at 0.975 and 439.00 at 0.025, so
     # sqrt(499 / 562.79) = 0.94162 and sqrt(499 / 439.00) = 1.06615
@@ -186,6 +229,26 @@ def test_parse_stage_sorts_its_ties():
     assert ringdeck.parse_stage("nand3_2 A B=1 C=1", "here") == wanted
     assert ringdeck.parse_stage("nand3_2 A C=1 B=1  # slow stage", "here") == wanted
     assert wanted.text == "nand3_2 A B=1 C=1"
+
+
+def test_stages_keep_the_line_of_their_file(tmp_path):
+    path = tmp_path / "ring.stages"
+    path.write_text("# three stages\nclkinv_4 A\n\nnand3_2 A B=1 C=1   # tied high\nxor2_1 B A=0\n")
+    assert [stage.line for stage in ringdeck.read_stages(path)] == [2, 4, 5]
+
+
+def test_full_names_of_the_library_are_its_cells():
+    stages = [ringdeck.Stage("sky130_fd_sc_hd__clkinv_4", "A", (), 3), ringdeck.Stage("nand3_2", "A", (("B", 1),), 4)]
+    found = ringdeck.short_names(stages, "sky130_fd_sc_hd", "ring.stages")
+    assert found == [ringdeck.Stage("clkinv_4", "A", ()), ringdeck.Stage("nand3_2", "A", (("B", 1),))]
+    assert [stage.line for stage in found] == [3, 4]
+
+
+def test_full_name_of_another_library_is_refused_at_its_line():
+    stages = [ringdeck.Stage("clkinv_4", "A", (), 1), ringdeck.Stage("sky130_fd_sc_hdll__clkinv_4", "A", (), 5)]
+    with pytest.raises(InputError, match=r"ring.stages, stage 5 \(sky130_fd_sc_hdll__clkinv_4 A\): "
+                                         r"sky130_fd_sc_hdll__clkinv_4 is a cell of sky130_fd_sc_hdll, not of nokit"):
+        ringdeck.short_names(stages, "nokit", "ring.stages")
 
 
 def test_read_stages_skips_comments_and_blank_lines(tmp_path):
@@ -247,9 +310,10 @@ RAMPS = [[20 * PS, 24 * PS], [22 * PS, 26 * PS], [18 * PS, 30 * PS]]    # rail t
 PERIOD = sum(map(sum, DELAYS))
 
 
-def made_job(periods=2, thresholds=Thresholds()):
+def made_job(periods=2, thresholds=Thresholds(), stop=STOP, lines=()):
     return ringdeck.RingJob("nokit__ring_three__mc007", "nokit three", "* made-up deck\n.end\n", 3,
-                            ("fall", "fall", "fall"), (), thresholds, VDD, 1 * PS, 300 * PS, STOP, periods, 4242)
+                            ("fall", "fall", "fall"), (), thresholds, VDD, 1 * PS, 300 * PS, stop, periods, 4242,
+                            lines=lines)
 
 
 def made_waves(stop=STOP, still=()):
@@ -259,7 +323,7 @@ def made_waves(stop=STOP, still=()):
     edges = {number: [] for number in range(3)}
     node, rising, at = 2, True, 50 * PS
     edges[node].append((at, rising, RAMPS[2][1]))
-    while at < STOP + 200 * PS:
+    while at < stop + 200 * PS:
         node, input_edge = (node + 1) % 3, 0 if rising else 1
         rising, at = not rising, at + DELAYS[node][input_edge]
         edges[node].append((at, rising, RAMPS[node][input_edge]))
@@ -277,13 +341,13 @@ class MadeUpEngine:
     """Stands in for the pool worker's ngspice, handing back made-up waves."""
 
     def __init__(self, folder, waves):
-        self.folder, self.waves = folder, waves
+        self.folder, self.waves, self.commands = folder, waves, []
 
     def load(self, text, where):
         pass
 
     def run(self, command, where):
-        pass
+        self.commands.append(command)
 
     def command(self, text):
         pass
@@ -334,13 +398,45 @@ def test_window_shorter_than_the_whole_periods(monkeypatch, tmp_path):
 
 
 def test_stage_that_never_switches_is_named(monkeypatch, tmp_path):
-    with pytest.raises(ringdeck.RingError, match=r"seed 4242\), stage 1, input rise: 0 measures"):
+    with pytest.raises(ringdeck.RingError, match=r"seed 4242\), stage 2, input rise: 0 measures"):
         run_made_up(monkeypatch, tmp_path, made_waves(still=(1,)), made_job())
+
+
+def test_stage_that_never_switches_is_named_by_its_line(monkeypatch, tmp_path):
+    with pytest.raises(ringdeck.RingError, match=r"seed 4242\), stage 7, input rise: 0 measures"):
+        run_made_up(monkeypatch, tmp_path, made_waves(still=(1,)), made_job(lines=(3, 7, 8)))
 
 
 def test_transient_that_stopped_early(monkeypatch, tmp_path):
     with pytest.raises(ringdeck.RingError, match=r"seed 4242\): the transient stopped at 0.8 ns, before 1.2 ns"):
         run_made_up(monkeypatch, tmp_path, made_waves(stop=0.8e-9), made_job())
+
+
+@pytest.mark.parametrize("stop, six_digits", [(4.2194412e-9, "4.21944e-09"), (4.2194462e-9, "4.21945e-09")])
+def test_the_check_ends_at_the_stop_that_the_tran_command_writes(monkeypatch, tmp_path, stop, six_digits):
+    """A stop that six digits round down, and one that they round up: the tran command carries the stop that the
+    check expects, and a transient that ends exactly there passes."""
+    job = made_job(stop=stop)
+    written = float(ringdeck.transient(job).split()[2])
+    assert f"{stop:.6g}" == six_digits
+    assert written == job.stop and written == pytest.approx(stop, rel=1e-11)
+    engine = MadeUpEngine(tmp_path, made_waves(stop=written))
+    monkeypatch.setattr(pool, "_ENGINE", engine)
+    found = ringdeck.run_ring(job)
+    assert engine.commands == [ringdeck.transient(job)]
+    assert float(found["period"]) == pytest.approx(PERIOD, abs=1e-18)
+
+
+def test_configured_rings_keep_their_tran_command():
+    """The committed ring decks run again in CI, so a stop that six digits already write must be written as
+    before."""
+    for name, entry in ring.load_config()["ring"]["rings"].items():
+        stand_in = SimpleNamespace(label=f"nokit {name}")
+        ring.window(stand_in, entry)
+        step, stop = entry["step_ps"] * 1e-12, entry["stop_ns"] * 1e-9
+        job = ringdeck.RingJob(name, name, "", 3, (), (), Thresholds(), VDD, stand_in.step, stand_in.skip,
+                               stand_in.stop, stand_in.periods, 1)
+        assert ringdeck.transient(job) == f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", name
 
 
 def test_empty_transient_is_a_ring_error():
@@ -476,9 +572,9 @@ REPORT = SLEWS_LINE + RISING_START + "\n" + FALLING_START
 
 
 def inverters(count=3):
-    return [SimpleNamespace(stage=SimpleNamespace(pin="A", text="clkinv_4 A"), output="Y",
+    return [SimpleNamespace(stage=SimpleNamespace(pin="A", text="clkinv_4 A"), output="Y", line=number + 1,
                             output_edge=lambda input_edge: "fall" if input_edge == 0 else "rise")
-            for _ in range(count)]
+            for number in range(count)]
 
 
 def test_parse_clean_report():
@@ -505,7 +601,7 @@ def without_stage_one(text):
     (REPORT.replace("settled 1 passes 2", "settled 0 passes 8"), "did not settle in 8 passes"),
     (SLEWS_LINE + RISING_START, "1 path reports"),
     (SLEWS_LINE + RISING_START + "\n" + without_stage_one(FALLING_START),
-     r"falling start, stage 1 \(clkinv_4 A\): the path does not pass u1/A to u1/Y"),
+     r"falling start, stage 2 \(clkinv_4 A\): the path does not pass u1/A to u1/Y"),
 ])
 def test_parse_refuses(text, message):
     with pytest.raises(ringsta.StaError, match=message):

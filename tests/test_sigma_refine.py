@@ -382,3 +382,53 @@ def test_later_round_asks_only_for_new_points():
     assert len(rounds[1][0]) == (2 * 5 - 1) * (2 * 3 - 1) - (2 * 4 - 1) * (2 * 3 - 1)
     asked = [point for wanted, _ in rounds for point in wanted]
     assert len(asked) == len(set(asked))
+
+
+# SHARP BEND INSIDE ONE GRID CELL
+KNEE = 0.5 * (KIT_LOADS[4] + KIT_LOADS[5]) + 0.1234 * (KIT_LOADS[5] - KIT_LOADS[4])
+
+
+def kinked(rise_per_pf):
+    """plane, plus sigma that bends upward at the knee, a load inside the fifth load interval."""
+    def route(slew, load):
+        values = plane(slew, load)
+        values[KEYS[1]] += rise_per_pf * max(0.0, load - KNEE) * slew / KIT_SLEWS[-1]
+        return values
+    return route
+
+
+def test_sharp_bend_refines_past_the_second_round_and_ends_within_the_count():
+    grid = sigma_grid(rounds=6)
+    rounds = drive(grid, kinked(0.3))
+
+    assert 3 < len(rounds) <= 7
+    assert grid.leftovers() == []
+    added_loads = [value for _, axis, value in grid.added if axis == "index_2"]
+    assert any(round_number > 2 for round_number, _, _ in grid.added)
+    assert added_loads and all(KIT_LOADS[4] < value < KIT_LOADS[5] for value in added_loads)
+
+    # the same surface stops short with two rounds and leaves its midpoints over
+    short = sigma_grid(rounds=2)
+    drive(short, kinked(0.3))
+    assert short.leftovers()
+    assert all(KIT_LOADS[4] < figure.load < KIT_LOADS[5] for figure in short.leftovers())
+
+
+def test_surface_that_never_converges_ends_as_a_listed_miss():
+    def stepped(slew, load):
+        values = plane(slew, load)
+        if load > KNEE:
+            values[KEYS[1]] += 0.004
+        return values
+
+    grid = sigma_grid(rounds=6)
+    rounds = drive(grid, stepped)
+
+    assert len(rounds) == 7
+    assert grid.round == 6
+    leftovers = grid.leftovers()
+    assert leftovers and leftovers[0].miss
+    assert all(KIT_LOADS[4] < figure.load < KIT_LOADS[5] for figure in leftovers)
+    unlisted, stale = validate.gate(grid.figures, [], {CELL})
+    assert stale == []
+    assert [figure.key for figure in unlisted] == [(CELL, "A-Y", "fall_transition")]

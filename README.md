@@ -13,11 +13,11 @@ Both commands set up what they need (`pip install -e ".[test]"`) and run on a fr
 | `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 into build/lib with sigma by the sensitivity route on each cell's sigma index (the kit's grid and the midpoints that sigma refinement adds) and 200 Monte Carlo samples beside it, the validation gate, the off-grid sigma check and the mid-table gate (1000 samples each), the ring gates on two rings per library (500 Monte Carlo rings each), the release, copies under liberty/, `signoff run` on both, and the reports |
 | `make check` | unit tests, the pair decks with the held-out gate, the CI sample (the sensitivity route on the 3 x 3 subgrid held to the committed tables, 50 Monte Carlo samples), the other cells taken from the committed library with their sigma computed again at one grid point, the validation gate, the off-grid check and the mid-table gate of the committed figures, the ring gates (20 Monte Carlo rings of each ring rerun and held to the committed ones), the release (a covered cell whose gates did not judge its present tables is left out), `signoff run` on both libraries with the planted faults and the rebuilt check, then the open items of signoff/pending, which fail on a row that waives a built gate or on an expected failure that no row names; .ci/run calls it |
 
-`make bench` runs the benchmark behind reports/benchmark.md. `WORKERS=N` sets the worker count (default: every core).
+`make bench` runs the benchmark behind reports/benchmark.md. `WORKERS=N` sets the worker count of a make target and `--workers N` that of a single command, `ring` included, and both default to every core.
 
 ## Your own ring
 
-`python3 -m clover_sigma ring` predicts a ring of built cells from a file of stages, one a line: the cell, its ring pin, and every other input tied to 0 or 1. On the ring of 13 clkinv_4 of sky130_fd_sc_hd (tests/cases/rings/clkinv_4_13.txt), on the committed tables of run main-20261221-1011, after its progress lines:
+`python3 -m clover_sigma ring` predicts a ring of built cells from a file of stages, one a line: the cell, its ring pin, and every other input tied to 0 or 1. A cell is named as in config/project.toml (clkinv_4) or by its full name in the library (sky130_fd_sc_hd__clkinv_4), and a stage is named in messages by its line in the file. On the ring of 13 clkinv_4 of sky130_fd_sc_hd (tests/cases/rings/clkinv_4_13.txt), on the committed tables of run main-20261221-flop2, after its progress lines:
 
 ```
 $ python3 -m clover_sigma ring --library sky130_fd_sc_hd --stages tests/cases/rings/clkinv_4_13.txt
@@ -28,7 +28,36 @@ ring clkinv_4_13 of sky130_fd_sc_hd: 13 stages, 13 inverting, tables liberty/tt_
   sigma, POCV: none; the release leaves out the sigma of sky130_fd_sc_hd__clkinv_4 A-Y, so POCV on the released library has no sigma through those stages
 ```
 
-The period is OpenSTA's, of the ring opened at one node, and the device-level sum is the gated ring sigma of the design notes. The command names every listed miss that the ring uses and reads the unfiltered tables, and it prints no POCV figure through a stage whose sigma the release leaves out, as here. The ring's 500 Monte Carlo rings of run ring-main-20261221-0736 gave 7.03 ps (reports/ring.md). `--monte-carlo N --seed S` adds the nominal ring and N Monte Carlo rings at transistor level, with their sigma, its 95% interval and the paired slope.
+The period is OpenSTA's, of the ring opened at one node, and the device-level sum is the gated ring sigma of the design notes. The command names every listed miss that the ring uses and reads the unfiltered tables, and it prints no POCV figure through a stage whose sigma the release leaves out, as here. The ring's 500 Monte Carlo rings of run ring-main-20261221-1425 gave 7.03 ps (reports/ring.md).
+
+`--monte-carlo N --seed S` adds the nominal ring and N Monte Carlo rings at transistor level, where N must be 3 or more. The prediction above is printed before they start, so a failed Monte Carlo run loses nothing. The transistor-level period, the Monte Carlo sigma with its 95% interval and the paired slope follow, and then one verdict line for each gated figure:
+
+| verdict | says |
+|---|---|
+| period | whether OpenSTA's period is within the `[ring] percent` bound of the transistor-level period |
+| sigma | whether the device-level sum lies inside the 95% interval of the Monte Carlo sigma |
+| slope | the paired slope with its least-squares standard error, and whether it is inside the `[ring] slope` bounds, consistent with them within two standard errors, or outside them by more |
+
+The verdicts are a report and not a gate. The command exits with 0 whenever the rings ran.
+
+### POCV sigma in OpenSTA
+
+OpenSTA 3.1 reads the LVF sigma tables only in its normal POCV mode, set by `sta::set_pocv_mode normal`. Its default mode is scalar, and the variable `sta_pocv_enabled` is accepted but changes nothing. In normal mode with the quantile set to 1 (the default is 3), `report_checks` gives every arrival as its mean plus one sigma. It has no field that shows sigma alone, so we read the path sigma as the difference from the arrival of a second run without the two `sta::set_pocv` lines, as the ring command does for the opened ring with sta/ring.tcl. For a path through a netlist chain.v (module chain, input a, output y):
+
+```tcl
+read_liberty liberty/tt_025C_1v80/sky130_fd_sc_hd__tt_025C_1v80__lvf.lib
+read_verilog chain.v
+link_design chain
+sta::set_pocv_mode normal
+sta::set_pocv_quantile 1
+create_clock -name clk -period 10
+set_input_delay 0 -clock clk [get_ports a]
+set_output_delay 0 -clock clk [get_ports y]
+set_input_transition 0.05 [get_ports a]
+report_checks -from [get_ports a] -to [get_ports y] -fields {slew cap input_pins} -digits 4
+```
+
+The mode must be set before the first command that times the design, and each mode needs its own sta process. When we changed the mode after a report in the same session, OpenSTA 3.1 stopped on a corrupted heap or printed no second report. The released library carries no sigma for an arc that the release leaves out, so the stages of such an arc add no sigma to a path in normal mode.
 
 ## Tools
 
