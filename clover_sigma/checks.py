@@ -154,7 +154,7 @@ def point_check(arguments, section, check):
                                         seconds, farads, plan["source"], floor_ps)
         kept_rows = []
         if kept:
-            figures += kept_figures(kept, keep / "figures.csv", floor_ps)
+            figures = in_order(figures + kept_figures(kept, keep / "figures.csv", floor_ps), plans + kept, config)
             kept_rows = kept_reruns(keep / "reruns.csv", [plan["name"] for plan in kept
                                                           if plan["cell_name"] in config["ci"]["cells"]], section)
         validate.write_figures(committed / "figures.csv", figures, made)
@@ -179,6 +179,15 @@ def point_check(arguments, section, check):
     for problem in problems:
         print(problem)
     return 1 if problems else 0
+
+
+def in_order(figures, plans, config):
+    """The figures by library and cell in the order of a whole run, so that a file that keeps some cells' figures
+    lists them where a whole run would."""
+    libraries = list(config["library"])
+    cells = config["built"]["cells"] + config["built"].get("flops", [])
+    place = {plan["name"]: (libraries.index(plan["library"]), cells.index(plan["cell_name"])) for plan in plans}
+    return sorted(figures, key=lambda figure: place[figure.cell])
 
 
 def kept_figures(plans, path, floor_ps):
@@ -341,7 +350,8 @@ def validation(arguments):
 
     # the kept cells' committed references, against the written tables, which their own run held to the route
     if kept:
-        figures += kept_figures(kept, keep / "figures.csv", validate.FLOOR_PS)
+        figures = in_order(figures + kept_figures(kept, keep / "figures.csv", validate.FLOOR_PS), plans + kept,
+                           config)
 
     chance = validate.family_chance(validate.miss_chance(figure.entry, figure.samples, figure.seconds) for figure in figures)
     result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"]["validation"],

@@ -110,8 +110,8 @@ def first_cells(summary_path, signoff_folder, libraries, corner, offgrid_path, m
                 lines.append(f"| {cell} | {name} | {table} | {centre[2] * 1e3:.2f} | {centre[3] * 1e3:.3f} | "
                              f"{centre[4] * 1e3:.3f} | {far[2] * 1e3:.1f} | {far[3] * 1e3:.2f} | {far[4] * 1e3:.2f} |")
     lines += check_section(offgrid, "Off the sigma grid",
-                           f"at two points of clkinv_4 and nand3_2, one inside the first interval and one inside the "
-                           f"last of the 3 x 3 subgrid on both axes, and compared the sigma with the bilinear "
+                           f"at two points of every built cell, one inside the first interval and one inside the "
+                           f"last of the kit's grid on both axes, and compared the sigma with the bilinear "
                            f"interpolation of the unfiltered tables. A table misses where the two differ by more than "
                            f"15% of the entry or 1 ps, whichever is larger.")
     lines += check_section(midtable, "Mid-table gate",
@@ -130,6 +130,9 @@ def check_section(result, title, what):
     made = (f"Run {result['run']} judged the committed figures of a {result['samples']}-sample run (seed "
             f"{result['seed']})" if result.get("stage") == "ci" else
             f"Run {result['run']} ran {result['samples']} Monte Carlo samples (seed {result['seed']})")
+    if result.get("kept"):
+        made += (f", drawn again for every cell but the {len(result['kept']['cells'])} whose committed samples of run "
+                 f"{result['kept']['run']} it kept,")
     lines = ["", f"## {title}", "", f"{made} {what} Percentages are of the entry, and positive where the table is high.", "",
              "| cell | arc | table | input transition | load | table (ps) | Monte Carlo (ps) | off by | bound (ps) | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -369,6 +372,11 @@ def sigma_routes(summary, validation, plot_name):
                      f"{bend['mean'] * 1e3:+.3f} |")
             lines.append(f"| {cell} | {point[0]} | {point[1]} | {point[2]:g} | {point[3]:g} | {point[4] * 1e3:.3f} | "
                          f"{point[5] * 1e3:.3f} | {100 * error:+.1f}% {extra}")
+        closed = [error for error, cell, point in far if error < 0
+                  and (cell, point[0], point[1], point[2], point[3]) in bends
+                  and abs(bends[(cell, point[0], point[1], point[2], point[3])]["whole"] / point[5] - 1) <= 0.2]
+        lines += ["", f"With the second-order variance added, {len(closed)} of the {low} entries that the route reads "
+                      f"low come within 20% of Monte Carlo."]
         lines.append("")
     lines += second_order_section(summary, bends)
     lines += ["## Validation", "",

@@ -103,6 +103,27 @@ sigma-refinement rows and the arc's sigma is left out of the release. a21oi_1 B1
 (negative_unate), listed after one round, passed after the second. The second round ran 146 route decks in 3500 s
 of wall time on 6 workers (reports/benchmark.md).
 
+Those two clkinv_4 tables did not close in two rounds because sigma bends sharply inside one grid cell. Run
+main-20261221-2135 (``make lib CELLS="clkinv_4"``) let the rounds go on, up to six, inside the cells that still
+missed. Both libraries stopped after five rounds with no midpoint past our bound: hd clkinv_4 added 61 index
+points (sigma index 41 x 34) and hdll 65 (40 x 39). At the old hd midpoint (1.5 ns, 0.298852 pF) the table now
+reads the route's 4.148 ps, an index point of its own, where it interpolated 6.215 ps before. A separate
+1000-sample Monte Carlo there read 4.85 ps (4.65 to 5.08), so the table is 0.70 ps low, inside the gates' 1 ps.
+At hdll's (1.39384 ns, 0.216848 pF) it reads 4.359 ps against 5.19 ps (4.98 to 5.44), 0.83 ps low. Both arcs
+are back in the release, and every gate passed on them in that run.
+
+The bend comes from the four nfet fingers alone. ``python3 tests/bench/terms_along_load.py`` lists the terms of
+hd clkinv_4 fall_transition at 1.5 ns from that run: each nfet finger gives +1.67 ps at 0.159 pF, +1.84 ps at
+0.230 pF, +2.07 ps at 0.299 pF, +3.07 ps at 0.333 pF, +4.38 ps at 0.368 pF and +7.10 ps at 0.437 pF, while each
+pfet gives -0.06 to -0.02 ps. The input ramp at 1.5 ns lasts 2.5 ns from rail to rail. From the nominal tables
+(input midpoint plus cell_fall plus half the fall_transition), the output's 20% crossing comes 2.38 ns into the
+ramp at 0.230 pF and 2.97 ns at 0.506 pF, so it leaves the ramp near 0.29 pF. While both crossings of the
+output lie inside the ramp, we expect a threshold shift to move them nearly alike, because each is set by when the rising
+gate reaches a given drive, and the transition hardly changes. Past that load the tail of the edge runs at full
+gate drive, its length is set by the nfet current, and the current's spread with the threshold shows in the
+transition in full. hdll clkinv_4 bends the same way between 0.205 and 0.31 pF at 1.39 ns, where sigma runs
+from 3.66 to 14.0 ps.
+
 At a point of the sigma index that is also on the nominal index, each sigma table takes the side state whose
 delay is written there. Elsewhere it takes the side state whose nominal copy in the route's deck is slowest.
 
@@ -140,6 +161,14 @@ and between devices that are not fingers of one group, are not measured. tests/t
 figures to a quadratic delay and to the four-finger model. The second-order variance and mean shift go in the
 summary of the run and in reports/sigma-routes.md, beside the entries where the route and Monte Carlo differ by
 more than 20%. The written sigma stays first order.
+
+In run main-20261221-2135 the second-order terms close most of the first-order under-read at slow inputs on hd
+clkinv_4 fall_transition. At 1.5 ns and 0.0005 pF the route reads 1.968 ps against 2.470 ps from 200 Monte Carlo
+samples (-20.3%), and 2.408 ps (-2.5%) with the second-order variance added. At 1.5 ns and 0.0198 pF it reads
+3.867 ps, and 4.377 ps with it, against 4.792 ps. The mean shift there is +1.9 to +2.5 ps. The cross terms of
+the four nfet fingers matter where the load is heavy: at 1.5 ns and 0.783 pF they add 7.53 ps² against 3.05 ps²
+of diagonal terms, while at the lightest load they add 0.18 ps² against 1.75 ps². reports/sigma-routes.md lists
+the figures of every cell.
 
 Monte Carlo runs beside it as a cross-check, on the ``tt_mm`` section with the seed set in the deck, so that every
 measurement of one sample comes from one draw. Sample k is copy k mod B of batch k div B, where B keeps a deck

@@ -167,6 +167,29 @@ Review of the third revision
      - Every input other than the ring pin tied, the sense taken from the arc that the ties select, an even count of inverting stages refused, and a Monte Carlo ring with too few periods in its window failing with its seed.
      - tests/test_ring_command.py: an even count (four clkinv_4, and a buffer xor2_1 between two clkinv_4), an untied pin, a cell that the library lacks and a tie of a pin that the cell lacks each fail with the file and stage named. tests/test_ring_units.py: a ring that does not oscillate and a window short of whole periods fail with the deck and seed named.
 
+Review of the fourth revision
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 28 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - W0
+     - hd clkinv_4 fall_transition at the midpoint (1.5 ns, 0.298852 pF), 1000 Monte Carlo samples: 4.85 ps. The table, after two rounds of refinement, interpolated 6.215 ps there (+28%) and the route read 4.148 ps (-14.5%), because sigma bends sharply upward between 0.230 and 0.368 pF. hdll at (1.39384 ns, 0.216848 pF) gave 5.19 ps against 6.200 and 4.359 ps. The release left clkinv_4's sigma out in both libraries.
+     - high
+     - Refinement rounds go on inside the grid cells that still miss, up to six (``[sigma] refine_rounds``). The route reports its second-order terms per table.
+     - tests/test_sigma_refine.py: a sigma surface that bends sharply inside one grid cell adds points there past the second round and stops within the count, and a surface with a step never converges and ends as a listed miss. Run main-20261221-2135: both clkinv_4 tables closed after five rounds with no midpoint past our bound, the midpoint now reads the route's 4.148 ps (hd) and 4.359 ps (hdll), and the validation, off-grid, mid-table and ring gates passed on them, so both arcs are back in the release. The cause of the bend is in the design notes (Tables and grid points).
+   * - W4
+     - The second-order report would use each device's own curvature only, while hd clkinv_4 falls through four nfet fingers in parallel, where the diagonal terms carry a quarter of the second-order variance.
+     - medium
+     - One deck on the 3 x 3 subgrid moves each group of fingers in parallel whole by +sigma and -sigma. The cross terms within a group follow from its second difference less its diagonal terms, taken as equal over the group. Cross terms between groups are named as not measured.
+     - tests/test_second_order.py: on d = k / sum(exp(-x_i / v)) of four fingers the diagonal terms give a quarter of the exact second-order variance and the group move the whole, within 1e-4, and a quadratic delay matches tr((H S)^2) / 2 and its mean shift. Run main-20261221-2135: on hd clkinv_4 fall_transition at 1.5 ns the route with its second-order variance reads 2.408 ps against 2.470 ps of 200 Monte Carlo samples at 0.0005 pF (first order 1.968 ps), and 4.377 ps against 4.792 ps at 0.0198 pF (3.867 ps), and the group's cross terms add 7.53 ps² to 3.05 ps² of diagonal terms at 0.783 pF.
+
 Review of the ring path sum
 ---------------------------
 

@@ -105,3 +105,15 @@ def test_validation_keep_without_cells_is_refused(capsys):
                        "--keep", "liberty/tt_025C_1v80/validation"])
     assert status == 1
     assert "--keep goes with --stage main and --cells" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_come_in_the_order_of_a_whole_run(order):
+    config = {"library": {"nokit": {}, "nokit2": {}}, "built": {"cells": ["inv_1", "nand2_1"], "flops": ["dfrtp_1"]}}
+    plans = [{"name": f"{library}__{cell}", "library": library, "cell_name": cell}
+             for library in ("nokit2", "nokit") for cell in ("dfrtp_1", "nand2_1", "inv_1")]
+    figures = [validate.Figure(plan["name"], "A-Y", "cell_rise", 0.1, 0.01, 0.001, 0.001, 1000, "A->Y", 0.0, NS)
+               for plan in plans][::order]
+    found = [figure.cell for figure in checks.in_order(figures, plans, config)]
+    assert found == ["nokit__inv_1", "nokit__nand2_1", "nokit__dfrtp_1",
+                     "nokit2__inv_1", "nokit2__nand2_1", "nokit2__dfrtp_1"]

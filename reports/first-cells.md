@@ -1,7 +1,7 @@
-<!-- Written by python3 -m clover_sigma report from runs main-20261221-flop2, offgrid-main-20261221-1419 and midtable-main-20261221-1424 and signoff's report; do not edit -->
+<!-- Written by python3 -m clover_sigma report from runs main-20261221-2135, offgrid-main-20261221-2135 and midtable-main-20261221-2135 and signoff's report; do not edit -->
 # First cells
 
-We characterised the first cells at tt_025C_1v80 in run main-20261221-flop2 (200 Monte Carlo samples, section tt_mm). The nominal tables were then judged by `signoff run` on each library.
+We characterised the first cells at tt_025C_1v80 in run main-20261221-2135 (200 Monte Carlo samples, section tt_mm). The nominal tables were then judged by `signoff run` on each library.
 
 ## Against the kit and against ngspice
 
@@ -167,7 +167,7 @@ The written sigma tables come from the sensitivity route on every point of each 
 
 ## Off the sigma grid
 
-Run offgrid-main-20261221-1419 ran 1000 Monte Carlo samples (seed 90059) at two points of clkinv_4 and nand3_2, one inside the first interval and one inside the last of the 3 x 3 subgrid on both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry or 1 ps, whichever is larger. Percentages are of the entry, and positive where the table is high.
+Run offgrid-main-20261221-2135 ran 1000 Monte Carlo samples (seed 90059), drawn again for every cell but the 9 whose committed samples of run offgrid-main-20261221-1419 it kept, at two points of every built cell, one inside the first interval and one inside the last of the kit's grid on both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry or 1 ps, whichever is larger. Percentages are of the entry, and positive where the table is high.
 
 | cell | arc | table | input transition | load | table (ps) | Monte Carlo (ps) | off by | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -175,10 +175,10 @@ Run offgrid-main-20261221-1419 ran 1000 Monte Carlo samples (seed 90059) at two 
 | sky130_fd_sc_hd__clkinv_4 | A-Y | cell_rise | 0.016 | 0.0011 | 0.140 | 0.139 | +0.7% | 1.000 | pass |
 | sky130_fd_sc_hd__clkinv_4 | A-Y | fall_transition | 0.016 | 0.0011 | 0.309 | 0.390 | -26.2% | 1.000 | pass |
 | sky130_fd_sc_hd__clkinv_4 | A-Y | rise_transition | 0.016 | 0.0011 | 0.071 | 0.086 | -19.9% | 1.000 | pass |
-| sky130_fd_sc_hd__clkinv_4 | A-Y | cell_fall | 1 | 0.51 | 38.373 | 39.640 | -3.3% | 5.756 | pass |
-| sky130_fd_sc_hd__clkinv_4 | A-Y | cell_rise | 1 | 0.51 | 7.768 | 7.941 | -2.2% | 1.165 | pass |
-| sky130_fd_sc_hd__clkinv_4 | A-Y | fall_transition | 1 | 0.51 | 27.554 | 28.661 | -4.0% | 4.133 | pass |
-| sky130_fd_sc_hd__clkinv_4 | A-Y | rise_transition | 1 | 0.51 | 7.285 | 7.440 | -2.1% | 1.093 | pass |
+| sky130_fd_sc_hd__clkinv_4 | A-Y | cell_fall | 1 | 0.51 | 38.375 | 39.640 | -3.3% | 5.756 | pass |
+| sky130_fd_sc_hd__clkinv_4 | A-Y | cell_rise | 1 | 0.51 | 7.764 | 7.941 | -2.3% | 1.165 | pass |
+| sky130_fd_sc_hd__clkinv_4 | A-Y | fall_transition | 1 | 0.51 | 27.564 | 28.661 | -4.0% | 4.135 | pass |
+| sky130_fd_sc_hd__clkinv_4 | A-Y | rise_transition | 1 | 0.51 | 7.265 | 7.440 | -2.4% | 1.090 | pass |
 | sky130_fd_sc_hd__nand3_2 | A-Y | cell_fall | 0.016 | 0.00096 | 0.840 | 0.826 | +1.8% | 1.000 | pass |
 | sky130_fd_sc_hd__nand3_2 | A-Y | cell_rise | 0.016 | 0.00096 | 0.437 | 0.435 | +0.4% | 1.000 | pass |
 | sky130_fd_sc_hd__nand3_2 | A-Y | fall_transition | 0.016 | 0.00096 | 0.518 | 0.521 | -0.6% | 1.000 | pass |
@@ -308,9 +308,9 @@ Run offgrid-main-20261221-1419 ran 1000 Monte Carlo samples (seed 90059) at two 
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | fall_transition | 0.016 | 0.0011 | 0.516 | 0.526 | -1.9% | 1.000 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | rise_transition | 0.016 | 0.0011 | 0.117 | 0.120 | -2.3% | 1.000 | pass |
 | sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_fall | 1 | 0.36 | 27.826 | 28.341 | -1.9% | 4.174 | pass |
-| sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_rise | 1 | 0.36 | 6.057 | 5.867 | +3.1% | 1.000 | pass |
-| sky130_fd_sc_hdll__clkinv_4 | A-Y | fall_transition | 1 | 0.36 | 25.314 | 25.895 | -2.3% | 3.797 | pass |
-| sky130_fd_sc_hdll__clkinv_4 | A-Y | rise_transition | 1 | 0.36 | 7.645 | 7.357 | +3.8% | 1.147 | pass |
+| sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_rise | 1 | 0.36 | 6.061 | 5.867 | +3.2% | 1.000 | pass |
+| sky130_fd_sc_hdll__clkinv_4 | A-Y | fall_transition | 1 | 0.36 | 25.293 | 25.895 | -2.4% | 3.794 | pass |
+| sky130_fd_sc_hdll__clkinv_4 | A-Y | rise_transition | 1 | 0.36 | 7.596 | 7.357 | +3.2% | 1.139 | pass |
 | sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | cell_fall | 0.016 | 0.00092 | 0.840 | 0.848 | -0.9% | 1.000 | pass |
 | sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | cell_rise | 0.016 | 0.00092 | 0.503 | 0.502 | +0.1% | 1.000 | pass |
 | sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | fall_transition | 0.016 | 0.00092 | 0.694 | 0.704 | -1.5% | 1.000 | pass |
@@ -458,7 +458,7 @@ Run offgrid-main-20261221-1419 ran 1000 Monte Carlo samples (seed 90059) at two 
 
 ## Mid-table gate
 
-Run midtable-main-20261221-1424 ran 1000 Monte Carlo samples (seed 61483) at one point of every cell inside the fourth interval of both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry, with no floor. Percentages are of the entry, and positive where the table is high.
+Run midtable-main-20261221-2135 ran 1000 Monte Carlo samples (seed 61483), drawn again for every cell but the 9 whose committed samples of run midtable-main-20261221-1424 it kept, at one point of every cell inside the fourth interval of both axes, and compared the sigma with the bilinear interpolation of the unfiltered tables. A table misses where the two differ by more than 15% of the entry, with no floor. Percentages are of the entry, and positive where the table is high.
 
 | cell | arc | table | input transition | load | table (ps) | Monte Carlo (ps) | off by | bound (ps) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -528,10 +528,10 @@ Run midtable-main-20261221-1424 ran 1000 Monte Carlo samples (seed 61483) at one
 | sky130_fd_sc_hd__dfrtp_1 | CLK-Q<rising_edge> | rise_transition | 0.2 | 0.015 | 3.737 | 3.636 | +2.7% | 0.561 | pass |
 | sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | cell_fall | 0.2 | 0.015 | 9.214 | 9.364 | -1.6% | 1.382 | pass |
 | sky130_fd_sc_hd__dfrtp_1 | RESET_B-Q<clear> | fall_transition | 0.2 | 0.015 | 2.535 | 2.590 | -2.2% | 0.380 | pass |
-| sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_fall | 0.2 | 0.03 | 4.439 | 4.479 | -0.9% | 0.666 | pass |
-| sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_rise | 0.2 | 0.03 | 0.770 | 0.749 | +2.8% | 0.116 | pass |
-| sky130_fd_sc_hdll__clkinv_4 | A-Y | fall_transition | 0.2 | 0.03 | 0.985 | 0.997 | -1.3% | 0.148 | pass |
-| sky130_fd_sc_hdll__clkinv_4 | A-Y | rise_transition | 0.2 | 0.03 | 0.450 | 0.457 | -1.4% | 0.068 | pass |
+| sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_fall | 0.2 | 0.03 | 4.441 | 4.479 | -0.9% | 0.666 | pass |
+| sky130_fd_sc_hdll__clkinv_4 | A-Y | cell_rise | 0.2 | 0.03 | 0.742 | 0.749 | -0.9% | 0.111 | pass |
+| sky130_fd_sc_hdll__clkinv_4 | A-Y | fall_transition | 0.2 | 0.03 | 0.962 | 0.997 | -3.7% | 0.144 | pass |
+| sky130_fd_sc_hdll__clkinv_4 | A-Y | rise_transition | 0.2 | 0.03 | 0.442 | 0.457 | -3.3% | 0.066 | pass |
 | sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | cell_fall | 0.2 | 0.018 | 3.818 | 3.933 | -3.0% | 0.573 | pass |
 | sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | cell_rise | 0.2 | 0.018 | 2.029 | 2.041 | -0.6% | 0.304 | pass |
 | sky130_fd_sc_hdll__nand3_2 | A-Y@(B&C) | fall_transition | 0.2 | 0.018 | 2.391 | 2.434 | -1.8% | 0.359 | pass |
@@ -607,9 +607,4 @@ Run midtable-main-20261221-1424 ran 1000 Monte Carlo samples (seed 61483) at one
 
 ## Left out of the written library
 
-Every sigma table of the arcs below is left out of the written library, because at least one of them missed above and stands in signoff/pending. A timing group that carried sigma on one edge only would give zero sigma on the other in a POCV run, so these arcs keep their nominal tables and no sigma.
-
-| cell | arc | tables that missed |
-|---|---|---|
-| sky130_fd_sc_hd__clkinv_4 | A-Y | listed in signoff/pending |
-| sky130_fd_sc_hdll__clkinv_4 | A-Y | listed in signoff/pending |
+No sigma table is left out.

@@ -1,7 +1,7 @@
-<!-- Written by python3 -m clover_sigma law-report from run pairs-main-20261221-1011; do not edit -->
+<!-- Written by python3 -m clover_sigma law-report from run pairs-main-20261221-2135; do not edit -->
 # Mismatch law
 
-We fitted the threshold mismatch law of each device kind from our own pair decks in run pairs-main-20261221-1011 (section tt_mm, seed 27449). Each size has 1000 pairs in 4 decks with their own seeds, so a pair sigma carries a sampling error of about 2.2%. Every device sits at |Vds| = 50 mV and |Vgs| 200 mV above the mean |vth| of its deck, and its threshold is the model's own vth at that operating point. The threshold difference of a pair gives the pair sigma, and a device's own sigma is the pair sigma over sqrt(2).
+We fitted the threshold mismatch law of each device kind from our own pair decks in run pairs-main-20261221-2135 (section tt_mm, seed 27449). Each size has 1000 pairs in 4 decks with their own seeds, so a pair sigma carries a sampling error of about 2.2%. Every device sits at |Vds| = 50 mV and |Vgs| 200 mV above the mean |vth| of its deck, and its threshold is the model's own vth at that operating point. The threshold difference of a pair gives the pair sigma, and a device's own sigma is the pair sigma over sqrt(2).
 
 The law of a continuous kind is A_VT / sqrt(W L) (1 + c_L / L) (1 + c_W / W) (1 + c_A / (W L)) with the area exponent fixed at one half, after the survey's sections on effective lengths and on higher regression order for the area term (Mismatch Modeling of MOS Transistors for Deep Sub-micron Technologies). It is fitted to the least relative error over every size. special_nfet_01v8 has two bins only, so its law is the area term alone, fitted at the cells' size 0.36/0.15. Its mismatch moves vth0, voff and toxe with draws of their own, so its law is an effective one at this bias.
 

@@ -1,7 +1,7 @@
-<!-- Written by python3 -m clover_sigma ring-report from the committed ring files of run ring-main-20261221-1425; do not edit -->
+<!-- Written by python3 -m clover_sigma ring-report from the committed ring files of run ring-main-20261221-2135; do not edit -->
 # Rings
 
-Two rings of each library ran at transistor level from the extracted netlists: 13 clkinv_4, and a ring of 13 stages of the five combinational cells. Each stage drives only the next stage's ring pin. Every figure below comes from run ring-main-20261221-1425, which judged the unfiltered sigma tables of run main-20261221-flop2. The Monte Carlo rings ran the kit's tt_mm section, one ring a deck, seed C.
+Two rings of each library ran at transistor level from the extracted netlists: 13 clkinv_4, and a ring of 13 stages of the five combinational cells. Each stage drives only the next stage's ring pin. Every figure below comes from run ring-main-20261221-2135, which judged the unfiltered sigma tables of run main-20261221-2135. The Monte Carlo rings ran the kit's tt_mm section, one ring a deck, seed C.
 
 The gated sum is the device-level one. Each device's signed effect on the period is added over its stage's rise and fall delays and, through its stage's output transition and the next stage's NLDM slope, over the next stage's delays, before squaring. The per-device terms come from the sensitivity route at the slews and loads that OpenSTA propagates around the opened ring. The paired slope is that of each Monte Carlo ring's simulated period shift against the shift that its own drawn delvto values predict through the same terms.
 
@@ -35,10 +35,10 @@ The period variance of a ring is the sum of its stage-edge delay variances and o
 
 | library | ring | period variance (ps²) | stage-edge variances (ps²) | covariance handed on, twice (ps²) | other covariance, twice (ps²) | listed misses on the ring |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd | 13 clkinv_4 | 49.44 | 33.18 | +17.21 | -0.95 | sigma-refinement:sky130_fd_sc_hd__clkinv_4/A-Y/fall_transition |
-| sky130_fd_sc_hd | 13 mixed stages | 499.67 | 528.86 | +60.13 | -89.32 | sigma-refinement:sky130_fd_sc_hd__clkinv_4/A-Y/fall_transition |
-| sky130_fd_sc_hdll | 13 clkinv_4 | 66.51 | 40.71 | +22.08 | +3.71 | sigma-refinement:sky130_fd_sc_hdll__clkinv_4/A-Y/fall_transition |
-| sky130_fd_sc_hdll | 13 mixed stages | 815.92 | 722.35 | +59.42 | +34.16 | sigma-refinement:sky130_fd_sc_hdll__clkinv_4/A-Y/fall_transition |
+| sky130_fd_sc_hd | 13 clkinv_4 | 49.44 | 33.18 | +17.21 | -0.95 | none |
+| sky130_fd_sc_hd | 13 mixed stages | 499.67 | 528.86 | +60.13 | -89.32 | none |
+| sky130_fd_sc_hdll | 13 clkinv_4 | 66.51 | 40.71 | +22.08 | +3.71 | none |
+| sky130_fd_sc_hdll | 13 mixed stages | 815.92 | 722.35 | +59.42 | +34.16 | none |
 
 Each ring's stage-edges, with OpenSTA's point, the LVF sigma there, the route's own sigma, and the nominal and Monte Carlo figures of the ring, are in liberty/tt_025C_1v80/ring/LIBRARY__RING__edges.csv.
 
