@@ -58,7 +58,7 @@ set_input_transition 0.05 [get_ports a]
 report_checks -from [get_ports a] -to [get_ports y] -fields {slew cap input_pins} -digits 4
 ```
 
-The mode must be set before the first command that times the design, and each mode needs its own sta process. When we changed the mode after a report in the same session, OpenSTA 3.1 stopped on a corrupted heap or printed no second report. The released library carries no sigma for an arc that the release leaves out, so the stages of such an arc add no sigma to a path in normal mode.
+The mode must be set before the first command that times the design, and each mode needs its own sta process. When we changed the mode after a report in the same sta process, OpenSTA 3.1 stopped on a corrupted heap or printed no second report. The released library carries no sigma for an arc that the release leaves out, so the stages of such an arc add no sigma to a path in normal mode.
 
 ## Tools
 
