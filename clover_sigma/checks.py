@@ -282,10 +282,10 @@ def validation(arguments):
     every = config["built"]["cells"] + config["built"].get("flops", [])
     cells = arguments.cells or stage.get("cells") or every
     folder = Path(arguments.tables)
-    laws = pelgrom.read_law(build / "law" / f"mismatch-law.{corner_name}.toml")
     keep = Path(arguments.keep) if getattr(arguments, "keep", None) else None
     if keep and not (arguments.stage == "main" and arguments.cells):
         raise InputError("--keep goes with --stage main and --cells, the cells whose samples this run draws")
+    laws = pelgrom.read_law(build / "law" / f"mismatch-law.{corner_name}.toml")
     kept = check_plans(config, "validation", arguments.library or list(config["library"]),
                        [cell for cell in every if cell not in cells], corner_name, folder) if keep else []
     started = time.time()
