@@ -12,7 +12,7 @@ from . import flop, flopsigma, interpolate, kit, montecarlo, nominal, pelgrom, p
 from .characterise import nominal_delvto
 from .errors import CharacterisationError, InputError
 from .pool import Pool
-from .project import ROOT, built_cells, full_name, load_config, netlist, output_name, sigma_flops
+from .project import ROOT, built_cells, full_name, load_config, named, netlist, output_name, sigma_flops, unnamed
 
 def check_plans(config, check, libraries, cells, corner, folder):
     """Per cell of a Monte Carlo check: its header, netlist, configured points and the unfiltered tables judged.
@@ -20,7 +20,8 @@ def check_plans(config, check, libraries, cells, corner, folder):
     plans = []
     for library in libraries:
         flops = sigma_flops(config, library)
-        library_cells = [cell for cell in cells if cell in built_cells(config, library) or cell in flops]
+        library_cells = [cell for cell in named(cells, library, config) if cell in built_cells(config, library)
+                         or cell in flops]
         names = [full_name(library, cell) for cell in library_cells]
         header = header_reader.read_header(kit.shipped_liberty(library, corner), names)
         source = folder / output_name(library, corner)
@@ -103,14 +104,14 @@ def point_check(arguments, section, check):
     build = ROOT / "build"
     libraries = arguments.library or list(config["library"])
     cells = check_cells(config, settings, arguments)
-    rerun_cells = [cell for cell in config["ci"]["cells"] if cell in cells]
+    rerun_cells = [full_name(library, cell) for library in libraries for cell in config["ci"]["cells"]
+                   if cell in named(cells, library, config)]
     folder = Path(arguments.tables)
     committed = Path(arguments.committed)
     keep = Path(arguments.keep) if getattr(arguments, "keep", None) else None
     if keep and not (full and arguments.cells):
         raise InputError("--keep goes with --stage main and --cells, the cells whose samples this run draws")
-    kept_cells = [cell for cell in check_cells(config, settings, argparse.Namespace(cells=None))
-                  if cell not in cells] if keep else []
+    kept_cells = unnamed(cells, libraries, check_cells(config, settings, argparse.Namespace(cells=None))) if keep else []
     started = time.time()
 
     # decks of every sample, or of the rerun batches only
@@ -232,7 +233,7 @@ def point_jobs(plan, section, samples, settings, full, rerun_cells, config, corn
         return plan["jobs"]
     size = montecarlo.batch_size(plan["text"], samples, engine["max_fets_per_deck"], plan["path"])
     for batch, copies in montecarlo.batches(samples, size):
-        rerun = batch in settings["rerun_batches"] and plan["cell_name"] in rerun_cells
+        rerun = batch in settings["rerun_batches"] and plan["name"] in rerun_cells
         if not full and not rerun:
             continue
         seed = montecarlo.seed(config["seeds"][section], plan["library"], plan["cell_name"], batch)
@@ -287,17 +288,21 @@ def validation(arguments):
         raise InputError("--keep goes with --stage main and --cells, the cells whose samples this run draws")
     laws = pelgrom.read_law(build / "law" / f"mismatch-law.{corner_name}.toml")
     kept = check_plans(config, "validation", arguments.library or list(config["library"]),
-                       [cell for cell in every if cell not in cells], corner_name, folder) if keep else []
+                       unnamed(cells, arguments.library or list(config["library"]), every), corner_name, folder) \
+        if keep else []
     started = time.time()
 
     # sensitivity decks at the grid corners around each point, Monte Carlo decks at the points
     plans, jobs = check_plans(config, "validation", arguments.library or list(config["library"]), cells, corner_name,
                               folder), []
     for plan in plans:
-        index_1, index_2, _ = sigma_index(plan)
-        corners = []
-        for slew, load in plan["wanted"]:
-            corners += [point for point in taylor.corner_points(index_1, index_2, slew, load) if point not in corners]
+        if plan["flop"]:
+            corners, plan["corner_labels"] = flop_corners(plan)
+        else:
+            index_1, index_2, _ = sigma_index(plan)
+            corners = []
+            for slew, load in plan["wanted"]:
+                corners += [point for point in taylor.corner_points(index_1, index_2, slew, load) if point not in corners]
         plan["corners"] = corners
         plan["corner_points"] = [nominal.point_of(plan["header"], slew, load) for slew, load in corners]
     delvto = nominal_delvto(plans, corner, build)
@@ -350,8 +355,16 @@ def validation(arguments):
 
     # the kept cells' committed references, against the written tables, which their own run held to the route
     if kept:
-        figures = in_order(figures + kept_figures(kept, keep / "figures.csv", validate.FLOOR_PS), plans + kept,
-                           config)
+        kept_found = kept_figures(kept, keep / "figures.csv", validate.FLOOR_PS)
+        figures = in_order(figures + kept_found, plans + kept, config)
+        for plan in kept:
+            kinds = [kind for kind in flopsigma.SPECIAL if plan["flop"] and kind in plan["text"]]
+            special += [[figure.cell, figure.arc, figure.table, figure.slew, figure.load, figure.entry,
+                         figure.reference, figure.seconds, ", ".join(kinds)]
+                        for figure in kept_found if kinds and figure.cell == plan["name"]]
+        order = [plan["name"] for plan in sorted(plans + kept, key=lambda plan: (
+            list(config["library"]).index(plan["library"]), every.index(plan["cell_name"])))]
+        special.sort(key=lambda row: order.index(row[0]))
 
     chance = validate.family_chance(validate.miss_chance(figure.entry, figure.samples, figure.seconds) for figure in figures)
     result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"]["validation"],
@@ -401,7 +414,7 @@ def validation_jobs(plan, laws, delvto, check, samples, config, corner, build):
     plan["samples"] = check.get("cell_samples", {}).get(plan["cell_name"], samples)
     if plan["flop"]:
         states = flopsigma.chosen_states(plan["cell"], plan["states"], plan["result"], plan["measured"],
-                                         plan["corner_points"], plan["name"])
+                                         plan["corner_points"], plan["name"], plan["corner_labels"])
         plan["sensitivity"] = flopsigma.sensitivity_jobs(plan, plan["corner_points"], states,
                                                          "validation_sensitivity", engine, corner,
                                                          len(plan["corner_points"]))
@@ -461,23 +474,47 @@ def flop_validation(plan, found, seconds):
     reference = flopsigma.references(plan, joined, plan["points"], plan["samples"], seconds)
     corner_index = {point: number for number, point in enumerate(plan["corners"])}
     figures, differs, ratios, several = [], [], [], []
-    corner_entries = {point: flopsigma.entries(plan, terms, nominal_delay, number, f"{plan['name']} at {point}")
+    corner_entries = {point: flopsigma.entries(plan, terms, nominal_delay, number, f"{plan['name']} at {point}",
+                                               plan["corner_labels"][number])
                       for point, number in corner_index.items()}
     for number, (slew, load) in enumerate(plan["wanted"]):
-        entries = {}
+        entries, first_corner = {}, {}
         for label, table_name in flopsigma.keys(plan["result"]):
             figure, around = route_figure(plan, label, table_name, slew, load, reference[(label, table_name, number)],
                                           seconds, differs,
                                           lambda point: corner_entries[point][(label, table_name)] / seconds)
             entries[(label, table_name)] = figure.entry
+            first_corner[label] = corner_index[around[0]]
             figures.append(figure)
         for label in dict.fromkeys(label for label, _ in entries):
             if (label, "cell_rise") in entries and (label, "cell_fall") in entries:
                 pair = (entries[(label, "cell_rise")], entries[(label, "cell_fall")])
                 ratios.append(max(pair) / min(pair))
-        first = corner_index[around[0]]
-        picked = flopsigma.picks(plan["cell"], plan["states"], plan["result"], nominal_delay[:, first], plan["name"])
-        for (label, table_name), state in picked.items():
-            if table_name.startswith("cell_"):
-                several.append(validate.contributing(terms["delay"][:, state, first][:, None]))
+        # each timing group has its own sigma index, so its first corner is its own
+        for label, first in first_corner.items():
+            picked = flopsigma.picks(plan["cell"], plan["states"], plan["result"], nominal_delay[:, first], plan["name"],
+                                     [label])
+            for (_, table_name), state in picked.items():
+                if table_name.startswith("cell_"):
+                    several.append(validate.contributing(terms["delay"][:, state, first][:, None]))
     return figures, differs, ratios, several
+
+
+def flop_corners(plan):
+    """(corners, labels) of a flop's validation: the sigma index points around each validation point in each
+    timing group's own index, in a fixed order, and for each corner the groups whose index it belongs to."""
+    corners, labels = [], []
+    for label in dict.fromkeys(label for label, _ in flopsigma.keys(plan["result"])):
+        tables = plan["tables"].get(label, {})
+        found = [tables[name] for name in sorted(tables) if name.startswith("ocv_sigma_")]
+        if not found:
+            raise InputError(f"{plan['source']}: {plan['name']} {label} has no sigma table")
+        index_1, index_2, _ = found[0]
+        for slew, load in plan["wanted"]:
+            for point in taylor.corner_points(index_1, index_2, slew, load):
+                if point not in corners:
+                    corners.append(point)
+                    labels.append([])
+                if label not in labels[corners.index(point)]:
+                    labels[corners.index(point)].append(label)
+    return corners, labels

@@ -8,7 +8,7 @@ from . import header as header_reader
 from . import interpolate, kit
 from .errors import InputError
 from .project import ROOT, full_name, load_config, output_name
-from .release import first_line
+from .release import cell_runs, first_line
 
 CORNER = "tt_025C_1v80"
 FLOOR_NS = 0.02             # constraints smaller than this are judged by their difference alone
@@ -46,7 +46,7 @@ def write(_arguments):
             ours = header_reader.read_tables(source, [name])[name]
             theirs = header_reader.read_tables(kit.shipped_liberty(library, CORNER), [name])[name]
             found = compare(ours, theirs)
-            lines += [f"## {name}", "",
+            lines += [f"## {name}", "", f"Tables of run {tables_run(source, cell)}.", "",
                       "| tables | entries | median error | largest error |", "|---|---|---|---|"]
             for kind, names in (("delays", ("cell_rise", "cell_fall")),
                                 ("slews", ("rise_transition", "fall_transition")),
@@ -71,11 +71,11 @@ def write(_arguments):
                                  f" | {'; '.join(', '.join(f'{v:.3f}' for v in row) for row in kits)} |")
             lines.append("")
     lines += sigma_lines(_read_json(ROOT / "build/results/summary-main.json"),
-                         _read_json(ROOT / "build/results/validation-main.json"))
+                         _read_json(ROOT / "build/results/validation-main.json"), ROOT / "reports" / "flop.md")
     runs = sorted({first_line(source).split(" from run ", 1)[1].split(":", 1)[0] for source in sources})
     head = [f"<!-- Written by python3 -m clover_sigma flop-report from the unfiltered libraries of run "
             f"{', '.join(runs)}; do not edit -->", "# Flops against the kit", "",
-            f"Our dfrtp_1 tables of run {', '.join(runs)} against the kit's own tables at {CORNER}, each of our "
+            f"Our dfrtp_1 tables, of the run named under each cell, against the kit's own tables at {CORNER}, each of our "
             f"tables read at the kit's points. A delay or slew error is of the kit's entry. A constraint error is "
             f"given as a difference, because many constraints lie near zero, and also of the kit's entry where that "
             f"is {FLOOR_NS * 1e3:g} ps or more. Constraint rows list the values by related-pin transition (rows) and "
@@ -87,6 +87,15 @@ def write(_arguments):
     return 0
 
 
+def tables_run(source, cell):
+    """The run that characterised a flop of a written library: the run of its sigma where the first line lists
+    one, else the run that wrote the library."""
+    try:
+        return cell_runs(source, [cell])[cell]
+    except InputError:
+        return first_line(source).split(" from run ", 1)[1].split(":", 1)[0]
+
+
 def _read_json(path):
     try:
         return json.loads(Path(path).read_text())
@@ -96,36 +105,87 @@ def _read_json(path):
         raise InputError(f"{path}: garbled results ({error})") from None
 
 
-def sigma_lines(summary, validation):
+def index_text(points):
+    """The sigma index sizes of a flop's summary: one index a timing group, as {label: [rows, columns]}."""
+    if not isinstance(points, dict) or not points:
+        raise InputError(f"sigma index sizes {points!r}: expected one index a timing group")
+    return "; ".join(f"{label} {size[0]} x {size[1]}" for label, size in points.items())
+
+
+def committed_rows(path):
+    """{cell: (row cells, run)} of the sigma table of a committed flop report, the run of each row with it. A row
+    written before the table had a run column takes the run that its section names."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    section = text.split("\n## Sigma\n", 1)
+    if len(section) != 2:
+        raise InputError(f"{path}: no Sigma section")
+    named_run = section[1].split("Run ", 1)[1].split(" ", 1)[0] if "Run " in section[1] else None
+    rows = {}
+    for line in section[1].split("\n"):
+        if not line.startswith("| sky130"):
+            if rows and not line.startswith("|"):
+                break
+            continue
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 7:
+            rows[cells[0]] = (cells[1:6], cells[6])
+        elif len(cells) == 6 and named_run:
+            rows[cells[0]] = (cells[1:6], named_run)
+        else:
+            raise InputError(f"{path}: garbled sigma row {line!r}")
+    return rows
+
+
+def sigma_lines(summary, validation, committed=None):
     """The sigma section: each flop's sigma index and both routes on the subgrid, and the residual of the
-    validation points of a flop that holds a device kind with an effective threshold law."""
+    validation points of a flop that holds a device kind with an effective threshold law. A flop that the run
+    took from the committed library keeps its row of the committed report, with that row's run."""
     flops = {name: entry for name, entry in (summary.get("flops") or {}).items() if "crosscheck" in entry}
-    if not flops:
+    held = [name for name, entry in (summary.get("flops") or {}).items() if "taken_from" in entry]
+    kept = committed_rows(committed) if held and committed else {}
+    kept = {name: kept[name] for name in held if name in kept}
+    if not flops and not kept:
         raise InputError(f"summary of run {summary.get('run')}: no sigma routes of the flops")
-    waiting = sorted(set(summary.get("flops") or {}) - set(flops))
+    waiting = sorted(set(summary.get("flops") or {}) - set(flops) - set(kept))
+    samples = next(iter(flops.values()))["monte_carlo_samples"] if flops else None
     lines = ["## Sigma", "",
-             f"Run {summary['run']} filled the sigma tables of the clocked and clear groups by the sensitivity route "
-             f"on the sigma index, and ran {next(iter(flops.values()))['monte_carlo_samples']} Monte Carlo samples "
-             f"(seed A) on the 3 x 3 subgrid beside it. Each point runs the side state whose nominal delay is written "
-             f"there. The route is the reference of the refinement, Monte Carlo is reported and not gated here.", "",
-             "| cell | sigma index | route points | sigma (ps) | route against Monte Carlo, median | greatest |",
-             "|---|---|---|---|---|---|"]
-    for name, entry in flops.items():
+             "The sensitivity route filled the sigma tables of the clocked and clear groups on the sigma index, one "
+             "index a timing group, and the Monte Carlo route (seed A) ran on the 3 x 3 subgrid beside it"
+             + (f" with {samples} samples" if samples else "") + ". Each point runs the side state whose nominal "
+             "delay is written there. The route is the reference of the refinement, Monte Carlo is reported and not "
+             "gated here. Each row names the run that made it.", "",
+             "| cell | sigma index | route points | sigma (ps) | route against Monte Carlo, median | greatest | run |",
+             "|---|---|---|---|---|---|---|"]
+    for name in summary.get("flops") or {}:
+        if name in kept:
+            cells, run = kept[name]
+            lines.append(f"| {name} | {' | '.join(cells)} | {run} |")
+            continue
+        if name not in flops:
+            continue
+        entry = flops[name]
         rows = entry["crosscheck"]
         errors = [abs(row[4] / row[5] - 1) * 100 for row in rows]
         values = [row[4] * 1e3 for row in rows]
-        lines.append(f"| {name} | {entry['sigma_index_points'][0]} x {entry['sigma_index_points'][1]} | "
+        lines.append(f"| {name} | {index_text(entry['sigma_index_points'])} | "
                      f"{entry['route_points']} | {min(values):.2f} to {max(values):.2f} | {np.median(errors):.1f}% | "
-                     f"{max(errors):.1f}% |")
+                     f"{max(errors):.1f}% | {summary['run']} |")
     if waiting:
         lines += ["", f"{', '.join(waiting)} carries no sigma yet (signoff/pending)."]
     special = validation.get("special")
     if special is None:
         raise InputError(f"validation results of run {validation.get('run')}: no residual rows")
     cells = ", ".join(sorted({str(row[0]) for row in special})) or "no cell"
+    kept_run = (validation.get("kept") or {}).get("run")
+    kept_cells = sorted({str(row[0]) for row in special} & set((validation.get("kept") or {}).get("cells", [])))
     lines += ["", f"The special nfet's law is an effective one, because its mismatch also moves voff and toxe. Run "
               f"{validation['run']} gives the residual of the route against Monte Carlo at the validation points of "
-              f"the flops with sigma that hold that device ({cells}).", "",
+              f"the flops with sigma that hold that device ({cells})."
+              + (f" The Monte Carlo samples of {', '.join(kept_cells)} are those of run {kept_run}, which that run "
+                 f"drew and this one judged again." if kept_cells else ""), "",
               "| cell | arc | table | input transition | load | route (ps) | Monte Carlo (ps) | residual |",
               "|---|---|---|---|---|---|---|---|"]
     for cell, arc, table, slew, load, entry, reference, seconds, _ in special:

@@ -33,14 +33,16 @@ def members(cell, cell_states, arc, table):
     return found
 
 
-def picks(cell, cell_states, result, delays, where):
+def picks(cell, cell_states, result, delays, where, labels=None):
     """{(label, table): side state} of greatest delay among the members, from delays [side state] of one point;
-    a member with no delay (nan) did not run.
+    a member with no delay (nan) did not run. labels, where given, names the timing groups to pick for.
 
     A flop program is one long transient of one side state, so the route and the checks run at each point only
     the side state that each table takes there, picked by a nominal run of all of them."""
     found = {}
     for arc, label in timing_arcs(result):
+        if labels is not None and label not in labels:
+            continue
         for table in TIMING_TABLES:
             if table not in arc.tables:
                 continue
@@ -51,15 +53,17 @@ def picks(cell, cell_states, result, delays, where):
     return found
 
 
-def chosen_states(cell, cell_states, result, measured, points, where):
-    """[state numbers] to run at each point (seconds, farads): the picks of the nominal runs in measured."""
+def chosen_states(cell, cell_states, result, measured, points, where, labels=None):
+    """[state numbers] to run at each point (seconds, farads): the picks of the nominal runs in measured. labels,
+    where given, holds for each point the timing groups that want it; by default every group does."""
     found = []
-    for point in points:
+    for number, point in enumerate(points):
         if point not in measured:
             raise CharacterisationError(f"{where}: no nominal run at input transition {point[0] * 1e9:.4g} ns, load "
                                         f"{point[1] * 1e12:.4g} pF to choose the side states from")
         found.append(sorted(set(picks(cell, cell_states, result, measured[point][0],
-                                      f"{where} at {point[0] * 1e9:.4g} ns, {point[1] * 1e12:.4g} pF").values())))
+                                      f"{where} at {point[0] * 1e9:.4g} ns, {point[1] * 1e12:.4g} pF",
+                                      None if labels is None else labels[number]).values())))
     return found
 
 
@@ -136,10 +140,13 @@ def terms_of(plan, found, decks):
     for deck_jobs, group in zip(decks, plan["groups"]):
         joined = {}
         for name in ("delay", "transition"):
-            joined[name] = np.concatenate([spread(found[job.name], job.states_run, count, job.name)[name]
-                                           for job in deck_jobs], axis=2)
-            if joined[name].shape[0] != 2 * len(group) + 1:
-                raise InputError(f"{deck_jobs[0].name}: {joined[name].shape[0]} copies, expected {2 * len(group) + 1}")
+            parts_of_group = []
+            for job in deck_jobs:
+                values = spread(found[job.name], job.states_run, count, job.name)[name]
+                if values.shape[0] != 2 * len(group) + 1:
+                    raise InputError(f"{job.name}: {values.shape[0]} copies, expected {2 * len(group) + 1}")
+                parts_of_group.append(values)
+            joined[name] = np.concatenate(parts_of_group, axis=2)
         parts.append({name: (values[1::2] - values[2::2]) / 2 for name, values in joined.items()})
         if nominal_delay is None:
             nominal_delay = joined["delay"][0]
@@ -149,17 +156,94 @@ def terms_of(plan, found, decks):
     return terms, nominal_delay
 
 
-def entries(plan, terms, nominal_delay, number, where):
-    """{(label, table): sigma in seconds} at one point of the route: the pick among the side states that ran."""
+def entries(plan, terms, nominal_delay, number, where, labels=None):
+    """{(label, table): sigma in seconds} at one point of the route: the pick among the side states that ran, for
+    the timing groups in labels (by default all)."""
     sigma = {name: taylor.combine(values[:, :, number]) for name, values in terms.items()}
     found = {}
     for (label, table), state in picks(plan["cell"], plan["states"], plan["result"], nominal_delay[:, number],
-                                       where).items():
+                                       where, labels).items():
         found[(label, table)] = float(sigma[taylor.TABLES[table][1]][state])
     return found
 
 
 # THE SENSITIVITY ROUTE
+class ArcGrids:
+    """The sigma indexes of a flop: one SigmaGrid a timing group, each refined where its own tables miss.
+
+    A flop program runs one side state, and each timing group's tables take their own states, so a group's added
+    index lines cost only that group's programs. Liberty gives each timing group its own sigma index. A round asks
+    for the points that any group still wants, each with the groups that want it."""
+
+    def __init__(self, slews, loads, keys, rounds, percent, picoseconds, seconds, where):
+        from .refine import SigmaGrid
+
+        labels = list(dict.fromkeys(label for label, _ in keys))
+        if not labels:
+            raise CharacterisationError(f"{where}: no clocked or clear table to fill")
+        self.grids = {label: SigmaGrid(slews, loads, [key for key in keys if key[0] == label], rounds, percent,
+                                       picoseconds, seconds, where) for label in labels}
+        self.active = list(labels)
+        self.where = where
+
+    def wanted(self):
+        """{point: [labels]} of the points that the groups still under refinement want, in a fixed order."""
+        found = {}
+        for label in self.active:
+            for point in self.grids[label].wanted():
+                found.setdefault(point, []).append(label)
+        return found
+
+    def add(self, values):
+        """Give each group its own entries at the points where the route ran its programs; nothing is kept when
+        one group's entries fail."""
+        parts = {}
+        for label, grid in self.grids.items():
+            part = {point: {key: value for key, value in found.items() if key[0] == label}
+                    for point, found in values.items()}
+            parts[label] = {point: found for point, found in part.items() if found}
+            grid.check(parts[label])
+        for label, part in parts.items():
+            self.grids[label].values.update(part)
+
+    def judge(self):
+        """Judge every group still under refinement; True while any of them needs another round."""
+        self.active = [label for label in self.active if self.grids[label].judge()]
+        return bool(self.active)
+
+    def table(self, key):
+        return self.grids[key[0]].table(key)
+
+    @property
+    def values(self):
+        """{point: {(label, table): sigma}} of every group, joined."""
+        joined = {}
+        for grid in self.grids.values():
+            for point, found in grid.values.items():
+                joined.setdefault(point, {}).update(found)
+        return joined
+
+    @property
+    def figures(self):
+        return [figure for grid in self.grids.values() for figure in grid.figures]
+
+    @property
+    def added(self):
+        """[label, round, axis, value] of every index point added."""
+        return [[label, *entry] for label, grid in self.grids.items() for entry in grid.added]
+
+    def index_points(self):
+        """{label: [index_1 points, index_2 points]}."""
+        return {label: [len(grid.slews), len(grid.loads)] for label, grid in self.grids.items()}
+
+    def leftovers(self):
+        from .refine import refinement_bound
+
+        found = [figure for grid in self.grids.values() for figure in grid.leftovers()]
+        return sorted(found, key=lambda figure: -abs(figure.difference) / refinement_bound(
+            figure.entry, figure.seconds, self.grids[figure.arc].percent, self.grids[figure.arc].picoseconds))
+
+
 def prepare(plans, laws, delvto, engine):
     for plan in plans:
         plan["moves"] = taylor.moves(plan["text"], plan["path"], laws, delvto)
@@ -170,26 +254,25 @@ def route(plans, pool, engine, corner, sigma, per_deck):
     """Fill the sigma tables of every flop plan on its sigma index by the sensitivity route, in rounds of added
     midpoints. Each plan holds name, cell, header, text, path, models, states, measured (nominal runs by point),
     result (its nominal tables), moves and groups."""
-    from .refine import SigmaGrid
-
     for plan in plans:
         seconds, _ = nominal.units(plan["header"])
         slews, loads = flop.arc_axes(plan["cell"])
-        plan["sigma_grid"] = SigmaGrid(slews, loads, keys(plan["result"]), sigma["refine_rounds"],
-                                       sigma["refine_percent"], sigma["refine_ps"], seconds, plan["name"])
+        plan["sigma_grid"] = ArcGrids(slews, loads, keys(plan["result"]), sigma["refine_rounds"],
+                                      sigma["refine_percent"], sigma["refine_ps"], seconds, plan["name"])
         plan["terms"] = {"delay": [], "transition": []}
         plan["sensitivity_points"] = []
     active = list(plans)
     for round_number in range(sigma["refine_rounds"] + 1):
         for plan in active:
-            plan["wanted"] = plan["sigma_grid"].wanted()
+            wanted = plan["sigma_grid"].wanted()
+            plan["wanted"], plan["wanted_labels"] = list(wanted), list(wanted.values())
             plan["wanted_points"] = [nominal.point_of(plan["header"], slew, load) for slew, load in plan["wanted"]]
         measure_missing(active, pool, lambda plan: plan["wanted_points"], f"sigma{round_number}_nominal", engine,
                         corner)
         jobs = []
         for plan in active:
             states = chosen_states(plan["cell"], plan["states"], plan["result"], plan["measured"],
-                                   plan["wanted_points"], plan["name"])
+                                   plan["wanted_points"], plan["name"], plan["wanted_labels"])
             plan["round_jobs"] = sensitivity_jobs(plan, plan["wanted_points"], states, f"sigma{round_number}", engine,
                                                   corner, per_deck)
             jobs += [flop_job for deck_jobs in plan["round_jobs"] for flop_job in deck_jobs]
@@ -204,14 +287,15 @@ def route(plans, pool, engine, corner, sigma, per_deck):
             for number, (slew, load) in enumerate(plan["wanted"]):
                 where = f"{plan['name']} at input transition {slew:g}, load {load:g}"
                 values[(slew, load)] = {key: value / seconds for key, value in
-                                        entries(plan, terms, nominal_delay, number, where).items()}
+                                        entries(plan, terms, nominal_delay, number, where,
+                                                plan["wanted_labels"][number]).items()}
             plan["sigma_grid"].add(values)
         active = [plan for plan in active if plan["sigma_grid"].judge()]
         if not active:
             break
     for plan in plans:
-        grid = plan["sigma_grid"]
         for arc, label in timing_arcs(plan["result"]):
+            grid = plan["sigma_grid"].grids[label]
             arc.sigma_index_1, arc.sigma_index_2 = grid.slews.copy(), grid.loads.copy()
             for table in TIMING_TABLES:
                 if table in arc.tables:

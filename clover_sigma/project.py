@@ -28,6 +28,29 @@ def full_name(library, cell):
     return f"{library}__{cell}"
 
 
+def named(cells, library, config=None):
+    """The short names of one library's cells that a list of names names: a short name (clkinv_4) names the cell
+    in every library, a full name (sky130_fd_sc_hdll__clkinv_4) in its own library alone. With config, a full name
+    of a library that config does not hold fails."""
+    found = []
+    for cell in cells:
+        if "__" in cell:
+            owner, short = cell.split("__", 1)
+            if config is not None and owner not in config["library"]:
+                raise InputError(f"--cells {cell}: {owner} is not a library of config/project.toml "
+                                 f"({', '.join(config['library'])})")
+            if owner == library and short not in found:
+                found.append(short)
+        elif cell not in found:
+            found.append(cell)
+    return found
+
+
+def unnamed(cells, libraries, every):
+    """The full names of the cells of every that a list of names leaves out, library by library."""
+    return [full_name(library, cell) for library in libraries for cell in every if cell not in named(cells, library)]
+
+
 def netlist(library, cell, folder):
     """The extracted netlist that signoff simulates, made by signoff extract when it is missing."""
     name = full_name(library, cell)

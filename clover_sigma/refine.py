@@ -43,6 +43,11 @@ class SigmaGrid:
 
     def add(self, values):
         """Take the route's sigma at these points; nothing is kept when one entry is missing, negative or not finite."""
+        self.check(values)
+        self.values.update(values)
+
+    def check(self, values):
+        """Fail on a point whose entries are not one finite, non-negative sigma for each key."""
         for point, entries in values.items():
             where = f"{self.where} at input transition {point[0]:g}, load {point[1]:g}"
             missing = [key for key in self.keys if key not in entries]
@@ -51,7 +56,6 @@ class SigmaGrid:
             for key in self.keys:
                 if not np.isfinite(entries[key]) or entries[key] < 0:
                     raise CharacterisationError(f"{where}: the route gave {key[1]} of {key[0]} as {entries[key]}")
-        self.values.update(values)
 
     def table(self, key):
         values = np.zeros((len(self.slews), len(self.loads)))

@@ -210,6 +210,9 @@ Rebuilding some cells
 ---------------------
 
 ``make lib CELLS="clkinv_4"`` rebuilds the sigma of the named cells alone, for when a change touches only them.
+A short name names the cell in both libraries, and a full name (``CELLS="sky130_fd_sc_hdll__dfrtp_1"``) names it
+in its own library alone. The first line of each written library lists the run whose route made each cell's
+sigma, and the released library repeats that list.
 ``lib --stage main --cells clkinv_4 --others held`` characterises clkinv_4 as the main job does. Every other built
 cell is taken as CI takes its sample: its nominal tables are simulated again, the route runs on the 3 x 3 subgrid,
 every committed sigma entry there must agree within a relative 1e-6, and the committed sigma tables are then
@@ -445,9 +448,20 @@ A flop program is one transient of one side state, and it is long, because a fal
 first. A deck therefore runs at each point only the side state that each table takes there: the member of the
 arc and output edge with the greatest nominal delay. That is three programs a point in hd (CLK to Q rise and
 fall, and one of the four clear states) and six in hdll, whose six timing groups each have their own ``when``.
-The flops with sigma are those of the libraries in ``[flop] sigma_libraries``. This release builds the hd flop's
-sigma alone, because the hdll flop's route costs twice as much, and the hdll flop waits in signoff/pending
-(``clover-sigma:dfrtp_1-sigma``).
+The flops with sigma are those of the libraries in ``[flop] sigma_libraries``. It names hd alone, and the hdll
+flop waits in signoff/pending (``clover-sigma:dfrtp_1-sigma``) because of its cost. Its route's first round is 88
+decks of six programs a point. In run main-20261222-0023 (``make lib CELLS=sky130_fd_sc_hdll__dfrtp_1``, stopped
+in that round and used for no table) the first 16 decks were done after 2465 s on 8 workers, about 1230 CPU s a
+deck, so the first round alone is about 30 CPU-h. The route's step limit and device screening are the levers
+that clover-sigma architecture (Budgets) names for it.
+
+Each timing group of a flop has a sigma index of its own (``ArcGrids``). The first round runs every group's
+programs on the kit's grid and every point between, as a shared index would. After it, a group whose midpoints
+all pass stops, and the index lines that another group adds cost only that group's programs. A combinational
+cell keeps one index for all its arcs, because its deck runs every side state at a point in one transient
+anyway. The validation gate takes the four index points around its point in each group's own index. The hd
+flop's committed tables predate this and share one 18 x 18 index over its two groups, which meets the same
+bounds.
 The pick comes from the nominal runs of the between-points rounds where they cover the point, and from a nominal
 deck of every side state at the point where they do not. On a point of the nominal index it is the side state
 whose delay is written there. The checks pick the same way at their own points, where a combinational cell takes

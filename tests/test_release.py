@@ -202,6 +202,7 @@ def test_project_coverage(library):
 
 def test_flops_with_sigma_are_covered_and_the_others_are_not():
     config = load_config()
+    config["flop"]["sigma_libraries"] = ["sky130_fd_sc_hd"]
     assert sigma_flops(config, "sky130_fd_sc_hd") == ["dfrtp_1"]
     assert sigma_flops(config, "sky130_fd_sc_hdll") == []
     assert "dfrtp_1" in release.covered_cells(config, "offgrid", "sky130_fd_sc_hd")[0]

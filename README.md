@@ -13,7 +13,7 @@ Both commands set up what they need (`pip install -e ".[test]"`) and run on a fr
 | `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 into build/lib with sigma by the sensitivity route on each cell's sigma index (the kit's grid and the midpoints that sigma refinement adds) and 200 Monte Carlo samples beside it, the validation gate, the off-grid sigma check and the mid-table gate (1000 samples each), the ring gates on two rings per library (500 Monte Carlo rings each), the release, copies under liberty/, `signoff run` on both, and the reports |
 | `make check` | unit tests, the pair decks with the held-out gate, the CI sample (the sensitivity route on the 3 x 3 subgrid held to the committed tables, 50 Monte Carlo samples), the other cells taken from the committed library with their sigma computed again at one grid point, the validation gate, the off-grid check and the mid-table gate of the committed figures, the ring gates (20 Monte Carlo rings of each ring rerun and held to the committed ones), the release (a covered cell whose gates did not judge its present tables is left out), `signoff run` on both libraries with the planted faults and the rebuilt check, then the open items of signoff/pending, which fail on a row that waives a built gate or on an expected failure that no row names; .ci/run calls it |
 
-`make lib CELLS="clkinv_4"` rebuilds the sigma of the named cells alone, after a change that touches only them: the other cells' committed sigma is held to the route on the 3 x 3 subgrid and written again, the validation, off-grid and mid-table gates draw new samples for the named cells and judge the committed ones of the others against the new tables, and the ring gates and signoff run whole (doc/design.rst, Rebuilding some cells).
+`make lib CELLS="clkinv_4"` rebuilds the sigma of the named cells alone, after a change that touches only them (a full name such as `sky130_fd_sc_hdll__dfrtp_1` names one library's cell): the other cells' committed sigma is held to the route on the 3 x 3 subgrid and written again, the validation, off-grid and mid-table gates draw new samples for the named cells and judge the committed ones of the others against the new tables, and the ring gates and signoff run whole (doc/design.rst, Rebuilding some cells).
 
 `make bench` runs the benchmark behind reports/benchmark.md. `WORKERS=N` sets the worker count of a make target and `--workers N` that of a single command, `ring` included, and both default to every core.
 
