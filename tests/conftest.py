@@ -37,3 +37,25 @@ def made_cell(name, inputs, function, groups, index_1, index_2):
 @pytest.fixture
 def root():
     return ROOT
+
+
+# HD DFRTP_1 WITH MADE-UP NOMINAL TABLES
+@pytest.fixture(scope="module")
+def shipped():
+    """The shipped header of hd dfrtp_1, its side states, and nominal tables on the first two kit points of each
+    axis with side state k at (k + 1) x 100 ps; a test module that has a fixture of this name uses its own."""
+    import numpy as np
+
+    from clover_sigma import flop, kit, nominal
+    from clover_sigma import header as header_reader
+
+    name = "sky130_fd_sc_hd__dfrtp_1"
+    header = header_reader.read_header(kit.shipped_liberty("sky130_fd_sc_hd", "tt_025C_1v80"), [name])
+    cell = header.cells[name]
+    cell_states = flop.states(cell)
+    slews, loads = (axis[:2] for axis in flop.arc_axes(cell))
+    points = [nominal.point_of(header, slew, load) for slew in slews for load in loads]
+    delays = np.arange(1, 7) * 100e-12
+    measured = {point: (delays, delays / 2) for point in points}
+    result = flop.tables(cell, header, cell_states, slews, loads, measured)
+    return {"header": header, "cell": cell, "states": cell_states, "result": result, "points": points}

@@ -4,12 +4,9 @@ import re
 import numpy as np
 import pytest
 
-from clover_sigma import flop, flopsigma, kit, nominal, refine
-from clover_sigma import header as header_reader
+from clover_sigma import flopsigma, refine
 from clover_sigma.errors import CharacterisationError
 
-LIBRARY = "sky130_fd_sc_hd"
-NAME = f"{LIBRARY}__dfrtp_1"
 CELL = "nokit__dfrtp_1"
 CLOCKED, CLEAR = "CLK-Q<rising_edge>", "RESET_B-Q<clear>"
 RISE, FALL = 0, 1
@@ -148,19 +145,6 @@ def test_the_worse_leftover_comes_first(worse, lesser):
 
 
 # PICKS BY GROUP
-@pytest.fixture(scope="module")
-def shipped():
-    header = header_reader.read_header(kit.shipped_liberty(LIBRARY, "tt_025C_1v80"), [NAME])
-    cell = header.cells[NAME]
-    cell_states = flop.states(cell)
-    slews, loads = (axis[:2] for axis in flop.arc_axes(cell))
-    points = [nominal.point_of(header, slew, load) for slew in slews for load in loads]
-    delays = np.arange(1, 7) * 100 * PS
-    measured = {point: (delays, delays / 2) for point in points}
-    result = flop.tables(cell, header, cell_states, slews, loads, measured)
-    return {"header": header, "cell": cell, "states": cell_states, "result": result, "points": points}
-
-
 @pytest.mark.parametrize("labels, expected", [
     ([CLEAR], {(CLEAR, "cell_fall"): 4, (CLEAR, "fall_transition"): 4}),
     ([CLOCKED], {(CLOCKED, "cell_rise"): RISE, (CLOCKED, "rise_transition"): RISE,

@@ -5,30 +5,14 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from clover_sigma import flop, flopsigma, kit, nominal, pending, release
-from clover_sigma import header as header_reader
+from clover_sigma import flop, flopsigma, pending, release
 from clover_sigma.errors import CharacterisationError, InputError
 from clover_sigma.measure import MeasureError
 from clover_sigma.model import SIGMA_PREFIX, TIMING_TABLES
 
-LIBRARY = "sky130_fd_sc_hd"
-NAME = f"{LIBRARY}__dfrtp_1"
 CLOCKED, CLEAR = "CLK-Q<rising_edge>", "RESET_B-Q<clear>"
 RISE, FALL = 0, 1           # side states of the clocked arc, D=1 and D=0; 2 to 5 are the clear's
 PS = 1e-12
-
-
-@pytest.fixture(scope="module")
-def shipped():
-    header = header_reader.read_header(kit.shipped_liberty(LIBRARY, "tt_025C_1v80"), [NAME])
-    cell = header.cells[NAME]
-    cell_states = flop.states(cell)
-    slews, loads = (axis[:2] for axis in flop.arc_axes(cell))
-    points = [nominal.point_of(header, slew, load) for slew in slews for load in loads]
-    delays = np.arange(1, 7) * 100 * PS
-    measured = {point: (delays, delays / 2) for point in points}
-    result = flop.tables(cell, header, cell_states, slews, loads, measured)
-    return {"header": header, "cell": cell, "states": cell_states, "result": result, "points": points}
 
 
 def picks(shipped, delays):
