@@ -55,13 +55,13 @@ lib: setup
 	exit $$status
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(WORKERS) tests
 
 # CI: unit tests, the held-out gate, the CI sample with the spot check of the committed cells, the validation
 # gate, the off-grid check, the mid-table gate and the ring gates of the committed figures, then signoff with the
 # planted faults
 check: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(WORKERS) tests
 	$(PYTHON) -m clover_sigma law --stage ci --workers $(WORKERS)
 	$(PYTHON) -m clover_sigma lib --stage ci --workers $(WORKERS)
 	status=0; \

@@ -1,3 +1,4 @@
+import fcntl
 import subprocess
 import tomllib
 from pathlib import Path
@@ -55,11 +56,17 @@ def netlist(library, cell, folder):
     """The extracted netlist that signoff simulates, made by signoff extract when it is missing."""
     name = full_name(library, cell)
     path = Path(folder) / f"{name}.spice"
-    if not path.exists():
-        configuration = ROOT / f"signoff/{library}.toml"
-        done = subprocess.run(["signoff", "extract", str(configuration), name], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode or not path.exists():
-            raise CharacterisationError(f"{path}: signoff extract did not write it: {done.stdout[-400:]}{done.stderr[-400:]}")
+    # signoff extract writes the file in place, so a second process must not read it half written
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    with open(Path(folder) / ".extract.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not path.exists():
+            configuration = ROOT / f"signoff/{library}.toml"
+            done = subprocess.run(["signoff", "extract", str(configuration), name], cwd=ROOT, capture_output=True,
+                                  text=True)
+            if done.returncode or not path.exists():
+                raise CharacterisationError(f"{path}: signoff extract did not write it: "
+                                            f"{done.stdout[-400:]}{done.stderr[-400:]}")
     return path
 
 
