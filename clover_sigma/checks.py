@@ -182,13 +182,13 @@ def point_check(arguments, section, check):
     return 1 if problems else 0
 
 
-def in_order(figures, plans, config):
+def in_order(figures, plans, config, cell=lambda figure: figure.cell):
     """The figures by library and cell in the order of a whole run, so that a file that keeps some cells' figures
-    lists them where a whole run would."""
+    lists them where a whole run would. cell gives a figure's cell name."""
     libraries = list(config["library"])
     cells = config["built"]["cells"] + config["built"].get("flops", [])
     place = {plan["name"]: (libraries.index(plan["library"]), cells.index(plan["cell_name"])) for plan in plans}
-    return sorted(figures, key=lambda figure: place[figure.cell])
+    return sorted(figures, key=lambda figure: place[cell(figure)])
 
 
 def kept_figures(plans, path, floor_ps):
@@ -362,9 +362,7 @@ def validation(arguments):
             special += [[figure.cell, figure.arc, figure.table, figure.slew, figure.load, figure.entry,
                          figure.reference, figure.seconds, ", ".join(kinds)]
                         for figure in kept_found if kinds and figure.cell == plan["name"]]
-        order = [plan["name"] for plan in sorted(plans + kept, key=lambda plan: (
-            list(config["library"]).index(plan["library"]), every.index(plan["cell_name"])))]
-        special.sort(key=lambda row: order.index(row[0]))
+        special = in_order(special, plans + kept, config, lambda row: row[0])
 
     chance = validate.family_chance(validate.miss_chance(figure.entry, figure.samples, figure.seconds) for figure in figures)
     result = {"run": run, "stage": arguments.stage, "samples": samples, "seed": config["seeds"]["validation"],

@@ -8,7 +8,7 @@ from . import header as header_reader
 from . import interpolate, kit
 from .errors import InputError
 from .project import ROOT, full_name, load_config, output_name
-from .release import cell_runs, first_line
+from .release import built_run, cell_runs
 
 CORNER = "tt_025C_1v80"
 FLOOR_NS = 0.02             # constraints smaller than this are judged by their difference alone
@@ -72,7 +72,7 @@ def write(_arguments):
             lines.append("")
     lines += sigma_lines(_read_json(ROOT / "build/results/summary-main.json"),
                          _read_json(ROOT / "build/results/validation-main.json"), ROOT / "reports" / "flop.md")
-    runs = sorted({first_line(source).split(" from run ", 1)[1].split(":", 1)[0] for source in sources})
+    runs = sorted({built_run(source) for source in sources})
     head = [f"<!-- Written by python3 -m clover_sigma flop-report from the unfiltered libraries of run "
             f"{', '.join(runs)}; do not edit -->", "# Flops against the kit", "",
             f"Our dfrtp_1 tables, of the run named under each cell, against the kit's own tables at {CORNER}, each of our "
@@ -93,7 +93,7 @@ def tables_run(source, cell):
     try:
         return cell_runs(source, [cell])[cell]
     except InputError:
-        return first_line(source).split(" from run ", 1)[1].split(":", 1)[0]
+        return built_run(source)
 
 
 def _read_json(path):

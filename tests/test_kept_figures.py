@@ -117,3 +117,16 @@ def test_figures_come_in_the_order_of_a_whole_run(order):
     found = [figure.cell for figure in checks.in_order(figures, plans, config)]
     assert found == ["nokit__inv_1", "nokit__nand2_1", "nokit__dfrtp_1",
                      "nokit2__inv_1", "nokit2__nand2_1", "nokit2__dfrtp_1"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_residual_rows_come_in_the_order_of_a_whole_run_and_keep_their_own_order_within_a_cell(order):
+    config = {"library": {"nokit": {}, "nokit2": {}}, "built": {"cells": ["inv_1"], "flops": ["dfrtp_1"]}}
+    plans = [{"name": f"{library}__dfrtp_1", "library": library, "cell_name": "dfrtp_1"}
+             for library in ("nokit2", "nokit")]
+    rows = [["nokit2__dfrtp_1", "cell_rise"], ["nokit2__dfrtp_1", "cell_fall"],
+            ["nokit__dfrtp_1", "cell_rise"], ["nokit__dfrtp_1", "cell_fall"]]
+    rows = rows if order == 1 else rows[2:] + rows[:2]
+    found = checks.in_order(rows, plans, config, lambda row: row[0])
+    assert found == [["nokit__dfrtp_1", "cell_rise"], ["nokit__dfrtp_1", "cell_fall"],
+                     ["nokit2__dfrtp_1", "cell_rise"], ["nokit2__dfrtp_1", "cell_fall"]]
