@@ -15,8 +15,9 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
 # main job: the mismatch law, the libraries with sigma by the sensitivity route on the sigma index, the validation
-# gate, the off-grid check, the mid-table gate and the ring gates, copies kept under liberty/. A gate that misses
-# still lets the rest run, so that its figures are written, and fails the job at the end.
+# gate, the off-grid check, the mid-table gate, the ring gates and the mapped design's timed path with its Monte
+# Carlo, copies kept under liberty/. A gate that misses still lets the rest run, so that its figures are written,
+# and fails the job at the end.
 lib: setup
 	$(PYTHON) -m clover_sigma law --stage main --workers $(WORKERS)
 	rm -rf build/lib/$(CORNER)
@@ -33,8 +34,10 @@ lib: setup
 	    --committed build/lib/$(CORNER)/ring --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma release --stage main --tables build/lib/$(CORNER)/unfiltered \
 	    --figures build/lib/$(CORNER) --out build/lib/$(CORNER) || exit 1; \
+	$(PYTHON) -m clover_sigma mapping --stage main --libraries build/lib/$(CORNER) \
+	    --figures build/lib/$(CORNER)/mapping --workers $(WORKERS) || status=1; \
 	mkdir -p liberty/$(CORNER)/unfiltered liberty/$(CORNER)/offgrid liberty/$(CORNER)/midtable \
-	    liberty/$(CORNER)/validation liberty/$(CORNER)/refinement liberty/$(CORNER)/ring; \
+	    liberty/$(CORNER)/validation liberty/$(CORNER)/refinement liberty/$(CORNER)/ring liberty/$(CORNER)/mapping; \
 	for name in $(LIBRARIES); do \
 	    cp build/lib/$(CORNER)/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/; \
 	    cp build/lib/$(CORNER)/unfiltered/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/unfiltered/; \
@@ -44,6 +47,7 @@ lib: setup
 	cp build/lib/$(CORNER)/refinement/*.csv liberty/$(CORNER)/refinement/; \
 	cp build/lib/$(CORNER)/validation/*.csv liberty/$(CORNER)/validation/; \
 	cp build/lib/$(CORNER)/ring/*.csv liberty/$(CORNER)/ring/; \
+	cp build/lib/$(CORNER)/mapping/paths.csv liberty/$(CORNER)/mapping/; \
 	cp build/law/mismatch-law.$(CORNER).toml liberty/$(CORNER)/; \
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \
 	$(PYTHON) -m clover_sigma report; \
@@ -52,14 +56,15 @@ lib: setup
 	$(PYTHON) -m clover_sigma twins; \
 	$(PYTHON) -m clover_sigma ring-report; \
 	$(PYTHON) -m clover_sigma flop-report; \
+	$(PYTHON) -m clover_sigma mapping-report; \
 	exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q -n $(WORKERS) tests
 
 # CI: unit tests, the held-out gate, the CI sample with the spot check of the committed cells, the validation
-# gate, the off-grid check, the mid-table gate and the ring gates of the committed figures, then signoff with the
-# planted faults
+# gate, the off-grid check, the mid-table gate and the ring gates of the committed figures, the mapped design on
+# the libraries just written with its timed-path gate, then signoff with the planted faults
 check: setup
 	$(PYTHON) -m pytest -q -n $(WORKERS) tests
 	$(PYTHON) -m clover_sigma law --stage ci --workers $(WORKERS)
@@ -74,6 +79,7 @@ check: setup
 	    --committed liberty/$(CORNER)/ring --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma release --stage ci --tables build/lib/$(CORNER)/unfiltered \
 	    --figures liberty/$(CORNER) --out build/lib/$(CORNER) || exit 1; \
+	$(PYTHON) -m clover_sigma mapping --stage ci --libraries build/lib/$(CORNER) --workers $(WORKERS) || status=1; \
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \
 	$(PYTHON) -m clover_sigma pending; exit $$status
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import header as header_reader
-from . import flop_report, kit, nominal, pelgrom, pending, release, report, ring, ring_report
+from . import flop_report, kit, mapping, mapping_report, nominal, pelgrom, pending, release, report, ring, ring_report
 from .characterise import characterise, nominal_delvto  # noqa: F401
 from .checks import midtable, offgrid, validation
 from .errors import CharacterisationError, InputError
@@ -351,6 +351,24 @@ def main(argv=None):
     ring_written = commands.add_parser("ring-report", help="write reports/ring.md and its plot from the committed ring files")
     ring_written.add_argument("--folder", help="folder of the committed ring files (default: liberty/tt_025C_1v80/ring)")
     ring_written.set_defaults(handler=ring_report.write)
+    mapped = commands.add_parser("mapping", help="map synth/counter.v onto each written library, read it and its SDF with "
+                                                 "OpenSTA, and gate its worst path against a transistor-level testbench")
+    mapped.add_argument("--stage", choices=("main", "ci"), default="main")
+    mapped.add_argument("--libraries", required=True, help="folder of the written (released) libraries")
+    mapped.add_argument("--tables", help="folder of the unfiltered libraries (default: LIBRARIES/unfiltered)")
+    mapped.add_argument("--figures", help="folder to write paths.csv in, for the main job to commit (default: none)")
+    mapped.add_argument("--samples", type=int, help="Monte Carlo testbenches of each launch edge (default: [mapping] "
+                                                    "samples in main, none in ci)")
+    mapped.add_argument("--corner", default="tt_025C_1v80")
+    mapped.add_argument("--library", action="append", help="a library of [mapping] libraries (default: every one)")
+    mapped.add_argument("--workers", type=int, help="worker processes (default: every core)")
+    mapped.add_argument("--run", help="name of the run (default: the stage and the time)")
+    mapped.set_defaults(handler=mapping.mapping)
+    mapped_written = commands.add_parser("mapping-report", help="write reports/mapping.md from the committed figures of "
+                                                                "the timed path")
+    mapped_written.add_argument("--figures", help="the committed paths.csv (default: "
+                                                  "liberty/tt_025C_1v80/mapping/paths.csv)")
+    mapped_written.set_defaults(handler=mapping_report.write)
     flop_written = commands.add_parser("flop-report", help="write reports/flop.md: the flops' tables against the kit's")
     flop_written.set_defaults(handler=flop_report.write)
     listing = commands.add_parser("pending", help="print signoff/pending")

@@ -628,3 +628,82 @@ level and prints their sigma with its 95% interval and the paired slope. Its win
 period: a step of a two-hundredth of the period and at most 10 ps, two and a half periods skipped, four in the
 window. It reads the unfiltered tables and names each listed miss on the ring. Where the release leaves out the
 sigma of a stage's arc it prints no POCV figure, because POCV on the released library would have no sigma there.
+
+Mapped design
+-------------
+
+synth/counter.v is a 4-bit counter with an asynchronous active-low reset, an enable through a mux and a
+registered parity output. ``abc -liberty`` cannot map onto the six cells, because the set has no buffer and no
+two-input AND or NAND, so synth/map.tcl maps the logic with ``abc -g NAND,AOI3,MUX,XOR`` (NOT is always added)
+and synth/cells_map.v maps each gate type to a cell of the library named by ``-D LIBRARY``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Cell
+     - Pins
+   * - NOT
+     - clkinv_4
+     - A, Y
+   * - NAND
+     - nand3_2
+     - A, B, C tied to 1, Y
+   * - AOI3
+     - a21oi_1
+     - A1, A2, B1, Y
+   * - MUX
+     - mux2_1
+     - A0, A1, S, X
+   * - XOR
+     - xor2_1
+     - A, B, X
+
+NAND2 takes nand3_2 with its spare input tied high, because two joined inputs would switch two devices at once
+and no single-input arc describes that. ``dfflibmap`` maps the flops to dfrtp_1. Yosys maps onto each written
+(released) library in turn, and the mapping fails on any instance whose cell the library lacks, in the netlist or
+in ``stat -liberty``.
+
+OpenSTA (sta/design.tcl) then reads the library and the mapped netlist, clocks the design at 10 ns with a 0.1 ns
+clock transition, writes an SDF file with ``write_sdf`` and reads it back in a second process with
+``read_sdf``. Any line of either log with a warning or an error fails the stage. The arrivals with the SDF read
+back are not compared with the ones it was written from, because SDF keeps one delay for each output edge of an
+arc and the slew-dependent choice between xor2_1's two senses is lost. signoff holds every written Liberty file
+to OpenSTA's and Yosys's reading, so the stage writes no check of its own for that.
+
+Timed path
+~~~~~~~~~~
+
+The worst register-to-register path is timed on the unfiltered tables, and both launch edges of the flop's Q are
+then reported through its pins. The whole counter cannot serve as the testbench, because the state that
+sensitises a long carry path also toggles the lower flops on the same edge and an earlier side path then sets
+the arrival. The testbench (decks/path.sp, clover_sigma/pathdeck.py) therefore builds the path alone from the
+extracted cells:
+
+- The launch flop's reset holds Q low through the operating point. A rising launch clocks a 1 in once. A falling
+  launch clocks a 1 in first and launches the fall on the next clock edge, with the path settled between.
+- Each cell of the path has its side inputs tied to the values that its reported arc implies (A = 0 for a
+  positive xor2_1 arc from B, for example) and to the netlist's own constants (C = 1 of nand3_2).
+- A side input that the path leaves free (A0 of mux2_1 from A1) is run at each value, and the slowest arrival is
+  taken, as the Liberty writer takes the slowest side state.
+- Every other pin on a path net is a copy of its cell with its other inputs tied low, a flop's clear held off,
+  and its outputs left open. The endpoint flop is one of them.
+
+The arrival runs from the clock's 50% crossing to the endpoint net's 50% crossing. The testbench's step limit of
+2 ps keeps every arrival within 0.009% of a run at 0.25 ps (run path-step-20261222-0514, reports/benchmark.md). A flop whose Q is not at its
+old level before the launching edge or at the new one at the end, and a path node that never makes its edge,
+fail with the node named. The gate holds OpenSTA's arrival within 10% of the transistor-level arrival, the
+specification's bound over whole timed paths, for each launch edge of both libraries in CI. Before the gate,
+OpenSTA's delay of every cell on the path must equal our own bilinear reading of the slowest group that the
+cell's ties may select, at OpenSTA's slew and load, so that a path timed through another arc fails.
+
+The stage reads the unfiltered tables and names every listed miss on the path. Where a stage of the path has a
+listed miss or carries no sigma (the hdll flop, clover-sigma:dfrtp_1-sigma), no POCV figure is given, because
+POCV would time that stage with a sigma of zero. ``make lib`` also runs 200 Monte Carlo testbenches of each
+launch edge at its slowest tie (tt_mm, base seed ``mapping``) and reports their sigma beside POCV's in
+reports/mapping.md.
+
+In run mapping-main-20261222-0502 every launch edge passed, with OpenSTA between 0.44% and 2.52% above the
+transistor level (reports/mapping.md). The hd path's POCV sigma lay 2.6% (rise launch) and 14.7% (fall launch) below the Monte Carlo
+sigma of 200 samples. POCV adds the stage sigmas in quadrature and leaves out the correlation that a slower edge
+carries into the next stage, which the ring notes above describe.

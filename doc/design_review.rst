@@ -39,7 +39,7 @@ of the revised pair measurement.
      - Yosys cannot map onto the six cells with ``abc -liberty``.
      - high
      - ``abc -g``, a techmap file, and ``dfflibmap``.
-     - Not built yet (clover-sigma:yosys-mapping).
+     - ``python3 -m clover_sigma mapping`` maps synth/counter.v onto both written libraries in CI, and fails on any cell outside the library in the netlist or in ``stat -liberty``. tests/test_mapping.py holds a made-up netlist with one cell from outside the library to a failure, one of library cells only to a pass, and an empty or unreadable netlist to a failure. OpenSTA reads the netlist and an SDF file written from it with no warning, and a log with one warning fails.
    * - 6
      - A planted fault that makes the miss rule drop an arc, or that crashes ngspice, is caught by no value.
      - medium
@@ -151,11 +151,16 @@ Review of the third revision
      - high
      - ``[coverage]`` in config/project.toml names each gate's cells and tables, every gate's figures name the run of the tables that they judged, and ``release`` leaves out a covered cell without matching figures and names it. ``pending`` fails on a row that waives a built gate.
      - tests/test_release.py: a covered cell without figures, and one whose figures judged another run's tables, are left out of the written library and named, and a cell with matching figures is written. tests/test_pending_rules.py: a waiver row of a built gate fails, a miss row with its measured error passes, a row of a part not built yet passes.
+   * - V2
+     - The mapped counter's worst carry path cannot be launched alone, because the state that sensitises it toggles the lower flops on the same edge and an earlier side path sets the arrival. NAND2 mapped with two joined inputs switches two devices at once.
+     - high
+     - The testbench builds the reported path alone from the extracted cells, with side inputs tied to the values that OpenSTA's path implies and each path net loaded by copies of its fanout cells. NAND2 takes nand3_2 with its spare input tied high.
+     - The timed-path gate of ``make check`` runs on both libraries for both launch edges. In run mapping-main-20261222-0502 OpenSTA lay between 0.44% and 2.52% above the transistor-level arrival (reports/mapping.md). tests/test_mapping.py: a side input that is not set fails with its pin and instance named, a netlist constant that contradicts every side state fails, and NAND2 maps to nand3_2 with C on the constant 1 and no two inputs on one net. tests/test_path_testbench.py: a flop that did not take its state and an endpoint that never switches fail with the node named.
    * - V3
-     - A left-out arc would make the ring command print a POCV sigma of zero through that stage.
+     - A left-out arc would make the ring command print a POCV sigma of zero through that stage, and could change which path the mapping checks time.
      - medium
-     - The ring command and the ring gates read the unfiltered tables, name each listed miss, and print no POCV figure through a stage without sigma.
-     - tests/test_ring_command.py plants a listed miss on clkinv_4 A-Y and finds it named with no POCV figure printed, and a ring without misses printing all three figures. The ring gates name the listed misses of run main-20261221-0601 that their rings use.
+     - The ring command, the ring gates and the mapping checks read the unfiltered tables, name each listed miss, and print no POCV figure through a stage without sigma.
+     - tests/test_ring_command.py plants a listed miss on clkinv_4 A-Y and finds it named with no POCV figure printed, and a ring without misses printing all three figures. The ring gates name the listed misses of run main-20261221-0601 that their rings use. tests/test_mapping.py plants a listed miss on the hd path's clkinv_4 A-Y and finds it named with no POCV sigma, and finds no POCV sigma on the hdll path, whose flop carries none. The mapping fails if the worst path on the unfiltered tables is not the one on the released library.
    * - V4
      - Sigma refinement stops after a fixed number of rounds, and nothing judges sigma between grid points afterwards.
      - medium

@@ -1,6 +1,6 @@
 import tomllib
 
-from clover_sigma import arcs, cli, flop, header, kit, montecarlo, nominal, ringdeck
+from clover_sigma import arcs, cli, flop, header, kit, mapping, montecarlo, nominal, pending, ringdeck
 from clover_sigma.project import sigma_flops
 
 
@@ -52,7 +52,7 @@ def copies_of_route(text, name, config):
 
 def test_ci_stage_counts_match_the_budget_table(root):
     found, table = counts(root)
-    assert found == {name: count for name, count in table.items() if not name.startswith(("ring_", "flop_"))}
+    assert found == {name: count for name, count in table.items() if not name.startswith(("ring_", "flop_", "mapping_"))}
 
 
 def test_test_points_lie_between_the_grid():
@@ -177,3 +177,22 @@ def test_flop_points_lie_in_their_kit_intervals(root):
                 assert slews[3] < slew < slews[4] and loads[3] < load < loads[4], name
             for slew, load in config["validation"]["points"][library][cell_name]:
                 assert slews[0] < slew < slews[-1] and loads[0] < load < loads[-1], name
+
+
+# MAPPED DESIGN
+def test_mapping_counts_match_the_budget_table(root, tmp_path):
+    config = cli.load_config()
+    settings = config["mapping"]
+    with open(root / "config/budget.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    rows = pending.read(root / "signoff/pending")
+    folder = root / "liberty/tt_025C_1v80"
+    nominal = edges = 0
+    for library in settings["libraries"]:
+        name = cli.output_name(library, "tt_025C_1v80")
+        mapped = mapping.map_library(library, folder / name, folder / "unfiltered" / name, "tt_025C_1v80", settings,
+                                     root / "build", rows, tmp_path / library)
+        nominal += sum(len(plan.variants()) for plan in mapped.plans.values())
+        edges += len(mapped.plans)
+    assert nominal == table["ci"]["mapping_decks"]
+    assert nominal + edges * settings["samples"] == table["main"]["mapping_decks"]

@@ -225,6 +225,25 @@ inverter rings need the finer step because their period is a third of the mixed 
 The main job's ring stage, run ring-main-20261221-0726 on 8 workers, ran 2004 ring decks and 52 route decks at
 the rings' points in 547 s of wall time, about 1.2 CPU-h. CI runs 84 ring decks and the same 52 route decks.
 
+## Mapped design
+
+Run path-step-20261222-0514 (`python3 tests/bench/path_step.py`, 2 worker processes, no result cache, nothing
+else of ours running) ran each tie variant of each launch edge of the mapped counter's worst path at the
+configured step limit of 2 ps and at 0.25 ps. Every arrival lies within 0.009% of the fine run. One testbench
+takes 2.6 to 5.0 CPU s at 2 ps.
+
+| library | launch | ties | step limit (ps) | arrival (ps) | arrival at 0.25 ps (ps) | error | deck CPU (s) | CPU at 0.25 ps (s) |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd | rise | `_17_:B=1,C=1 _18_:- _20_:A=1,C=1 _21_:- _22_:A=1,C=1 _24_:A=0` | 2 | 950.510 | 950.505 | +0.001% | 3.67 | 27.53 |
+| sky130_fd_sc_hd | fall | `_17_:B=1,C=1 _18_:- _20_:A=1,C=1 _21_:- _22_:A=1,C=1 _24_:A=0` | 2 | 940.219 | 940.182 | +0.004% | 5.01 | 41.62 |
+| sky130_fd_sc_hdll | rise | `_14_:B=1 _25_:A0=0,S=1` | 2 | 910.650 | 910.712 | -0.007% | 2.68 | 21.58 |
+| sky130_fd_sc_hdll | rise | `_14_:B=1 _25_:A0=1,S=1` | 2 | 961.581 | 961.653 | -0.008% | 2.57 | 19.91 |
+| sky130_fd_sc_hdll | fall | `_14_:B=0 _25_:A0=0,S=1` | 2 | 999.781 | 999.855 | -0.007% | 4.40 | 37.14 |
+| sky130_fd_sc_hdll | fall | `_14_:B=0 _25_:A0=1,S=1` | 2 | 1050.951 | 1051.042 | -0.009% | 4.16 | 35.25 |
+
+The main job's mapping stage, run mapping-main-20261222-0502 on 7 workers, ran the 6 nominal testbenches and
+800 Monte Carlo testbenches in about 520 s of wall time, about 1 CPU-h. CI runs the 6 nominal testbenches.
+
 ## Flops
 
 Run flop-try (`python3 -m clover_sigma lib --stage main --cells dfrtp_1`, 8 workers, no result cache for the flop
