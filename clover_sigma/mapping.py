@@ -336,9 +336,10 @@ def edge_timing(report, edge, where):
     if len(rows) < 3 or len(rows) % 2 == 0:
         raise MappingError(f"{where}: {len(rows)} pin rows, not the launch flop's two, two a cell and the endpoint")
     clock, q = rows[0], rows[1]
-    for row, wanted in ((clock, "output no"), (q, "output")):
-        if (row.load is None) == (wanted == "output"):
-            raise MappingError(f"{where}: row {row.pin} is not the launch flop's {'Q' if wanted == 'output' else 'clock pin'}")
+    if clock.load is not None:
+        raise MappingError(f"{where}: row {clock.pin} is not the launch flop's clock pin")
+    if q.load is None:
+        raise MappingError(f"{where}: row {q.pin} is not the launch flop's Q")
     if clock.pin.split("/")[0] != q.pin.split("/")[0] or q.edge != edge:
         raise MappingError(f"{where}: the path does not start with a {edge} at its launch flop's Q")
     launch = HopTiming(q.pin.split("/")[0], q.cell, clock.pin.split("/")[1], q.pin.split("/")[1], clock.edge, q.edge,
@@ -596,7 +597,8 @@ def path_jobs(mapped, plan, corner, engine, settings, section, models, seed, nam
     jobs = []
     for number, variant in enumerate(variants or plan.variants(settings["max_variants"])):
         text = pathdeck.render(f"{name}_v{number}", f"{mapped.library} {' '.join(timing.pins)}", timing.edge,
-                               (timing.launch.instance, timing.launch.cell), hops_of(plan, variant),
+                               (timing.launch.instance, timing.launch.cell, timing.launch.output_pin),
+                               hops_of(plan, variant),
                                loads(mapped.design, timing, mapped.header), mapped.header.cells, mapped.netlists,
                                models, section, seed, corner, schedule, engine.get("spice_options", ""))
         jobs.append((variant, pathdeck.PathJob(f"{name}_v{number}", f"{mapped.library} path, {timing.edge} launch", text,

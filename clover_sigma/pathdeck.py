@@ -1,6 +1,7 @@
 import hashlib
 import inspect
 import json
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -108,15 +109,27 @@ def rail(level):
     return "supply" if level else "0"
 
 
+def flop_pins(cell, where):
+    """(clock, data, clear) pins of a flop from its ff group; the stimulus needs an active-low clear."""
+    ff = cell.ff or {}
+    clock, data = ff.get("clocked_on", ""), ff.get("next_state", "")
+    clear = (ff.get("clear") or "").replace(" ", "")
+    if not re.fullmatch(r"\w+", clock) or not re.fullmatch(r"\w+", data) or not re.fullmatch(r"!\w+", clear):
+        raise PathError(f"{where}: {cell.name} is not a flop with a clock pin, a data pin and an active-low clear")
+    return clock, data, clear[1:]
+
+
 def render(name, label, edge, launch, hops, loads, cells, netlists, models, section, seed, corner, plan, options=""):
-    """The testbench's text. launch is the flop's instance name in the mapped netlist, cells maps a full cell name
-    to its header cell and netlists to its extracted netlist text."""
+    """The testbench's text. launch is (instance in the mapped netlist, full cell name, output pin) of the launch
+    flop, cells maps a full cell name to its header cell and netlists to its extracted netlist text."""
     where = f"path testbench {name}"
-    launch_cell = cells[launch[1]]
+    instance, launch_name, output = launch
+    launch_cell = cells[launch_name]
+    clock, data, clear = flop_pins(launch_cell, where)
     orders = {cell: deck.subckt_ports(text, cell, f"netlist of {cell}") for cell, text in netlists.items()}
-    path_cells = [(f"x{launch[0]}", ports(launch_cell, orders[launch[1]],
-                                          {"CLK": "clk", "D": "dlaunch", "RESET_B": "rst", "Q": node(0)},
-                                          launch[0], where), launch[1])]
+    path_cells = [(f"x{instance}", ports(launch_cell, orders[launch_name],
+                                         {clock: "clk", data: "dlaunch", clear: "rst", output: node(0)},
+                                         instance, where), launch_name)]
     for number, hop in enumerate(hops, 1):
         connections = {pin: rail(level) for pin, level in hop.ties}
         connections[hop.input_pin] = node(number - 1)
@@ -133,7 +146,7 @@ def render(name, label, edge, launch, hops, loads, cells, netlists, models, sect
     reset, clock, data = stimulus(plan, corner["vdd"])
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(DECKS), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    used = [launch[1]] + [hop.cell for hop in hops] + [load.cell for load in loads]
+    used = [launch_name] + [hop.cell for hop in hops] + [load.cell for load in loads]
     texts = [netlists[cell].strip() for cell in dict.fromkeys(used)]
     return environment.get_template("path.sp").render(
         name=name, path=label, edge=edge, models=models, section=section, seed=seed, options=options,

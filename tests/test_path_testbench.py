@@ -1,3 +1,4 @@
+import dataclasses
 import re
 
 import numpy as np
@@ -206,3 +207,20 @@ def test_the_testbench_defines_each_cell_once_and_saves_every_path_node(hd_jobs)
         saved = re.search(r"^\.save (.*)$", job.text, re.M)[1].split()
         assert saved == ["v(clk)"] + [f"v(n{number})" for number in range(len(plan.timing.hops) + 1)]
         assert job.text.startswith(f"* clover-sigma path testbench path_test_v0: {HD} ")
+
+
+# LAUNCH FLOP PINS
+def test_the_launch_flop_pins_come_from_its_ff_group(hd_jobs):
+    mapped, _, _ = hd_jobs
+    flop = mapped.header.cells[f"{HD}__dfrtp_1"]
+    assert pathdeck.flop_pins(flop, "path") == ("CLK", "D", "RESET_B")
+
+
+@pytest.mark.parametrize("ff", [None, {"clocked_on": "CLK", "next_state": "D"},
+                                {"clocked_on": "CLK", "next_state": "D", "clear": "RESET"},
+                                {"clocked_on": "CLK&EN", "next_state": "D", "clear": "!RESET_B"}])
+def test_a_flop_without_a_plain_clock_or_an_active_low_clear_fails(hd_jobs, ff):
+    mapped, _, _ = hd_jobs
+    flop = dataclasses.replace(mapped.header.cells[f"{HD}__dfrtp_1"], ff=ff)
+    with pytest.raises(pathdeck.PathError, match=f"path: {HD}__dfrtp_1 is not a flop with a clock pin"):
+        pathdeck.flop_pins(flop, "path")
