@@ -10,16 +10,16 @@ from pathlib import Path
 import numpy as np
 
 from . import header as header_reader
-from . import deck, interpolate, kit, measure, montecarlo, pelgrom, pending, ringdeck, ringsta, taylor
+from . import deck, kit, measure, montecarlo, pelgrom, pending, ringdeck, ringsta, taylor
 from .errors import CharacterisationError, InputError
 from .pool import Job, Pool
 from .project import ROOT, built_cells, full_name, load_config, netlist, output_name
+from .ringsum import EDGES, kit_term, lookup, next_edge, next_slope, path_sums
 
-EDGES = ("rise", "fall")
 SAMPLE_COLUMNS = ("ring", "seed", "period_ps", "predicted_shift_ps")
 EDGE_COLUMNS = ("stage", "cell", "ring_pin", "tied", "arc", "input_edge", "output_edge", "sta_slew", "sta_load",
-                "sta_delay_ps", "lvf_sigma_ps", "device_sigma_ps", "transistor_delay_ps", "transistor_slew",
-                "mc_sigma_ps", "covariance_next_ps2")
+                "sta_delay_ps", "lvf_sigma_ps", "lvf_transition_sigma_ps", "next_slope", "kit_term_ps",
+                "device_sigma_ps", "transistor_delay_ps", "transistor_slew", "mc_sigma_ps", "covariance_next_ps2")
 FIGURE_COLUMNS = ("library", "ring", "figure", "value")
 
 
@@ -43,13 +43,6 @@ def device_sigma(terms):
     if terms.ndim != 1 or not len(terms) or not np.all(np.isfinite(terms)):
         raise CharacterisationError("the device-level sum needs one finite term a device")
     return float(np.sqrt(np.sum(terms ** 2)))
-
-
-def root_sum_square(values):
-    values = np.asarray(values, float)
-    if not len(values) or not np.all(np.isfinite(values)):
-        raise CharacterisationError("a root-sum-square needs finite values")
-    return float(np.sqrt(np.sum(values ** 2)))
 
 
 def sigma_interval(sigma, samples, share=0.95):
@@ -124,12 +117,12 @@ def interval_verdict(value, low, high):
 
 
 # GATES
-def sigma_gate(device_sum, monte_carlo, percent):
-    """(error in percent of the Monte Carlo sigma, passes): the device-level sum within percent of it."""
-    if not (monte_carlo > 0 and math.isfinite(device_sum)):
+def sigma_gate(path_sum, monte_carlo, percent):
+    """(error in percent of the Monte Carlo sigma, passes): a sum of the ring's sigmas within percent of it."""
+    if not (monte_carlo > 0 and math.isfinite(path_sum)):
         raise CharacterisationError(f"the sigma gate needs a positive Monte Carlo sigma and a finite sum, not "
-                                    f"{monte_carlo} and {device_sum}")
-    error = 100.0 * (device_sum - monte_carlo) / monte_carlo
+                                    f"{monte_carlo} and {path_sum}")
+    error = 100.0 * (path_sum - monte_carlo) / monte_carlo
     return error, abs(error) <= percent
 
 
@@ -144,46 +137,6 @@ def period_gate(sta_period, transistor_period, percent):
         raise CharacterisationError(f"the period gate needs a positive transistor-level period, not {transistor_period}")
     error = 100.0 * (sta_period - transistor_period) / transistor_period
     return error, abs(error) <= percent
-
-
-# TABLES
-def slope_at(index_1, index_2, values, slew, load, where):
-    """d(table)/d(input transition) at a point, as OpenSTA's bilinear reading of the table changes with it."""
-    values = np.asarray(values, float)
-    if values.shape != (len(index_1), len(index_2)):
-        raise CharacterisationError(f"{where}: values of shape {values.shape} do not fit a {len(index_1)} x "
-                                    f"{len(index_2)} index")
-    row, column = interpolate.interval(index_1, slew, where), interpolate.interval(index_2, load, where)
-    y0, y1 = index_2[column], index_2[column + 1]
-    v = (load - y0) / (y1 - y0)
-    lower = (1 - v) * values[row, column] + v * values[row, column + 1]
-    upper = (1 - v) * values[row + 1, column] + v * values[row + 1, column + 1]
-    return float((upper - lower) / (index_1[row + 1] - index_1[row]))
-
-
-def lookup(tables, stage, table, slew, load, where):
-    """A table of a stage's arc, read by bilinear interpolation at (slew, load) in library units."""
-    arc = tables.get(stage.name, {}).get(stage.label)
-    if arc is None or table not in arc:
-        raise InputError(f"{where}: the library has no {table} of {stage.name} {stage.label}")
-    return interpolate.bilinear(*arc[table], slew, load, f"{where} {table}")
-
-
-def next_slope(ring, timing, number, input_edge, slews=None):
-    """The NLDM slope of the next stage's delay at the edge that a stage-edge hands on, at OpenSTA's point there or
-    at the slew that slews gives for it."""
-    following, their_edge = next_edge(ring.stages, number, input_edge)
-    theirs = timing.edges[(following, their_edge)]
-    their_stage = ring.stages[following]
-    arc = ring.tables[their_stage.name][their_stage.label][f"cell_{their_stage.output_edge(their_edge)}"]
-    slew = theirs.slew if slews is None else slews[(following, their_edge)]
-    return slope_at(*arc, slew, theirs.load, f"{ring.label} stage {their_stage.line}")
-
-
-def next_edge(stages, number, input_edge):
-    """(next stage, its input edge) that a stage-edge hands on."""
-    following = (number + 1) % len(stages)
-    return following, 0 if stages[number].output_edge(input_edge) == "rise" else 1
 
 
 # ONE RING
@@ -279,27 +232,6 @@ def check_lookup(ring, timing, tolerance=2e-6):
     if len(timing.edges) != 2 * len(ring.stages):
         raise ringsta.StaError(f"{ring.label}: OpenSTA timed {len(timing.edges)} stage-edges, not {2 * len(ring.stages)}")
     return notes
-
-
-def library_sums(ring, timing, slews=None):
-    """Sums over the 2N stage-edges from the LVF tables, each in library time units: the plain root-sum-square of
-    the delay sigmas (POCV's figure), the coupled sum (each stage-edge's delay sigma plus the next stage's slope
-    times its transition sigma, fully correlated), and that coupled sum with each stage's rise and fall added
-    before squaring. slews, when given, maps (stage, input edge) to the slew to read at instead of OpenSTA's."""
-    plain, coupled = {}, {}
-    for (number, input_edge), edge in timing.edges.items():
-        stage = ring.stages[number]
-        output = stage.output_edge(input_edge)
-        where = f"{ring.label} stage {stage.line}, input {EDGES[input_edge]}"
-        slew = edge.slew if slews is None else slews[(number, input_edge)]
-        sigma_delay = lookup(ring.tables, stage, f"ocv_sigma_cell_{output}", slew, edge.load, where)
-        sigma_transition = lookup(ring.tables, stage, f"ocv_sigma_{output}_transition", slew, edge.load, where)
-        slope = next_slope(ring, timing, number, input_edge, slews)
-        plain[(number, input_edge)] = sigma_delay
-        coupled[(number, input_edge)] = sigma_delay + slope * sigma_transition
-    per_stage = [coupled[(number, 0)] + coupled[(number, 1)] for number in range(len(ring.stages))]
-    return {"plain": root_sum_square(list(plain.values())), "coupled": root_sum_square(list(coupled.values())),
-            "rise_plus_fall": root_sum_square(per_stage), "edges": plain}
 
 
 # SENSITIVITY ROUTE AT THE RING'S POINTS
@@ -654,8 +586,9 @@ def measured_slews(ring, nominal):
 
 
 def edge_rows(ring, found):
-    """One row a stage-edge: OpenSTA's point, the LVF sigma there, the route's own sigma, the nominal ring's
-    delay and slew, and the Monte Carlo rings' sigma of the edge with the covariance it shares with the next."""
+    """One row a stage-edge: OpenSTA's point, the LVF delay and transition sigmas there with the next stage's slope
+    and the edge's term of the kit's path sum, the route's own sigma, the nominal ring's delay and slew, and the
+    Monte Carlo rings' sigma of the edge with the covariance it shares with the next."""
     seconds, _ = ringsta_units(ring)
     terms, plain = found["terms"], found["plain"]
     delays = np.array([result["delay"] for result in found["results"]])     # [ring, stage, edge]
@@ -668,19 +601,25 @@ def edge_rows(ring, found):
             output = stage.output_edge(edge)
             following, handed = next_edge(ring.stages, number, edge)
             lvf = lookup(ring.tables, stage, f"ocv_sigma_cell_{output}", point.slew, point.load, ring.label)
+            lvf_transition = lookup(ring.tables, stage, f"ocv_sigma_{output}_transition", point.slew, point.load,
+                                    ring.label)
+            slope = next_slope(ring, plain, number, edge)
+            term = kit_term(lvf, lvf_transition, slope, ring.label)
             route = math.sqrt(float(np.sum(terms.delay[mine, edge] ** 2)))
             covariance = float(np.cov(delays[:, number, edge], delays[:, following, handed])[0, 1])
             rows.append((number, stage.name, stage.stage.pin, " ".join(f"{pin}={level}" for pin, level in
                                                                           stage.stage.tied),
                          stage.label, EDGES[edge], output, f"{point.slew:.7g}", f"{point.load:.7g}",
-                         f"{point.delay * seconds * 1e12:.6g}", f"{lvf * seconds * 1e12:.6g}", f"{route * 1e12:.6g}",
+                         f"{point.delay * seconds * 1e12:.6g}", f"{lvf * seconds * 1e12:.6g}",
+                         f"{lvf_transition * seconds * 1e12:.6g}", f"{slope:.6g}", f"{term * seconds * 1e12:.6g}",
+                         f"{route * 1e12:.6g}",
                          f"{found['nominal']['delay'][number, edge] * 1e12:.6g}", f"{slews[(number, edge)]:.7g}",
                          f"{np.std(delays[:, number, edge], ddof=1) * 1e12:.6g}", f"{covariance * 1e24:.6g}"))
     return rows
 
 
 def judge_ring(ring, found, periods, shifts, settings):
-    """The ring's figures and its three gates; problems name the ring and the figure that missed."""
+    """The ring's figures and its four gates; problems name the ring and the figure that missed."""
     seconds, _ = ringsta_units(ring)
     plain, pocv, terms, nominal = found["plain"], found["pocv"], found["terms"], found["nominal"]
     problems = []
@@ -690,11 +629,13 @@ def judge_ring(ring, found, periods, shifts, settings):
     device_sum = device_sigma(terms.period)
     mc_sigma = measure.sigma(periods, f"{ring.label} Monte Carlo periods")
     low, high = sigma_interval(mc_sigma, len(periods))
+    sums = path_sums(ring, plain)
+    measured = path_sums(ring, plain, measured_slews(ring, nominal))
+    kit_sum = sums["kit"] * seconds
+    kit_error, kit_passes = sigma_gate(kit_sum, mc_sigma, settings["percent"])
     sigma_error, sigma_passes = sigma_gate(device_sum, mc_sigma, settings["percent"])
     slope, correlation = paired(periods - transistor_period, shifts, f"{ring.label} paired check")
     slope_passes = slope_gate(slope, settings["slope"])
-    sums = library_sums(ring, plain)
-    measured = library_sums(ring, plain, measured_slews(ring, nominal))
     pocv_sigma = math.sqrt(sum((q - p) ** 2 for q, p in zip(pocv.arrivals, plain.arrivals))) * seconds
     for miss in ring.misses:
         print(f"{ring.label}: uses the listed miss {miss.key} (signoff/pending line {miss.line}); the ring gates read "
@@ -702,6 +643,10 @@ def judge_ring(ring, found, periods, shifts, settings):
     if not period_passes:
         problems.append(f"{ring.label}: OpenSTA's period {sta_period * 1e12:.2f} ps is {period_error:+.2f}% from the "
                         f"transistor-level {transistor_period * 1e12:.2f} ps, past {settings['percent']:g}%")
+    if not kit_passes:
+        problems.append(f"{ring.label}: the kit's path sum of the LVF sigmas {kit_sum * 1e12:.3f} ps is "
+                        f"{kit_error:+.2f}% from the Monte Carlo sigma {mc_sigma * 1e12:.3f} ps of {len(periods)} rings, "
+                        f"past {settings['percent']:g}%")
     if not sigma_passes:
         problems.append(f"{ring.label}: the device-level sum {device_sum * 1e12:.3f} ps is {sigma_error:+.2f}% from the "
                         f"Monte Carlo sigma {mc_sigma * 1e12:.3f} ps of {len(periods)} rings, past {settings['percent']:g}%")
@@ -714,20 +659,20 @@ def judge_ring(ring, found, periods, shifts, settings):
                "sta_error_percent": period_error, "device_sigma_ps": device_sum * 1e12,
                "mc_sigma_ps": mc_sigma * 1e12, "mc_low_ps": low * 1e12, "mc_high_ps": high * 1e12,
                "mc_rings": len(periods), "mc_mean_period_ps": float(np.mean(periods)) * 1e12,
+               "kit_sigma_ps": kit_sum * 1e12, "kit_error_percent": kit_error,
                "device_error_percent": sigma_error, "slope": slope, "correlation": correlation,
                "plain_sigma_ps": sums["plain"] * seconds * 1e12, "pocv_sigma_ps": pocv_sigma * 1e12,
                "plain_error_percent": 100 * (sums["plain"] * seconds - mc_sigma) / mc_sigma,
                "plain_measured_slews_ps": measured["plain"] * seconds * 1e12,
                "plain_measured_error_percent": 100 * (measured["plain"] * seconds - mc_sigma) / mc_sigma,
-               "coupled_sigma_ps": sums["coupled"] * seconds * 1e12,
-               "coupled_error_percent": 100 * (sums["coupled"] * seconds - mc_sigma) / mc_sigma,
                "rise_plus_fall_sigma_ps": sums["rise_plus_fall"] * seconds * 1e12,
                "rise_plus_fall_error_percent": 100 * (sums["rise_plus_fall"] * seconds - mc_sigma) / mc_sigma,
                "devices": len(terms.sigma), "listed_misses": " ".join(miss.key for miss in ring.misses) or "none",
                "problems": problems, "misses": ring.misses}
     print(f"{ring.label}: period {transistor_period * 1e12:.2f} ps, OpenSTA {sta_period * 1e12:.2f} ps "
           f"({period_error:+.2f}%); Monte Carlo sigma {mc_sigma * 1e12:.3f} ps ({low * 1e12:.3f} to {high * 1e12:.3f}) "
-          f"of {len(periods)} rings; device-level sum {device_sum * 1e12:.3f} ps ({sigma_error:+.2f}%); paired slope "
+          f"of {len(periods)} rings; kit's path sum {kit_sum * 1e12:.3f} ps ({kit_error:+.2f}%); device-level sum "
+          f"{device_sum * 1e12:.3f} ps ({sigma_error:+.2f}%); paired slope "
           f"{slope:.4f}, correlation {correlation:.4f}; POCV {pocv_sigma * 1e12:.3f} ps "
           f"({summary['plain_error_percent']:+.1f}%)")
     return summary
@@ -740,8 +685,8 @@ def shown(path):
 
 
 def ring_command(arguments):
-    """Predict a ring of built cells from a stage file: OpenSTA's period, the device-level sigma and POCV's sigma,
-    and with --monte-carlo the transistor-level check of that ring."""
+    """Predict a ring of built cells from a stage file: OpenSTA's period, the kit's path sum of the LVF sigmas, POCV's
+    sigma and the device-level sum, and with --monte-carlo the transistor-level check of that ring."""
     config = load_config()
     check_options(arguments, config)
     corner_name, library = arguments.corner, arguments.library
@@ -775,15 +720,19 @@ def ring_command(arguments):
         for miss in ring.misses:
             print(f"  listed miss on the ring: {miss.key} (signoff/pending line {miss.line})")
         print(f"  period (OpenSTA, opened ring):  {plain.period * seconds * 1e12:.2f} ps")
-        print(f"  sigma, device-level sum:        {device_sum * 1e12:.3f} ps")
         left_out = sorted({f"{miss.cell} {miss.arc}" for miss in ring.misses})
+        kit_sum = None
         if left_out:
-            print(f"  sigma, POCV: none; the release leaves out the sigma of {', '.join(left_out)}, so POCV on the "
-                  f"released library has no sigma through those stages", flush=True)
+            print(f"  sigma, kit's path sum: none; the release leaves out the sigma of {', '.join(left_out)}, so the "
+                  f"released library has no sigma through those stages")
+            print("  sigma, POCV: none, for the same reason")
         else:
+            kit_sum = path_sums(ring, plain)["kit"] * seconds
             pocv = ringsta.run(ring.stages, ring.source, folder, pocv=True)
             pocv_sigma = math.sqrt(sum((q - p) ** 2 for q, p in zip(pocv.arrivals, plain.arrivals))) * seconds
-            print(f"  sigma, POCV (OpenSTA):          {pocv_sigma * 1e12:.3f} ps", flush=True)
+            print(f"  sigma, kit's path sum of LVF:   {kit_sum * 1e12:.3f} ps")
+            print(f"  sigma, POCV (OpenSTA):          {pocv_sigma * 1e12:.3f} ps, no transition sigma")
+        print(f"  sigma, device-level sum:        {device_sum * 1e12:.3f} ps", flush=True)
         if not arguments.monte_carlo:
             return 0
 
@@ -815,8 +764,15 @@ def ring_command(arguments):
           f"{correlation:.4f}")
     print(f"  verdict, period: OpenSTA's period is {period_error:+.2f}% from the transistor level, "
           f"{'inside' if period_passes else 'outside'} the {settings['percent']:g}% bound")
-    print(f"  verdict, sigma: the device-level sum {device_sum * 1e12:.3f} ps lies "
-          f"{interval_verdict(device_sum, low, high)} the 95% interval of the Monte Carlo sigma")
+    if kit_sum is None:
+        print("  verdict, sigma: none; the released library has no kit's path sum for this ring")
+    else:
+        kit_error, kit_passes = sigma_gate(kit_sum, mc_sigma, settings["percent"])
+        print(f"  verdict, sigma: the kit's path sum {kit_sum * 1e12:.3f} ps is {kit_error:+.2f}% from the Monte Carlo "
+              f"sigma, {'inside' if kit_passes else 'outside'} the {settings['percent']:g}% bound, and lies "
+              f"{interval_verdict(kit_sum, low, high)} its 95% interval")
+    print(f"  report, device-level sum: {device_sum * 1e12:.3f} ps lies {interval_verdict(device_sum, low, high)} the "
+          f"95% interval of the Monte Carlo sigma")
     print(f"  verdict, slope: {slope_verdict(slope, error, settings['slope'])}")
     return 0
 

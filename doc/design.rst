@@ -583,51 +583,90 @@ and load. OpenSTA's transitions may come out larger: it keeps at each pin the sl
 also of arcs that the ties leave unused, such as the positive-unate group of hd xor2_1, which carries no
 ``when``. We take the slews as OpenSTA propagates them, as a user's run would, and print each such stage-edge.
 
-The gated sigma is the device-level first-order sum. The sensitivity route runs each stage's cell in its ring
+The ring sigma of the release is the kit's path sum of the LVF sigmas, read from the released tables alone. For
+each of the 2N stage-edges it takes, at OpenSTA's slew and load, the delay sigma of the output edge (``ocv_sigma_cell_rise``
+or ``ocv_sigma_cell_fall``), the sigma of its output transition (``ocv_sigma_rise_transition`` or
+``ocv_sigma_fall_transition``), and the slope S of the next stage's NLDM delay with its input transition at the edge
+handed on, also at OpenSTA's point. Its term is ::
+
+    c = sigma_delay + S * sigma_transition
+
+and the sum is the root of the sum of c squared over the stage-edges. A slower edge slows the next stage, and the
+devices that drive an edge set both its delay and its slew, so the two sigmas are added as fully correlated. This
+is exact where one group of devices drives the edge, as in clkinv_4, and an upper bound where several devices move
+delay and slew in different proportions. Different stage-edges are taken as independent. The tables carry no
+figure for what one device gives its own stage's rise and fall together, so the sum leaves it out. POCV gives the
+root-sum-square of the delay sigmas alone, which drops S times the transition sigma.
+
+The device-level first-order sum is gated beside it. The sensitivity route runs each stage's cell in its ring
 side state at OpenSTA's slew and load of each of its two input edges, with every device moved by its law sigma
 up and down in turn. Device i of stage k then has a delay term a and a transition term b on each of the stage's
 input edges e, and its signed effect on the period is ::
 
     t_i = sum over e of ( a_i,e + S_k+1,e * b_i,e )
 
-where S_k+1,e is the slope of the next stage's NLDM delay with its input transition, at the edge that stage k
-hands on and at OpenSTA's point. The ring sigma is the root of the sum of t_i squared over devices. Adding a
-device's terms before squaring keeps the correlation that one device gives its own rise and fall and the next
-stage, and nothing else. The root-sum-square of a stage-edge's own delay terms is the route's sigma of that
-edge at OpenSTA's point, which the LVF table interpolates, and tests/test_ring_chain.py holds the terms to a transistor-level chain of six clkinv_4 with one device moved at a
-time (within 5%, 2.3% at most).
+where S_k+1,e is the slope above. The device-level sum is the root of the sum of t_i squared over devices. Adding
+a device's terms before squaring keeps the correlation that one device gives its own rise and fall and the next
+stage, and nothing else. The root-sum-square of a stage-edge's own delay terms is the route's sigma of that edge at
+OpenSTA's point, which the LVF table interpolates, and tests/test_ring_chain.py holds the terms to a
+transistor-level chain of six clkinv_4 with one device moved at a time (within 5%, 2.3% at most).
 
-Each ring runs under Monte Carlo in the tt_mm section, 500 rings a ring, one ring a deck, each with its own seed
+Each ring runs under Monte Carlo in the tt_mm section, 2000 rings a ring, one ring a deck, each with its own seed
 from seed C. After its transient a deck reads every device's delvto, and the shift that these draws predict is
 the sum over devices of t_i / sigma_i times the draw less the nominal delvto. ``make lib`` commits, per ring, each
 Monte Carlo ring's seed, period and predicted shift (liberty/tt_025C_1v80/ring), with a file of per stage-edge
 figures and one of the ring's sums. The gates:
 
 - OpenSTA's period within 10% of the transistor-level period.
-- The device-level sum within 10% of the Monte Carlo sigma of the committed periods. With 500 rings the sample
-  sigma carries about 3.2% of sampling error.
+- The kit's path sum within 10% of the Monte Carlo sigma of the committed periods.
+- The device-level sum within 10% of the same sigma.
 - The paired check: the least-squares slope of the simulated period shifts (against the nominal ring) over the
   predicted ones lies within 0.95 to 1.05. The predicted shifts use each ring's own draws, so the slope carries
   almost no sampling error, and it tells a model error from a low or high draw that moves the sample sigma.
 
+With 2000 rings the sample sigma carries about 1.6% of sampling error. In run ring-main-20261222-1712 the kit's
+path sum lay between -7.7% (sky130_fd_sc_hdll, 13 clkinv_4) and +3.2% of the Monte Carlo sigma on the four rings,
+and the device-level sum between -2.7% and +1.9% (reports/ring.md).
+
 CI reruns the decks of a fixed list of 20 Monte Carlo rings of each ring, with the route at OpenSTA's points and
 the nominal rings, requires each rerun's committed period and prediction within a relative 1e-6, and then gates
-its own fresh sum and period against the committed figures. The gates read the committed unfiltered tables, so
-a listed miss on a ring arc leaves the gates running. Each listed miss that a ring uses is printed by name. The
-ring gates never stand in signoff/pending, and ``pending`` fails on a row that names one.
+its own fresh sums and period against the committed figures. The gates read the committed unfiltered tables,
+which equal the released ones on every arc that signoff/pending does not list, so a listed miss on a ring arc
+leaves the gates running. Each listed miss that a ring uses is printed by name. The ring gates never stand in
+signoff/pending, and ``pending`` fails on a row that names one. tests/test_ring_lvf_sum.py computes the kit's path
+sum again from the released libraries and holds it to the committed Monte Carlo sigma of each ring.
 
 Beside the gates, reports/ring.md gives the plain root-sum-square of the 2N stage-edge LVF delay sigmas at
 OpenSTA's slews (POCV's own figure, which tests/test_ring_sta.py holds equal to our lookup), the same sum at the
-slews measured in the nominal ring, the coupled sum (each stage-edge's delay sigma plus the next slope times its
-transition sigma, fully correlated), and the coupled sum with each stage's rise and fall added before squaring.
+slews measured in the nominal ring, and the kit's terms with each stage's rise and fall added before squaring.
+
+The kit's path sum is only as good as its two assumptions, and run ring-sums-20261222-1636
+(``python3 tests/bench/ring_sums.py``) measured it on 14 rings of each library outside config against the
+device-level sum: five-stage rings through each pin of nand3_2 and a21oi_1, through A and B of xor2_1 and S of
+mux2_1, mux2_1 and xor2_1 as buffers between clkinv_4, five clkinv_4, and nand3_2 with a21oi_1.
+
+- The kit's path sum lay between -5.1% and +9.9% of the device-level sum. The same coupled sum taken on the
+  route's own sigmas at OpenSTA's points lay between -3.7% and +8.7%.
+- It reads lowest on the clkinv_4 rings. An nfet that slows its stage's fall also slows its rise slightly, which
+  no table carries, and the fall_transition sigma at the ring's point interpolates about 8% below the route's,
+  a miss of under 0.1 ps that the refinement floor of 0.2 ps lets stand.
+- It reads highest on the rings through nand3_2 C. The devices that drive one edge fight the other, so one device
+  moves its stage's rise and fall in opposite directions, and an edge's delay and slew are not fully correlated.
+  The ring command's Monte Carlo on tests/cases/rings/nand3_2_c5.txt (500 rings, seed 5151, runs
+  ring-20261222-161852 and ring-20261222-162651) gave 5.003 ps in hd and 5.761 ps in hdll, so the kit's path sum (5.912 and 6.620 ps) reads 18.2% and 14.9% high there, outside the
+  10% bound, and the device-level sum 7.8% and 4.5% high. The error lies on the pessimistic side for timing.
+- sky130_fd_sc_hd a21oi_1 B1 has one timing group with no ``when``, whose sigma is that of the side state whose
+  delay is written, the slowest. At the falling input of the B1 ring that is not the tied state (A1 = A2 = 0),
+  and the table's delay sigma of 2.055 ps stands against the route's 1.289 ps of the tied state.
 
 ``python3 -m clover_sigma ring --library NAME --stages FILE`` does the same for a user's ring of built cells. FILE
-holds one stage a line (``nand3_2 A B=1 C=1``). The command prints OpenSTA's period, the device-level sigma and
-POCV's sigma, and with ``--monte-carlo N --seed S`` runs the nominal ring and N Monte Carlo rings at transistor
-level and prints their sigma with its 95% interval and the paired slope. Its window is taken from OpenSTA's
-period: a step of a two-hundredth of the period and at most 10 ps, two and a half periods skipped, four in the
-window. It reads the unfiltered tables and names each listed miss on the ring. Where the release leaves out the
-sigma of a stage's arc it prints no POCV figure, because POCV on the released library would have no sigma there.
+holds one stage a line (``nand3_2 A B=1 C=1``). The command prints OpenSTA's period, the kit's path sum as the
+kit's figure, POCV's sigma and the device-level sum, and with ``--monte-carlo N --seed S`` runs the nominal ring
+and N Monte Carlo rings at transistor level and prints their sigma with its 95% interval, the paired slope, and
+the kit's path sum against the Monte Carlo sigma. Its window is taken from OpenSTA's period: a step of a
+two-hundredth of the period and at most 10 ps, two and a half periods skipped, four in the window. It reads the
+unfiltered tables and names each listed miss on the ring. Where the release leaves out the sigma of a stage's arc
+it prints neither the kit's path sum nor POCV's figure, because the released library has no sigma there.
 
 Mapped design
 -------------

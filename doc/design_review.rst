@@ -33,7 +33,7 @@ of the revised pair measurement.
    * - 4
      - A root-sum-square of stage sigmas misses the ring by about 25% because a slower edge slows the next stage.
      - high
-     - Own path sum with the next stage's slope and full delay-transition correlation. The ring review (R1) replaced it by the device-level sum, which keeps only the correlations that devices share.
+     - Own path sum with the next stage's slope and full delay-transition correlation, now the kit's path sum (R6). The device-level sum, which keeps only the correlations that devices share, is gated beside it (R1).
      - tests/test_ring_chain.py moves each device of the third stage of a transistor-level chain of six clkinv_4 by its sigma, up and down, and holds the chain's change to the device-level term within 5% (2.3% at most). The ring gates on four rings (rows V0 and R1).
    * - 5
      - Yosys cannot map onto the six cells with ``abc -liberty``.
@@ -159,8 +159,8 @@ Review of the third revision
    * - V3
      - A left-out arc would make the ring command print a POCV sigma of zero through that stage, and could change which path the mapping checks time.
      - medium
-     - The ring command, the ring gates and the mapping checks read the unfiltered tables, name each listed miss, and print no POCV figure through a stage without sigma.
-     - tests/test_ring_command.py plants a listed miss on clkinv_4 A-Y and finds it named with no POCV figure printed, and a ring without misses printing all three figures. The ring gates name the listed misses of run main-20261221-0601 that their rings use. tests/test_mapping.py plants a listed miss on the hd path's clkinv_4 A-Y and finds it named with no POCV sigma, and finds no POCV sigma on the hdll path, whose flop carries none. The mapping fails if the worst path on the unfiltered tables is not the one on the released library.
+     - The ring command, the ring gates and the mapping checks read the unfiltered tables, name each listed miss, and print no LVF sigma figure through a stage without sigma.
+     - tests/test_ring_command.py plants a listed miss on clkinv_4 A-Y and finds it named with neither the kit's path sum nor a POCV figure printed, and a ring without misses printing all four figures. The ring gates name the listed misses of run main-20261221-0601 that their rings use. tests/test_mapping.py plants a listed miss on the hd path's clkinv_4 A-Y and finds it named with no POCV sigma, and finds no POCV sigma on the hdll path, whose flop carries none. The mapping fails if the worst path on the unfiltered tables is not the one on the released library.
    * - V4
      - Sigma refinement stops after a fixed number of rounds, and nothing judges sigma between grid points afterwards.
      - medium
@@ -210,8 +210,8 @@ Review of the ring path sum
    * - R1
      - The slew-coupled sum with full delay-transition correlation gave 20% high on a held-back ring, and adding each stage's rise and fall first 28 to 51% high.
      - high
-     - The device-level sum is gated, and the coupled and rise-plus-fall sums are reported with their error.
-     - Run ring-main-20261221-0736 gates the device-level sum on four rings. reports/ring.md gives the coupled sum (-8.3% to +9.6% of the Monte Carlo sigma, run ring-main-20261221-1011) and the rise-plus-fall sum (+8.6% to +50.9%) beside it. On these rings the coupled sum happens to land inside 10% as well, but it carries a correlation that the devices do not share, and the rise-plus-fall sum misses the mixed rings by 37% and 51%.
+     - The device-level sum is gated. The coupled sum is gated as well, as the kit's path sum (R6), and the rise-plus-fall sum is reported with its error.
+     - The ring gates on four rings hold both sums. The coupled sum carries a correlation that the devices do not always share, and its measured range on other rings is in the design notes (Ring oscillator).
    * - R2
      - The plain root-sum-square came close on one ring only because two errors cancelled.
      - high
@@ -220,8 +220,8 @@ Review of the ring path sum
    * - R3
      - 1000 Monte Carlo rings in CI do not fit its budget.
      - high
-     - ``make lib`` runs 500 rings of each ring and commits them; CI reruns a fixed list of 20 decks of each ring and gates its fresh sum against the committed figures.
-     - tests/test_budget.py computes the ring decks (84 in CI, 2004 in ``make lib``) and the route's copy-transients at the rings' points (2168) from config and holds them to config/budget.toml, and holds the rerun list to 20 fixed decks inside the committed rings.
+     - ``make lib`` runs 2000 rings of each ring and commits them; CI reruns a fixed list of 20 decks of each ring and gates its fresh sums against the committed figures.
+     - tests/test_budget.py computes the ring decks (84 in CI, 8004 in ``make lib``) and the route's copy-transients at the rings' points (2168) from config and holds them to config/budget.toml, and holds the rerun list to 20 fixed decks inside the committed rings.
    * - R4
      - OpenSTA propagates its own slews, so a lookup at measured slews cannot equal POCV's figure.
      - medium
@@ -232,6 +232,11 @@ Review of the ring path sum
      - medium
      - The law is held at the cells' sizes by its held-out gate and readout test, and the ring gate compares with the kit's own Monte Carlo draws.
      - The held-out gate of the law and the ring gates both stand. The chain test moves each device by the law's own sigma, and the ring gate compares with rings drawn by the kit's tt_mm section.
+   * - R6
+     - The LVF path sum that users got, POCV's, was not gated and read the inverter rings 26 to 30% low.
+     - high
+     - The kit's path sum adds slope times transition sigma, gated at 10%.
+     - tests/test_ring_lvf_sum.py, run ring-main-20261222-1712.
 
 Case 12 in one short run
 ------------------------

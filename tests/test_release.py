@@ -360,7 +360,7 @@ def write_ring(folder, run=RUN, libraries=LIBRARIES):
                    [(library, "inverter", "slope", "1.0") for library in libraries])
     for library in libraries:
         rows = [(stage, full_name(library, "clkinv_4"), "A", "", "A-Y", edge, "fall" if edge == "rise" else "rise",
-                 *["1"] * 9) for stage in range(3) for edge in ("rise", "fall")]
+                 *["1"] * (len(ring.EDGE_COLUMNS) - 7)) for stage in range(3) for edge in ("rise", "fall")]
         ring.write_csv(folder / "ring" / f"{library}__inverter__edges.csv", line, ring.EDGE_COLUMNS, rows)
 
 

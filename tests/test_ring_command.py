@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from clover_sigma import cli, pending, ring
+from clover_sigma import cli, pending, ring, ringsum
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "rings"
@@ -82,25 +82,28 @@ def test_a_library_that_is_not_the_project_is_refused(capsys):
     assert out == ""
 
 
-def test_a_ring_through_a_listed_miss_names_it_and_prints_no_pocv_figure(capsys, monkeypatch):
+def test_a_ring_through_a_listed_miss_names_it_and_prints_no_lvf_figure(capsys, monkeypatch):
     planted = pending.Row("clover-sigma:offgrid:sky130_fd_sc_hd__clkinv_4/A-Y/cell_fall", "high by 20%", 1)
     monkeypatch.setattr(ring.pending, "read", lambda _path: [planted])
     status, out, err = run(capsys, "inverters.txt")
     assert status == 0, err
     assert "listed miss on the ring: clover-sigma:offgrid:sky130_fd_sc_hd__clkinv_4/A-Y/cell_fall" in out
-    assert re.search(r"sigma, POCV: none; the release leaves out the sigma of sky130_fd_sc_hd__clkinv_4 A-Y", out)
+    assert re.search(r"sigma, kit's path sum: none; the release leaves out the sigma of sky130_fd_sc_hd__clkinv_4 A-Y",
+                     out)
+    assert "sigma, POCV: none, for the same reason" in out
     assert not re.search(r"POCV \(OpenSTA\)", out)
     assert re.search(r"sigma, device-level sum:\s+\d+\.\d+ ps", out)
 
 
-def test_a_ring_without_misses_prints_all_three_figures(capsys, monkeypatch):
+def test_a_ring_without_misses_prints_all_four_figures(capsys, monkeypatch):
     monkeypatch.setattr(ring.pending, "read", lambda _path: [])
     status, out, err = run(capsys, "nand3.txt")
     assert status == 0, err
     period = float(re.search(r"period \(OpenSTA, opened ring\):\s+(\S+) ps", out)[1])
+    kit = float(re.search(r"sigma, kit's path sum of LVF:\s+(\S+) ps", out)[1])
     device = float(re.search(r"sigma, device-level sum:\s+(\S+) ps", out)[1])
-    pocv = float(re.search(r"sigma, POCV \(OpenSTA\):\s+(\S+) ps", out)[1])
-    assert 50 < period < 2000 and 0 < pocv and 0 < device
+    pocv = float(re.search(r"sigma, POCV \(OpenSTA\):\s+(\S+) ps, no transition sigma", out)[1])
+    assert 50 < period < 2000 and 0 < pocv < kit and 0 < device
     assert "listed miss" not in out
 
 
@@ -114,7 +117,7 @@ def test_ring_gates_read_the_unfiltered_tables_and_name_a_listed_miss(tmp_path):
                             rows=[planted])
     assert [miss.key for miss in mixed.misses] == [planted.key]
     (stage,) = [stage for stage in mixed.stages if stage.label == "B-X@(A)"]
-    assert ring.lookup(mixed.tables, stage, "ocv_sigma_cell_rise", 0.1, 0.002, "test") > 0
+    assert ringsum.lookup(mixed.tables, stage, "ocv_sigma_cell_rise", 0.1, 0.002, "test") > 0
 
 
 
@@ -141,8 +144,10 @@ def test_five_nand3_2_stages_run_their_monte_carlo_and_give_verdicts(capsys, lib
     assert re.search(r"Monte Carlo, 3 rings, seed 424242: sigma \S+ ps \(95% interval \S+ to \S+ ps\)", out), out
     assert re.search(r"verdict, period: OpenSTA's period is [-+]\d+\.\d+% from the transistor level, "
                      r"(inside|outside) the 10% bound", out), out
-    assert re.search(r"verdict, sigma: the device-level sum \d+\.\d+ ps lies (inside|below|above) the 95% interval "
-                     r"of the Monte Carlo sigma", out), out
+    assert re.search(r"verdict, sigma: the kit's path sum \d+\.\d+ ps is [-+]\d+\.\d+% from the Monte Carlo sigma, "
+                     r"(inside|outside) the 10% bound, and lies (inside|below|above) its 95% interval", out), out
+    assert re.search(r"report, device-level sum: \d+\.\d+ ps lies (inside|below|above) the 95% interval of the Monte "
+                     r"Carlo sigma", out), out
     assert re.search(r"verdict, slope: slope -?\d+\.\d+ \+- \d+\.\d+, (inside 0.95 to 1.05|consistent with 0.95 to "
                      r"1.05 within its sampling error|outside 0.95 to 1.05 by more than its sampling error)", out), out
 
@@ -161,6 +166,7 @@ def test_the_prediction_is_printed_before_the_monte_carlo_runs(capsys, monkeypat
     assert status == 1
     assert "fewer than the 500 that the deck expects" in err
     assert re.search(r"period \(OpenSTA, opened ring\):\s+\d+\.\d+ ps", out)
+    assert re.search(r"sigma, kit's path sum of LVF:\s+\d+\.\d+ ps", out)
     assert re.search(r"sigma, device-level sum:\s+\d+\.\d+ ps", out)
     assert re.search(r"sigma, POCV \(OpenSTA\):\s+\d+\.\d+ ps", out)
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from clover_sigma import ring, ringsta
+from clover_sigma import ring, ringsta, ringsum
 from clover_sigma.project import load_config
 from conftest import ROOT
 
@@ -25,7 +25,7 @@ def test_pocv_sigma_equals_our_lookup_at_opensta_slews(timed):
     """R4: POCV's path sigma of each start is the root-sum-square of the stage-edge delay sigmas read at the slews
     and loads that OpenSTA propagates."""
     opened, plain, pocv = timed
-    edges = ring.library_sums(opened, plain)["edges"]
+    edges = ringsum.path_sums(opened, plain)["edges"]
     for start in (0, 1):
         # a start's path holds each stage once, with the input edge that alternates as the stages invert
         edge, ours = start, []
@@ -39,7 +39,7 @@ def test_pocv_sigma_equals_our_lookup_at_opensta_slews(timed):
 def test_period_is_the_sum_of_our_own_delay_lookups(timed):
     """The period that OpenSTA gives is the sum over the 2N stage-edges of the selected arcs' delays."""
     opened, plain, _ = timed
-    total = sum(ring.lookup(opened.tables, opened.stages[number], f"cell_{opened.stages[number].output_edge(edge)}",
+    total = sum(ringsum.lookup(opened.tables, opened.stages[number], f"cell_{opened.stages[number].output_edge(edge)}",
                             point.slew, point.load, "test") for (number, edge), point in plain.edges.items())
     assert plain.period == pytest.approx(total, abs=2 * TOLERANCE)
     assert ring.check_lookup(opened, plain) is not None
@@ -49,6 +49,6 @@ def test_the_input_slews_are_those_that_arrive_around_the_ring(timed):
     opened, plain, _ = timed
     last = len(opened.stages) - 1
     for edge in (0, 1):
-        handed = ring.next_edge(opened.stages, last, edge)
+        handed = ringsum.next_edge(opened.stages, last, edge)
         assert handed[0] == 0
         assert plain.edges[handed].slew == pytest.approx(plain.edges[(last, edge)].transition, abs=2e-6)

@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from clover_sigma import interpolate, pool, ring, ringdeck, ringsta
+from clover_sigma import interpolate, pool, ring, ringdeck, ringsta, ringsum
 from clover_sigma.errors import CharacterisationError, InputError
 from clover_sigma.measure import Thresholds
 
@@ -91,6 +91,43 @@ def test_gates_refuse_a_reference_that_is_not_positive(reference):
         ring.sigma_gate(2.5 * PS, reference, 10.0)
     with pytest.raises(CharacterisationError, match="transistor-level period"):
         ring.period_gate(850 * PS, reference, 10.0)
+
+
+def judged(monkeypatch, kit_share, device_share):
+    """judge_ring on a made-up ring whose Monte Carlo sigma is 5 ps, with the kit's path sum and the device-level
+    sum set as shares of it; OpenSTA's period and the paired slope pass."""
+    rng = np.random.default_rng(7)
+    predicted = rng.normal(0.0, 5.0, 400) * PS
+    periods = 1000 * PS + predicted * 5.0 / np.std(predicted / PS, ddof=1)
+    seconds = 1e-9
+    monkeypatch.setattr(ring, "ringsta_units", lambda _ring: (seconds, 1e-12))
+    monkeypatch.setattr(ring, "measured_slews", lambda _ring, _nominal: {})
+    monkeypatch.setattr(ring, "path_sums", lambda _ring, _timing, slews=None: {
+        "kit": kit_share * 5 * PS / seconds, "plain": 3.5 * PS / seconds, "rise_plus_fall": 6 * PS / seconds})
+    monkeypatch.setattr(ring, "device_sigma", lambda _terms: device_share * 5 * PS)
+    opened = SimpleNamespace(label=LABEL, library="nokit", name="ring5", misses=[],
+                             stages=[SimpleNamespace(stage=SimpleNamespace(text="clkinv_4 A"))] * 5)
+    found = {"plain": SimpleNamespace(period=1000 * PS / seconds, arrivals=(500.0, 500.0)),
+             "pocv": SimpleNamespace(arrivals=(500.0035, 500.0035)), "terms": SimpleNamespace(sigma=np.ones(50), period=np.ones(50)),
+             "nominal": {"period": 1000 * PS}}
+    settings = {"percent": 10.0, "slope": [0.95, 1.05]}
+    return ring.judge_ring(opened, found, periods, periods - 1000 * PS, settings)
+
+
+@pytest.mark.parametrize("share, passes", [(1.101, False), (0.899, False), (1.099, True), (0.901, True)])
+def test_judge_ring_gates_the_kit_path_sum(monkeypatch, share, passes):
+    summary = judged(monkeypatch, share, 1.0)
+    assert summary["kit_sigma_ps"] == pytest.approx(5 * share, rel=1e-9)
+    assert summary["kit_error_percent"] == pytest.approx(100 * (share - 1), abs=1e-6)
+    named = [problem for problem in summary["problems"] if "the kit's path sum of the LVF sigmas" in problem]
+    assert (not named) is passes
+    assert not [problem for problem in summary["problems"] if problem not in named]
+
+
+def test_judge_ring_gates_the_device_level_sum_apart_from_the_kit_sum(monkeypatch):
+    summary = judged(monkeypatch, 1.0, 1.2)
+    assert len(summary["problems"]) == 1
+    assert "the device-level sum 6.000 ps is +20.00%" in summary["problems"][0]
 
 
 # PAIRED CHECK
@@ -207,7 +244,7 @@ def finite_difference(slew, load, row):
 
 @pytest.mark.parametrize("slew, load, row", [(0.03, 0.004, 0), (0.12, 0.03, 1), (0.3, 0.08, 1), (0.3, 0.004, 1)])
 def test_slope_at_follows_bilinear(slew, load, row):
-    found = ring.slope_at(SLEWS, LOADS, TABLE, slew, load, "made-up table")
+    found = ringsum.slope_at(SLEWS, LOADS, TABLE, slew, load, "made-up table")
     assert found == pytest.approx(finite_difference(slew, load, row), rel=1e-6)
 
 
@@ -215,12 +252,12 @@ def test_slope_at_beyond_the_index_keeps_the_end_interval():
     load = 0.03
     at_end = [interpolate.bilinear(SLEWS, LOADS, TABLE, slew, load) for slew in SLEWS[1:]]
     end_slope = (at_end[1] - at_end[0]) / (SLEWS[2] - SLEWS[1])
-    assert ring.slope_at(SLEWS, LOADS, TABLE, 0.5, load, "made-up table") == pytest.approx(end_slope, rel=1e-12)
+    assert ringsum.slope_at(SLEWS, LOADS, TABLE, 0.5, load, "made-up table") == pytest.approx(end_slope, rel=1e-12)
 
 
 def test_slope_at_moves_with_load():
-    assert ring.slope_at(SLEWS, LOADS, TABLE, 0.12, 0.02, "made-up table") != pytest.approx(
-        ring.slope_at(SLEWS, LOADS, TABLE, 0.12, 0.03, "made-up table"), rel=1e-3)
+    assert ringsum.slope_at(SLEWS, LOADS, TABLE, 0.12, 0.02, "made-up table") != pytest.approx(
+        ringsum.slope_at(SLEWS, LOADS, TABLE, 0.12, 0.03, "made-up table"), rel=1e-3)
 
 
 # STAGE FILES

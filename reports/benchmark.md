@@ -222,8 +222,10 @@ inverter rings need the finer step because their period is a third of the mixed 
 | sky130_fd_sc_hdll | inverter | 5 | 1168.88 | 1167.98 | +0.078% | 1.94 | 6.25 |
 | sky130_fd_sc_hdll | mixed | 10 | 3343.19 | 3340.64 | +0.076% | 2.16 | 17.35 |
 
-The main job's ring stage, run ring-main-20261221-0726 on 8 workers, ran 2004 ring decks and 52 route decks at
-the rings' points in 547 s of wall time, about 1.2 CPU-h. CI runs 84 ring decks and the same 52 route decks.
+The main job's ring stage, run ring-main-20261222-1601 on 6 workers, ran 8004 ring decks (2000 Monte Carlo rings
+of each ring) and 52 route decks at the rings' points in 4066 s of wall time, while two more cores ran other
+work of ours. Its CPU time was not sampled. Run ring-main-20261222-1712 then wrote the committed ring files from
+the same decks in the result cache in 127 s. CI runs 84 ring decks and the same 52 route decks.
 
 ## Mapped design
 
