@@ -647,17 +647,19 @@ mux2_1, mux2_1 and xor2_1 as buffers between clkinv_4, five clkinv_4, and nand3_
 
 - The kit's path sum lay between -5.1% and +9.9% of the device-level sum. The same coupled sum taken on the
   route's own sigmas at OpenSTA's points lay between -3.7% and +8.7%.
-- It reads lowest on the clkinv_4 rings. An nfet that slows its stage's fall also slows its rise slightly, which
-  no table carries, and the fall_transition sigma at the ring's point interpolates about 8% below the route's,
-  a miss of under 0.1 ps that the refinement floor of 0.2 ps lets stand.
+- It reads lowest on the clkinv_4 rings, 4.2% (hd) and 5.1% (hdll) low. There a device's terms on its stage's
+  rise and fall share their sign, which no table carries: the exact sum over each stage-edge's own devices,
+  which leaves only that out, reads 2.7% and 3.1% low. The rest is mostly the fall_transition sigma, which the
+  table interpolates below the route's value at the ring's point by less than the refinement floor of 0.2 ps.
 - It reads highest on the rings through nand3_2 C. The devices that drive one edge fight the other, so one device
   moves its stage's rise and fall in opposite directions, and an edge's delay and slew are not fully correlated.
   The ring command's Monte Carlo on tests/cases/rings/nand3_2_c5.txt (500 rings, seed 5151, runs
-  ring-20261222-161852 and ring-20261222-162651) gave 5.003 ps in hd and 5.761 ps in hdll, so the kit's path sum (5.912 and 6.620 ps) reads 18.2% and 14.9% high there, outside the
-  10% bound, and the device-level sum 7.8% and 4.5% high. The error lies on the pessimistic side for timing.
+  ring-20261222-161852 and ring-20261222-162651) gave 5.003 ps in hd and 5.761 ps in hdll, so the kit's path
+  sum (5.912 and 6.620 ps) reads 18.2% and 14.9% high there, outside the 10% bound, and the device-level sum
+  7.8% and 4.5% high. The error lies on the pessimistic side for timing.
 - sky130_fd_sc_hd a21oi_1 B1 has one timing group with no ``when``, whose sigma is that of the side state whose
-  delay is written, the slowest. At the falling input of the B1 ring that is not the tied state (A1 = A2 = 0),
-  and the table's delay sigma of 2.055 ps stands against the route's 1.289 ps of the tied state.
+  delay is written, the slowest. On the B1 ring that is not the tied state (A1 = A2 = 0), and the kit's path sum
+  reads 12% above the same sum on the route's sigmas of the tied state.
 
 ``python3 -m clover_sigma ring --library NAME --stages FILE`` does the same for a user's ring of built cells. FILE
 holds one stage a line (``nand3_2 A B=1 C=1``). The command prints OpenSTA's period, the kit's path sum as the
