@@ -14,7 +14,7 @@ from . import deck, kit, measure, montecarlo, pelgrom, pending, ringdeck, ringst
 from .errors import CharacterisationError, InputError
 from .pool import Job, Pool
 from .project import ROOT, built_cells, full_name, load_config, netlist, output_name
-from .ringsum import EDGES, kit_term, lookup, next_edge, next_slope, path_sums
+from .ringsum import EDGES, lookup, next_edge, next_slope, path_sums
 
 SAMPLE_COLUMNS = ("ring", "seed", "period_ps", "predicted_shift_ps")
 EDGE_COLUMNS = ("stage", "cell", "ring_pin", "tied", "arc", "input_edge", "output_edge", "sta_slew", "sta_load",
@@ -593,6 +593,7 @@ def edge_rows(ring, found):
     terms, plain = found["terms"], found["plain"]
     delays = np.array([result["delay"] for result in found["results"]])     # [ring, stage, edge]
     slews = measured_slews(ring, found["nominal"])
+    sums = path_sums(ring, plain)
     rows = []
     for number, stage in enumerate(ring.stages):
         mine = terms.stage == number
@@ -600,11 +601,8 @@ def edge_rows(ring, found):
             point = plain.edges[(number, edge)]
             output = stage.output_edge(edge)
             following, handed = next_edge(ring.stages, number, edge)
-            lvf = lookup(ring.tables, stage, f"ocv_sigma_cell_{output}", point.slew, point.load, ring.label)
-            lvf_transition = lookup(ring.tables, stage, f"ocv_sigma_{output}_transition", point.slew, point.load,
-                                    ring.label)
-            slope = next_slope(ring, plain, number, edge)
-            term = kit_term(lvf, lvf_transition, slope, ring.label)
+            lvf, lvf_transition, slope = sums["parts"][(number, edge)]
+            term = sums["kit_edges"][(number, edge)]
             route = math.sqrt(float(np.sum(terms.delay[mine, edge] ** 2)))
             covariance = float(np.cov(delays[:, number, edge], delays[:, following, handed])[0, 1])
             rows.append((number, stage.name, stage.stage.pin, " ".join(f"{pin}={level}" for pin, level in

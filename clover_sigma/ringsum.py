@@ -21,12 +21,17 @@ def slope_at(index_1, index_2, values, slew, load, where):
     return float((upper - lower) / (index_1[row + 1] - index_1[row]))
 
 
-def lookup(tables, stage, table, slew, load, where):
-    """A table of a stage's arc, read by bilinear interpolation at (slew, load) in library units."""
+def table_of(tables, stage, table, where):
+    """(index_1, index_2, values) of a table of a stage's arc."""
     arc = tables.get(stage.name, {}).get(stage.label)
     if arc is None or table not in arc:
         raise InputError(f"{where}: the library has no {table} of {stage.name} {stage.label}")
-    return interpolate.bilinear(*arc[table], slew, load, f"{where} {table}")
+    return arc[table]
+
+
+def lookup(tables, stage, table, slew, load, where):
+    """A table of a stage's arc, read by bilinear interpolation at (slew, load) in library units."""
+    return interpolate.bilinear(*table_of(tables, stage, table, where), slew, load, f"{where} {table}")
 
 
 def next_edge(stages, number, input_edge):
@@ -41,13 +46,10 @@ def next_slope(ring, timing, number, input_edge, slews=None):
     following, their_edge = next_edge(ring.stages, number, input_edge)
     theirs = timing.edges[(following, their_edge)]
     their_stage = ring.stages[following]
-    table = f"cell_{their_stage.output_edge(their_edge)}"
-    arc = ring.tables.get(their_stage.name, {}).get(their_stage.label)
-    if arc is None or table not in arc:
-        raise InputError(f"{ring.label} stage {their_stage.line}: the library has no {table} of {their_stage.name} "
-                         f"{their_stage.label}")
+    where = f"{ring.label} stage {their_stage.line}"
+    arc = table_of(ring.tables, their_stage, f"cell_{their_stage.output_edge(their_edge)}", where)
     slew = theirs.slew if slews is None else slews[(following, their_edge)]
-    return slope_at(*arc[table], slew, theirs.load, f"{ring.label} stage {their_stage.line}")
+    return slope_at(*arc, slew, theirs.load, where)
 
 
 # SUMS
@@ -76,8 +78,9 @@ def path_sums(ring, timing, slews=None):
     kit: the kit's path sum, the root-sum-square of each stage-edge's kit_term.
     plain: the root-sum-square of the delay sigmas, POCV's figure.
     rise_plus_fall: the kit's terms with each stage's rise and fall added before squaring.
+    parts: (delay sigma, transition sigma, next slope) of each stage-edge.
     slews, when given, maps (stage, input edge) to the slew to read at instead of OpenSTA's."""
-    plain, kit = {}, {}
+    plain, kit, parts = {}, {}, {}
     for (number, input_edge), edge in timing.edges.items():
         stage = ring.stages[number]
         output = stage.output_edge(input_edge)
@@ -85,9 +88,10 @@ def path_sums(ring, timing, slews=None):
         slew = edge.slew if slews is None else slews[(number, input_edge)]
         sigma_delay = lookup(ring.tables, stage, f"ocv_sigma_cell_{output}", slew, edge.load, where)
         sigma_transition = lookup(ring.tables, stage, f"ocv_sigma_{output}_transition", slew, edge.load, where)
+        slope = next_slope(ring, timing, number, input_edge, slews)
         plain[(number, input_edge)] = sigma_delay
-        kit[(number, input_edge)] = kit_term(sigma_delay, sigma_transition,
-                                             next_slope(ring, timing, number, input_edge, slews), where)
+        kit[(number, input_edge)] = kit_term(sigma_delay, sigma_transition, slope, where)
+        parts[(number, input_edge)] = (sigma_delay, sigma_transition, slope)
     per_stage = [kit[(number, 0)] + kit[(number, 1)] for number in range(len(ring.stages))]
     return {"kit": root_sum_square(list(kit.values())), "plain": root_sum_square(list(plain.values())),
-            "rise_plus_fall": root_sum_square(per_stage), "edges": plain, "kit_edges": kit}
+            "rise_plus_fall": root_sum_square(per_stage), "edges": plain, "kit_edges": kit, "parts": parts}
