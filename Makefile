@@ -9,7 +9,7 @@ KEEP = $(if $(strip $(CELLS)),--cells $(CELLS) --keep liberty/$(CORNER)/$(1),)
 CORNER = tt_025C_1v80
 LIBRARIES = sky130_fd_sc_hd sky130_fd_sc_hdll
 
-.PHONY: setup lib check test bench pending clean
+.PHONY: setup lib constraints check test bench pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -34,10 +34,13 @@ lib: setup
 	    --committed build/lib/$(CORNER)/ring --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma release --stage main --tables build/lib/$(CORNER)/unfiltered \
 	    --figures build/lib/$(CORNER) --out build/lib/$(CORNER) || exit 1; \
+	$(PYTHON) -m clover_sigma constraint-check --libraries build/lib/$(CORNER) \
+	    --figures build/lib/$(CORNER)/constraints --workers $(WORKERS) || status=1; \
 	$(PYTHON) -m clover_sigma mapping --stage main --libraries build/lib/$(CORNER) \
 	    --figures build/lib/$(CORNER)/mapping --workers $(WORKERS) || status=1; \
 	mkdir -p liberty/$(CORNER)/unfiltered liberty/$(CORNER)/offgrid liberty/$(CORNER)/midtable \
-	    liberty/$(CORNER)/validation liberty/$(CORNER)/refinement liberty/$(CORNER)/ring liberty/$(CORNER)/mapping; \
+	    liberty/$(CORNER)/validation liberty/$(CORNER)/refinement liberty/$(CORNER)/ring liberty/$(CORNER)/mapping \
+	    liberty/$(CORNER)/constraints; \
 	for name in $(LIBRARIES); do \
 	    cp build/lib/$(CORNER)/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/; \
 	    cp build/lib/$(CORNER)/unfiltered/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/unfiltered/; \
@@ -48,6 +51,7 @@ lib: setup
 	cp build/lib/$(CORNER)/validation/*.csv liberty/$(CORNER)/validation/; \
 	cp build/lib/$(CORNER)/ring/*.csv liberty/$(CORNER)/ring/; \
 	cp build/lib/$(CORNER)/mapping/paths.csv liberty/$(CORNER)/mapping/; \
+	cp build/lib/$(CORNER)/constraints/figures.csv liberty/$(CORNER)/constraints/; \
 	cp build/law/mismatch-law.$(CORNER).toml liberty/$(CORNER)/; \
 	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \
 	$(PYTHON) -m clover_sigma report; \
@@ -57,6 +61,29 @@ lib: setup
 	$(PYTHON) -m clover_sigma ring-report; \
 	$(PYTHON) -m clover_sigma flop-report; \
 	$(PYTHON) -m clover_sigma mapping-report; \
+	exit $$status
+
+# the flops' constraint tables bisected again in the committed libraries, which keep every other table and the
+# gates' committed figures, then the release, the constraint check, signoff (whose planted faults run the law's
+# commands on CI's pair decks) and the flop report
+constraints: setup
+	rm -rf build/lib/$(CORNER)
+	$(PYTHON) -m clover_sigma constraints --tables liberty/$(CORNER)/unfiltered \
+	    --out build/lib/$(CORNER)/unfiltered --workers $(WORKERS)
+	status=0; \
+	$(PYTHON) -m clover_sigma release --stage main --tables build/lib/$(CORNER)/unfiltered \
+	    --figures liberty/$(CORNER) --out build/lib/$(CORNER) || exit 1; \
+	$(PYTHON) -m clover_sigma constraint-check --libraries build/lib/$(CORNER) \
+	    --figures build/lib/$(CORNER)/constraints --workers $(WORKERS) || status=1; \
+	mkdir -p liberty/$(CORNER)/constraints; \
+	for name in $(LIBRARIES); do \
+	    cp build/lib/$(CORNER)/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/; \
+	    cp build/lib/$(CORNER)/unfiltered/$${name}__$(CORNER)__lvf.lib liberty/$(CORNER)/unfiltered/; \
+	done; \
+	cp build/lib/$(CORNER)/constraints/figures.csv liberty/$(CORNER)/constraints/; \
+	$(PYTHON) -m clover_sigma law --stage ci --workers $(WORKERS) || status=1; \
+	for name in $(LIBRARIES); do signoff run signoff/$$name.toml || status=1; done; \
+	$(PYTHON) -m clover_sigma flop-report --keep-sigma; \
 	exit $$status
 
 test: setup

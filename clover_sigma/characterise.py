@@ -49,14 +49,8 @@ def characterise(arguments):
         header = header_reader.read_header(shipped, [full_name(library, cell) for cell in
                                                      library_cells + held_cells + committed_cells + flop_cells])
         for cell_name in flop_cells:
-            name = full_name(library, cell_name)
-            path = netlist(library, cell_name, build / "extracted")
-            text = path.read_text()
-            flops.append({"library": library, "header": header, "cell": header.cells[name], "name": name, "text": text,
-                          "cell_name": cell_name,
-                          "held": arguments.stage == "ci" or (others_held and cell_name not in mine),
-                          "path": str(path), "models": kit.pruned_section(corner["nominal_section"], [(text, str(path))],
-                                                                          build / "models")})
+            flops.append(flop.plan(library, cell_name, header, corner, build)
+                         | {"held": arguments.stage == "ci" or (others_held and cell_name not in mine)})
         for cell_name in library_cells + held_cells:
             name = full_name(library, cell_name)
             cell = header.cells[name]

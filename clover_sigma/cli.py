@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import header as header_reader
-from . import flop_report, kit, mapping, mapping_report, nominal, pelgrom, pending, release, report, ring, ring_report
+from . import constraint, flop_report, kit, mapping, mapping_report, nominal, pelgrom, pending, release, report, ring, ring_report
 from .characterise import characterise, nominal_delvto  # noqa: F401
 from .checks import midtable, offgrid, validation
 from .errors import CharacterisationError, InputError
@@ -369,7 +369,28 @@ def main(argv=None):
     mapped_written.add_argument("--figures", help="the committed paths.csv (default: "
                                                   "liberty/tt_025C_1v80/mapping/paths.csv)")
     mapped_written.set_defaults(handler=mapping_report.write)
+    bisected = commands.add_parser("constraints", help="write libraries that hold every table of the given unfiltered "
+                                                       "ones but the flops' constraint tables, which are bisected again")
+    bisected.add_argument("--tables", required=True, help="folder of the unfiltered libraries whose other tables are kept")
+    bisected.add_argument("--out", required=True, help="folder of the written unfiltered libraries")
+    bisected.add_argument("--corner", default="tt_025C_1v80")
+    bisected.add_argument("--library", action="append")
+    bisected.add_argument("--workers", type=int, help="worker processes (default: every core)")
+    bisected.add_argument("--run", help="name of the run (default: constraints and the time)")
+    bisected.set_defaults(handler=constraint.rebuild)
+    checked = commands.add_parser("constraint-check", help="each flop constraint table at its check points against a "
+                                                           "direct bisection, within 5% or 2 ps")
+    checked.add_argument("--libraries", required=True, help="folder of the written libraries")
+    checked.add_argument("--figures", required=True, help="folder to write figures.csv in")
+    checked.add_argument("--corner", default="tt_025C_1v80")
+    checked.add_argument("--library", action="append")
+    checked.add_argument("--workers", type=int, help="worker processes (default: every core)")
+    checked.add_argument("--run", help="name of the run (default: constraint-check and the time)")
+    checked.set_defaults(handler=constraint.check_command)
     flop_written = commands.add_parser("flop-report", help="write reports/flop.md: the flops' tables against the kit's")
+    flop_written.add_argument("--keep-sigma", action="store_true",
+                              help="take the Sigma section from the committed report, for a run that kept every sigma "
+                                   "table (make constraints)")
     flop_written.set_defaults(handler=flop_report.write)
     listing = commands.add_parser("pending", help="print signoff/pending")
     listing.set_defaults(handler=print_pending)

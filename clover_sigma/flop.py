@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import arcs, flopdeck, interpolate, measure, nominal
+from . import arcs, flopdeck, interpolate, kit, measure, nominal
 from .errors import CharacterisationError, InputError
 from .flopdeck import Event, FlopJob, Program
 from .model import SIGMA_PREFIX, ArcResult, CellResult
@@ -230,186 +230,6 @@ def capacitance(cell, header, found, programs, vdd):
     return values
 
 
-# CONSTRAINTS
-@dataclass(frozen=True)
-class Constraint:
-    """One constraint table of the cell: its group, the table, and how a trial is judged."""
-    pin: str                 # the constrained pin
-    group_index: int
-    timing_type: str
-    table: str               # rise_constraint or fall_constraint
-    related_pin: str
-    criterion: str           # delay or survive
-
-    @property
-    def label(self):
-        return f"{self.timing_type} {self.pin} {self.table}"
-
-
-def constraints(cell):
-    """Every constraint table of the cell's setup, hold, recovery, removal and pulse-width groups."""
-    clock, data, clear = flop_pins(cell)
-    found = []
-    for pin, index, group in groups(cell, CONSTRAINT_TYPES):
-        where = f"{cell.source}:{pin.line} {cell.name}/{pin.name} {group.timing_type}"
-        for table in ("rise_constraint", "fall_constraint"):
-            if table not in group.grids:
-                continue
-            kind = group.timing_type
-            if kind in ("setup_rising", "hold_rising") and (pin.name, group.related_pin) != (data, clock):
-                raise InputError(f"{where}: {kind} is read only from {data} against {clock}")
-            if kind in ("recovery_rising", "removal_rising") and ((pin.name, group.related_pin) != (clear, clock)
-                                                                  or table != "rise_constraint"):
-                raise InputError(f"{where}: {kind} is read only as the rise of {clear} against {clock}")
-            if kind == "min_pulse_width" and (pin.name != group.related_pin or pin.name == data
-                                              or (pin.name == clear and table != "fall_constraint")):
-                raise InputError(f"{where}: min_pulse_width is read only of {clock} high and low and of {clear} low")
-            criterion = "survive" if kind == "removal_rising" else "delay"
-            found.append(Constraint(pin.name, index, kind, table, group.related_pin, criterion))
-    return found
-
-
-def constraint_program(cell, constraint, related_ramp, constrained_ramp, settle, low, high, side=None):
-    """The program of one constraint point: its variable x is the constraint itself, between half-swing points,
-    so that a setup or recovery x is the clock's midpoint less the constrained edge's, a hold or removal x the
-    constrained edge's less the clock's, and a pulse width x the time between the pulse's two midpoints."""
-    clock, data, clear = flop_pins(cell)
-    kind, rising = constraint.timing_type, constraint.table == "rise_constraint"
-    events = [Event(clear, 0.2e-9, 1, PREPARE_RAMP)]
-    time = 0.2e-9
-    initial = {clock: 0, data: 0, clear: 0}
-
-    def capture_one():
-        nonlocal time
-        events.append(Event(data, time + PREPARE_GAP, 1, PREPARE_RAMP))
-        events.append(Event(clock, time + 2 * PREPARE_GAP, 1, PREPARE_RAMP))
-        events.append(Event(clock, time + 3 * PREPARE_GAP + 2 * settle, 0, PREPARE_RAMP))
-        time += 3 * PREPARE_GAP + 2 * settle
-
-    reach = max(high, -low) + related_ramp + constrained_ramp
-    if kind in ("setup_rising", "hold_rising"):
-        # setup: the new value must arrive; hold: the old value, captured, must survive the change after the clock
-        new_level = 1 if rising else 0
-        old_level = 1 - new_level
-        captured = new_level if kind == "setup_rising" else old_level
-        if captured == 0:
-            # Q must fall, so a one is captured first
-            capture_one()
-            before = 1
-        else:
-            before = 0
-        if old_level == 0 and captured == 0:
-            events.append(Event(data, time + PREPARE_GAP, 0, PREPARE_RAMP))
-            time += PREPARE_GAP
-        if old_level == 1 and captured == 1:
-            events.append(Event(data, time + PREPARE_GAP, 1, PREPARE_RAMP))
-            time += PREPARE_GAP
-        edge_time = time + PREPARE_GAP + reach
-        sign = -1 if kind == "setup_rising" else 1
-        measured = Event(clock, edge_time, 1, related_ramp)
-        moving = Event(data, edge_time, new_level, constrained_ramp, sign)
-        after = captured
-    elif kind in ("recovery_rising", "removal_rising"):
-        # the clock captures a one only where the clear has let go before it
-        events = []
-        initial = {clock: 0, data: 1, clear: 0}
-        edge_time = time + PREPARE_GAP + reach
-        measured = Event(clock, edge_time, 1, related_ramp)
-        moving = Event(clear, edge_time, 1, constrained_ramp, -1 if kind == "recovery_rising" else 1)
-        before, after = 0, (1 if kind == "recovery_rising" else 0)
-    else:
-        # a pulse's side state: the data (and for the clear's pulse, the clock) at the pulse, its worst is written
-        ramp = related_ramp
-        side = dict(side or {})
-        if constraint.pin == clear:
-            capture_one()
-            for pin, now in ((clock, 0), (data, 1)):
-                if side.get(pin, now) != now:
-                    events.append(Event(pin, time + PREPARE_GAP, side[pin], PREPARE_RAMP))
-                    time += PREPARE_GAP
-            edge_time = time + PREPARE_GAP + reach
-            measured = Event(clear, edge_time, 0, ramp)
-            moving = Event(clear, edge_time, 1, ramp, 1)
-            before, after = 1, 0
-        elif rising:
-            if side.get(data, 1):
-                events.append(Event(data, time + PREPARE_GAP, 1, PREPARE_RAMP))
-                time += PREPARE_GAP
-                before, after = 0, 1
-            else:
-                capture_one()
-                events.append(Event(data, time + PREPARE_GAP, 0, PREPARE_RAMP))
-                time += PREPARE_GAP
-                before, after = 1, 0
-            edge_time = time + PREPARE_GAP + reach
-            measured = Event(clock, edge_time, 1, ramp)
-            moving = Event(clock, edge_time, 0, ramp, 1)
-        else:
-            initial = {clock: 1, data: 1, clear: 0}
-            if side.get(data, 1):
-                before, after = 0, 1
-            else:
-                # a one is captured by a low pulse of its own, then D falls
-                events.append(Event(clock, time + PREPARE_GAP, 0, PREPARE_RAMP))
-                events.append(Event(clock, time + 2 * PREPARE_GAP, 1, PREPARE_RAMP))
-                events.append(Event(data, time + 3 * PREPARE_GAP + 2 * settle, 0, PREPARE_RAMP))
-                time += 3 * PREPARE_GAP + 2 * settle
-                before, after = 1, 0
-            edge_time = time + PREPARE_GAP + reach
-            moving = Event(clock, edge_time, 0, ramp, -1)
-            measured = Event(clock, edge_time, 1, ramp)
-    ordered = sorted(events + [moving, measured], key=lambda event: event.time)
-    label = constraint.label + (" " + " ".join(f"{pin}={level}" for pin, level in sorted(side.items())) if side else "")
-    return Program(label, tuple(initial.items()), tuple(ordered), ordered.index(measured), before, after, settle)
-
-
-def constraint_jobs(name, cell, header, text, path, models, engine, corner, settings):
-    """[(Constraint, row, column, FlopJob)]: one bisection a point of each constraint table on the kit's index."""
-    thresholds = measure.Thresholds.from_header(header)
-    seconds, farads = nominal.units(header)
-    load = float(arc_axes(cell)[1][0]) * farads
-    # a trial near its limit pushes Q out, and the end of the trial must still see where Q went
-    settle = 3 * settle_time(engine, load)
-    found = []
-    for constraint in constraints(cell):
-        group = [group for pin, index, group in groups(cell, CONSTRAINT_TYPES)
-                 if pin.name == constraint.pin and index == constraint.group_index][0]
-        index_1, index_2 = group.grids[constraint.table]
-        degrade = group.degrade if group.degrade is not None else settings["degrade_percent"]
-        for row, related in enumerate(index_1):
-            for column, constrained in enumerate(index_2 if len(index_2) else [None]):
-                related_ramp = thresholds.ramp(related * seconds, "rise")
-                constrained_ramp = thresholds.ramp((constrained if constrained is not None else related) * seconds,
-                                                   "rise")
-                if constraint.timing_type == "min_pulse_width":
-                    low, high = related_ramp + 1e-12, related_ramp + settings["search_ns"][1] * 1e-9
-                else:
-                    low, high = (value * 1e-9 for value in settings["search_ns"])
-                for side in pulse_sides(cell, constraint):
-                    program = constraint_program(cell, constraint, related_ramp, constrained_ramp, settle, low, high,
-                                                 side)
-                    label = (f"{constraint.timing_type}_{constraint.pin}_{constraint.table.split('_')[0]}_{row}{column}"
-                             + "".join(f"_{pin}{level}" for pin, level in sorted((side or {}).items())))
-                    flop_job = job(f"{name}__{label}", cell, header, text, path, models, corner["nominal_section"], 1,
-                                   1, ((load, (program,)),), engine, corner)
-                    flop_job.bisect = {"low": low, "high": high, "steps": settings["bisect_steps"],
-                                       "criterion": constraint.criterion, "degrade": degrade,
-                                       "floor": constraint.timing_type == "min_pulse_width"}
-                    found.append((constraint, row, column, flop_job))
-    return found
-
-
-def pulse_sides(cell, constraint):
-    """The side states of a pulse width, each bisected and the widest written: the data for the clock's pulses,
-    the clock and the data for the clear's; one state for the other constraints."""
-    if constraint.timing_type != "min_pulse_width":
-        return [None]
-    clock, data, clear = flop_pins(cell)
-    if constraint.pin == clear:
-        return [{clock: level_clock, data: level_data} for level_clock in (0, 1) for level_data in (0, 1)]
-    return [{data: 1}, {data: 0}]
-
-
 def arc_axes(cell):
     """The kit's index of the clocked and clear groups, which they must share."""
     found = None
@@ -425,37 +245,26 @@ def arc_axes(cell):
     return found
 
 
-def constraint_results(cell, header, found, results):
-    """ArcResults of the constraint groups from each point's bisected value, in library units."""
-    seconds, _ = nominal.units(header)
-    arcs_found = {}
-    for constraint, row, column, flop_job in found:
-        group = [group for pin, index, group in groups(cell, CONSTRAINT_TYPES)
-                 if pin.name == constraint.pin and index == constraint.group_index][0]
-        key = (constraint.pin, constraint.group_index)
-        index_1, index_2 = group.grids[constraint.table]
-        if key not in arcs_found:
-            arcs_found[key] = ArcResult(constraint.pin, group, np.array(index_1, float),
-                                        np.array(index_2, float) if len(index_2) else None)
-        arc = arcs_found[key]
-        shape = (len(index_1), len(index_2)) if len(index_2) else (len(index_1),)
-        table = arc.tables.setdefault(constraint.table, np.full(shape, np.nan))
-        value = float(results[flop_job.name]["value"]) / seconds
-        where = (row, column) if len(index_2) else (row,)
-        table[where] = value if np.isnan(table[where]) else max(table[where], value)
-    for arc in arcs_found.values():
-        for name, table in arc.tables.items():
-            if not np.all(np.isfinite(table)):
-                raise CharacterisationError(f"{cell.name} {arc.pin} {arc.group.timing_type} {name}: a point has no value")
-    return list(arcs_found.values())
-
-
 # THE CELL
+def plan(library, cell_name, header, corner, build):
+    """The plan of one flop: library, header, cell, name, cell_name, text, path and models."""
+    from .project import full_name, netlist
+
+    name = full_name(library, cell_name)
+    path = netlist(library, cell_name, build / "extracted")
+    text = path.read_text()
+    return {"library": library, "header": header, "cell": header.cells[name], "name": name, "cell_name": cell_name,
+            "text": text, "path": str(path),
+            "models": kit.pruned_section(corner["nominal_section"], [(text, str(path))], build / "models")}
+
+
 def characterise(plan, pool, engine, corner, settings):
-    """A flop's CellResult: its clocked and clear tables on the kit's index with points added where the table
-    between its points misses our bound, its constraint tables by bisection, and its pin capacitance.
+    """A flop's CellResult: its clocked and clear tables and its constraint tables, each on the kit's index with
+    points added where the table between its points misses our bound, and its pin capacitance.
 
     plan holds name, cell, header, text, path and models. Returns the result and a summary."""
+    from . import constraint
+
     name, cell, header = plan["name"], plan["cell"], plan["header"]
     cell_states = states(cell)
     slews, loads = arc_axes(cell)
@@ -466,9 +275,6 @@ def characterise(plan, pool, engine, corner, settings):
     jobs = [job(f"{name}__charge", cell, header, plan["text"], plan["path"], plan["models"], corner["nominal_section"],
                 1, 1, ((float(loads[0]) * nominal.units(header)[1], tuple(charge_programs)),), engine, corner,
                 currents=True)]
-    found_constraints = constraint_jobs(name, cell, header, plan["text"], plan["path"], plan["models"], engine, corner,
-                                        settings)
-    jobs += [flop_job for _, _, _, flop_job in found_constraints]
     result = missed = None
     for round_number in range(engine["refine_rounds"] + 1):
         wanted = [(slew, load) for slew in slews for load in loads]
@@ -493,11 +299,12 @@ def characterise(plan, pool, engine, corner, settings):
             break
         slews, loads = nominal.refine(slews, loads, missed)
     plan["states"], plan["measured"] = cell_states, measured
-    result.arcs += constraint_results(cell, header, found_constraints, first)
+    constraint_arcs, constraint_summary = constraint.characterise(plan, pool, engine, corner, settings)
+    result.arcs += constraint_arcs
     result.capacitance = capacitance(cell, header, first[f"{name}__charge"], charge_programs, nominal.header_vdd(header))
     summary = {"points_per_round": rounds, "index_points": [len(slews), len(loads)],
                "misses_between_points": [list(miss) for miss in missed or []],
-               "side_states": [state.label for state in cell_states]}
+               "side_states": [state.label for state in cell_states], "constraints": constraint_summary}
     return result, summary
 
 

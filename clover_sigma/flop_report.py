@@ -8,6 +8,7 @@ from . import header as header_reader
 from . import interpolate, kit
 from .errors import InputError
 from .project import ROOT, full_name, load_config, output_name
+from .constraint import check_run, constraint_run, read_rows
 from .release import built_run, cell_runs
 
 CORNER = "tt_025C_1v80"
@@ -46,7 +47,10 @@ def write(_arguments):
             ours = header_reader.read_tables(source, [name])[name]
             theirs = header_reader.read_tables(kit.shipped_liberty(library, CORNER), [name])[name]
             found = compare(ours, theirs)
-            lines += [f"## {name}", "", f"Tables of run {tables_run(source, cell)}.", "",
+            runs_of = tables_run(source, cell)
+            bisected = constraint_run(source)
+            lines += [f"## {name}", "", f"Tables of run {runs_of}" + (f", constraint tables of run {bisected}"
+                                                                        if bisected != runs_of else "") + ".", "",
                       "| tables | entries | median error | largest error |", "|---|---|---|---|"]
             for kind, names in (("delays", ("cell_rise", "cell_fall")),
                                 ("slews", ("rise_transition", "fall_transition")),
@@ -61,18 +65,28 @@ def write(_arguments):
                 else:
                     errors = [abs(mine - kits) / abs(kits) * 100 for mine, kits in chosen]
                     lines.append(f"| {kind} | {len(chosen)} | {np.median(errors):.1f}% | {max(errors):.1f}% |")
-            lines += ["", "| group | table | ours (ns) | kit (ns) |", "|---|---|---|---|"]
+            lines += ["", "| group | table | our index | ours at the kit's points (ns) | kit (ns) |",
+                      "|---|---|---|---|---|"]
             for label, tables in ours.items():
                 for table, (index_1, index_2, values) in tables.items():
                     if table not in ("rise_constraint", "fall_constraint"):
                         continue
-                    kits = theirs[label][table][2]
-                    lines.append(f"| {label} | {table} | {'; '.join(', '.join(f'{v:.3f}' for v in row) for row in values)}"
+                    kit_1, kit_2, kits = theirs[label][table]
+                    width = len(kit_2) if kit_2 else len(kit_1)
+                    mine = [value for found_label, found_table, value, _ in found
+                            if (found_label, found_table) == (label, table)]
+                    rows = [mine[start:start + width] for start in range(0, len(mine), width)]
+                    lines.append(f"| {label} | {table} | {len(index_1)}" + (f" x {len(index_2)}" if index_2 else "")
+                                 + f" | {'; '.join(', '.join(f'{v:.3f}' for v in row) for row in rows)}"
                                  f" | {'; '.join(', '.join(f'{v:.3f}' for v in row) for row in kits)} |")
             lines.append("")
-    lines += sigma_lines(_read_json(ROOT / "build/results/summary-main.json"),
-                         _read_json(ROOT / "build/results/validation-main.json"), ROOT / "reports" / "flop.md")
-    runs = sorted({built_run(source) for source in sources})
+    lines += check_lines(ROOT / "liberty" / CORNER / "constraints" / "figures.csv")
+    if getattr(_arguments, "keep_sigma", False):
+        lines += committed_sigma(ROOT / "reports" / "flop.md")
+    else:
+        lines += sigma_lines(_read_json(ROOT / "build/results/summary-main.json"),
+                             _read_json(ROOT / "build/results/validation-main.json"), ROOT / "reports" / "flop.md")
+    runs = sorted({built_run(source) for source in sources} | {constraint_run(source) for source in sources})
     head = [f"<!-- Written by python3 -m clover_sigma flop-report from the unfiltered libraries of run "
             f"{', '.join(runs)}; do not edit -->", "# Flops against the kit", "",
             f"Our dfrtp_1 tables, of the run named under each cell, against the kit's own tables at {CORNER}, each of our "
@@ -85,6 +99,43 @@ def write(_arguments):
     path.write_text("\n".join(head + lines))
     print(f"wrote {path}")
     return 0
+
+
+def check_lines(path):
+    """The section of the constraint check: each flop's constraint tables at their check points."""
+    rows = read_rows(path)
+    if not rows:
+        raise InputError(f"{path}: no rows")
+    lines = ["## Constraints between their points", "",
+             f"Run {check_run(path)} bisected each released constraint table directly at two points that no bisection of the table ran, one in "
+             "the first and one in the last interval of the kit's index, with a quarter of the table's step. The "
+             "bound is 5% of the direct value or 2 ps, whichever is larger, and a table below the direct value is "
+             "optimistic.", "",
+             "| cell | group | table | transitions (ns) | table (ps) | direct (ps) | error (ps) | bound (ps) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        points = row["related_transition_ns"] + (f" / {row['constrained_transition_ns']}"
+                                                 if row["constrained_transition_ns"] else "")
+        lines.append(f"| {row['cell']} | {row['arc']} | {row['table']} | {points} | {row['table_ps']} | "
+                     f"{row['direct_ps']} | {row['error_ps']} | {row['bound_ps']} |")
+    return lines + [""]
+
+
+def sigma_section(path):
+    """The text of a committed report after its Sigma heading."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise InputError(f"{path}: {error.strerror}") from None
+    section = text.split("\n## Sigma\n", 1)
+    if len(section) != 2:
+        raise InputError(f"{path}: no Sigma section")
+    return section[1]
+
+
+def committed_sigma(path):
+    """The Sigma section of the committed report, for a run that kept every sigma table."""
+    return ["## Sigma", *sigma_section(path).rstrip("\n").split("\n"), ""]
 
 
 def tables_run(source, cell):
@@ -115,16 +166,10 @@ def index_text(points):
 def committed_rows(path):
     """{cell: (row cells, run)} of the sigma table of a committed flop report, the run of each row with it. A row
     written before the table had a run column takes the run that its section names."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}") from None
-    section = text.split("\n## Sigma\n", 1)
-    if len(section) != 2:
-        raise InputError(f"{path}: no Sigma section")
-    named_run = section[1].split("Run ", 1)[1].split(" ", 1)[0] if "Run " in section[1] else None
+    section = sigma_section(path)
+    named_run = section.split("Run ", 1)[1].split(" ", 1)[0] if "Run " in section else None
     rows = {}
-    for line in section[1].split("\n"):
+    for line in section.split("\n"):
         if not line.startswith("| sky130"):
             if rows and not line.startswith("|"):
                 break

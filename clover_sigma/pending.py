@@ -9,6 +9,8 @@ from .errors import InputError
 from .model import TIMING_TABLES
 
 PROJECT = "clover-sigma"
+CONSTRAINT = "constraint-check"   # the check of constraint tables between their points
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 _KEY = re.compile(r"^[A-Za-z0-9_.*-]+:[A-Za-z0-9_.*-]+(?::\S+)?$")
 
 
@@ -87,7 +89,7 @@ def table_misses(rows, check=None, source="signoff/pending"):
     found = []
     for row in rows:
         parts = row.parts
-        if parts[0] != PROJECT or len(parts) < 3 or "/" not in parts[2] or parts[1] == EXPECTED_FAILURE:
+        if parts[0] != PROJECT or len(parts) < 3 or "/" not in parts[2] or parts[1] in (EXPECTED_FAILURE, CONSTRAINT):
             continue
         if check is not None and parts[1] != check:
             continue
@@ -98,25 +100,61 @@ def table_misses(rows, check=None, source="signoff/pending"):
     return found
 
 
-def leave_out(results, misses, known_cells, source="signoff/pending"):
-    """Copies of the cell results without the sigma groups of every arc that a listed miss names.
+def constraint_misses(rows, source="signoff/pending"):
+    """The rows of the constraint check, each naming a constraint table left out with its timing group, as
+    TableMiss."""
+    found = []
+    for row in rows:
+        parts = row.parts
+        if parts[0] != PROJECT or parts[1] != CONSTRAINT:
+            continue
+        item = parts[2].split("/") if len(parts) == 3 else []
+        if len(item) != 3 or item[2] not in CONSTRAINT_TABLES:
+            raise InputError(f"{source}:{row.line}: {row.key} must name CELL/ARC/TABLE with one of "
+                             f"{', '.join(CONSTRAINT_TABLES)}")
+        found.append(TableMiss(CONSTRAINT, item[0], item[1], item[2], row.line))
+    return found
 
-    A row whose cell is one of known_cells but is not among the results belongs to a cell that this run did
-    not build, and is passed over. A row naming any other cell, or an arc that the cell lacks, is an error.
-    """
+
+def named_arcs(results, misses, known_cells, source):
+    """{(cell, arc)} that the listed misses name. A row whose cell is one of known_cells but is not among the
+    results belongs to a cell that this run did not build, and is passed over. A row naming any other cell, or an
+    arc or constraint table that the cell lacks, is an error."""
     built = {result.cell.name: result for result in results}
-    dropped = set()
+    found = set()
     for miss in misses:
         if miss.cell not in built:
             if miss.cell in known_cells:
                 continue
             raise InputError(f"{source}:{miss.line}: {miss.key} names cell {miss.cell}, which no library of the release has")
-        labels = set(result_labels(built[miss.cell]))
-        if miss.arc not in labels:
+        arcs = dict(zip(result_labels(built[miss.cell]), built[miss.cell].arcs))
+        if miss.arc not in arcs:
             raise InputError(f"{source}:{miss.line}: {miss.key} names arc {miss.arc}, which {miss.cell} lacks "
-                             f"(it has {', '.join(sorted(labels))})")
-        dropped.add((miss.cell, miss.arc))
+                             f"(it has {', '.join(sorted(arcs))})")
+        if miss.check == CONSTRAINT and miss.table not in arcs[miss.arc].tables:
+            raise InputError(f"{source}:{miss.line}: {miss.key} names table {miss.table}, which {miss.arc} of "
+                             f"{miss.cell} lacks")
+        found.add((miss.cell, miss.arc))
+    return found
 
+
+def leave_out_groups(results, misses, known_cells, source="signoff/pending"):
+    """Copies of the cell results without every constraint group that a listed miss of the constraint check names,
+    and the (cell, arc) left out. Rows are read as named_arcs reads them."""
+    dropped = named_arcs(results, misses, known_cells, source)
+    kept = []
+    for result in results:
+        result = copy.copy(result)
+        result.arcs = [arc for arc, label in zip(result.arcs, result_labels(result))
+                       if (result.cell.name, label) not in dropped]
+        kept.append(result)
+    return kept, sorted(dropped)
+
+
+def leave_out(results, misses, known_cells, source="signoff/pending"):
+    """Copies of the cell results without the sigma groups of every arc that a listed miss names, and the
+    (cell, arc) left out. Rows are read as named_arcs reads them."""
+    dropped = named_arcs(results, misses, known_cells, source)
     kept = []
     for result in results:
         result = copy.copy(result)
@@ -140,6 +178,7 @@ GATES = {
     "mid-table": ("mid-table", "midtable", "mid_table"),
     "spot-check": ("spot-check", "spot", "spot_check", "spotcheck"),
     "sigma-refinement": ("sigma-refinement",),
+    CONSTRAINT: ("constraint_check", "constraintcheck"),
     "ring": ("ring", "ring-period", "ring-sigma", "ring-slope", "paired-slope", "chain-test", "ring-signed-sum",
              "ring-unfiltered-tables"),
 }
@@ -170,8 +209,9 @@ def _unmeasured(parts, reason, gate):
     item = parts[2].split("/")
     if len(item) != 3 or not all(item):
         return f"names {parts[2]}, not one CELL/ARC/TABLE that misses the built gate {gate}"
-    if item[2] not in TIMING_TABLES:
-        return f"names table {item[2]}, which is none of {', '.join(TIMING_TABLES)}"
+    tables = CONSTRAINT_TABLES if gate == CONSTRAINT else TIMING_TABLES
+    if item[2] not in tables:
+        return f"names table {item[2]}, which is none of {', '.join(tables)}"
     if not _MEASURED.match(reason):
         return f"a miss of the built gate {gate} whose reason does not begin with high or low by N% of the entry"
     if len(_PICOSECONDS.findall(reason)) < 2:

@@ -436,6 +436,83 @@ constraints again. tests/test_flop.py holds a setup, a hold and a recovery point
 constrained edge in half steps, whose push-out crossing lies within one bisection step of the bisected value, and
 shows that a program that does not set the state fails.
 
+Constraints between their points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Setup, hold and recovery bend inside the first interval of the kit's index, and a pulse width meets its floor
+between 0.01 and 0.5 ns, so a straight line over the kit's three points overstates or understates them by up to
+115 ps. Each constraint group therefore starts on the kit's index and is also bisected at every midpoint between
+its points. Where a table read bilinearly at a midpoint is off the bisected value by more than our bound, the
+midpoints of that interval join the group's index, and the next round bisects the new points and the midpoints
+inside the grid cells that missed, for up to three rounds (``[flop] refine_rounds``). The cells that passed are
+not tested again.
+
+.. list-table:: Bound between constraint points
+   :header-rows: 1
+
+   * - Tables
+     - Bound, the larger of
+     - Reason
+   * - setup, hold, recovery, removal
+     - 3.5% or 1.4 ps (``refine_percent``, ``refine_ps``)
+     - 70% of the check's bound. Their bends are smooth, so a cell errs most near its midpoints.
+   * - min_pulse_width
+     - 2.5% or 1 ps (``pulse_refine_percent``, ``pulse_refine_ps``)
+     - Half of the check's bound. A line across a corner errs most at the corner, and a midpoint shows at least
+       half of that.
+
+A pulse width that sits at its floor at one end of an interval and above it at the other bends in between, where
+the width above the floor meets the floor. That transition is estimated from the line through the two nearest
+points above the floor (or from one, taken as flat), rounded to 0.1 ps, and joins the index unless it lies within a
+twentieth of the interval from an end. A table that after the last round still misses the check's bound between
+its points is left out of the release with its timing group, and stands in signoff/pending under
+``constraint-check`` with its measured error. ``python3 -m clover_sigma constraints`` prints such a row.
+
+The constraint check (clover_sigma/constraint.py) bisects every released constraint table directly at two points
+that no bisection of the table ran, one in the first and one in the last interval of the kit's index
+(``[flop] check_points``, 0.258 / 0.251 ns and 1.03 / 0.97 ns of related and constrained transition, and
+``check_pulse_points``, 0.25 and 1.03 ns for a pulse width). It uses the table's criterion and window with 16 steps,
+a quarter of the table's step. A table passes within 5% of the direct value or 2 ps, whichever is larger. A table
+below the direct value is optimistic. ``make lib`` writes the figures to liberty/tt_025C_1v80/constraints, and CI
+reruns every point on the committed libraries (tests/test_constraint_check.py), holding each table to the bound and
+each direct value to the committed one within 0.1 ps.
+
+Run constraints-20261222-2058 closed every constraint table of both libraries within the three rounds. The
+indices grew as below, and run constraint-check-20261222-2156 found every table within its bound at all 36 check
+points. Removal errs most, 10.9 ps high against a bound of 20.8 ps (hd, 0.258 / 0.251 ns) and 16.7 ps low against
+34.4 ps (hdll, 1.03 / 0.97 ns), and every other table lies within 0.8 ps of the direct value. On the tables of the
+kit's index, 15 of the same 36 points had missed, by up to 113 ps (hd CLK low pulse width at 0.25 ns).
+
+.. list-table:: Constraint index of dfrtp_1, related by constrained transition
+   :header-rows: 1
+
+   * - Group
+     - sky130_fd_sc_hd
+     - sky130_fd_sc_hdll
+   * - setup_rising
+     - 14 x 10
+     - 10 x 7
+   * - hold_rising
+     - 16 x 11
+     - 10 x 9
+   * - recovery_rising
+     - 12 x 11
+     - 9 x 7
+   * - removal_rising
+     - 4 x 4
+     - 3 x 4
+   * - min_pulse_width, CLK
+     - 12
+     - 11
+   * - min_pulse_width, RESET_B
+     - 6
+     - 8
+
+``make constraints`` bisects the flops' constraint tables again in the committed unfiltered libraries and keeps
+every other table, so that the gates' committed figures still judge them. It then writes the release, runs the
+constraint check and signoff, and writes reports/flop.md with the committed Sigma section. The first line of each
+library names the run of the constraint tables beside the runs of the rest.
+
 Flop sigma
 ~~~~~~~~~~
 

@@ -90,6 +90,11 @@ of the revised pair measurement.
      - medium
      - The main job also commits the unfiltered tables of the ring cells in a file marked as not for release, which CI's ring gates read.
      - ``make lib`` commits liberty/tt_025C_1v80/unfiltered, marked as not for release on its first line, and ``ring-check`` in ``make check`` reads it. tests/test_ring_command.py runs a ring through a planted listed miss and finds the miss named.
+   * - 16
+     - Constraint tables kept the kit's three points, so first-interval bends left hd CLK low pulse width 113 ps high and hold 6 ps optimistic.
+     - high
+     - Points join the index where a midpoint misses.
+     - tests/test_constraint_check.py, run constraint-check-20261222-2156.
 
 Review of the revised pair measurement
 --------------------------------------

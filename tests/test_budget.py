@@ -1,6 +1,6 @@
 import tomllib
 
-from clover_sigma import arcs, cli, flop, header, kit, mapping, montecarlo, nominal, pending, ringdeck
+from clover_sigma import arcs, cli, constraint, flop, header, kit, mapping, montecarlo, nominal, pending, ringdeck
 from clover_sigma.project import sigma_flops
 
 
@@ -52,7 +52,8 @@ def copies_of_route(text, name, config):
 
 def test_ci_stage_counts_match_the_budget_table(root):
     found, table = counts(root)
-    assert found == {name: count for name, count in table.items() if not name.startswith(("ring_", "flop_", "mapping_"))}
+    assert found == {name: count for name, count in table.items()
+                     if not name.startswith(("ring_", "flop_", "mapping_", "constraint_"))}
 
 
 def test_test_points_lie_between_the_grid():
@@ -196,3 +197,44 @@ def test_mapping_counts_match_the_budget_table(root, tmp_path):
         edges += len(mapped.plans)
     assert nominal == table["ci"]["mapping_decks"]
     assert nominal + edges * settings["samples"] == table["main"]["mapping_decks"]
+
+
+def test_constraint_counts_match_the_budget_table(root):
+    config = cli.load_config()
+    with open(root / "config/budget.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    first_round = check = 0
+    for cell in flop_cells(config):
+        for group in constraint.by_group(cell).values():
+            axes = constraint.kit_axes(cell, group)
+            points = len(constraint.grid_points(axes)) + len(constraint.between(axes))
+            for item in group:
+                sides = len(constraint.pulse_sides(cell, item))
+                first_round += points * sides
+                check += 2 * sides
+    assert first_round == table["main"]["constraint_first_round"]
+    assert check == table["ci"]["constraint_check"] == table["main"]["constraint_check"]
+    assert len(config["flop"]["check_points"]) == len(config["flop"]["check_pulse_points"]) == 2
+
+
+def test_constraint_check_points_lie_inside_the_first_and_the_last_kit_interval(root):
+    config = cli.load_config()
+    settings = config["flop"]
+    for cell in flop_cells(config):
+        for group in constraint.by_group(cell).values():
+            index_1, index_2 = constraint.kit_axes(cell, group)
+            if index_2 is None:
+                first, last = [(point, None) for point in settings["check_pulse_points"]]
+            else:
+                first, last = settings["check_points"]
+            for axis, index in enumerate((index_1, index_2)):
+                if index is not None:
+                    assert index[0] < first[axis] < index[1] and index[-2] < last[axis] < index[-1]
+
+
+def flop_cells(config):
+    """The shipped cell of every built flop of both libraries."""
+    for library in config["library"]:
+        names = [cli.full_name(library, cell) for cell in config["built"]["flops"]]
+        read = header.read_header(kit.shipped_liberty(library, "tt_025C_1v80"), names)
+        yield from (read.cells[name] for name in names)

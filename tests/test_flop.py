@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from clover_sigma import flop, flopdeck, kit
+from clover_sigma import constraint, flop, flopdeck, kit
 from clover_sigma import header as header_reader
 from clover_sigma.pool import Pool
 from clover_sigma.project import load_config, netlist
@@ -32,24 +32,28 @@ def run(cell, jobs, function):
         pool.close()
 
 
-def point_job(cell, timing_type, table, row, column):
-    found = flop.constraint_jobs(NAME, cell["cell"], cell["header"], cell["text"], cell["path"], cell["models"],
-                                 cell["engine"], cell["corner"], cell["config"]["flop"])
-    (chosen,) = [flop_job for constraint, found_row, found_column, flop_job in found
-                 if (constraint.timing_type, constraint.table, found_row, found_column) == (timing_type, table, row, column)]
-    return chosen
+def point_job(cell, timing_type, table, row, column, steps=None):
+    """The bisection of a table at a point of the kit's index (row and column), or at a point (row, column) in ns
+    off it, where the constraint check bisects with a quarter of the table's step."""
+    (chosen,) = [item for item in constraint.constraints(cell["cell"]) if (item.timing_type, item.table) == (timing_type, table)]
+    index_1, index_2 = constraint.group_of(cell["cell"], chosen).grids[table]
+    point = (float(index_1[row]), float(index_2[column])) if isinstance(row, int) else (row, column)
+    (found,) = constraint.point_jobs({"name": NAME} | cell, cell["engine"], cell["corner"], cell["config"]["flop"], chosen,
+                                     [point], steps or cell["config"]["flop"]["bisect_steps"], "grid")
+    return found[1]
 
 
-@pytest.mark.parametrize("timing_type, table, row, column", [
-    ("setup_rising", "rise_constraint", 1, 1),
-    ("hold_rising", "fall_constraint", 1, 1),
-    ("recovery_rising", "rise_constraint", 1, 1),
+@pytest.mark.parametrize("timing_type, table, row, column, steps", [
+    ("setup_rising", "rise_constraint", 1, 1, None),
+    ("hold_rising", "fall_constraint", 1, 1, None),
+    ("recovery_rising", "rise_constraint", 1, 1, None),
+    ("hold_rising", "fall_constraint", 0.258, 0.251, 16),
 ])
-def test_bisected_constraint_against_a_sweep(cell, timing_type, table, row, column):
+def test_bisected_constraint_against_a_sweep(cell, timing_type, table, row, column, steps):
     """A second simulation: the constrained edge swept in half steps around the bisected value, each trial's push-out
     of Q against the reference, and the 10% crossing found by linear interpolation between the two trials around
     it, within one bisection step of the bisected value."""
-    chosen = point_job(cell, timing_type, table, row, column)
+    chosen = point_job(cell, timing_type, table, row, column, steps)
     bisected = run(cell, [chosen], flopdeck.run_constraint)[chosen.name]
     value, reference = float(bisected["value"]), float(bisected["reference"])
     settings = chosen.bisect

@@ -3,7 +3,7 @@ import re
 import numpy as np
 import pytest
 
-from clover_sigma import flop, kit, liberty, pending
+from clover_sigma import constraint, flop, kit, liberty, pending
 from clover_sigma import header as header_reader
 from clover_sigma.errors import InputError
 
@@ -35,7 +35,7 @@ def test_side_states_of_each_group(shipped):
 
 def test_constraint_tables_of_the_cell(shipped):
     _, _, cell = shipped
-    found = [(item.timing_type, item.pin, item.table, item.criterion) for item in flop.constraints(cell)]
+    found = [(item.timing_type, item.pin, item.table, item.criterion) for item in constraint.constraints(cell)]
     assert sorted(found) == sorted([
         ("min_pulse_width", "CLK", "rise_constraint", "delay"), ("min_pulse_width", "CLK", "fall_constraint", "delay"),
         ("setup_rising", "D", "rise_constraint", "delay"), ("setup_rising", "D", "fall_constraint", "delay"),

@@ -10,10 +10,12 @@ Both commands set up what they need (`pip install -e ".[test]"`) and run on a fr
 
 | command | does |
 |---|---|
-| `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 into build/lib with sigma by the sensitivity route on each cell's sigma index (the kit's grid and the midpoints that sigma refinement adds) and 200 Monte Carlo samples beside it, the validation gate, the off-grid sigma check and the mid-table gate (1000 samples each), the ring gates on two rings per library (2000 Monte Carlo rings each), the release, the mapped design's timed path with 200 Monte Carlo testbenches of each launch edge, copies under liberty/, `signoff run` on both, and the reports |
-| `make check` | unit tests, the pair decks with the held-out gate, the CI sample (the sensitivity route on the 3 x 3 subgrid held to the committed tables, 50 Monte Carlo samples), the other cells taken from the committed library with their sigma computed again at one grid point, the validation gate, the off-grid check and the mid-table gate of the committed figures, the ring gates (20 Monte Carlo rings of each ring rerun and held to the committed ones), the release (a covered cell whose gates did not judge its present tables is left out), the mapped design on the libraries just written (Yosys, OpenSTA's reading of the netlist and its SDF with no warning, and the timed-path gate at transistor level), `signoff run` on both libraries with the planted faults and the rebuilt check, then the open items of signoff/pending, which fail on a row that waives a built gate or on an expected failure that no row names; .ci/run calls it |
+| `make lib` | the main job: the mismatch law from the pair decks, both libraries at tt_025C_1v80 into build/lib with sigma by the sensitivity route on each cell's sigma index (the kit's grid and the midpoints that sigma refinement adds) and 200 Monte Carlo samples beside it, the validation gate, the off-grid sigma check and the mid-table gate (1000 samples each), the ring gates on two rings per library (2000 Monte Carlo rings each), the release, the constraint check of the flops' tables at two unseen points of each, the mapped design's timed path with 200 Monte Carlo testbenches of each launch edge, copies under liberty/, `signoff run` on both, and the reports |
+| `make check` | unit tests with the constraint check rerun on the committed libraries, the pair decks with the held-out gate, the CI sample (the sensitivity route on the 3 x 3 subgrid held to the committed tables, 50 Monte Carlo samples), the other cells taken from the committed library with their sigma computed again at one grid point, the validation gate, the off-grid check and the mid-table gate of the committed figures, the ring gates (20 Monte Carlo rings of each ring rerun and held to the committed ones), the release (a covered cell whose gates did not judge its present tables is left out), the mapped design on the libraries just written (Yosys, OpenSTA's reading of the netlist and its SDF with no warning, and the timed-path gate at transistor level), `signoff run` on both libraries with the planted faults and the rebuilt check, then the open items of signoff/pending, which fail on a row that waives a built gate or on an expected failure that no row names; .ci/run calls it |
 
 `make lib CELLS="clkinv_4"` rebuilds the sigma of the named cells alone, after a change that touches only them (a full name such as `sky130_fd_sc_hdll__dfrtp_1` names one library's cell): the other cells' committed sigma is held to the route on the 3 x 3 subgrid and written again, the validation, off-grid and mid-table gates draw new samples for the named cells and judge the committed ones of the others against the new tables, and the ring gates and signoff run whole (doc/design.rst, Rebuilding some cells).
+
+`make constraints` bisects the flops' constraint tables again in the committed libraries and keeps every other table with the gates' committed figures, then writes the release, runs the constraint check and `signoff run`, and writes reports/flop.md (doc/design.rst, Constraints between their points).
 
 `make bench` runs the benchmark behind reports/benchmark.md. `WORKERS=N` sets the worker count of a make target and `--workers N` that of a single command, `ring` included, and both default to every core.
 
@@ -79,11 +81,11 @@ The project needs `signoff`, the sign-off command of this machine, and ngspice 4
 | synth/ | the small design, its Yosys script and the techmap file |
 | config/ | libraries, cells, the CI sample, seeds, sample counts, engine limits, the CI budget table |
 | signoff/ | signoff configurations, the locked limits, and pending |
-| liberty/ | what the last `make lib` wrote: the libraries, the same with every sigma table as built in liberty/CORNER/unfiltered (not for release), the fitted mismatch law, the figures of the off-grid check and the mid-table gate with the samples that CI reruns, the sigma refinement's leftovers, the committed Monte Carlo rings with their figures (liberty/CORNER/ring), and the mapped design's timed-path figures (liberty/CORNER/mapping) |
+| liberty/ | what the last `make lib` wrote: the libraries, the same with every sigma table as built in liberty/CORNER/unfiltered (not for release), the fitted mismatch law, the figures of the off-grid check and the mid-table gate with the samples that CI reruns, the sigma refinement's leftovers, the constraint check's figures (liberty/CORNER/constraints), the committed Monte Carlo rings with their figures (liberty/CORNER/ring), and the mapped design's timed-path figures (liberty/CORNER/mapping) |
 | reports/ | short reports, each naming its run |
 | doc/ | design notes and the design review table |
 | tests/ | unit tests; tests/cases holds our own inputs, tests/fixtures files taken from elsewhere, tests/faults planted patches, tests/bench the benchmark |
 
 ## Status
 
-The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. nand3_2, a21oi_1, mux2_1, xor2_1 and clkinv_4 of both libraries are characterised at tt_025C_1v80, every edge from rest, with LVF from the sensitivity route on each cell's own sigma index, held by the validation gate, the off-grid check and the mid-table gate on every one of them, and all five carry their sigma in the release. clkinv_4's sigma came back with run main-20261221-2135, whose six rounds of sigma refinement closed the sharp bend of its fall_transition sigma at slow inputs and heavy loads. The route also reports its second-order terms on the 3 x 3 subgrid (reports/sigma-routes.md). Two rings per library, 13 clkinv_4 and a mixed ring of the five cells, are held at transistor level by the ring gates: OpenSTA's period within 10%, the kit's path sum of the LVF sigmas and the device-level sum each within 10% of the sigma of 2000 Monte Carlo rings, and the paired slope within 0.95 to 1.05 (reports/ring.md). dfrtp_1 of both libraries carries its CLK to Q and RESET_B to Q tables, its setup, hold, recovery, removal and pulse-width constraints by bisection, and its pin capacitance (reports/flop.md). In sky130_fd_sc_hd its CLK to Q and RESET_B to Q arcs also carry sigma by the sensitivity route (run main-20261221-flop2), held by the same gates as the combinational cells. The counter of synth/ maps onto both libraries, OpenSTA reads it and its SDF with no warning, and its worst path agrees with a transistor-level testbench of that path within 10% in CI (reports/mapping.md). The hdll flop's sigma, the constraints' sigma and every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses a gate, and the written library leaves out that arc's sigma groups.
+The threshold mismatch law of nfet_01v8, pfet_01v8_hvt, pfet_01v8 and special_nfet_01v8 is fitted from our own pair decks and held to the cells' own sizes by the held-out gate. nand3_2, a21oi_1, mux2_1, xor2_1 and clkinv_4 of both libraries are characterised at tt_025C_1v80, every edge from rest, with LVF from the sensitivity route on each cell's own sigma index, held by the validation gate, the off-grid check and the mid-table gate on every one of them, and all five carry their sigma in the release. clkinv_4's sigma came back with run main-20261221-2135, whose six rounds of sigma refinement closed the sharp bend of its fall_transition sigma at slow inputs and heavy loads. The route also reports its second-order terms on the 3 x 3 subgrid (reports/sigma-routes.md). Two rings per library, 13 clkinv_4 and a mixed ring of the five cells, are held at transistor level by the ring gates: OpenSTA's period within 10%, the kit's path sum of the LVF sigmas and the device-level sum each within 10% of the sigma of 2000 Monte Carlo rings, and the paired slope within 0.95 to 1.05 (reports/ring.md). dfrtp_1 of both libraries carries its CLK to Q and RESET_B to Q tables, its setup, hold, recovery, removal and pulse-width constraints by bisection on an index that gains points where a table between its points misses, each table held at two points that no bisection of it ran to 5% of a direct bisection or 2 ps, and its pin capacitance (reports/flop.md). In sky130_fd_sc_hd its CLK to Q and RESET_B to Q arcs also carry sigma by the sensitivity route (run main-20261221-flop2), held by the same gates as the combinational cells. The counter of synth/ maps onto both libraries, OpenSTA reads it and its SDF with no warning, and its worst path agrees with a transistor-level testbench of that path within 10% in CI (reports/mapping.md). The hdll flop's sigma, the constraints' sigma and every other cell, arc, corner and part of the design that is not built yet stands in signoff/pending, which `make check` prints. So does every sigma table that misses a gate, and the written library leaves out that arc's sigma groups.

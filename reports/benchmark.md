@@ -255,6 +255,13 @@ points (hd 169, 256, 126 and 300 points in four rounds, hdll 169 and 56 in two).
 one or two workers at a time. The pulse widths' other side states added 48 bisections a library, about 16 s
 on 6 workers.
 
+Run constraints-20261222-2058 (`make constraints WORKERS=8`) took 3525 s of wall time to bisect the constraint
+tables of dfrtp_1 of both libraries again: hd 165, 316, 701 and 631 points in four rounds, hdll 165, 302, 512 and
+96, each point of one table (a pulse width bisects each of its two or four side states). Decks that two earlier,
+stopped runs of the same bisections had left in the result cache were taken from it, so a run from an empty cache
+takes longer; its time was not measured. The constraint check's 36 points, 56 bisections of 16 steps, took 276 s
+of wall time in pytest on 2 workers (tests/test_constraint_check.py, on the tables of the kit's index).
+
 ## The second round of sigma refinement
 
 Run main-20261221-0908 (`make lib WORKERS=6`, every earlier deck taken from the result cache) ran the 146 route
