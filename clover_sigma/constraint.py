@@ -211,8 +211,8 @@ def point_jobs(plan, engine, corner, settings, constraint, points, steps, tag):
             low, high = (value * 1e-9 for value in settings["search_ns"])
         for side in pulse_sides(cell, constraint):
             program = constraint_program(cell, constraint, related_ramp, constrained_ramp, settle, low, high, side)
-            label = (f"{tag}_{constraint.timing_type}_{constraint.pin}_{constraint.table.split('_')[0]}_{related:.6g}"
-                     + (f"_{constrained:.6g}" if constrained is not None else "")
+            label = (f"{tag}_{constraint.timing_type}_{constraint.pin}_{constraint.table.split('_')[0]}_{related:.9g}"
+                     + (f"_{constrained:.9g}" if constrained is not None else "")
                      + "".join(f"_{pin}{level}" for pin, level in sorted((side or {}).items())))
             flop_job = flop.job(f"{plan['name']}__{label}", cell, header, plan["text"], plan["path"], plan["models"],
                                 corner["nominal_section"], 1, 1, ((load, (program,)),), engine, corner)
@@ -238,6 +238,11 @@ def bisected(plan, pool, engine, corner, settings, wanted, steps, tag):
     for constraint, point in wanted:
         jobs += [(constraint, found_point, flop_job)
                  for found_point, flop_job in point_jobs(plan, engine, corner, settings, constraint, [point], steps, tag)]
+    names = [flop_job.name for _, _, flop_job in jobs]
+    if len(set(names)) != len(names):
+        # two points written alike would share one result
+        raise CharacterisationError(f"{plan['name']}: two bisections share the name "
+                                    f"{next(name for name in names if names.count(name) > 1)}")
     results = pool.run([flop_job for _, _, flop_job in jobs], function=flop._runner) if jobs else {}
     sides = {}
     for constraint, point, flop_job in jobs:
@@ -378,9 +383,9 @@ def limits(settings, axes):
 def characterise(plan, pool, engine, corner, settings):
     """(ArcResults of the flop's constraint groups, summary). Each group starts on the kit's index, bisected at its
     points and at the points between them; where the table between its points misses our bound (limits), the
-    midpoints of those intervals join the index, and the next round tests the
-    points between inside the grid cells that missed, for refine_rounds rounds. A table that still misses is
-    reported in the summary, and written as it stands."""
+    midpoints of those intervals join the index, and the next round tests the points between inside the grid cells
+    that missed, for refine_rounds rounds. A table that still misses is reported in the summary, and written as it
+    stands."""
     cell = plan["cell"]
     seconds, _ = nominal.units(plan["header"])
     members = by_group(cell)
@@ -391,6 +396,7 @@ def characterise(plan, pool, engine, corner, settings):
     def floor(related):
         # the narrowest pulse that point_jobs tries: one ramp and 1 ps
         return (thresholds.ramp(related * seconds, "rise") + 1e-12) / seconds
+
     measured, rounds, missed = {}, [], {}
     for round_number in range(settings["refine_rounds"] + 1):
         wanted = [(constraint, point) for key, constraints_of in members.items() for constraint in constraints_of
@@ -399,8 +405,8 @@ def characterise(plan, pool, engine, corner, settings):
         started = time.time()
         measured.update(bisected(plan, pool, engine, corner, settings, wanted, settings["bisect_steps"],
                                  f"c{round_number}"))
-        missed = {key: misses(axes[key], constraints_of, measured, *limits(settings, axes[key]), seconds, f"{cell.name}/{key[0]} {group_of(cell, constraints_of[0]).timing_type}",
-                              boxes[key])
+        missed = {key: misses(axes[key], constraints_of, measured, *limits(settings, axes[key]), seconds,
+                              f"{cell.name}/{key[0]} {group_of(cell, constraints_of[0]).timing_type}", boxes[key])
                   for key, constraints_of in members.items() if boxes[key] != []}
         missed = {key: found for key, found in missed.items() if found}
         bends = {key: floor_bends(axes[key], constraints_of, measured, floor) for key, constraints_of in members.items()

@@ -107,3 +107,14 @@ def test_a_pulse_width_takes_the_tighter_bound():
     settings = SETTINGS
     assert constraint.limits(settings, ((0.01, 0.5), None)) == (2.5, 1.0)
     assert constraint.limits(settings, ((0.01, 0.5), (0.01, 0.5))) == (3.5, 1.4)
+
+
+def test_two_points_written_alike_are_refused(monkeypatch, plan):
+    item = constraint.constraints(plan["cell"])[0]
+
+    class Job:
+        name = "same"
+
+    monkeypatch.setattr(constraint, "point_jobs", lambda *arguments: [((0.1, 0.1), Job())])
+    with pytest.raises(Exception, match="share the name same"):
+        constraint.bisected(plan, None, {}, {}, {}, [(item, (0.1, 0.1)), (item, (0.2, 0.2))], 14, "c0")
